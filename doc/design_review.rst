@@ -1,0 +1,197 @@
+Design review findings
+======================
+
+The plan was reviewed before any design work, and the design review lists its
+findings as DR1 to DR15. DR16 came later from a second review of the plan and
+was filed as an issue. For each finding the table gives the case that fails,
+the fix now in the plan (or why there is none) and the test or run that will
+catch it. Severity is as the design review gives it, and DR16 was filed
+without one. Only the first step of release 1 is being built, so none of these
+tests exists yet. Every finding therefore has a ``review`` entry in the
+sign-off pending list, which stays until its test is written.
+
+Eq. 6 below is the input resistance of the positive-feedback input cell in
+"Design of positive feedback driven current-mode amplifiers Z-Copy CDBA and
+CDTA, and filter applications" (Section 3).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 8 32 28 20
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR1 ``z_output_sign``
+     - high
+     - In the first plan the NMOS copies of the P-cell M3 current sank it
+       from Z, so Z carried In - Ip. Both gain rows read -1, and in the
+       biquad the gm1 term of the denominator changed sign, which put the
+       poles at +4.4e5 (1 ± j) 1/s.
+     - The P path goes through the fold, and the N path sinks from Z
+       directly.
+     - Not written yet. Rows gain_p and gain_n of the release 2 current gain
+       bench (signed Iz / Ip and -Iz / In) and the sympy derivation of the
+       biquad from its netlist in release 3.
+   * - DR2 ``t_process_spread``
+     - high
+     - With a short M1 and a long M2, T followed the gm/ID of two unlike
+       devices. In the probe rin was negative at ss and sf and 15 to
+       18 kohm at ff and fs. The old T window of 0.80 to 0.97 still let rin
+       reach 12 kohm at 27 C and 14 kohm at 85 C.
+     - M1 and M2 share one channel length, and T is set by current ratios
+       (a sink at Y and an extra current Ie in M2). The T window comes from
+       the rin and real-part rows with the gds terms of Eq. 6. The input
+       cell is sized in its own study over 12 corners and 40 samples before
+       the amplifier is drawn.
+     - Not written yet. The input-cell study of release 2 (effective T, rin
+       and Re Zin at every corner and sample), and rows rin_p, rin_n,
+       re_zin_p and re_zin_n with their Monte Carlo rows on the input
+       impedance bench of release 2.
+   * - DR3 ``i1_headroom``
+     - high
+     - With like devices the probe left the I1 source only 0.06 V at ss,
+       -40 C, 1.62 V. The source leaves saturation there and takes signal
+       from M1.
+     - VDD - VX is sized as part of the input cell, with the I1 source in
+       deep weak inversion. The signal lost into it is counted in the gain
+       budget.
+     - Not written yet. The headroom table of the input-cell study at every
+       corner, and the gain rows at ss_cold_low and ff_hot_low (release 2).
+   * - DR4 ``copy_drain_voltage``
+     - medium
+     - An uncascoded NMOS copy (L = 2 um) feeding the fold had its drain at
+       0.26 V against a 0.69 V diode at ss, -40 C, 1.62 V. The gain fell to
+       0.945, and at ff, 85 C, 1.98 V the error turned to about +4 %.
+     - Every copy runs at its diode's drain voltage or is cascoded. On the
+       fold path DR11 replaces this.
+     - Not written yet. The gain rows at ss_cold_low and ff_hot_high
+       (release 2). The primitives' mirror_ratio row holds both drains at
+       the same voltage, so it does not cover this case.
+   * - DR5 ``gain_mirror_mismatch``
+     - medium
+     - Weak-inversion nfet mirrors small enough for a 250 fF node gave
+       sigma(Iz / In) of 2.5 to 3.9 %, so the worst of 40 samples lands 6 to
+       9 % off.
+     - Gain-path mirrors run at gm/ID 8 to 12 with long L. The review's
+       sigma target of 1.5 % was relaxed to 2.5 % by DR12, which by this
+       finding's own estimate puts the worst sample near 6 %.
+     - Not written yet. Stretch rows gain_p_mc and gain_n_mc (release 2).
+   * - DR6 ``feedback_fault_margin``
+     - medium
+     - A feedback fault sized for T = 1.01 still left Re Zin near
+       +0.6 kohm, because the gds terms move the crossing to about 1.02. In
+       weak inversion a wider M4 also moved T only through the inversion
+       level of M2.
+     - The patch widens M4 until the effective T from Eq. 6 is 1.05 or more
+       at every corner. With T set by current ratios a wider M4 raises T
+       directly. The fault must fail the corner row, not the Monte Carlo
+       row.
+     - Not written yet. The faults feedback_over_unity_p and
+       feedback_over_unity_n of release 2, with the input-cell study
+       printing the effective T of the patched cell.
+   * - DR7 ``f0_temperature``
+     - medium
+     - At a fixed IB the weak-inversion gm goes as the inverse of absolute
+       temperature, so f0 is 29 % high at -40 C and 16 % low at 85 C,
+       outside ±15 %.
+     - None yet. The miss is stated in the plan and recorded. A tail current
+       proportional to absolute temperature is the candidate fix.
+     - Not written yet. The biquad's stretch row f0 at every corner and the
+       biquad crossings run (release 3).
+   * - DR8 ``lp_gain_sign``
+     - low
+     - The low-pass output XN2 has a DC gain of -1, so a figure printed as
+       I(XN2) / Iin reads -1.
+     - The bench prints -I(XN2) / Iin.
+     - Not written yet. Row lp_gain_dc on the low-pass gain bench of the biquad
+       (release 3).
+   * - DR9 ``pole_figures``
+     - low
+     - 8 uS into 250 fF is a pole at 5.1 MHz, not 8 MHz. The Zin zero near
+       0.5 to 1 MHz gives 2 to 5 dB of peaking with the 1 pF source, and the
+       slower path reaches only about 2.8 to 3.3 MHz.
+     - The pole figures in the plan are corrected. The bandwidth is the
+       first frequency at which the gain falls 3 dB below its 1 kHz value.
+     - Not written yet. Rows bw_p and bw_n on the extracted amplifier
+       (release 3).
+   * - DR10 ``ci_run_time``
+     - low
+     - About 330 simulator runs must finish in the 60 minutes CI may take,
+       which is under 9 s per run if they run one after another.
+     - The three sign-off configurations run side by side, and one run of
+       each bench is timed in the issue that adds it.
+     - Not written yet. The run time CI prints once all three
+       configurations run, and the timing of each bench as it is added,
+       starting with the mirror bench.
+   * - DR11 ``fold_headroom``
+     - high
+     - A fold diode at gm/ID 8 to 12 and L of 1.5 to 4 um sits at 0.26 to
+       0.41 V at ss, -40 C, 1.62 V, while M3's drain sits at 0.69 to
+       0.73 V. The NMOS copy feeding the fold cannot match M3's drain, and a
+       cascode at 0.15 V still leaves 0.55 V between them.
+     - M3, M4 and the NMOS copies form one low-voltage cascode mirror with a
+       shared drain voltage near 0.15 V. The fold diode and its copies are
+       cascoded, and the fold's L keeps VDD - VSG(fold) at 0.3 V or more at
+       that corner.
+     - Not written yet. The gain rows at ss_cold_low and ff_hot_high and the
+       headroom table of the amplifier study (release 2).
+   * - DR12 ``fold_node_capacitance``
+     - high
+     - Matching both P-path mirrors to 1.06 % each at gm/ID 8 puts about
+       535 fF on the fold node. That is a 2.4 MHz pole at 1 uA and 1.2 MHz
+       at 0.5 uA, which fails the bandwidth row before any wiring.
+     - Each node's capacitance is sized first for a pole of 5 MHz, and
+       matching takes the area left (sigma 2.5 % or less). The fold may run
+       at more current, counted in the budget, and no P-path copy runs below
+       1 uA.
+     - Not written yet. Rows bw_p and bw_n after extraction (release 3) and
+       stretch rows gain_p_mc and gain_n_mc (release 2).
+   * - DR13 ``z_dc_offset``
+     - high
+     - With a large Y sink, mismatch between I1 and the sink left a DC
+       current at Z with sigma 45 to 70 nA. In the biquad both Z errors add
+       at the second transconductor, whose output range is about 0.22 uA,
+       so a 2 sigma sample cuts gm2 by a third or more and beyond about
+       3 sigma Z2 goes to a rail.
+     - I3 stays at two thirds of I1 or more, and the I1 sources and Y sinks
+       of both cells form one common-centroid group. A stretch row holds the
+       Z DC current to 10 nA sigma, and the biquad gets Monte Carlo rows for
+       f0 and Q.
+     - Not written yet. Stretch row z_offset_sigma (release 2) and the
+       biquad's f0_mc and q_mc (release 3).
+   * - DR14 ``supply_budget``
+     - high
+     - The transconductor figures held only at IB = 0.5 uA. At IB = 1 uA it
+       takes about 4 IB, and the only sizing shown to work (the second
+       probe) draws 5.1 uA per cell, 14.7 uA in all.
+     - IB runs from 0.0625 to 0.5 uA, the supply bench measures at the top
+       of that range, and the budget is 10 uA with I1 = 1.5 uA per cell.
+     - Not written yet. Row supply_current at every corner on the supply
+       bench, and the budget table filled from simulation in the study
+       (release 2).
+   * - DR15 ``y_sink_loss``
+     - medium
+     - The signal lost into the Y sink is gds(sink) / gm3, 0.9 to 2.7 %, and
+       it does not cancel between the two paths.
+     - The Y sink is cascoded, and what remains is counted with the loss into
+       the I1 source (under 1 % together).
+     - Not written yet. The gain rows and the loss column of the input-cell
+       study (release 2).
+   * - DR16 ``dc_input_range``
+     - not rated
+     - A DC current i into P or N flows through both M1 and M3, so
+       T = (g1 / g2) k (I1 + i) / (k (I3 + i) + Ie) grows with i. With
+       I1 = 1.5 uA, 0.5 uA in the M2 branch and g1 / g2 = 1.5, a corner at
+       T = 0.95 has k = 0.211. In the biquad XP1 alone can drive 0.44 uA
+       into N1, which takes T to about 1.04, so Re Zin goes negative and a
+       large enough source capacitance makes the input unstable. The re_zin
+       rows still pass because the input impedance bench applies no DC
+       current.
+     - The plan must state the DC input range of P and N, wide enough for
+       the summed X currents in the biquad. The input impedance bench prints
+       the least real part at zero and at both ends of that range, and T is
+       sized to hold there.
+     - Not written yet. The input impedance bench and the input-cell study
+       of release 2, once the input cell exists.

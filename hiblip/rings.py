@@ -1,0 +1,166 @@
+"""Closed guard rings of tap, licon, li1, mcon and met1."""
+
+import klayout.db as kdb
+
+from hiblip import tech
+from hiblip.cell import Generated
+from hiblip.draw import Drawing, cut_column, cut_row
+from hiblip.errors import ParameterError
+
+LICON = tech.rule("licon.1")
+MCON = tech.rule("ct.1")
+DEFAULT_WIDTH = 290
+CLEARANCE = 500
+
+
+def loop(x0, y0, x1, y1, width):
+    """A closed loop of the given width around the inner box."""
+    outer = kdb.Region(kdb.Box(x0 - width, y0 - width, x1 + width, y1 + width))
+    return outer - kdb.Region(kdb.Box(x0, y0, x1, y1))
+
+
+def check_width(width):
+    least = LICON + 2 * 60
+    if width < least:
+        raise ParameterError("width", f"a ring must be at least {least / 1000} um wide to hold its "
+                             f"licons (licon.7), got {width / 1000} um")
+
+
+def draw_ring(drawing, kind, inner, width=DEFAULT_WIDTH, filled=True):
+    """Draw a ring whose tap lies just outside the inner box; returns the outer box.
+
+    An n-tap ring sits in an n-well that either fills the ring or follows it as a loop."""
+    check_width(width)
+    x0, y0, x1, y1 = inner
+    tap = loop(x0, y0, x1, y1, width)
+    drawing.region("tap", tap)
+    implant = "psdm" if kind == "ptap" else "nsdm"
+    drawing.region(implant, tap.sized(tech.rule("nsd.enc")))
+
+    # cuts along the centre line; corners are kept clear of the side columns
+    centre = width // 2
+    cx0, cy0, cx1, cy1 = x0 - centre, y0 - centre, x1 + centre, y1 + centre
+    # corner cuts keep li.5 along the row, which also leaves licon.7 in the tap
+    end = tech.rule("li.5")
+    for y in (cy0, cy1):
+        cut_row(drawing, "licon", LICON, tech.rule("licon.2"), cx0 - LICON // 2, cx1 + LICON // 2, y, margin=end)
+        cut_row(drawing, "mcon", MCON, tech.rule("ct.2"), cx0 - LICON // 2, cx1 + LICON // 2, y, margin=end)
+    for x in (cx0, cx1):
+        cut_column(drawing, "licon", LICON, tech.rule("licon.2"), x, cy0 + LICON // 2 + tech.rule("licon.2"),
+                   cy1 - LICON // 2 - tech.rule("licon.2"))
+        cut_column(drawing, "mcon", MCON, tech.rule("ct.2"), x, cy0 + MCON // 2 + tech.rule("ct.2"),
+                   cy1 - MCON // 2 - tech.rule("ct.2"))
+
+    # li centred on the cuts, met1 over the whole tap
+    li_half = LICON // 2
+    drawing.region("li", loop(x0 - centre + li_half, y0 - centre + li_half,
+                              x1 + centre - li_half, y1 + centre - li_half, LICON))
+    drawing.region("met1", tap)
+
+    outer = (x0 - width, y0 - width, x1 + width, y1 + width)
+    if kind == "nwell":
+        well = tech.rule("difftap.10")
+        if filled:
+            drawing.box("nwell", outer[0] - well, outer[1] - well, outer[2] + well, outer[3] + well)
+        else:
+            inside = max(well, tech.rule("nwell.1") - width - well)
+            drawing.region("nwell", loop(x0 + inside, y0 + inside, x1 - inside, y1 - inside, width + well + inside))
+    return outer
+
+
+def ring_around(drawing, kind, box, clearance=CLEARANCE, width=DEFAULT_WIDTH):
+    """A ring at the given clearance around a drawn box."""
+    x0, y0, x1, y1 = box
+    return draw_ring(drawing, kind, (x0 - clearance, y0 - clearance, x1 + clearance, y1 + clearance), width)
+
+
+def standalone(kind, width_um, height_um, ring_um, around, filled):
+    ring = tech.to_nm(ring_um, "ring")
+    if around is not None and width_um is None:
+        width_um = fitted(around.drawing.bbox().width())
+    if around is not None and height_um is None:
+        height_um = fitted(around.drawing.bbox().height())
+    width = tech.to_nm(width_um, "width")
+    height = tech.to_nm(height_um, "height")
+    check_width(ring)
+    least = LICON + 2 * tech.rule("li.3")
+    for name, value in (("width", width), ("height", height)):
+        if value < least:
+            raise ParameterError(name, f"the opening must be at least {least / 1000} um, got {value / 1000} um")
+
+    inside = None
+    if around is not None:
+        inside = around.drawing.bbox()
+        for name, value, need in (("width", width, inside.width()), ("height", height, inside.height())):
+            need += 2 * CLEARANCE
+            if value < need:
+                raise ParameterError(name, f"the opening of {value / 1000} um is smaller than the enclosed "
+                                     f"cell ({need / 1000} um with {CLEARANCE / 1000} um clearance)")
+
+    base = f"{kind}_ring_{fmt(width_um)}x{fmt(height_um)}_w{fmt(ring_um)}"
+    name = f"{around.name}_{kind}" if around is not None else base
+    drawing = Drawing(name)
+    x0, y0 = 0, 0
+    if inside is not None:
+        x0 = inside.center().x - width // 2
+        y0 = inside.center().y - height // 2
+        x0 -= x0 % tech.GRID
+        y0 -= y0 % tech.GRID
+        around_cell = around.drawing.cell
+        drawing.cell.copy_tree(around_cell)
+    outer = draw_ring(drawing, kind, (x0, y0, x0 + width, y0 + height), ring, filled)
+    drawing.merge()
+    drawing.label("met1", "RING", (outer[0] + x0) // 2, y0 + height // 2)
+
+    ring_row = {"kind": kind, "inner": [x0, y0, x0 + width, y0 + height], "outer": list(outer), "net": "RING"}
+    if around is None:
+        spice = f".subckt {name} RING\n.ends {name}\n"
+        rows = {"cell": name, "generator": f"{kind}_ring", "rows": [], "rings": [ring_row]}
+        return Generated(name, drawing, spice, rows, ["RING"])
+    ports = list(around.ports) + ["RING"]
+    body = around.spice.split("\n", 1)[1]
+    spice = f".subckt {name} {' '.join(ports)}\n" + body.replace(f".ends {around.name}", f".ends {name}")
+    rows = dict(around.rows, cell=name)
+    rows["rings"] = list(around.rows.get("rings", [])) + [ring_row]
+    return Generated(name, drawing, spice, rows, ports)
+
+
+def fitted(size_nm):
+    """The smallest opening on a 10 nm step that holds size_nm with the clearance."""
+    step = 2 * tech.GRID
+    return -(-(size_nm + 2 * CLEARANCE) // step) * step / 1000
+
+
+def resolve(around):
+    """A generated cell, or a table naming one generator and its parameters as in the sweep."""
+    if around is None or hasattr(around, "drawing"):
+        return around
+    if not isinstance(around, dict) or len(around) != 1:
+        raise ParameterError("around", f"a generated cell or a table of one generator expected, got {around!r}")
+    from hiblip.mirror import mirror
+
+    generators = {"mirror": mirror}
+    (kind, parameters), = around.items()
+    if kind not in generators:
+        raise ParameterError("around", f"one of {', '.join(generators)} expected, got {kind!r}")
+    return generators[kind](**parameters)
+
+
+def ptap_ring(width=None, height=None, ring=DEFAULT_WIDTH / 1000, around=None):
+    """A p-tap ring with an opening of width x height um, alone or around a generated cell."""
+    return standalone("ptap", width, height, ring, resolve(around), False)
+
+
+def nwell_ring(width=None, height=None, ring=DEFAULT_WIDTH / 1000, around=None, filled=None):
+    """An n-tap ring in an n-well with an opening of width x height um.
+
+    The well fills the opening when the ring stands alone and follows the ring as a loop
+    around another cell, unless filled says otherwise."""
+    around = resolve(around)
+    if filled is None:
+        filled = around is None
+    return standalone("nwell", width, height, ring, around, filled)
+
+
+def fmt(value):
+    return f"{value:g}".replace(".", "p").replace("-", "m")
