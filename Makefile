@@ -1,0 +1,28 @@
+PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+BUILD := build
+SWEEP := cells/sweep.toml
+
+.PHONY: all cells bench signoff test clean
+
+all: cells
+
+cells:
+	$(PYTHON) -m hiblip.build $(SWEEP) $(BUILD)
+
+# the bench deck is generated from the sweep and committed
+bench:
+	$(PYTHON) -m hiblip.benches $(SWEEP) benches/mirror.sp
+
+# signoff prints its verdict last; the wall time follows it
+SIGNOFF_RUN = start=$$(date +%s); status=0; signoff run signoff/primitives.toml || status=$$?; \
+	echo "wall time of signoff run signoff/primitives.toml: $$(( $$(date +%s) - start )) s"; exit $$status
+
+signoff: cells
+	@$(SIGNOFF_RUN)
+
+test: cells
+	$(PYTHON) -m pytest -q tests
+	@$(SIGNOFF_RUN)
+
+clean:
+	rm -rf $(BUILD)

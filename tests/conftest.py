@@ -1,0 +1,19 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+
+@pytest.fixture(scope="session")
+def built(tmp_path_factory):
+    """The whole sweep, built once into a folder of its own."""
+    from hiblip.build import generate
+
+    outdir = tmp_path_factory.mktemp("build")
+    cells = [cell for _, cell in generate(ROOT / "cells/sweep.toml")]
+    for cell in cells:
+        cell.write(outdir)
+    return outdir, cells
