@@ -21,7 +21,7 @@ STRAP = 320
 STRAP_PITCH = STRAP + tech.rule("m2.2")
 
 # dummy gate heads below the diffusion
-HEAD_CUT_TOP = -tech.rule("licon.9+psdm.5a")
+HEAD_CUT_TOP = -tech.rule("licon.9+psd.5a")
 HEAD_CUT_BOTTOM = HEAD_CUT_TOP - LICON
 HEAD_POLY = (HEAD_CUT_BOTTOM - 80, HEAD_CUT_TOP + 80)
 HEAD_LI = (HEAD_CUT_BOTTOM - 90, HEAD_CUT_TOP + 80)
@@ -75,7 +75,7 @@ def draw_row(drawing, kind, w, l, slots, devices):
     # diffusion and implant
     x_left, x_right = xs[0] - half, xs[-1] + half
     drawing.box("diff", x_left, 0, x_right, w)
-    enclosure = tech.rule("nsd.enc")
+    enclosure = tech.rule("nsd.5a")
     drawing.box(implant, x_left - enclosure, -enclosure, x_right + enclosure, w + enclosure)
 
     # gates
@@ -89,9 +89,9 @@ def draw_row(drawing, kind, w, l, slots, devices):
             drawing.box("poly", g0, HEAD_POLY[1], g1, w + tech.rule("poly.8"))
             drawing.box("poly", centre - head, HEAD_POLY[0], centre + head, HEAD_POLY[1])
             drawing.box("licon", centre - LICON // 2, HEAD_CUT_BOTTOM, centre + LICON // 2, HEAD_CUT_TOP)
-            npc = LICON // 2 + tech.rule("licon.9")
-            drawing.box("npc", centre - npc, HEAD_CUT_BOTTOM - tech.rule("licon.9"),
-                        centre + npc, HEAD_CUT_TOP + tech.rule("licon.9"))
+            npc = LICON // 2 + tech.rule("licon.15")
+            drawing.box("npc", centre - npc, HEAD_CUT_BOTTOM - tech.rule("licon.15"),
+                        centre + npc, HEAD_CUT_TOP + tech.rule("licon.15"))
             left, right = xs[index - 1], xs[index]
             drawing.box("li", left - LICON // 2, HEAD_LI[0], right + LICON // 2, HEAD_LI[1])
         else:
@@ -130,7 +130,7 @@ def draw_row(drawing, kind, w, l, slots, devices):
     drawing.box("poly", min(bar_left, xs[1] + half), w + BAR_LOW,
                 max(bar_right, xs[last - 1] - half), w + BAR_HIGH)
     cut_low, cut_high = w + GATE_CUT - LICON // 2, w + GATE_CUT + LICON // 2
-    npc = tech.rule("licon.9")
+    npc = tech.rule("licon.15")
     drawing.box("npc", gate_x[0] - LICON // 2 - npc, cut_low - npc, gate_x[-1] + LICON // 2 + npc, cut_high + npc)
     drawing.box("li", gate_x[0] - LICON // 2, cut_low - tech.rule("li.5"),
                 gate_x[-1] + LICON // 2, cut_high + tech.rule("li.5"))

@@ -35,7 +35,7 @@ def draw_ring(drawing, kind, inner, width=DEFAULT_WIDTH, filled=True):
     tap = loop(x0, y0, x1, y1, width)
     drawing.region("tap", tap)
     implant = "psdm" if kind == "ptap" else "nsdm"
-    drawing.region(implant, tap.sized(tech.rule("nsd.enc")))
+    drawing.region(implant, tap.sized(tech.rule("nsd.5a")))
 
     # cuts along the centre line; corners are kept clear of the side columns
     centre = width // 2

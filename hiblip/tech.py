@@ -1,7 +1,7 @@
 """SKY130 layers and the drawing rules that the generators use.
 
 Every length is in nanometres on the 5 nm manufacturing grid. Rule names are
-those of the SkyWater SKY130 periphery rules as the kit's DRC decks print them.
+those of the SkyWater SKY130 PDK documentation, Periphery Rules.
 """
 
 from hiblip.errors import ParameterError
@@ -47,16 +47,16 @@ RULES = {
     "poly.8": 130,        # poly extension beyond diffusion (end cap)
     "licon.1": 170,       # licon size
     "licon.2": 170,       # licon spacing
-    "licon.4": 90,        # diffusion licon spacing to npc
+    "licon.13": 90,       # npc spacing to diffusion licon
     "licon.5a": 40,       # diffusion enclosure of licon
     "licon.5c": 60,       # diffusion enclosure of licon in one direction
     "licon.7": 120,       # tap enclosure of licon in one direction
     "licon.8": 50,        # poly enclosure of licon
     "licon.8a": 80,       # poly enclosure of licon in one direction
-    "licon.9": 100,       # npc enclosure of poly licon
+    "licon.15": 100,      # npc enclosure of poly licon
     "licon.11": 55,       # diffusion licon spacing to gate
     "licon.14": 190,      # poly licon spacing to diffusion
-    "licon.9+psdm.5a": 235,  # poly licon spacing to p-diffusion
+    "licon.9+psd.5a": 235,   # poly licon to psdm (licon.9) plus psdm enclosure of p-diffusion
     "li.1": 170,          # li width
     "li.3": 170,          # li spacing
     "li.5": 80,           # li enclosure of licon in one direction
@@ -76,8 +76,8 @@ RULES = {
     "m2.2": 140,          # met2 spacing
     "m2.4": 55,           # met2 enclosure of via
     "m2.5": 85,           # met2 enclosure of via in one direction
-    "nsd.2": 380,         # implant width (nsdm.2, psdm.2)
-    "nsd.enc": 125,       # implant enclosure of diffusion and tap
+    "nsd.1": 380,         # implant width (psd.1 alike)
+    "nsd.5a": 125,        # implant enclosure of diffusion and tap (psd.5a alike)
     "npc.1": 270,         # npc width
 }
 
