@@ -1,0 +1,54 @@
+# HIBLIP
+
+HIBLIP (Hand-Instantiated Blocks, Layout and Impedance Primitives) is a Python
+library of analog layout primitives for the SkyWater SKY130 process, drawn with
+`klayout.db`. Each generator takes device sizes, draws the cell with its dummies
+and guard ring, and writes the GDS, a SPICE subcircuit and a small row
+description from the same parameters. The primitives are proved by a microwatt
+ZC-CDTA current-mode amplifier and a gm-C biquad built from them for the analog
+channel of a wearable photodiode front end.
+
+The first generators are the interdigitated current mirror (`mirror`) and the
+guard rings (`ptap_ring`, `nwell_ring`). doc/primitives.rst shows how to call
+them and gives their sign-off figures.
+
+## Commands
+
+Set up and build every layout and netlist into build/:
+
+    $PYTHON_EXE -m pip install -e '.[test]' && make
+
+Run the tests and the sign-off (the CI target):
+
+    make test
+
+`make test` runs pytest and then `signoff run signoff/primitives.toml`. Only a
+run whose last line from `signoff` reads SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that everything that failed is on the list in signoff/pending, which CI
+prints.
+
+## Tools
+
+| tool | use |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction and the specification rows over corners |
+| Python 3.11 with `klayout` ($PYTHON_EXE) | the generators |
+| ngspice 45 with the kit's sky130.lib.spice | benches and the tests' own simulations |
+| Magic 8.3, netgen, KLayout | called by `signoff` for DRC, LVS and extraction |
+| the sky130A kit under $PDK_ROOT | models, layers and rule decks |
+| pytest | tests |
+
+ngspice needs `set ngbehavior=hsa` in a .spiceinit beside the deck for the
+sky130 models, and the tests write one into each run folder. Every package that
+the specification names is served here, so none is replaced.
+
+## Layout of the repository
+
+| path | contents |
+|---|---|
+| hiblip/ | the generators, the SPICE writer and the bench writer |
+| cells/sweep.toml | the fixed list of sizes that CI builds and signs off |
+| benches/ | ngspice decks (benches/mirror.sp is written from the sweep by `make bench`) |
+| signoff/ | the sign-off configuration, copies of the locked limits and the pending list |
+| tests/ | pytest tests, tests/cases/ for own inputs, tests/fixtures/ for files from elsewhere |
+| doc/ | the primitives guide and the design review table |
