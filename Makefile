@@ -9,9 +9,9 @@ all: cells
 cells:
 	$(PYTHON) -m hiblip.build $(SWEEP) $(BUILD)
 
-# the bench deck is generated from the sweep and committed
+# the bench decks are generated from the sweep and committed
 bench:
-	$(PYTHON) -m hiblip.benches $(SWEEP) benches/mirror.sp
+	$(PYTHON) -m hiblip.benches $(SWEEP) benches
 
 # signoff prints its verdict last; the wall time follows it
 SIGNOFF_RUN = start=$$(date +%s); status=0; signoff run signoff/primitives.toml || status=$$?; \

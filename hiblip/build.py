@@ -4,10 +4,12 @@ import sys
 import tomllib
 from pathlib import Path
 
+from hiblip.cascode import cascode
 from hiblip.mirror import mirror
+from hiblip.pair import diff_pair
 from hiblip.rings import nwell_ring, ptap_ring
 
-GENERATORS = {"mirror": mirror, "ptap_ring": ptap_ring, "nwell_ring": nwell_ring}
+GENERATORS = {"mirror": mirror, "diff_pair": diff_pair, "cascode": cascode, "ptap_ring": ptap_ring, "nwell_ring": nwell_ring}
 
 
 def load(path):

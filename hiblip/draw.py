@@ -6,9 +6,11 @@ from hiblip import tech
 
 
 class Drawing:
-    def __init__(self, name):
-        self.layout = kdb.Layout()
-        self.layout.dbu = tech.DBU_UM
+    def __init__(self, name, layout=None):
+        if layout is None:
+            layout = kdb.Layout()
+            layout.dbu = tech.DBU_UM
+        self.layout = layout
         self.cell = self.layout.create_cell(name)
         self.name = name
         self._index = {}
@@ -23,6 +25,13 @@ class Drawing:
         x0, x1 = sorted((x0, x1))
         y0, y1 = sorted((y0, y1))
         self.cell.shapes(self.layer(layer)).insert(kdb.Box(x0, y0, x1, y1))
+
+    def place(self, other, trans):
+        """Copy another drawing of the same layout into this cell, flat, under trans."""
+        self.cell.insert(kdb.CellInstArray(other.cell.cell_index(), trans))
+        self.cell.flatten(True)
+        for name in other._index:
+            self.layer(name)
 
     def region(self, layer, region):
         self.cell.shapes(self.layer(layer)).insert(region)

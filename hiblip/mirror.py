@@ -4,7 +4,8 @@ from hiblip import tech
 from hiblip.cell import Generated
 from hiblip.draw import Drawing
 from hiblip.errors import ParameterError
-from hiblip.mos import draw_row
+from hiblip.sizes import check_count, device_size, split_fingers
+from hiblip.mos import draw_core, route_common_gate
 from hiblip.rings import CLEARANCE, DEFAULT_WIDTH, draw_ring, fmt
 
 PATTERNS = ("ABAB", "ABBA")
@@ -16,11 +17,6 @@ def check_ratio(ratio):
     for value in ratio:
         if isinstance(value, bool) or not isinstance(value, int) or value < 1:
             raise ParameterError("ratio", f"every entry must be a whole number of at least 1, got {value!r}")
-
-
-def check_count(name, value):
-    if isinstance(value, bool) or not isinstance(value, int) or value < 1:
-        raise ParameterError(name, f"a whole number of at least 1 expected, got {value!r}")
 
 
 def interleave(counts):
@@ -54,31 +50,16 @@ def slot_order(counts, pattern):
 
 def mirror(device, ratio, w, l, fingers=1, pattern="ABAB", kit=tech.KIT, ring=DEFAULT_WIDTH / 1000):
     """A mirror of len(ratio) devices; device k has ratio[k] unit devices of `fingers` fingers W x L (um)."""
-    info = tech.device(device, kit)
-    w_nm = tech.to_nm(w, "w")
-    l_nm = tech.to_nm(l, "l")
-    if w_nm < info["min_w"]:
-        raise ParameterError("w", f"{w} um is below the kit's minimum of {info['min_w'] / 1000} um for {device}")
-    if l_nm < info["min_l"]:
-        raise ParameterError("l", f"{l} um is below the kit's minimum of {info['min_l'] / 1000} um for {device}")
+    info, w_nm, l_nm = device_size(device, w, l, kit)
     check_count("fingers", fingers)
     check_ratio(ratio)
     if pattern not in PATTERNS:
         raise ParameterError("pattern", f"one of {', '.join(PATTERNS)} expected, got {pattern!r}")
     ring_nm = tech.to_nm(ring, "ring")
 
-    # Gates sit in pairs around a shared drain, so an odd finger count is drawn as twice
-    # as many fingers of half the width. The total width of every device is unchanged.
+    # gates sit in pairs around a shared drain
     gates = [value * fingers for value in ratio]
-    split = 1 if all(count % 2 == 0 for count in gates) else 2
-    drawn_w = w_nm // split
-    if split == 2:
-        if w_nm % (2 * tech.GRID):
-            raise ParameterError("w", f"an odd number of fingers is drawn as two half fingers, so W must be a "
-                                 f"multiple of {2 * tech.GRID / 1000} um, got {w} um")
-        if drawn_w < info["min_w"]:
-            raise ParameterError("w", f"an odd number of fingers is drawn as two half fingers, so W must be at "
-                                 f"least {2 * info['min_w'] / 1000} um, got {w} um")
+    split, drawn_w = split_fingers(info, w, w_nm, gates)
     pairs = [count * split // 2 for count in gates]
     slots = slot_order(pairs, pattern)
 
@@ -86,7 +67,8 @@ def mirror(device, ratio, w, l, fingers=1, pattern="ABAB", kit=tech.KIT, ring=DE
     name = (f"mirror_{kind}_w{fmt(w)}_l{fmt(l)}_f{fingers}_r{'_'.join(str(value) for value in ratio)}"
             f"_{pattern.lower()}")
     drawing = Drawing(name)
-    row = draw_row(drawing, kind, drawn_w, l_nm, slots, len(ratio))
+    row = draw_core(drawing, kind, drawn_w, l_nm, slots)
+    route_common_gate(drawing, row, len(ratio))
     core = drawing.bbox()
     ring_kind = "ptap" if kind == "n" else "nwell"
     inner = (core.left - CLEARANCE, core.bottom - CLEARANCE, core.right + CLEARANCE, core.top + CLEARANCE)
@@ -101,7 +83,7 @@ def mirror(device, ratio, w, l, fingers=1, pattern="ABAB", kit=tech.KIT, ring=DE
     ports = [f"D{index}" for index in range(len(ratio))] + ["G", "S"] + ([] if kind == "n" else ["B"])
     for index, box in row.drain_straps.items():
         drawing.label("met2", f"D{index}", (box[0] + box[2]) // 2, (box[1] + box[3]) // 2)
-    box = row.gate_strap
+    box = row.gate_straps[None]
     drawing.label("met2", "G", (box[0] + box[2]) // 2, (box[1] + box[3]) // 2)
     drawing.label("met1", "S", (strap[0] + strap[2]) // 2, (strap[1] + strap[3]) // 2)
     if kind == "p":

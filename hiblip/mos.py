@@ -1,4 +1,4 @@
-"""A row of MOS fingers with shared diffusion, dummies at both ends and a gate bar."""
+"""A row of MOS fingers with shared diffusion, dummies at both ends, and its routing."""
 
 from dataclasses import dataclass, field
 
@@ -11,9 +11,10 @@ VIA = tech.rule("via.1a")
 
 # a terminal column is a licon with licon.11 on either side
 TERMINAL = LICON + 2 * 60
+HALF = TERMINAL // 2
 COLUMN = 260
 
-# gate bar above the diffusion, in offsets from the top of the diffusion
+# gate contacts above the diffusion, in offsets from the top of the diffusion
 BAR_LOW = 340
 BAR_HIGH = 670
 GATE_CUT = (BAR_LOW + BAR_HIGH) // 2
@@ -26,8 +27,11 @@ HEAD_CUT_BOTTOM = HEAD_CUT_TOP - LICON
 HEAD_POLY = (HEAD_CUT_BOTTOM - 80, HEAD_CUT_TOP + 80)
 HEAD_LI = (HEAD_CUT_BOTTOM - 90, HEAD_CUT_TOP + 80)
 
-# source strap below the row
+# source strap below a common-gate row
 SOURCE_STRAP = (-700, -400)
+
+# first drain strap below a split-gate row, clear of the head columns of a facing row
+DRAIN_BELOW = -860
 
 
 @dataclass
@@ -35,12 +39,15 @@ class Row:
     """Geometry of a drawn row, for the generator that places it."""
 
     pitch: int
+    w: int
     terminals: list
     kinds: list
     order: list
+    mcons: list = field(default_factory=list)
     source_x: list = field(default_factory=list)
     drain_x: dict = field(default_factory=dict)
-    gate_strap: tuple = ()
+    gate_x: dict = field(default_factory=dict)
+    gate_straps: dict = field(default_factory=dict)
     drain_straps: dict = field(default_factory=dict)
     source_strap: tuple = ()
 
@@ -63,27 +70,26 @@ def gate_order(slots):
     return letters
 
 
-def draw_row(drawing, kind, w, l, slots, devices):
-    """Draw the row at the origin: diffusion from y = 0 to w, first terminal at x = 0."""
+def draw_core(drawing, kind, w, l, slots):
+    """Diffusion, gates, dummies and terminal contacts up to mcon, with the diffusion
+    from y = 0 to w and the first terminal at x = 0."""
     pitch = l + TERMINAL
     kinds = terminal_kinds(slots)
     xs = [index * pitch for index in range(len(kinds))]
-    row = Row(pitch=pitch, terminals=xs, kinds=kinds, order=gate_order(slots))
+    row = Row(pitch=pitch, w=w, terminals=xs, kinds=kinds, order=gate_order(slots))
     implant = "nsdm" if kind == "n" else "psdm"
-    half = TERMINAL // 2
 
     # diffusion and implant
-    x_left, x_right = xs[0] - half, xs[-1] + half
+    x_left, x_right = xs[0] - HALF, xs[-1] + HALF
     drawing.box("diff", x_left, 0, x_right, w)
     enclosure = tech.rule("nsd.5a")
     drawing.box(implant, x_left - enclosure, -enclosure, x_right + enclosure, w + enclosure)
 
-    # gates
+    # gates; the dummies are contacted through a poly head below the diffusion
     last = len(xs) - 1
     for index in range(1, len(xs)):
-        g0, g1 = xs[index - 1] + half, xs[index] - half
-        dummy = index in (1, last)
-        if dummy:
+        g0, g1 = xs[index - 1] + HALF, xs[index] - HALF
+        if index in (1, last):
             centre = (g0 + g1) // 2
             head = max(l, 270) // 2
             drawing.box("poly", g0, HEAD_POLY[1], g1, w + tech.rule("poly.8"))
@@ -92,13 +98,11 @@ def draw_row(drawing, kind, w, l, slots, devices):
             npc = LICON // 2 + tech.rule("licon.15")
             drawing.box("npc", centre - npc, HEAD_CUT_BOTTOM - tech.rule("licon.15"),
                         centre + npc, HEAD_CUT_TOP + tech.rule("licon.15"))
-            left, right = xs[index - 1], xs[index]
-            drawing.box("li", left - LICON // 2, HEAD_LI[0], right + LICON // 2, HEAD_LI[1])
+            drawing.box("li", xs[index - 1] - LICON // 2, HEAD_LI[0], xs[index] + LICON // 2, HEAD_LI[1])
         else:
             drawing.box("poly", g0, -tech.rule("poly.8"), g1, w + BAR_LOW)
 
     # terminal contacts
-    met1_half = COLUMN // 2
     for index, (x, terminal) in enumerate(zip(xs, kinds)):
         cuts = cut_column(drawing, "licon", LICON, tech.rule("licon.2"), x, 0, w, margin=60)
         low = cuts[0] - LICON // 2 - tech.rule("li.5")
@@ -107,56 +111,119 @@ def draw_row(drawing, kind, w, l, slots, devices):
             low = HEAD_LI[0]
         drawing.box("li", x - LICON // 2, low, x + LICON // 2, high)
         mcons = cut_column(drawing, "mcon", MCON, tech.rule("ct.2"), x, low, high)
-        top = mcons[-1] + MCON // 2 + tech.rule("m1.5")
-        bottom = mcons[0] - MCON // 2 - tech.rule("m1.5")
+        row.mcons.append((mcons[0] - MCON // 2 - tech.rule("m1.5"), mcons[-1] + MCON // 2 + tech.rule("m1.5")))
         if terminal == "S":
             row.source_x.append(x)
-            drawing.box("met1", x - met1_half, SOURCE_STRAP[0], x + met1_half, top)
         else:
-            device = terminal[1]
-            row.drain_x.setdefault(device, []).append(x)
-            strap = drain_strap(w, device)
-            drawing.box("met1", x - met1_half, bottom, x + met1_half, strap[1])
-            via(drawing, x, (strap[0] + strap[1]) // 2)
+            row.drain_x.setdefault(terminal[1], []).append(x)
+    return row
 
-    # source strap
-    drawing.box("met1", xs[0] - met1_half, SOURCE_STRAP[0], xs[-1] + met1_half, SOURCE_STRAP[1])
-    row.source_strap = (xs[0] - met1_half, SOURCE_STRAP[0], xs[-1] + met1_half, SOURCE_STRAP[1])
 
-    # gate bar on poly, contacted at every inner source position
+def column(drawing, x, y0, y1):
+    drawing.box("met1", x - COLUMN // 2, y0, x + COLUMN // 2, y1)
+
+
+def via(drawing, x, y):
+    drawing.box("via", x - VIA // 2, y - VIA // 2, x + VIA // 2, y + VIA // 2)
+
+
+def strap_at(centre):
+    return centre - STRAP // 2, centre + STRAP // 2
+
+
+def route_common_gate(drawing, row, devices):
+    """One gate bar over every real gate on met2 (G), drains up to a met2 strap per
+    device, sources down to a met1 strap."""
+    w, xs, kinds = row.w, row.terminals, row.kinds
+    last = len(xs) - 1
+
+    # source and drain columns
+    for index, (x, terminal) in enumerate(zip(xs, kinds)):
+        bottom, top = row.mcons[index]
+        if terminal == "S":
+            column(drawing, x, SOURCE_STRAP[0], top)
+        else:
+            low, high = strap_at(w + GATE_CUT + STRAP_PITCH * (terminal[1] + 1))
+            column(drawing, x, bottom, high)
+            via(drawing, x, (low + high) // 2)
+    row.source_strap = (xs[0] - COLUMN // 2, SOURCE_STRAP[0], xs[-1] + COLUMN // 2, SOURCE_STRAP[1])
+    drawing.box("met1", *row.source_strap)
+
+    # gate bar, contacted at every inner source position
     gate_x = [x for index, x in enumerate(xs) if kinds[index] == "S" and 0 < index < last]
     bar_left = gate_x[0] - LICON // 2 - tech.rule("licon.8")
     bar_right = gate_x[-1] + LICON // 2 + tech.rule("licon.8")
-    drawing.box("poly", min(bar_left, xs[1] + half), w + BAR_LOW,
-                max(bar_right, xs[last - 1] - half), w + BAR_HIGH)
+    drawing.box("poly", min(bar_left, xs[1] + HALF), w + BAR_LOW, max(bar_right, xs[last - 1] - HALF), w + BAR_HIGH)
     cut_low, cut_high = w + GATE_CUT - LICON // 2, w + GATE_CUT + LICON // 2
     npc = tech.rule("licon.15")
     drawing.box("npc", gate_x[0] - LICON // 2 - npc, cut_low - npc, gate_x[-1] + LICON // 2 + npc, cut_high + npc)
     drawing.box("li", gate_x[0] - LICON // 2, cut_low - tech.rule("li.5"),
                 gate_x[-1] + LICON // 2, cut_high + tech.rule("li.5"))
-    strap_low, strap_high = w + GATE_CUT - STRAP // 2, w + GATE_CUT + STRAP // 2
+    strap_low, strap_high = strap_at(w + GATE_CUT)
     for x in gate_x:
         drawing.box("licon", x - LICON // 2, cut_low, x + LICON // 2, cut_high)
         drawing.box("mcon", x - MCON // 2, cut_low, x + MCON // 2, cut_high)
-        drawing.box("met1", x - met1_half, strap_low, x + met1_half, strap_high)
+        column(drawing, x, strap_low, strap_high)
         via(drawing, x, w + GATE_CUT)
-    row.gate_strap = (gate_x[0] - met1_half, strap_low, gate_x[-1] + met1_half, strap_high)
-    drawing.box("met2", *row.gate_strap)
+    row.gate_straps[None] = (gate_x[0] - COLUMN // 2, strap_low, gate_x[-1] + COLUMN // 2, strap_high)
+    drawing.box("met2", *row.gate_straps[None])
 
-    # drain straps on met2, one per device
+    # drain straps
     for device in range(devices):
         columns = row.drain_x[device]
-        low, high = drain_strap(w, device)
-        row.drain_straps[device] = (columns[0] - met1_half, low, columns[-1] + met1_half, high)
+        low, high = strap_at(w + GATE_CUT + STRAP_PITCH * (device + 1))
+        row.drain_straps[device] = (columns[0] - COLUMN // 2, low, columns[-1] + COLUMN // 2, high)
         drawing.box("met2", *row.drain_straps[device])
 
-    return row
 
+def route_split_gate(drawing, row, gate_order, drain_order):
+    """Each gate pair joined by its own poly bar over its drain and strapped on met2 above
+    the row, one strap per device in gate_order; drains down to met2 straps in drain_order;
+    sources up to a met1 strap above the gate straps.
 
-def drain_strap(w, device):
-    centre = w + GATE_CUT + STRAP_PITCH * (device + 1)
-    return centre - STRAP // 2, centre + STRAP // 2
+    Every gate column and every drain column runs across all straps of its kind, so each
+    device sees the same wire length, crossings and via count."""
+    w, xs, kinds = row.w, row.terminals, row.kinds
+    left = xs[0] - COLUMN // 2
+    right = xs[-1] + COLUMN // 2
 
+    gate_centres = {device: w + GATE_CUT + STRAP_PITCH * (place + 1) for place, device in enumerate(gate_order)}
+    gate_top = max(gate_centres.values()) + STRAP // 2
+    drain_centres = {device: DRAIN_BELOW - STRAP_PITCH * place for place, device in enumerate(drain_order)}
+    drain_bottom = min(drain_centres.values()) - STRAP // 2
+    source_low = gate_top + tech.rule("m1.2")
+    row.source_strap = (left, source_low, right, source_low + 300)
+    drawing.box("met1", *row.source_strap)
 
-def via(drawing, x, y):
-    drawing.box("via", x - VIA // 2, y - VIA // 2, x + VIA // 2, y + VIA // 2)
+    cut_low, cut_high = w + GATE_CUT - LICON // 2, w + GATE_CUT + LICON // 2
+    for index, (x, terminal) in enumerate(zip(xs, kinds)):
+        bottom, top = row.mcons[index]
+        if terminal == "S":
+            column(drawing, x, bottom, row.source_strap[3])
+            continue
+        device = terminal[1]
+        row.gate_x.setdefault(device, []).append(x)
+
+        # drain down
+        column(drawing, x, drain_bottom, top)
+        via(drawing, x, drain_centres[device])
+
+        # gate pair bar over the drain, contacted at the drain position
+        g0, g1 = xs[index - 1] + HALF, xs[index + 1] - HALF
+        drawing.box("poly", g0, w + BAR_LOW, g1, w + BAR_HIGH)
+        drawing.box("licon", x - LICON // 2, cut_low, x + LICON // 2, cut_high)
+        drawing.box("li", x - LICON // 2, cut_low - tech.rule("li.5"), x + LICON // 2, cut_high + tech.rule("li.5"))
+        drawing.box("mcon", x - MCON // 2, cut_low, x + MCON // 2, cut_high)
+        column(drawing, x, w + GATE_CUT - STRAP // 2, gate_top)
+        via(drawing, x, gate_centres[device])
+
+    npc = tech.rule("licon.15")
+    contacts = [x for x, terminal in zip(xs, kinds) if terminal != "S"]
+    drawing.box("npc", contacts[0] - LICON // 2 - npc, cut_low - npc, contacts[-1] + LICON // 2 + npc, cut_high + npc)
+
+    for device, centre in gate_centres.items():
+        row.gate_straps[device] = (left, strap_at(centre)[0], right, strap_at(centre)[1])
+        drawing.box("met2", *row.gate_straps[device])
+    for device, centre in drain_centres.items():
+        row.drain_straps[device] = (left, strap_at(centre)[0], right, strap_at(centre)[1])
+        drawing.box("met2", *row.drain_straps[device])

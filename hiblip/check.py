@@ -1,0 +1,316 @@
+"""Dummy and guard ring check of drawn cells: python -m hiblip.check GDS [GDS ...]"""
+
+import json
+import re
+import sys
+from pathlib import Path
+
+import klayout.db as kdb
+
+from hiblip import tech
+
+ORDER = re.compile(r"[A-Zd]+")
+RING_KINDS = ("ptap", "nwell")
+KEYS = ("cell", "generator", "rows", "rings")
+
+# licon joins diffusion terminals, poly and tap to li1
+CONNECTIONS = [("sd", "licon"), ("poly", "licon"), ("tap", "licon"), ("licon", "li"), ("li", "mcon"),
+               ("mcon", "met1"), ("met1", "via"), ("via", "met2")]
+DRAWN = ("nwell", "diff", "tap", "poly", "licon", "li", "mcon", "met1", "via", "met2", "nsdm", "psdm")
+
+
+class CheckError(Exception):
+    """An input that cannot be checked at all."""
+
+    def __init__(self, path, message):
+        super().__init__(f"{path}: {message}")
+        self.path = path
+
+
+def read_description(path):
+    if not path.is_file():
+        raise CheckError(path, "row description not found")
+    try:
+        rows = json.loads(path.read_text())
+    except (UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise CheckError(path, f"row description is not valid JSON ({error})") from None
+    if not isinstance(rows, dict):
+        raise CheckError(path, "row description must be a JSON object")
+    missing = [key for key in KEYS if key not in rows]
+    if missing:
+        raise CheckError(path, f"row description lacks {', '.join(missing)}")
+    if not isinstance(rows["cell"], str) or not isinstance(rows["generator"], str):
+        raise CheckError(path, "cell and generator must be strings")
+    if not isinstance(rows["rows"], list) or not isinstance(rows["rings"], list):
+        raise CheckError(path, "rows and rings must be lists")
+
+    for index, row in enumerate(rows["rows"]):
+        if not isinstance(row, dict) or "device" not in row or "order" not in row:
+            raise CheckError(path, f"row {index} needs a device and an order")
+        if row["device"] not in tech.DEVICES:
+            raise CheckError(path, f"row {index}: device must be one of {', '.join(tech.DEVICES)}, "
+                             f"got {row['device']!r}")
+        if not isinstance(row["order"], str) or not ORDER.fullmatch(row["order"]):
+            raise CheckError(path, f"row {index}: order must be letters A-Z and d, got {row['order']!r}")
+    for index, ring in enumerate(rows["rings"]):
+        if not isinstance(ring, dict) or ring.get("kind") not in RING_KINDS:
+            raise CheckError(path, f"ring {index}: kind must be one of {', '.join(RING_KINDS)}")
+    return rows
+
+
+def read_layout(path, cell):
+    layout = kdb.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise CheckError(path, f"cannot read the GDS ({error})") from None
+    tops = layout.top_cells()
+    if len(tops) > 1:
+        tops = [top for top in tops if top.name == cell]
+    if len(tops) != 1:
+        raise CheckError(path, f"expected one top cell, found {len(layout.top_cells())}")
+    return layout, tops[0]
+
+
+def flat_layers(layout, top):
+    layers = {}
+    for name in DRAWN:
+        index = layout.find_layer(*tech.LAYERS[name])
+        region = kdb.Region() if index is None else kdb.Region(top.begin_shapes_rec(index))
+        layers[name] = region.merged()
+    return layers
+
+
+def inside_point(polygon):
+    """A point inside the polygon: the vertex mean of one of its convex pieces."""
+    piece = polygon.decompose_convex()[0]
+    points = list(piece.each_point())
+    return kdb.Point(round(sum(point.x for point in points) / len(points)),
+                     round(sum(point.y for point in points) / len(points)))
+
+
+class Nets:
+    """Connectivity of diffusion terminals, poly and tap up to met2."""
+
+    def __init__(self, top, dbu, layers):
+        self.extractor = kdb.LayoutToNetlist(top.name, dbu)
+        self.regions = dict(layers, sd=layers["diff"] - layers["poly"])
+        names = {name for pair in CONNECTIONS for name in pair}
+        for name in names:
+            self.extractor.register(self.regions[name], name)
+            self.extractor.connect(self.regions[name])
+        for first, second in CONNECTIONS:
+            self.extractor.connect(self.regions[first], self.regions[second])
+        self.extractor.extract_netlist()
+
+    def of(self, layer, polygon):
+        net = self.extractor.probe_net(self.regions[layer], inside_point(polygon))
+        return None if net is None else net.cluster_id
+
+
+class Row:
+    def __init__(self, island, gates, poly):
+        self.island = island
+        region = kdb.Region(island)
+        self.gates = sorted(gates.inside(region).each(), key=lambda gate: (gate.bbox().left, gate.bbox().bottom))
+        self.terminals = list((region - poly).merged().each())
+
+
+def holes(region):
+    """Every opening of the closed loops of a region, and the number of loops."""
+    openings = kdb.Region()
+    loops = 0
+    for polygon in region.each():
+        if polygon.holes():
+            loops += 1
+        for index in range(polygon.holes()):
+            openings.insert(kdb.Polygon(list(polygon.each_point_hole(index))))
+    return openings.merged(), loops
+
+
+class Cell:
+    def __init__(self, path):
+        self.path = Path(path)
+        if not self.path.is_file():
+            raise CheckError(self.path, "GDS not found")
+        self.description = read_description(self.path.with_suffix(".rows.json"))
+        layout, top = read_layout(self.path, self.description["cell"])
+        self.name = top.name
+        self.dbu = layout.dbu
+        self.layers = flat_layers(layout, top)
+        self.findings = []
+
+        layers = self.layers
+        if self.description["rows"]:
+            for name in ("diff", "poly"):
+                if layers[name].is_empty():
+                    raise CheckError(self.path, f"no {name} on {tech.LAYERS[name][0]}/{tech.LAYERS[name][1]}, "
+                                     f"but the description lists MOS rows")
+        self.gates = (layers["poly"] & layers["diff"]).merged()
+        if (not self.gates.is_empty() or self.description["rings"]) and layers["tap"].is_empty():
+            number, datatype = tech.LAYERS["tap"]
+            raise CheckError(self.path, f"no tap on {number}/{datatype}")
+
+        islands = [island for island in layers["diff"].each() if not self.gates.inside(kdb.Region(island)).is_empty()]
+        islands.sort(key=lambda island: (island.bbox().bottom, island.bbox().left))
+        self.rows = [Row(island, self.gates, layers["poly"]) for island in islands]
+        self.nets = Nets(top, self.dbu, layers)
+
+    def report(self, message):
+        self.findings.append(f"{self.name}: {message}")
+
+    def at(self, polygon):
+        centre = polygon.bbox().center()
+        return f"({centre.x * self.dbu:.3f}, {centre.y * self.dbu:.3f}) um"
+
+    def run(self):
+        self.cross_check()
+        for index, row in enumerate(self.rows):
+            for side in ("left", "right"):
+                problem = self.dummy_problem(row, side)
+                if problem:
+                    self.report(f"row {index}: missing dummy at the {side} end ({problem})")
+        self.guard_rings()
+        return self.findings
+
+    def cross_check(self):
+        described = self.description["rows"]
+        if self.description["cell"] != self.name:
+            self.report(f"description mismatch: it is for cell {self.description['cell']}")
+        if len(described) != len(self.rows):
+            self.report(f"description mismatch: {counted(len(described), 'MOS row')} described, "
+                        f"{len(self.rows)} in the layout")
+            return
+        for index, (entry, row) in enumerate(zip(described, self.rows)):
+            if len(entry["order"]) != len(row.gates):
+                self.report(f"row {index}: description mismatch: {counted(len(entry['order']), 'gate')} "
+                            f"described, {len(row.gates)} in the layout")
+            kinds = {self.kind(gate) for gate in row.gates}
+            if kinds != {tech.DEVICES[entry["device"]]["type"]}:
+                self.report(f"row {index}: description mismatch: {entry['device']} described")
+
+    def dummy_problem(self, row, side):
+        """Why the end gate of a row is no full dummy, or None if it is one."""
+        if len(row.gates) < 2:
+            return "the row has fewer than two gates"
+        end, neighbour = (row.gates[0], row.gates[1]) if side == "left" else (row.gates[-1], row.gates[-2])
+        box, other = end.bbox(), neighbour.bbox()
+        if box.width() != other.width():
+            return f"its L of {box.width() * self.dbu:g} um differs from the next gate"
+
+        island = row.island.bbox()
+        column = kdb.Region(row.island) & kdb.Region(kdb.Box(box.left, island.bottom, box.right, island.top))
+        if not (column - kdb.Region(end)).is_empty():
+            return "its poly does not cross the full diffusion"
+        if box.height() != other.height():
+            return f"its W of {box.height() * self.dbu:g} um differs from the next gate"
+
+        poly = self.layers["poly"].interacting(kdb.Region(end))
+        if self.gates.inside(poly).count() > 1:
+            return "its poly also carries other gates"
+
+        gate = kdb.Region(end)
+        touching = [terminal for terminal in row.terminals if not kdb.Region(terminal).interacting(gate).is_empty()]
+        centre = box.center().x
+        left = [terminal for terminal in touching if terminal.bbox().center().x < centre]
+        right = [terminal for terminal in touching if terminal.bbox().center().x > centre]
+        if not left or not right:
+            return "no diffusion terminal beyond it"
+
+        net = self.nets.of("poly", end)
+        terminals = {self.nets.of("sd", terminal) for terminal in left + right}
+        if net is None or terminals != {net}:
+            return "its gate, source and drain are not on one net"
+        if net in {self.nets.of("poly", inner) for inner in row.gates[1:-1]}:
+            return "it is tied to a gate net"
+        counts = {}
+        for terminal in row.terminals:
+            terminal_net = self.nets.of("sd", terminal)
+            counts[terminal_net] = counts.get(terminal_net, 0) + 1
+        if counts[net] < max(counts.values()):
+            return "it is not tied to the source net of the row"
+        return None
+
+    def kind(self, gate):
+        region = kdb.Region(gate)
+        n = (region - self.layers["nsdm"]).is_empty()
+        p = (region - self.layers["psdm"]).is_empty()
+        if n != p:
+            return "n" if n else "p"
+        return None
+
+    def guard_rings(self):
+        layers = self.layers
+        taps = {
+            "n": (layers["tap"] & layers["psdm"]) - layers["nwell"],
+            "p": (layers["tap"] & layers["nsdm"]) & layers["nwell"],
+        }
+        openings = {}
+        loops = {}
+        for kind, tap in taps.items():
+            openings[kind], loops[kind] = holes(tap.merged())
+
+        for row in self.rows:
+            for gate in row.gates:
+                kind = self.kind(gate)
+                region = kdb.Region(gate)
+                if kind is None:
+                    self.report(f"the gate at {self.at(gate)} is under neither nsdm nor psdm alone")
+                    continue
+                name = "NMOS" if kind == "n" else "PMOS"
+                inside = (region - layers["nwell"]).is_empty()
+                outside = (region & layers["nwell"]).is_empty()
+                if kind == "n" and not outside:
+                    self.report(f"the NMOS gate at {self.at(gate)} lies in n-well")
+                if kind == "p" and not inside:
+                    self.report(f"the PMOS gate at {self.at(gate)} is not inside n-well")
+                if not (region - openings[kind]).is_empty():
+                    ring = "p-tap" if kind == "n" else "n-tap"
+                    self.report(f"missing guard ring: the {name} gate at {self.at(gate)} is not enclosed "
+                                f"by a closed {ring} ring")
+
+        for kind, tap in (("ptap", "n"), ("nwell", "p")):
+            described = sum(1 for ring in self.description["rings"] if ring["kind"] == kind)
+            if loops[tap] < described:
+                self.report(f"missing guard ring: {counted(described, kind + ' ring')} described, "
+                            f"{loops[tap]} closed in the layout")
+
+
+def counted(number, noun):
+    return f"{number} {noun}{'' if number == 1 else 's'}"
+
+
+def inspect(path):
+    """The cell name and the findings of one GDS."""
+    cell = Cell(path)
+    return cell.name, cell.run()
+
+
+def check(gds_path):
+    return inspect(gds_path)[1]
+
+
+def main(argv):
+    if not argv:
+        print("usage: python -m hiblip.check GDS [GDS ...]", file=sys.stderr)
+        return 2
+    status = 0
+    for path in argv:
+        try:
+            name, findings = inspect(path)
+        except CheckError as error:
+            print(f"error: {error}", file=sys.stderr)
+            status = 2
+            continue
+        for finding in findings:
+            print(finding)
+        if findings:
+            print(f"{name}: {counted(len(findings), 'finding')}")
+            status = max(status, 1)
+        else:
+            print(f"{name}: clean")
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
