@@ -2,7 +2,7 @@ PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 BUILD := build
 SWEEP := cells/sweep.toml
 
-.PHONY: all cells bench signoff test clean
+.PHONY: all cells bench layout-check signoff test clean
 
 all: cells
 
@@ -13,6 +13,10 @@ cells:
 bench:
 	$(PYTHON) -m hiblip.benches $(SWEEP) benches
 
+# only the cells of the sweep, not what an earlier build left
+layout-check: cells
+	$(PYTHON) -m hiblip.check $$(sed 's|.*|$(BUILD)/gds/&.gds|' $(BUILD)/cells.txt)
+
 # signoff prints its verdict last; the wall time follows it
 SIGNOFF_RUN = start=$$(date +%s); status=0; signoff run signoff/primitives.toml || status=$$?; \
 	echo "wall time of signoff run signoff/primitives.toml: $$(( $$(date +%s) - start )) s"; exit $$status
@@ -22,6 +26,7 @@ signoff: cells
 
 test: cells
 	$(PYTHON) -m pytest -q tests
+	$(MAKE) --no-print-directory layout-check
 	@$(SIGNOFF_RUN)
 
 clean:

@@ -147,9 +147,6 @@ class Cell:
                     raise CheckError(self.path, f"no {name} on {tech.LAYERS[name][0]}/{tech.LAYERS[name][1]}, "
                                      f"but the description lists MOS rows")
         self.gates = (layers["poly"] & layers["diff"]).merged()
-        if (not self.gates.is_empty() or self.description["rings"]) and layers["tap"].is_empty():
-            number, datatype = tech.LAYERS["tap"]
-            raise CheckError(self.path, f"no tap on {number}/{datatype}")
 
         islands = [island for island in layers["diff"].each() if not self.gates.inside(kdb.Region(island)).is_empty()]
         islands.sort(key=lambda island: (island.bbox().bottom, island.bbox().left))

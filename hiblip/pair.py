@@ -56,7 +56,7 @@ def diff_pair(device, w, l, fingers=4, pattern="ABBA", kit=tech.KIT, ring=DEFAUL
         # column meets a drain column of the other row, and shares its drain straps
         bottom = Drawing(f"{name}_bottom", drawing.layout)
         bottom_row = draw_core(bottom, kind, drawn_w, l_nm, row_slots(pairs, B))
-        route_split_gate(bottom, bottom_row, [A, B], [B, A])
+        route_split_gate(bottom, bottom_row, [B, A], [B, A])
         near = top_row.drain_straps[A]
         offset_y = near[3] + bottom_row.drain_straps[A][1]
         shift = top_row.pitch

@@ -4,13 +4,15 @@ import pytest
 
 from conftest import ROOT
 from hiblip import mirror, ptap_ring
-from hiblip.benches import mirror_block, mirror_deck, reference
+from hiblip.pair import diff_pair
+from hiblip.benches import cascode_block, decks, mirror_block, pair_block, pair_deck, pair_reference, reference
 from hiblip.sim import SimulationError, header, parse, run, with_header
 
 
-def test_committed_deck_is_current(built):
+def test_committed_decks_are_current(built):
     _, cells = built
-    assert (ROOT / "benches/mirror.sp").read_text() == mirror_deck(cells)
+    for name, text in decks(cells).items():
+        assert (ROOT / "benches" / name).read_text() == text, name
 
 
 def test_signoff_lists_exactly_the_sweep(built):
@@ -52,6 +54,8 @@ def test_parse_rejects_missing_and_garbled_figures():
 
 def simulate(cells, outdir, folder, offset, names):
     netlists = [outdir / "spice" / f"{cell.name}.spice" for cell in cells]
+    from hiblip.benches import mirror_deck
+
     deck = with_header(mirror_deck(cells, offset=offset), header(netlists=netlists))
     return run(deck, folder, names)
 
@@ -104,3 +108,62 @@ def test_printed_error_against_a_second_simulation(built, tmp_path):
     assert dev > 0
     assert dev == pytest.approx(by_hand, rel=0.3)
     assert raised["ratio_err_pct"][0] == pytest.approx(abs(dev))
+
+
+def test_pair_reference_prefers_the_largest_nmos_in_either_order():
+    small = diff_pair("nfet_01v8", 1, 0.5, 4)
+    large = diff_pair("nfet_01v8", 2, 1, 4)
+    pmos = diff_pair("pfet_01v8", 4, 4, 4)
+    assert pair_reference([small, large, pmos]) is large
+    assert pair_reference([pmos, large, small]) is large
+    with pytest.raises(SystemExit):
+        pair_reference([])
+
+
+def small_deck(title, head, lines, control):
+    return "\n".join([title, head, "VDD vdd 0 {vdd}", "Vvid vid 0 0"] + lines + [".control"] + control
+                      + [".endc", ".end"]) + "\n"
+
+
+@pytest.mark.parametrize("device", ["nfet_01v8", "pfet_01v8"])
+def test_pair_bench_reads_a_planted_offset(built, tmp_path, device):
+    outdir, cells = built
+    cell = next(cell for cell in cells if cell.rows.get("generator") == "diff_pair" and cell.rows["device"] == device)
+    lines, control = pair_block(0, cell)
+    # 2 mV more on GA must read as an offset of -2 mV, the input that balances it
+    lines = [line.replace("Ep0_ga p0_ga p0_cm", "Ep0_ga p0_ga p0_x") for line in lines] + ["Vp0_x p0_x p0_cm 2m"]
+    head = header(netlists=[outdir / "spice" / f"{cell.name}.spice"])
+    control = ["dc Vvid -1m 1m 1m"] + control + ['let p0_gm = p0_slope / p0_mean[1]', 'echo "gm_over_id = $&p0_gm"']
+    figures = run(small_deck("pair with a planted offset", head, lines, control), tmp_path / device,
+                  ["offset_mv_p0", "imbalance_pct", "gm_over_id"])
+    assert figures["offset_mv_p0"][0] == pytest.approx(-2.0, abs=0.05)
+    by_hand = 100 * abs(figures["gm_over_id"][0]) * 2e-3
+    assert figures["imbalance_pct"][0] == pytest.approx(by_hand, rel=0.05)
+
+
+def test_cascode_rout_against_gm_and_gds(built, tmp_path):
+    outdir, cells = built
+    cell = next(cell for cell in cells if cell.rows.get("generator") == "cascode")
+    model = "msky130_fd_pr__nfet_01v8" if cell.rows["device"] == "nfet_01v8" else "msky130_fd_pr__pfet_01v8"
+    fingers = {"l": [], "u": []}
+    for line in cell.spice.splitlines():
+        if line.startswith(("XL_", "XU_")):
+            fingers[line[1].lower()].append(line.split()[0].lower())
+
+    def total(part, parameter):
+        return " + ".join(f"@m.xc0.{name}.{model}[{parameter}]" for name in fingers[part])
+
+    control = ["op",
+               f"let gm_upper = {total('u', 'gm')} + {total('u', 'gmbs')}",
+               f"let gds_upper = {total('u', 'gds')}",
+               f"let gds_lower = {total('l', 'gds')}",
+               "let by_hand = (gm_upper / gds_upper / gds_lower + 1 / gds_upper + 1 / gds_lower) / 1e6",
+               'echo "by_hand_mohm = $&by_hand"',
+               "ac lin 1 1 1",
+               "let rout = 1e-6 / abs(i(Vc0_sense))",
+               'echo "rout_mohm = $&rout"']
+    head = header(netlists=[outdir / "spice" / f"{cell.name}.spice"])
+    figures = run(small_deck("cascode against gm ro ro", head, cascode_block(0, cell), control), tmp_path,
+                  ["rout_mohm", "by_hand_mohm"])
+    assert figures["rout_mohm"][0] > 100
+    assert figures["rout_mohm"][0] == pytest.approx(figures["by_hand_mohm"][0], rel=0.25)

@@ -1,0 +1,229 @@
+"""Small clean and faulty layouts for the layout check, written into a folder that the test gives."""
+
+import json
+import random
+from pathlib import Path
+
+import klayout.db as kdb
+
+from hiblip import mirror, nwell_ring, ptap_ring, tech
+from hiblip.draw import Drawing
+
+NMOS = dict(device="nfet_01v8", ratio=[1, 1], w=1, l=0.5, fingers=2)
+PMOS = dict(NMOS, device="pfet_01v8")
+
+
+def write(drawing, rows, folder, name):
+    """Write NAME.gds and NAME.rows.json into the folder, with the top cell renamed to NAME."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    drawing.cell.name = name
+    drawing.write(folder / f"{name}.gds")
+    (folder / f"{name}.rows.json").write_text(json.dumps(dict(rows, cell=name), indent=1) + "\n")
+    return folder / f"{name}.gds"
+
+
+def shapes(drawing, layer):
+    return kdb.Region(drawing.cell.shapes(drawing.layer(layer))).merged()
+
+
+def replace(drawing, layer, region):
+    drawing.cell.shapes(drawing.layer(layer)).clear()
+    drawing.region(layer, region)
+
+
+def rows_of(drawing):
+    """Diffusion islands bottom to top, each with its gates left to right."""
+    diff = shapes(drawing, "diff")
+    gates = (diff & shapes(drawing, "poly")).merged()
+    islands = sorted(diff.each(), key=lambda island: (island.bbox().bottom, island.bbox().left))
+    return [(island, sorted(gates.inside(kdb.Region(island)).each(), key=lambda gate: gate.bbox().left))
+            for island in islands]
+
+
+def drop_dummy(drawing, rows, row_index, side, how="removed"):
+    """Remove the end dummy of a row with its head, join it to the next gate so that it
+    becomes a real gate, or only take the contact off its head so that it floats; returns
+    the row description with the order to match."""
+    island, gates = rows_of(drawing)[row_index]
+    end, neighbour = (gates[0], gates[1]) if side == "left" else (gates[-1], gates[-2])
+    poly = shapes(drawing, "poly")
+    dummy = poly.interacting(kdb.Region(end))
+    replace(drawing, "licon", shapes(drawing, "licon") - shapes(drawing, "licon").interacting(dummy))
+
+    order = rows["rows"][row_index]["order"]
+    if how == "floating":
+        return rows
+    if how == "removed":
+        replace(drawing, "poly", poly - dummy)
+        replace(drawing, "npc", shapes(drawing, "npc") - shapes(drawing, "npc").interacting(dummy))
+        order = order[1:] if side == "left" else order[:-1]
+    else:
+        # a poly bridge just beyond the diffusion, from the dummy's end cap to the next gate
+        top = island.bbox().top
+        x0, x1 = sorted((end.bbox().center().x, neighbour.bbox().center().x))
+        drawing.box("poly", x0, top + 20, x1, top + tech.rule("poly.8"))
+        replace(drawing, "poly", shapes(drawing, "poly"))
+        order = ("A" + order[1:]) if side == "left" else (order[:-1] + "A")
+    entries = [dict(entry) for entry in rows["rows"]]
+    entries[row_index]["order"] = order
+    return dict(rows, rows=entries)
+
+
+def clean(folder, parameters=NMOS):
+    cell = mirror(**parameters)
+    return write(cell.drawing, cell.rows, folder, f"{cell.name}_clean")
+
+
+def clean_ring(folder):
+    cell = nwell_ring(2, 3)
+    return write(cell.drawing, cell.rows, folder, f"{cell.name}_clean")
+
+
+def ring_gap(folder, parameters=NMOS):
+    """A cut of one grid step through the right side of the ring's tap."""
+    cell = mirror(**parameters)
+    inner, outer = cell.rows["rings"][0]["inner"], cell.rows["rings"][0]["outer"]
+    middle = (inner[1] + inner[3]) // 2
+    cut = kdb.Region(kdb.Box(inner[2] - 10, middle, outer[2] + 10, middle + tech.GRID))
+    replace(cell.drawing, "tap", shapes(cell.drawing, "tap") - cut)
+    return write(cell.drawing, cell.rows, folder, f"{cell.name}_gap")
+
+
+def standalone_ring_gap(folder):
+    """A cut of one grid step through the top side of a ring that stands alone."""
+    cell = nwell_ring(2, 3)
+    inner, outer = cell.rows["rings"][0]["inner"], cell.rows["rings"][0]["outer"]
+    middle = (inner[0] + inner[2]) // 2
+    cut = kdb.Region(kdb.Box(middle, inner[3] - 10, middle + tech.GRID, outer[3] + 10))
+    replace(cell.drawing, "tap", shapes(cell.drawing, "tap") - cut)
+    return write(cell.drawing, cell.rows, folder, f"{cell.name}_gap")
+
+
+def swapped_ring_implant(folder, parameters=NMOS):
+    """The ring keeps its closed loop but takes the implant of the other tap type."""
+    cell = mirror(**parameters)
+    ring, other = ("psdm", "nsdm") if parameters["device"] == "nfet_01v8" else ("nsdm", "psdm")
+    implant = shapes(cell.drawing, ring)
+    moved = implant.interacting(shapes(cell.drawing, "tap"))
+    replace(cell.drawing, ring, implant - moved)
+    replace(cell.drawing, other, shapes(cell.drawing, other) + moved)
+    return write(cell.drawing, cell.rows, folder, f"{cell.name}_swapped")
+
+
+def without_inner_ring(cell, implant, kind):
+    """Strip the inner ring of a ring-around cell, so that only the outer ring of the other
+    tap type is left around the row."""
+    tap = shapes(cell.drawing, "tap")
+    inner = tap.interacting(shapes(cell.drawing, implant))
+    replace(cell.drawing, "tap", tap - inner)
+    replace(cell.drawing, implant, shapes(cell.drawing, implant) - shapes(cell.drawing, implant).interacting(inner))
+    return dict(cell.rows, rings=[ring for ring in cell.rows["rings"] if ring["kind"] != kind])
+
+
+def nmos_in_ntap_ring(folder):
+    """An NMOS row outside n-well, closed in by an n-tap ring whose well follows the ring."""
+    cell = nwell_ring(around=mirror(**NMOS))
+    rows = without_inner_ring(cell, "psdm", "ptap")
+    return write(cell.drawing, rows, folder, "nmos_in_ntap_ring")
+
+
+def pmos_in_ptap_ring(folder):
+    """A PMOS row in its n-well, closed in by a p-tap ring only."""
+    cell = ptap_ring(around=mirror(**PMOS))
+    rows = without_inner_ring(cell, "nsdm", "nwell")
+    return write(cell.drawing, rows, folder, "pmos_in_ptap_ring")
+
+
+def one_dummy(folder, side, how="removed", parameters=NMOS):
+    cell = mirror(**parameters)
+    rows = drop_dummy(cell.drawing, cell.rows, 0, side, how)
+    return write(cell.drawing, rows, folder, f"{cell.name}_{how}_{side}")
+
+
+def two_rows(folder, lacking=None, side="right", parameters=NMOS):
+    """Two mirrors stacked, each in its own ring; row `lacking` (0 is the lower) loses a dummy."""
+    cell = mirror(**parameters)
+    source = cell.layout
+    drawing = Drawing("two_rows")
+    pitch = cell.drawing.bbox().height() + 1000
+    for index in source.layer_indexes():
+        info = source.get_info(index)
+        region = kdb.Region(cell.cell.shapes(index))
+        if region.is_empty():
+            continue
+        target = drawing.cell.shapes(drawing.layout.layer(info))
+        target.insert(region)
+        target.insert(region.moved(0, pitch))
+
+    entries = cell.rows["rows"] * 2
+    rows = {"generator": "case", "rows": entries, "rings": cell.rows["rings"] * 2}
+    name = "two_rows" if lacking is None else f"two_rows_{lacking}_{side}"
+    if lacking is not None:
+        rows = drop_dummy(drawing, rows, lacking, side)
+    return write(drawing, rows, folder, name)
+
+
+def nested(folder, faulty=False):
+    """A mirror placed as an instance, moved off the origin, under a top cell of its own."""
+    cell = mirror(**NMOS)
+    rows = cell.rows
+    if faulty:
+        rows = drop_dummy(cell.drawing, rows, 0, "left")
+    name = "nested_faulty" if faulty else "nested"
+    top = cell.layout.create_cell(name)
+    top.insert(kdb.CellInstArray(cell.cell.cell_index(), kdb.Trans(kdb.Trans.R180, 3000, -2000)))
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    cell.layout.write(str(folder / f"{name}.gds"))
+    (folder / f"{name}.rows.json").write_text(json.dumps(dict(rows, cell=name), indent=1) + "\n")
+    return folder / f"{name}.gds"
+
+
+def without(folder, layer):
+    """A clean mirror with every shape of one layer taken away."""
+    cell = mirror(**NMOS)
+    cell.drawing.cell.shapes(cell.drawing.layer(layer)).clear()
+    return write(cell.drawing, cell.rows, folder, f"{cell.name}_no_{layer}")
+
+
+def truncated(folder):
+    """A clean mirror whose GDS stream is cut off halfway."""
+    path = clean(folder)
+    data = path.read_bytes()
+    path.write_bytes(data[:len(data) // 2])
+    return path
+
+
+def garbled(folder, text):
+    """A clean layout with the given text as its row description."""
+    path = clean(folder)
+    path.with_suffix(".rows.json").write_text(text)
+    return path
+
+
+def described(folder, change):
+    """A clean layout whose row description is edited by change."""
+    path = clean(folder)
+    description = path.with_suffix(".rows.json")
+    rows = json.loads(description.read_text())
+    change(rows)
+    description.write_text(json.dumps(rows))
+    return path
+
+
+def noise(folder):
+    """Random bytes in place of a GDS, with a valid row description beside them."""
+    path = Path(folder) / "noise.gds"
+    path.write_bytes(random.Random(0).randbytes(4096))
+    path.with_suffix(".rows.json").write_text(json.dumps({"cell": "noise", "generator": "case",
+                                                          "rows": [], "rings": []}))
+    return path
+
+
+def metal_only(folder):
+    """A layout of met1 alone with a description that lists a MOS row."""
+    drawing = Drawing("metal_only")
+    drawing.box("met1", 0, 0, 1000, 1000)
+    rows = {"generator": "case", "rows": [{"device": "nfet_01v8", "order": "dAAd"}], "rings": []}
+    return write(drawing, rows, folder, "metal_only")
