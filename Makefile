@@ -2,7 +2,7 @@ PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 BUILD := build
 SWEEP := cells/sweep.toml
 
-.PHONY: all cells bench layout-check signoff test clean
+.PHONY: all cells bench bench-speed docs sweep sweep-cases layout-check signoff test clean
 
 all: cells
 
@@ -12,6 +12,24 @@ cells:
 # the bench decks are generated from the sweep and committed
 bench:
 	$(PYTHON) -m hiblip.benches $(SWEEP) benches
+
+# a benchmark only, nothing gates on its times
+bench-speed:
+	$(PYTHON) -m hiblip.speed $(SWEEP) $(BUILD)/speed
+
+# pictures for doc/primitives.rst, committed
+docs: cells
+	$(PYTHON) -m hiblip.pictures $(BUILD) doc/pictures
+
+# a score of random legal sizes, not a gate, so CI does not run it
+SEED ?= 1
+COUNT ?= 5
+sweep:
+	$(PYTHON) -m hiblip.sweep --seed $(SEED) --count $(COUNT) --out $(BUILD)/sweep_$(SEED)
+
+# sizes that once failed, judged again by DRC and LVS
+sweep-cases:
+	$(PYTHON) -m hiblip.sweep --cases tests/cases/sweep --out $(BUILD)/sweep_cases
 
 # only the cells of the sweep, not what an earlier build left
 layout-check: cells
@@ -27,6 +45,7 @@ signoff: cells
 test: cells
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) --no-print-directory layout-check
+	$(MAKE) --no-print-directory sweep-cases
 	@$(SIGNOFF_RUN)
 
 clean:

@@ -5,11 +5,13 @@ import tomllib
 from pathlib import Path
 
 from hiblip.cascode import cascode
+from hiblip.mim import mim_array
 from hiblip.mirror import mirror
 from hiblip.pair import diff_pair
 from hiblip.rings import nwell_ring, ptap_ring
 
-GENERATORS = {"mirror": mirror, "diff_pair": diff_pair, "cascode": cascode, "ptap_ring": ptap_ring, "nwell_ring": nwell_ring}
+GENERATORS = {"mirror": mirror, "diff_pair": diff_pair, "cascode": cascode, "ptap_ring": ptap_ring, "nwell_ring": nwell_ring,
+              "mim_array": mim_array}
 
 
 def load(path):

@@ -90,8 +90,9 @@ def draw_core(drawing, kind, w, l, slots):
     for index in range(1, len(xs)):
         g0, g1 = xs[index - 1] + HALF, xs[index] - HALF
         if index in (1, last):
-            centre = (g0 + g1) // 2
-            head = max(l, 270) // 2
+            # an L of an odd number of grid steps puts the gate centre between grid points
+            centre = (g0 + g1) // 2 // tech.GRID * tech.GRID
+            head = -(-max(l, 270) // (2 * tech.GRID)) * tech.GRID
             drawing.box("poly", g0, HEAD_POLY[1], g1, w + tech.rule("poly.8"))
             drawing.box("poly", centre - head, HEAD_POLY[0], centre + head, HEAD_POLY[1])
             drawing.box("licon", centre - LICON // 2, HEAD_CUT_BOTTOM, centre + LICON // 2, HEAD_CUT_TOP)

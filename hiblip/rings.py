@@ -38,7 +38,7 @@ def draw_ring(drawing, kind, inner, width=DEFAULT_WIDTH, filled=True):
     drawing.region(implant, tap.sized(tech.rule("nsd.5a")))
 
     # cuts along the centre line; corners are kept clear of the side columns
-    centre = width // 2
+    centre = width // 2 // tech.GRID * tech.GRID
     cx0, cy0, cx1, cy1 = x0 - centre, y0 - centre, x1 + centre, y1 + centre
     # corner cuts keep li.5 along the row, which also leaves licon.7 in the tap
     end = tech.rule("li.5")
@@ -74,6 +74,17 @@ def ring_around(drawing, kind, box, clearance=CLEARANCE, width=DEFAULT_WIDTH):
     return draw_ring(drawing, kind, (x0 - clearance, y0 - clearance, x1 + clearance, y1 + clearance), width)
 
 
+def check_pairing(kind, around):
+    """A p-tap ring goes around PMOS cells and an n-well ring around NMOS cells only."""
+    devices = {row.get("device") for row in around.rows.get("rows", [])}
+    if kind == "ptap" and "nfet_01v8" in devices:
+        raise ParameterError("around", f"{around.name} holds NMOS devices, whose own p-tap ring already ties the "
+                             "substrate to their source; a second p-tap ring would short RING to it")
+    if kind == "nwell" and "pfet_01v8" in devices:
+        raise ParameterError("around", f"{around.name} holds PMOS devices in their own n-well, which an n-well "
+                             "ring around them would meet closer than the n-well spacing (nwell.2a)")
+
+
 def standalone(kind, width_um, height_um, ring_um, around, filled):
     ring = tech.to_nm(ring_um, "ring")
     if around is not None and width_um is None:
@@ -90,6 +101,7 @@ def standalone(kind, width_um, height_um, ring_um, around, filled):
 
     inside = None
     if around is not None:
+        check_pairing(kind, around)
         inside = around.drawing.bbox()
         for name, value, need in (("width", width, inside.width()), ("height", height, inside.height())):
             need += 2 * CLEARANCE
@@ -137,9 +149,11 @@ def resolve(around):
         return around
     if not isinstance(around, dict) or len(around) != 1:
         raise ParameterError("around", f"a generated cell or a table of one generator expected, got {around!r}")
+    from hiblip.cascode import cascode
     from hiblip.mirror import mirror
+    from hiblip.pair import diff_pair
 
-    generators = {"mirror": mirror}
+    generators = {"mirror": mirror, "diff_pair": diff_pair, "cascode": cascode}
     (kind, parameters), = around.items()
     if kind not in generators:
         raise ParameterError("around", f"one of {', '.join(generators)} expected, got {kind!r}")

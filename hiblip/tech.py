@@ -25,6 +25,16 @@ LAYERS = {
     "via": (68, 44),
     "met2": (69, 20),
     "met2_label": (69, 5),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "met3_label": (70, 5),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "met4_label": (71, 5),
+    "via4": (71, 44),
+    "met5": (72, 20),
+    "met5_label": (72, 5),
+    "capm": (89, 44),
     "npc": (95, 20),
     "nsdm": (93, 44),
     "psdm": (94, 20),
@@ -76,6 +86,25 @@ RULES = {
     "m2.2": 140,          # met2 spacing
     "m2.4": 55,           # met2 enclosure of via
     "m2.5": 85,           # met2 enclosure of via in one direction
+    "m3.1": 300,          # met3 width
+    "m3.2": 300,          # met3 spacing
+    "via3.1": 200,        # via3 size
+    "via3.2": 200,        # via3 spacing
+    "via3.4": 60,         # met3 enclosure of via3
+    "m4.1": 300,          # met4 width
+    "m4.2": 300,          # met4 spacing
+    "m4.3": 65,           # met4 enclosure of via3
+    "via4.1": 800,        # via4 size
+    "via4.2": 800,        # via4 spacing
+    "via4.4": 190,        # met4 enclosure of via4
+    "m5.1": 1600,         # met5 width
+    "m5.2": 1600,         # met5 spacing
+    "m5.3": 310,          # met5 enclosure of via4
+    "capm.1": 1000,       # capm width
+    "capm.2a": 840,       # capm spacing
+    "capm.3": 140,        # met3 enclosure of capm
+    "capm.4": 140,        # capm enclosure of via3
+    "capm.5": 140,        # capm spacing to via3 off the capacitor
     "nsd.1": 380,         # implant width (psd.1 alike)
     "nsd.5a": 125,        # implant enclosure of diffusion and tap (psd.5a alike)
     "npc.1": 270,         # npc width

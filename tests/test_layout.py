@@ -7,7 +7,7 @@ import pytest
 from hiblip import mirror, nwell_ring, tech
 from hiblip.mirror import interleave, symmetric
 
-METAL_LABELS = {tech.LAYERS["met1_label"], tech.LAYERS["met2_label"]}
+METAL_LABELS = {tech.LAYERS[f"met{level}_label"] for level in range(1, 6)}
 
 
 def labels(path):

@@ -94,7 +94,13 @@ def test_ring_smaller_than_what_it_encloses():
     assert nwell_ring(width, height, around=inner).name
     message = raises("width", nwell_ring, width - 0.005, height, around=mirror(**NMOS))
     assert "smaller than the enclosed cell" in message
-    raises("height", ptap_ring, width, height - 0.005, around=mirror(**NMOS))
+    raises("height", nwell_ring, width, height - 0.005, around=mirror(**NMOS))
+    pmos = mirror(**dict(NMOS, device="pfet_01v8"))
+    box = pmos.drawing.bbox()
+    width, height = (box.width() + 1000) / 1000, (box.height() + 1000) / 1000
+    assert ptap_ring(width, height, around=pmos).name
+    raises("width", ptap_ring, width - 0.005, height, around=pmos)
+    raises("height", ptap_ring, width, height - 0.005, around=pmos)
     raises("around", ptap_ring, width, height, around={"nokit_generator": {}})
 
 
@@ -119,3 +125,27 @@ def test_garbled_or_missing_sweep(tmp_path):
     with pytest.raises(SystemExit):
         build_main([str(sweep), str(tmp_path / "out")])
     assert not (tmp_path / "out").exists()
+
+
+def test_ring_type_must_suit_the_cell_inside():
+    pmos = dict(NMOS, device="pfet_01v8")
+    assert ptap_ring(around={"mirror": pmos}).name.endswith("_ptap")
+    assert nwell_ring(around={"mirror": NMOS}).name.endswith("_nwell")
+    assert "short RING" in raises("around", ptap_ring, around={"mirror": NMOS})
+    assert "nwell.2a" in raises("around", nwell_ring, around={"mirror": pmos})
+    raises("around", ptap_ring, around={"cascode": dict(device="nfet_01v8", w_lower=1, l_lower=1, fingers_lower=1,
+                                                       w_upper=1, l_upper=1, fingers_upper=1)})
+
+
+def test_odd_grid_lengths_stay_on_the_grid():
+    # sizes of an odd number of 5 nm steps once put gate heads and ring cuts between grid points
+    import klayout.db as kdb
+
+    cells = [mirror(**dict(NMOS, l=0.325)), ptap_ring(around={"mirror": dict(NMOS, device="pfet_01v8")}, ring=0.865)]
+    for cell in cells:
+        for index in cell.layout.layer_indexes():
+            for shape in cell.cell.shapes(index).each():
+                if shape.is_text():
+                    continue
+                for point in shape.polygon.each_point_hull():
+                    assert point.x % 5 == 0 and point.y % 5 == 0, (cell.name, point)
