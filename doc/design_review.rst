@@ -122,9 +122,11 @@ CDTA, and filter applications" (Section 3).
        which is under 9 s per run if they run one after another.
      - The three sign-off configurations run side by side, and one run of
        each bench is timed in the issue that adds it.
-     - Not written yet. The run time CI prints once all three
-       configurations run, and the timing of each bench as it is added,
-       starting with the mirror bench.
+     - Open until all three configurations run. The bench timings so far:
+       one ngspice run of each primitives bench at ff_hot_high on the
+       extracted netlists of commit 0b16d04 took 0.97 s (mirror), 0.51 s
+       (pair), 0.79 s (cascode) and 0.23 s (mim), and the whole
+       ``signoff run signoff/primitives.toml`` took 11 s in ``make test``.
    * - DR11 ``fold_headroom``
      - high
      - A fold diode at gm/ID 8 to 12 and L of 1.5 to 4 um sits at 0.26 to

@@ -160,6 +160,59 @@ on each other. The source strap of the upper row lies on the drain strap of the
 lower row, which forms the inner node. Ports are D, G_UPPER, G_LOWER, S and B,
 with B on the ring as for the pair.
 
+MIM capacitor array
+-------------------
+
+.. code-block:: python
+
+   from hiblip.mim import mim_array
+
+   biquad = mim_array(unit=12.35, rows=4, columns=8, assignment=["ABBAABBA"] * 4)
+   ratio = mim_array(unit=10, rows=2, columns=6, assignment=["BABBAB"] * 2)
+
+The array places square cap_mim_m3_1 units of ``unit`` um on a grid of
+``rows`` by ``columns`` and assigns each unit to a capacitor by letter, one
+string a row. Capacitor A is port TOP_0, B is TOP_1 and so on, and every unit
+shares one met3 bottom plate (BOT). A ring of dummy units surrounds the grid,
+so every unit in use sees the same capm edges on all four sides. The dummies
+have their top plates tied to BOT through a via3 column at their left edge and
+a met4 strap down to the met3 beside them, and LVS drops them as shorted
+devices. The units are 1.2 um apart, and the met3 plate reaches 1.2 um past the
+outer dummies.
+
+Each column belongs to one capacitor, and the column pattern must put every
+capacitor's centroid on the centre of the array (``ABBA``, ``BABBAB`` for
+1:2, ``ACBCA`` for three capacitors). A column of one capacitor has its top
+plates joined by a met4 track that runs over its own units only, with one
+column of via3 under the track in every unit. No top wire of one capacitor
+crosses a unit of another. The tracks leave the array through the dummy row to
+a met5 bus, capacitor A below the array, B above it, C below A and so on, so
+two capacitors need no crossing at all and a third crosses only the bus of
+the first. Every unit has the same via3 count, every column the same track
+and one via4, and each bus is as long as a fixed share times the number of
+columns it serves. The wiring of a capacitor therefore grows with its unit
+count and the extracted ratio holds. A first version, with every bus as long
+as the array and all buses below it, gave 2.1 % on the three-capacitor array
+of the sweep.
+The tracks to a bus of the second level are one bus pitch (5.6 um) longer.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Use
+   * - TOP_0 to TOP_n
+     - top plates, one met5 bus each
+   * - BOT
+     - common bottom plate and the dummies, on met3
+
+The subcircuit lists one ``sky130_fd_pr__cap_mim_m3_1`` a unit with the top
+plate first, as LVS expects, and W and L equal to the unit side. The unit side
+must lie between 2 um (the smallest unit of the kit's own MIM generator) and
+30 um (its largest), and the assignment must fill the grid, name two or more
+capacitors from A without a gap, keep one capacitor a column and be
+centroid-symmetric. Met2 is kept out of the array.
+
 Layout check
 ------------
 
@@ -197,8 +250,11 @@ checks are the kit's minimum W (0.42 um) and L (0.15 um) for nfet_01v8 and
 pfet_01v8, sizes off the grid, fewer than one finger, a ratio list with fewer
 than two entries or with entries that are not whole numbers of at least 1, a
 pattern other than ABAB and ABBA, an ABBA pattern that cannot be made
-symmetric, a ring narrower than 0.29 um, and an opening smaller than the
-enclosed cell. A device that the kit does not have and a kit other than
+symmetric, a ring narrower than 0.29 um, an opening smaller than the
+enclosed cell, and a ring of the wrong type for the cell inside (a p-tap ring
+around NMOS devices, whose own ring already ties the substrate to their
+source, or an n-well ring around PMOS devices in their own well). The MIM
+array adds its unit side and assignment checks. A device that the kit does not have and a kit other than
 sky130A are refused as well. ``python -m hiblip.build`` generates every cell of
 a sweep before it writes any file.
 
@@ -210,7 +266,12 @@ mirrors at L = 0.5, 1 and 4 um with ratios 1:1 and 1:4 and one to four
 fingers, a precision 1:1 NMOS mirror at W = 3 um, L = 12 um and four fingers,
 three differential pairs (an NMOS pair in one row, a PMOS and an NMOS pair in
 two rows), three cascode stacks (two NMOS, one PMOS, with lower L from 2 to
-4 um), and the two rings of the example around a PMOS and an NMOS mirror.
+4 um), three p-tap rings around a PMOS mirror, pair and cascode, three n-well
+rings around an NMOS mirror, pair and cascode, and three MIM arrays. The
+largest array holds the two 5 pF capacitors of the biquad (16 units of
+12.35 um each), the second a 1:2 pair of 10 um units and the third three
+capacitors of 5 um units in the ratio 2:1:2. A ring with nothing inside is not
+in the sweep, because signoff's LVS refuses a schematic without a device.
 
 benches/mirror.sp is written from the sweep by ``make bench``. For each
 mirror the diode takes 1 uA per unit device, and every output drain is held
@@ -242,15 +303,30 @@ reads gm and gds of both devices at the operating point of one stack and
 compares the bench with gm2 ro2 ro1: 402.1 Mohm from the bench against
 402.1 Mohm by hand.
 
+benches/mim.sp instantiates each array once for each of its capacitors, drives
+that capacitor's top plate from a 1 V AC source at half the supply (the DC
+level of the biquad's Z nodes), holds the other top plates at half the supply
+and BOT at ground, and takes the capacitance from the imaginary part of the
+current at 100 kHz. So each capacitance includes its wiring to the other
+plates. It prints ``cap_ff_aN_X`` for every capacitor and one
+``ratio_err_pct`` an array, the spread of capacitance a unit between the
+largest and the smallest capacitor of the array in per cent. A test runs the
+schematic of a 10 um and a 5 um array and compares the unit with the kit's
+typical 2.00 fF/um2 and 0.19 fF/um by hand: 206.0 fF from the bench against
+207.6 fF for a 10 um unit, which the model narrows by 0.025 um a side. Another
+test feeds ideal capacitors 0.51 % apart in both orders, and three
+capacitors 0.2 % apart, through the same measurement.
+
 Sign-off figures
 ----------------
 
-The figures below come from ``signoff run signoff/primitives.toml`` on the
-generators and sweep of commit 0e29561, which ended in SIGNOFF OPEN with DRC,
-LVS and extraction passing for all fifteen cells and both faults caught. The
-MIM row is open because that generator is not built yet. The per-cell sigma
-of the mirrors comes from ``signoff sim signoff/primitives.toml mirror`` on
-the build of commit 0b80a5d.
+The figures below come from ``signoff run signoff/primitives.toml`` in
+``make test`` on the tree of commit 0b16d04, which ended in SIGNOFF PASS with
+DRC, LVS and extraction passing for all 22 cells, every row met and both
+faults caught. The corners of the specification set no capacitor corner, so
+the MIM figures are typical at every corner, and the ratio does not depend on
+the absolute value. The per-cell sigma of the mirrors comes from
+``signoff sim signoff/primitives.toml mirror`` on the build of commit 0b80a5d.
 
 .. list-table::
    :header-rows: 1
@@ -267,6 +343,9 @@ the build of commit 0b80a5d.
    * - cascode_rout, at tt, ss_cold_low and ff_hot_high
      - at least 100 Mohm
      - at least 385 Mohm (cascode_n_w1_l2_f2_w1_l1_f2 at ff_hot_high)
+   * - mim_ratio, at tt, ss_cold_low and ff_hot_high
+     - at most 0.5 %
+     - at most 0.33 % (mim_u5_r3_c5_acbca)
    * - mirror_ratio_sigma (stretch), 40 samples at tt
      - at most 1 %
      - 0.80 % on the precision mirror
@@ -346,3 +425,107 @@ The pairs and cascodes of the same run:
 The PMOS pair at L = 0.5 um misses the 2 mV of the stretch row, as a small
 pair at 1 uA a side in weak inversion must. The stretch row is judged on the
 largest NMOS pair of the sweep.
+
+The MIM arrays of the same run, extracted, from
+``signoff sim signoff/primitives.toml mim --corner tt``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area (um2)
+     - Capacitors (fF)
+     - Ratio error
+   * - mim_u12p35_r4_c8_abbaabba
+     - 12262
+     - 5064.4 and 5064.6
+     - 0.003 %
+   * - mim_u10_r2_c6_babbab
+     - 4831
+     - 841.9 and 1683.6
+     - 0.01 %
+   * - mim_u5_r3_c5_acbca
+     - 2007
+     - 332.4, 165.9 and 332.9
+     - 0.33 %
+
+The third array is the hardest case, with 5 um units of 53 fF and a single
+column for B, and its error comes from the longer tracks of C, which reach
+the second bus level below A.
+
+Random sizes
+------------
+
+``make sweep SEED=n COUNT=m`` draws ``m`` random legal sizes of every
+generator from a fixed seed, builds them into build/sweep_n/, runs DRC and LVS
+through ``signoff run --only drc,lvs`` on a configuration written there, and
+prints the fraction of clean cells for each generator and in all. It is a
+score and not a gate, and CI does not run it. MOS sizes are drawn from
+W = 0.42 to 5 um and L = 0.15 to 8 um on the 5 nm grid with one to four
+fingers, rings of 0.29 to 1 um around a mirror, pair or cascode of the
+matching type, and MIM arrays of 2 to 20 um units, up to 6 by 8, with
+palindromic column patterns of two or three capacitors. A size that a
+generator refuses is drawn again.
+
+The first run, ``make sweep SEED=7 COUNT=5`` on commit 36b78fc with the MIM
+generator added, scored 13 of 30 clean. Every failure was an off-grid vertex:
+an L of an odd number of 5 nm steps put the dummy gate heads between grid
+points, and so did a ring width of an odd number of steps for the ring cuts.
+Both were mended, and the 17 failing sizes are kept in tests/cases/sweep/,
+where ``make sweep-cases`` (run by ``make test``) judges them again. On commit
+0b16d04, ``make sweep SEED=7 COUNT=5`` and ``make sweep SEED=23 COUNT=5`` each
+scored 30 of 30 clean.
+
+Speed against Magic's generator
+-------------------------------
+
+``make bench-speed`` times HIBLIP generating every cell of cells/sweep.toml
+and writing its GDS, SPICE and row files, inside one Python process, against
+one Magic run that draws the same number of single nfet_01v8 and pfet_01v8
+devices with guard rings through the kit's own generator (``magic::gencell ...
+guard 1``) at the W, L and gate count of the sweep cells and writes each to
+its own GDS. Magic's start-up is timed alone with an empty script, and the
+ratio of Magic's time to HIBLIP's is printed with and without it, so a value
+above 1 means HIBLIP is faster. On commit 0b16d04 HIBLIP took 0.48 s for the
+22 cells and Magic 1.42 s, of which 0.43 s was start-up, a ratio of 2.9 with
+start-up and 2.1 without. The times move by about 30 % on a shared machine,
+and the sweep cells hold far more devices than Magic's single transistors (the
+three MIM arrays alone draw 127 units, dummies included). An independent
+timing of the same scripts with ``date`` and ``/usr/bin/time``, taken right
+after a run on commit 36b78fc with the MIM generator added, agreed with the
+printed times within a few per cent, so the ratio is neither swapped nor off
+by two.
+
+Pictures
+--------
+
+``make docs`` renders every cell of the sweep to doc/pictures/ with KLayout
+and the kit's layer properties. The PNG files are generated and carry that
+note in their text chunks, so they are never edited. A few of them:
+
+.. figure:: pictures/mirror_n_w2_l1_f1_r1_4_abba.png
+
+   NMOS 1:4 mirror, W = 2 um, L = 1 um, one finger, ABBA, in its p-tap ring.
+
+.. figure:: pictures/pair_p_w2_l0p5_f4_abba_baab.png
+
+   PMOS differential pair in two rows, W = 2 um, L = 0.5 um, four fingers a
+   side, ABBA/BAAB, in its n-well and n-tap ring.
+
+.. figure:: pictures/cascode_n_w2_l4_f1_w1_l0p5_f3.png
+
+   NMOS cascode stack, lower device W = 2 um, L = 4 um, one finger, upper
+   device W = 1 um, L = 0.5 um, three fingers.
+
+.. figure:: pictures/cascode_p_w2_l2_f2_w2_l0p5_f2_ptap.png
+
+   P-tap guard ring around the PMOS cascode stack.
+
+.. figure:: pictures/mim_u12p35_r4_c8_abbaabba.png
+
+   MIM array of 4 by 8 units of 12.35 um in columns ABBAABBA, the two 5 pF
+   capacitors of the biquad, with B's bus above and A's below.
+
+.. figure:: pictures/mim_u5_r3_c5_acbca.png
+
+   MIM array of 3 by 5 units of 5 um with three capacitors in columns ACBCA.

@@ -8,9 +8,12 @@ description from the same parameters. The primitives are proved by a microwatt
 ZC-CDTA current-mode amplifier and a gm-C biquad built from them for the analog
 channel of a wearable photodiode front end.
 
-The first generators are the interdigitated current mirror (`mirror`) and the
-guard rings (`ptap_ring`, `nwell_ring`). doc/primitives.rst shows how to call
-them and gives their sign-off figures.
+The six generators of release 1 are the interdigitated current mirror
+(`mirror`), the common-centroid differential pair (`diff_pair`), the cascode
+stack (`cascode`), the guard rings (`ptap_ring`, `nwell_ring`) and the
+common-centroid MIM capacitor array (`mim_array`). `hiblip.check` reports MOS
+rows without dummies and devices without their guard ring. doc/primitives.rst
+shows how to call each generator and gives the sign-off figures.
 
 ## Commands
 
@@ -22,10 +25,20 @@ Run the tests and the sign-off (the CI target):
 
     make test
 
-`make test` runs pytest and then `signoff run signoff/primitives.toml`. Only a
-run whose last line from `signoff` reads SIGNOFF PASS is signed off. SIGNOFF OPEN
-means that everything that failed is on the list in signoff/pending, which CI
-prints.
+`make test` runs pytest, the layout check over the sweep, DRC and LVS of the
+sizes kept in tests/cases/sweep/, and then `signoff run signoff/primitives.toml`.
+Only a run whose last line from `signoff` reads SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed is on the list in
+signoff/pending, which CI prints.
+
+Other targets, which CI does not run:
+
+| target | what it does |
+|---|---|
+| `make bench` | writes the bench decks in benches/ from the sweep |
+| `make docs` | renders every sweep cell to a PNG in doc/pictures/ |
+| `make sweep SEED=n COUNT=m` | scores random legal sizes of every generator by DRC and LVS |
+| `make bench-speed` | times the sweep against Magic's own device generator |
 
 ## Tools
 
@@ -34,7 +47,7 @@ prints.
 | `signoff` | the project's sign-off: DRC, LVS, extraction and the specification rows over corners |
 | Python 3.11 with `klayout` ($PYTHON_EXE) | the generators |
 | ngspice 45 with the kit's sky130.lib.spice | benches and the tests' own simulations |
-| Magic 8.3, netgen, KLayout | called by `signoff` for DRC, LVS and extraction |
+| Magic 8.3, netgen, KLayout | called by `signoff` for DRC, LVS and extraction, and Magic by `make bench-speed` |
 | the sky130A kit under $PDK_ROOT | models, layers and rule decks |
 | pytest | tests |
 
@@ -46,9 +59,9 @@ the specification names is served here, so none is replaced.
 
 | path | contents |
 |---|---|
-| hiblip/ | the generators, the SPICE writer and the bench writer |
+| hiblip/ | the generators, the layout check, the bench writer, the random sweep, the speed benchmark and the picture renderer |
 | cells/sweep.toml | the fixed list of sizes that CI builds and signs off |
-| benches/ | ngspice decks (benches/mirror.sp is written from the sweep by `make bench`) |
+| benches/ | ngspice decks, written from the sweep by `make bench` |
 | signoff/ | the sign-off configuration, copies of the locked limits and the pending list |
 | tests/ | pytest tests, tests/cases/ for own inputs, tests/fixtures/ for files from elsewhere |
-| doc/ | the primitives guide and the design review table |
+| doc/ | the primitives guide, its pictures and the design review table |
