@@ -2,16 +2,44 @@ PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 BUILD := build
 SWEEP := cells/sweep.toml
 
-.PHONY: all cells bench bench-speed docs sweep sweep-cases layout-check signoff test clean
+.PHONY: all cells schematics study bench bench-speed docs sweep sweep-cases layout-check signoff test clean
 
-all: cells
+all: cells schematics
 
 cells:
 	$(PYTHON) -m hiblip.build $(SWEEP) $(BUILD)
 
+# schematics of the ZC-CDTA, each written as a .subckt with the ports of its symbol
+PDK_ROOT ?= /opt/pdk
+SCHEMATICS := input_cell input_cell_cg input_bias
+
+# The kit's xschemrc opens a socket for bespice, which collides between parallel
+# jobs, so we clear its port.
+XSCHEM_NETLIST = xschem --rcfile $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc \
+	--tcl 'set top_is_subckt 1; set bespice_listen_port {}' -n -s -q --no_x
+
+schematics: $(SCHEMATICS:%=$(BUILD)/netlists/%.spice)
+
+$(BUILD)/netlists/%.spice: blocks/zc_cdta/%.sch blocks/zc_cdta/%.sym
+	@mkdir -p $(@D)
+	$(XSCHEM_NETLIST) -o $(@D) $<
+
+# the input cell with the feedback fault, patched in a copy
+FAULT := $(BUILD)/fault
+$(FAULT)/input_cell.spice: blocks/zc_cdta/input_cell.sch blocks/zc_cdta/input_cell.sym tests/cases/faults/feedback_over_unity.patch
+	rm -rf $(FAULT) && mkdir -p $(FAULT)/blocks/zc_cdta
+	cp blocks/zc_cdta/input_cell.sch blocks/zc_cdta/input_cell.sym $(FAULT)/blocks/zc_cdta/
+	patch -s -p1 -d $(FAULT) < tests/cases/faults/feedback_over_unity.patch
+	$(XSCHEM_NETLIST) -o $(FAULT) $(FAULT)/blocks/zc_cdta/input_cell.sch
+
+# the input-cell study: tables and figures in doc/study
+study: schematics $(FAULT)/input_cell.spice
+	$(PYTHON) -m study.input_cell --out doc/study --fault $(FAULT)/input_cell.spice
+
 # the bench decks are generated from the sweep and committed
 bench:
 	$(PYTHON) -m hiblip.benches $(SWEEP) benches
+	$(PYTHON) -m study.input_cell --decks benches
 
 # a benchmark only, nothing gates on its times
 bench-speed:
@@ -42,7 +70,7 @@ SIGNOFF_RUN = start=$$(date +%s); status=0; signoff run signoff/primitives.toml 
 signoff: cells
 	@$(SIGNOFF_RUN)
 
-test: cells
+test: cells schematics
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) --no-print-directory layout-check
 	$(MAKE) --no-print-directory sweep-cases

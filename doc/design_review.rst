@@ -6,9 +6,9 @@ findings as DR1 to DR15. DR16 came later from a second review of the plan and
 was filed as an issue. For each finding the table gives the case that fails,
 the fix now in the plan (or why there is none) and the test or run that will
 catch it. Severity is as the design review gives it, and DR16 was filed
-without one. Only the first step of release 1 is being built, so none of these
-tests exists yet. Every finding therefore has a ``review`` entry in the
-sign-off pending list, which stays until its test is written.
+without one. The input-cell study of release 2 now covers part of DR2, DR3,
+DR6, DR15 and DR16. Every finding keeps a ``review`` entry in the sign-off
+pending list until all of its tests are written.
 
 Eq. 6 below is the input resistance of the positive-feedback input cell in
 "Design of positive feedback driven current-mode amplifiers Z-Copy CDBA and
@@ -45,10 +45,12 @@ CDTA, and filter applications" (Section 3).
        the rin and real-part rows with the gds terms of Eq. 6. The input
        cell is sized in its own study over 12 corners and 40 samples before
        the amplifier is drawn.
-     - Not written yet. The input-cell study of release 2 (effective T, rin
-       and Re Zin at every corner and sample), and rows rin_p, rin_n,
-       re_zin_p and re_zin_n with their Monte Carlo rows on the input
-       impedance bench of release 2.
+     - The input-cell study (``make study``, doc/input_cell.rst) gives T,
+       rin and Re Zin at all 12 corners and in 40 samples at tt. T spans
+       0.741 to 0.860 over the corners and 0.750 to 0.802 over the samples,
+       with rin at most 8.11 and 9.29 kohm. Rows rin_p, rin_n, re_zin_p and
+       re_zin_n with their Monte Carlo rows wait for the amplifier's input
+       impedance bench.
    * - DR3 ``i1_headroom``
      - high
      - With like devices the probe left the I1 source only 0.06 V at ss,
@@ -57,8 +59,10 @@ CDTA, and filter applications" (Section 3).
      - VDD - VX is sized as part of the input cell, with the I1 source in
        deep weak inversion. The signal lost into it is counted in the gain
        budget.
-     - Not written yet. The headroom table of the input-cell study at every
-       corner, and the gain rows at ss_cold_low and ff_hot_low (release 2).
+     - The headroom column of the input-cell study: VDD - VX is at least
+       0.133 V over the 12 corners (fs_cold_low, where four thermal voltages
+       and 30 mV margin ask 0.110 V). The gain rows at ss_cold_low and
+       ff_hot_low wait for the amplifier.
    * - DR4 ``copy_drain_voltage``
      - medium
      - An uncascoded NMOS copy (L = 2 um) feeding the fold had its drain at
@@ -88,9 +92,11 @@ CDTA, and filter applications" (Section 3).
        at every corner. With T set by current ratios a wider M4 raises T
        directly. The fault must fail the corner row, not the Monte Carlo
        row.
-     - Not written yet. The faults feedback_over_unity_p and
-       feedback_over_unity_n of release 2, with the input-cell study
-       printing the effective T of the patched cell.
+     - The patch tests/cases/faults/feedback_over_unity.patch widens M4 from
+       2 to 3.05 um. The study gives an effective T of 1.06 to 1.26 for the
+       patched cell and Re Zin at 10 Hz from -2.7 to -10.7 kohm at every
+       corner. The faults feedback_over_unity_p and _n of the amplifier
+       configuration come with the amplifier.
    * - DR7 ``f0_temperature``
      - medium
      - At a fixed IB the weak-inversion gm goes as the inverse of absolute
@@ -179,8 +185,9 @@ CDTA, and filter applications" (Section 3).
        it does not cancel between the two paths.
      - The Y sink is cascoded, and what remains is counted with the loss into
        the I1 source (under 1 % together).
-     - Not written yet. The gain rows and the loss column of the input-cell
-       study (release 2).
+     - The loss column of the input-cell study: 0.11 to 0.89 % over the
+       corners and at most 0.42 % over the samples. The gain rows wait for
+       the amplifier.
    * - DR16 ``dc_input_range``
      - not rated
      - A DC current i into P or N flows through both M1 and M3, so
@@ -195,5 +202,12 @@ CDTA, and filter applications" (Section 3).
        the summed X currents in the biquad. The input impedance bench prints
        the least real part at zero and at both ends of that range, and T is
        sized to hold there.
-     - Not written yet. The input impedance bench and the input-cell study
-       of release 2, once the input cell exists.
+     - The DC input range of P and N is stated as -0.35 to +0.35 uA, what
+       XP1 and XP2 can return into N1 in the biquad with each X output
+       limited to about IB / 2. The input-cell testbench runs at zero and
+       both ends, and CI (tests/test_input_cell.py) requires a positive real
+       part there at tt, ss_cold_low and ff_hot_high. In the study T reaches
+       at most 0.975 at +0.35 uA (ss_hot_low), where Re Zin keeps 304 ohm.
+       The amplifier's input impedance bench must print the same three
+       points, and the transconductor must keep each X output within
+       IB / 2.

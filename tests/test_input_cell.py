@@ -1,0 +1,124 @@
+import re
+import shutil
+import subprocess
+
+import pytest
+
+from conftest import ROOT
+from hiblip.sim import SimulationError, header, run, with_header
+from study import input_cell
+from study.input_cell import INPUT_RANGE, corners, deck, judge, simulate
+
+CORNERS = {corner["name"]: corner for corner in corners()}
+TYPICAL = CORNERS["tt"]
+
+
+@pytest.fixture(scope="module")
+def netlists(tmp_path_factory):
+    """The schematics netlisted by xschem, as make schematics writes them."""
+    folder = tmp_path_factory.mktemp("netlists")
+    command = ["make", "-s", "--no-print-directory", "schematics", f"BUILD={folder}"]
+    subprocess.run(command, cwd=ROOT, check=True)
+    return folder / "netlists"
+
+
+@pytest.fixture(scope="module")
+def runs(netlists, tmp_path_factory):
+    """The testbench at tt and the two extreme corners, at zero and both ends of the DC input range."""
+    runs_folder = tmp_path_factory.mktemp("runs")
+    original = (input_cell.NETLISTS, input_cell.RUNS)
+    input_cell.NETLISTS, input_cell.RUNS = netlists, runs_folder
+    try:
+        results = {}
+        for name in ("tt", "ss_cold_low", "ff_hot_high"):
+            for idc in (0.0, -INPUT_RANGE, INPUT_RANGE):
+                results[name, idc] = simulate((f"{name}_{idc:g}", CORNERS[name], idc, "input_cell", None, None))
+        results["tt", "cg"] = simulate(("tt_cg", TYPICAL, 0.0, "input_cell_cg", None, None))
+    finally:
+        input_cell.NETLISTS, input_cell.RUNS = original
+    return results
+
+
+@pytest.mark.parametrize("name", ["tt", "ss_cold_low", "ff_hot_high"])
+def test_cell_meets_its_limits_over_the_input_range(runs, name):
+    for idc in (0.0, -INPUT_RANGE, INPUT_RANGE):
+        assert judge(runs[name, idc], CORNERS[name], idc) == [], (name, idc)
+
+
+def test_positive_input_current_raises_the_loop_gain(runs):
+    for name in ("tt", "ss_cold_low", "ff_hot_high"):
+        assert runs[name, -INPUT_RANGE]["loop_gain"] < runs[name, 0.0]["loop_gain"] < runs[name, INPUT_RANGE]["loop_gain"]
+
+
+def test_feedback_lowers_rin_against_the_plain_common_gate(runs):
+    # the plain common gate reads about 1 / gm1, and the loop divides it by 1 / (1 - T)
+    plain = runs["tt", "cg"]["rin_kohm"]
+    loop = runs["tt", 0.0]
+    assert loop["rin_kohm"] == pytest.approx(plain * (1 - loop["loop_gain"]), rel=0.15)
+
+
+def test_dc_error_is_the_m3_current_less_its_nominal(runs):
+    # KCL at Y: M3 carries I1 less the Y sink, so the error must equal I(M3) - 1 uA
+    result = runs["tt", 0.0]
+    assert result["dc_error_na"] == pytest.approx(1e9 * (result["op_m3_id"] - 1e-6), abs=0.05)
+
+
+def test_loss_against_currents_read_through_zero_volt_sources(netlists, tmp_path):
+    # second simulation: 0 V sources in series with every I1 unit and Y-sink unit read the
+    # 1 kHz currents that the bench works out from conductances
+    text = (netlists / "input_cell.spice").read_text()
+    text = re.sub(r"^(XMI1_\d+) X ", lambda match: f"V{match.group(1)} X {match.group(1)}_d 0\n{match.group(1)} {match.group(1)}_d ",
+                  text, flags=re.M)
+    text = re.sub(r"^(XMSYC_\d+) Y ", lambda match: f"V{match.group(1)} Y {match.group(1)}_d 0\n{match.group(1)} {match.group(1)}_d ",
+                  text, flags=re.M)
+    probed = tmp_path / "input_cell.spice"
+    probed.write_text(text)
+    sources = [f"v.xdut.vxmi1_{index}" for index in range(12)] + [f"v.xdut.vxmsyc_{index}" for index in range(4)]
+    total = " + ".join(f"i({source})" for source in sources)
+    check = deck().replace(".endc", f"let lost_now = abs({total})\nmeas ac lost find lost_now at=1k\n"
+                           "let lost_pct = 100 * lost\necho \"check_loss_pct = $&lost_pct\"\n.endc")
+    head = header(netlists=[netlists / "input_bias.spice", probed]) + ".param idc=0\n"
+    figures = run(with_header(check, head), tmp_path / "run", ["loss_pct", "check_loss_pct"])
+    assert figures["check_loss_pct"][0] == pytest.approx(figures["loss_pct"][0], rel=0.1)
+
+
+def test_missing_netlist_fails(tmp_path):
+    original = (input_cell.NETLISTS, input_cell.RUNS)
+    input_cell.NETLISTS, input_cell.RUNS = tmp_path, tmp_path
+    try:
+        with pytest.raises(SimulationError):
+            simulate(("none", TYPICAL, 0.0, "input_cell", None, None))
+    finally:
+        input_cell.NETLISTS, input_cell.RUNS = original
+
+
+GOOD = {"rin_kohm": 8.0, "re_min_ohm": 8000.0, "vdd_vx_v": 0.2, "loss_pct": 0.2, "eq6_agrees": True,
+        "eq6_difference_pct": 5.0}
+
+
+def test_judge_just_past_each_limit():
+    assert judge(GOOD, TYPICAL, 0.0) == []
+    assert judge(dict(GOOD, rin_kohm=10.0), TYPICAL, 0.0) == []
+    assert judge(dict(GOOD, rin_kohm=10.01), TYPICAL, 0.0)
+    assert judge(dict(GOOD, rin_kohm=10.01), TYPICAL, INPUT_RANGE) == []
+    assert judge(dict(GOOD, re_min_ohm=0.0), TYPICAL, 0.0)
+    assert judge(dict(GOOD, re_min_ohm=-1e-3), TYPICAL, INPUT_RANGE)
+    assert judge(dict(GOOD, re_min_ohm=1e-3), TYPICAL, INPUT_RANGE) == []
+    assert judge(dict(GOOD, loss_pct=1.0), TYPICAL, 0.0)
+    assert judge(dict(GOOD, loss_pct=0.99), TYPICAL, 0.0) == []
+    assert judge(dict(GOOD, eq6_agrees=False), TYPICAL, 0.0)
+    assert judge(dict(GOOD, eq6_agrees=False), TYPICAL, INPUT_RANGE) == []
+    need = input_cell.headroom_needed(27)
+    # kT/q at 300.15 K is 25.865 mV
+    assert need == pytest.approx(4 * 0.025865 + 0.03, abs=1e-5)
+    assert judge(dict(GOOD, vdd_vx_v=need + 1e-4), TYPICAL, 0.0) == []
+    assert judge(dict(GOOD, vdd_vx_v=need - 1e-4), TYPICAL, 0.0)
+    # the headroom limit follows the temperature, so a cold corner accepts less
+    cold = CORNERS["ss_cold_low"]
+    assert judge(dict(GOOD, vdd_vx_v=need - 1e-4), cold, 0.0) == []
+    assert judge(dict(GOOD, rin_kohm=float("nan")), TYPICAL, 0.0)
+
+
+def test_committed_decks_are_current():
+    assert (ROOT / "benches/input_cell.sp").read_text() == deck("input_cell")
+    assert (ROOT / "benches/input_cell_cg.sp").read_text() == deck("input_cell_cg")

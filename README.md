@@ -15,18 +15,25 @@ common-centroid MIM capacitor array (`mim_array`). `hiblip.check` reports MOS
 rows without dummies and devices without their guard ring. doc/primitives.rst
 shows how to call each generator and gives the sign-off figures.
 
+Release 2 begins with the positive-feedback input cell of the ZC-CDTA, drawn
+in xschem under blocks/zc_cdta/ and sized in its own study over the corners
+and mismatch samples of the amplifier's specification. doc/input_cell.rst
+describes the cell and gives the study's tables and figures.
+
 ## Commands
 
 Set up and build every layout and netlist into build/:
 
-    $PYTHON_EXE -m pip install -e '.[test]' && make
+    $PYTHON_EXE -m pip install -e '.[test,study]' && make
 
 Run the tests and the sign-off (the CI target):
 
     make test
 
-`make test` runs pytest, the layout check over the sweep, DRC and LVS of the
-sizes kept in tests/cases/sweep/, and then `signoff run signoff/primitives.toml`.
+`make test` runs pytest (which also runs the input cell's testbench at three
+corners and the tests of Eqs. 6 and 7), the layout check over the sweep, DRC
+and LVS of the sizes kept in tests/cases/sweep/, and then
+`signoff run signoff/primitives.toml`.
 Only a run whose last line from `signoff` reads SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the list in
 signoff/pending, which CI prints.
@@ -35,7 +42,9 @@ Other targets, which CI does not run:
 
 | target | what it does |
 |---|---|
-| `make bench` | writes the bench decks in benches/ from the sweep |
+| `make schematics` | netlists the xschem schematics into build/netlists/ |
+| `make study` | runs the input-cell study and writes its tables and figures into doc/study/ |
+| `make bench` | writes the bench decks in benches/ from the sweep and the input cell |
 | `make docs` | renders every sweep cell to a PNG in doc/pictures/ |
 | `make sweep SEED=n COUNT=m` | scores random legal sizes of every generator by DRC and LVS |
 | `make bench-speed` | times the sweep against Magic's own device generator |
@@ -46,6 +55,8 @@ Other targets, which CI does not run:
 |---|---|
 | `signoff` | the project's sign-off: DRC, LVS, extraction and the specification rows over corners |
 | Python 3.11 with `klayout` ($PYTHON_EXE) | the generators |
+| xschem 3.4 with the kit's xschemrc | schematics and their netlists |
+| matplotlib | the study's figures (`make study` only) |
 | ngspice 45 with the kit's sky130.lib.spice | benches and the tests' own simulations |
 | Magic 8.3, netgen, KLayout | called by `signoff` for DRC, LVS and extraction, and Magic by `make bench-speed` |
 | the sky130A kit under $PDK_ROOT | models, layers and rule decks |
@@ -61,7 +72,9 @@ the specification names is served here, so none is replaced.
 |---|---|
 | hiblip/ | the generators, the layout check, the bench writer, the random sweep, the speed benchmark and the picture renderer |
 | cells/sweep.toml | the fixed list of sizes that CI builds and signs off |
+| blocks/zc_cdta/ | xschem schematics and symbols of the input cell, its plain common-gate version and its bias |
+| study/ | Eqs. 6 and 7 as code and the input-cell study |
 | benches/ | ngspice decks, written from the sweep by `make bench` |
 | signoff/ | the sign-off configuration, copies of the locked limits and the pending list |
 | tests/ | pytest tests, tests/cases/ for own inputs, tests/fixtures/ for files from elsewhere |
-| doc/ | the primitives guide, its pictures and the design review table |
+| doc/ | the primitives guide, its pictures, the input cell and its study, and the design review table |
