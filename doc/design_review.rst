@@ -47,8 +47,8 @@ CDTA, and filter applications" (Section 3).
        the amplifier is drawn.
      - The input-cell study (``make study``, doc/input_cell.rst) gives T,
        rin and Re Zin at all 12 corners and in 40 samples at tt. T spans
-       0.741 to 0.860 over the corners and 0.750 to 0.802 over the samples,
-       with rin at most 8.11 and 9.29 kohm. Rows rin_p, rin_n, re_zin_p and
+       0.757 to 0.857 over the corners and 0.746 to 0.808 over the samples,
+       with rin at most 7.72 and 9.75 kohm. Rows rin_p, rin_n, re_zin_p and
        re_zin_n with their Monte Carlo rows wait for the amplifier's input
        impedance bench.
    * - DR3 ``i1_headroom``
@@ -60,7 +60,7 @@ CDTA, and filter applications" (Section 3).
        deep weak inversion. The signal lost into it is counted in the gain
        budget.
      - The headroom column of the input-cell study: VDD - VX is at least
-       0.133 V over the 12 corners (fs_cold_low, where four thermal voltages
+       0.134 V over the 12 corners (fs_cold_low, where four thermal voltages
        and 30 mV margin ask 0.110 V). The gain rows at ss_cold_low and
        ff_hot_low wait for the amplifier.
    * - DR4 ``copy_drain_voltage``
@@ -93,8 +93,8 @@ CDTA, and filter applications" (Section 3).
        directly. The fault must fail the corner row, not the Monte Carlo
        row.
      - The patch tests/cases/faults/feedback_over_unity.patch widens M4 from
-       2 to 3.05 um. The study gives an effective T of 1.06 to 1.26 for the
-       patched cell and Re Zin at 10 Hz from -2.7 to -10.7 kohm at every
+       2 to 2.95 um. The study gives an effective T of 1.05 to 1.22 for the
+       patched cell and Re Zin at 10 Hz from -2.5 to -9.2 kohm at every
        corner. The faults feedback_over_unity_p and _n of the amplifier
        configuration come with the amplifier.
    * - DR7 ``f0_temperature``
@@ -185,7 +185,7 @@ CDTA, and filter applications" (Section 3).
        it does not cancel between the two paths.
      - The Y sink is cascoded, and what remains is counted with the loss into
        the I1 source (under 1 % together).
-     - The loss column of the input-cell study: 0.11 to 0.89 % over the
+     - The loss column of the input-cell study: 0.10 to 0.81 % over the
        corners and at most 0.42 % over the samples. The gain rows wait for
        the amplifier.
    * - DR16 ``dc_input_range``
@@ -207,7 +207,7 @@ CDTA, and filter applications" (Section 3).
        limited to about IB / 2. The input-cell testbench runs at zero and
        both ends, and CI (tests/test_input_cell.py) requires a positive real
        part there at tt, ss_cold_low and ff_hot_high. In the study T reaches
-       at most 0.975 at +0.35 uA (ss_hot_low), where Re Zin keeps 304 ohm.
+       at most 0.971 at +0.35 uA (ss_hot_low), where Re Zin keeps 406 ohm.
        The amplifier's input impedance bench must print the same three
        points, and the transconductor must keep each X output within
        IB / 2.

@@ -70,7 +70,7 @@ Circuit
      - 0.17
      - copy of M3 into W, k = 1/6
    * - M2
-     - PMOS diode, W = 0.55, L = 1
+     - PMOS diode, W = 0.52, L = 1
      - 0.54
      - sets W
    * - Ie sink
@@ -89,8 +89,8 @@ device is drawn as separate units of one size, so that the I1 sources and Y
 sinks of both cells can be placed as one common-centroid group, and every
 unit draws its own mismatch in a Monte Carlo run.
 
-At tt X sits at 1.608 V, Y at 0.595 V, W at 0.737 V and the drain of M3 at
-0.211 V. M1 runs at gm/ID 18, M2 at 10.5 and M3 at 18.5. The plain
+At tt X sits about 0.196 V below VDD, and the drain of M3 near 0.21 V. M1
+runs at a gm/ID of about 18, M2 at about 10 and M3 at about 18. The plain
 common-gate version (blocks/zc_cdta/input_cell_cg.sch) replaces M4 and its
 cascode by a fourth Ie unit, so W is a fixed bias and rin is about 1 / gm1.
 
@@ -141,12 +141,13 @@ effective loop gain T = gm1 gm4 / ((gds4 + gm2 + gds2) (gds1 + gm3 + gds3)),
 with rin = (gds1 + gm3 + gds3) (1 - T) / (gm1 gm3). Eq. 7 is the same
 expression for the paper's P-terminal devices. Its tests work a case out by
 hand, check a difference just past 10 % in each direction, and refuse a
-missing device and garbled lines. At zero input Eq. 6 reads 6.5 to 9.1 %
-above the .ac figure over the 12 corners. Eq. 6 leaves out the Ie sink and the
-cascodes, and their small conductances shift T by about 1 %, which 1 / (1 - T)
-magnifies. The gap is largest where T is largest (9.1 % at ss_hot_low), and
-at +0.35 uA, where T nears one, it reaches 18.6 % at tt. Eq. 6 is therefore a
-good guide to T at zero input and nothing more near T = 1.
+missing device and garbled lines. At zero input Eq. 6 reads 7.0 to 9.5 %
+above the .ac figure over the 12 corners, within the 10 % asked of it but
+not by much. Eq. 6 leaves out the Ie sink and the cascodes, and their small
+conductances shift T by about 1 %, which 1 / (1 - T) magnifies. The gap grows
+with T (9.5 % at sf_hot_high), and at +0.35 uA, where T nears one, it is 22 %
+at tt and 128 % at ss_hot_low. Eq. 6 is therefore a good guide to T at zero
+input and nothing more near T = 1.
 
 CI runs the testbench at tt, ss_cold_low and ff_hot_high at zero and both
 ends of the input range (tests/test_input_cell.py). It requires rin at most
@@ -166,7 +167,7 @@ input range, with the plain common gate and the patched cell at zero) and 40
 mismatch samples at tt (seeds 5000 to 5039, at zero and +0.35 uA). It writes
 the tables below into doc/study/, every run into
 doc/study/input_cell_runs.csv, and the figures. The tables were made by
-``make study`` on the schematics of this commit's tree. The two corners with
+``make study`` on commit 2d639cb. The two corners with
 res and cap set use the same transistor models as ss_hot_low and
 ff_cold_high and give the same figures, because the cell has no resistor or
 capacitor.
@@ -175,15 +176,15 @@ capacitor.
 
 .. include:: study/input_cell_spread.rst
 
-Over the corners T lies between 0.741 (ff_cold_high) and 0.860
-(ss_hot_low), rin between 5.06 and 8.11 kohm, and VDD - VX between 0.133 and
-0.234 V. At +0.35 uA T reaches 0.975 at ss_hot_low, where the real part keeps
-304 ohm, and at -0.35 uA rin roughly doubles. Over the samples T has a sigma
-of 0.012 and rin stays at or below 9.29 kohm. These are the cell's margins:
-7 % on rin in the worst sample and 2.5 % on T at the worst corner at the top
-of the input range.
+Over the corners T lies between 0.757 (ff_cold_high) and 0.857
+(ss_hot_low), rin between 5.15 and 7.72 kohm, and VDD - VX between 0.134 and
+0.239 V. At +0.35 uA T reaches 0.971 at ss_hot_low, where the real part keeps
+406 ohm, and at -0.35 uA rin roughly doubles. Over the samples T has a sigma
+of 0.014 and rin stays at or below 9.75 kohm. These are the cell's margins:
+2.5 % on rin in the worst sample and 2.9 % on T at the worst corner at the
+top of the input range.
 
-The DC current that the M3 copies will carry to Z has a sigma of 24 nA over
+The DC current that the M3 copies will carry to Z has a sigma of 28 nA over
 the samples, against the 10 nA of the z_offset_sigma stretch row of the
 amplifier. Most of it comes from the I1 source and the Y sink, and the
 common-centroid layout and larger units are the way to close it.
@@ -191,7 +192,7 @@ common-centroid layout and larger units are the way to close it.
 .. include:: study/input_cell_cg.rst
 
 The plain common gate reads 32 to 39 kohm, about 1 / gm1. Its loss is
-larger (up to 4.5 % at fs_cold_low), because the I1 source sees the higher
+larger (up to 4.3 % at fs_cold_low), because the I1 source sees the higher
 impedance.
 
 .. figure:: study/zin_tt.png
@@ -209,9 +210,9 @@ impedance.
 Above about 100 kHz the loop gives way and |Zin| rises towards 1 / gm1, as the
 plan expects. It then keeps rising to a peak of 100 to 180 kohm near 5 MHz,
 in both versions, because M1's gate capacitance sits on the high-impedance W
-node and the gate follows the source. The largest phase magnitude is 59 to
-71 degrees, above the 60 degrees of the zin_phase stretch rows at most
-corners. With the 1 pF source of the gain bench, |Zin| of 46 to 71 kohm at
+node and the gate follows the source. The largest phase magnitude is 61 to
+71 degrees, above the 60 degrees of the zin_phase stretch rows at every
+corner. With the 1 pF source of the gain bench, |Zin| of 48 to 73 kohm at
 2 MHz will cost bandwidth, and the amplifier's bandwidth rows must be checked
 against it first in the next step.
 
@@ -237,20 +238,21 @@ the same circuit before the schematic was drawn.
    quarter the area of the final ones (sinks W = 1, L = 8, I1 units W = 2,
    L = 4, M3 and M4 units W = 1, L = 4). The sigma of T over the samples was
    0.023 and rin reached 11.8 kohm in one sample, so the units were made two
-   to four times larger, which took the sigma to about 0.012, and M2 went to
-   0.55 um to raise T. That is the design above, which meets every limit of
-   the cell at every corner and in every sample.
+   to four times larger, which took the sigma to about 0.013. With M2 at
+   0.55 um rin still reached 10.1 kohm in one of the 40 samples of the
+   study's seeds, and M2 went to 0.52 um to raise T. That is the design above,
+   which meets every limit of the cell at every corner and in every sample.
 
 Feedback fault
 --------------
 
-M4 must be 3.05 um wide instead of 2 um for the effective T from Eq. 6 to
+M4 must be 2.95 um wide instead of 2 um for the effective T from Eq. 6 to
 reach 1.05 or more at every corner. tests/cases/faults/feedback_over_unity.patch
 makes that change in the schematic, and ``make study`` runs the patched cell:
 
 .. include:: study/input_cell_fault.rst
 
-T is 1.06 to 1.26 and the real part at 10 Hz is negative at every corner.
-At 3.0 um T stayed at 1.044 at ff_cold_high. The patch becomes the faults
+T is 1.05 to 1.22 and the real part at 10 Hz is negative at every corner,
+from -2.5 to -9.2 kohm. At 2.9 um T stayed at 1.038 at ff_cold_high. The patch becomes the faults
 feedback_over_unity_p and feedback_over_unity_n of the amplifier when the
 amplifier is drawn.

@@ -27,16 +27,15 @@ def with_header(deck_text, head):
     return f"{title}\n{head}{body}"
 
 
-def run(deck_text, folder, names, timeout=300, init=()):
-    """Run the deck in its own folder; every name in names must be printed, as a number.
-    init adds lines to the folder's .spiceinit, such as a mismatch seed."""
+def run(deck_text, folder, names, timeout=300):
+    """Run the deck in its own folder; every name in names must be printed, as a number."""
     if shutil.which("ngspice") is None:
         raise SimulationError("ngspice is not on PATH")
     if not MODELS.is_file():
         raise SimulationError(f"kit models not found at {MODELS}")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n" + "".join(f"{line}\n" for line in init))
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
     (folder / "deck.sp").write_text(deck_text)
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
                             timeout=timeout)

@@ -139,9 +139,10 @@ def simulate(task):
     process = corner["process"] + ("_mm" if seed is not None else "")
     head = header(process, corner["vdd"], corner["temp"], netlists(version, patched))
     head += f".param idc={idc:g}\n"
-    init = [f"set rndseed={seed}"] if seed is not None else []
+    if seed is not None:
+        head += f".option seed={seed}\n"
     names = list(FIGURES) + ["op_m3_id"]
-    figures = run(with_header(deck(version), head), folder, names, init=init)
+    figures = run(with_header(deck(version), head), folder, names)
     result = {name: values[0] for name, values in figures.items()}
     log = (folder / "run.out").read_text()
     if version == "input_cell":

@@ -122,3 +122,16 @@ def test_judge_just_past_each_limit():
 def test_committed_decks_are_current():
     assert (ROOT / "benches/input_cell.sp").read_text() == deck("input_cell")
     assert (ROOT / "benches/input_cell_cg.sp").read_text() == deck("input_cell_cg")
+
+
+def test_mismatch_samples_repeat_with_their_seed(netlists, tmp_path):
+    original = (input_cell.NETLISTS, input_cell.RUNS)
+    input_cell.NETLISTS, input_cell.RUNS = netlists, tmp_path
+    try:
+        first = simulate(("first", TYPICAL, 0.0, "input_cell", 5000, None))
+        again = simulate(("again", TYPICAL, 0.0, "input_cell", 5000, None))
+        other = simulate(("other", TYPICAL, 0.0, "input_cell", 5001, None))
+    finally:
+        input_cell.NETLISTS, input_cell.RUNS = original
+    assert first["rin_kohm"] == again["rin_kohm"] and first["loop_gain"] == again["loop_gain"]
+    assert first["rin_kohm"] != other["rin_kohm"]

@@ -724,7 +724,7 @@ C {devices/lab_pin.sym} 1780 -540 0 0 {name=l66 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 1850 -540 0 1 {name=l67 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1220 -600 0 0 {name=l68 sig_type=std_logic lab=YS}
 C {sky130_fd_pr/pfet_01v8.sym} 2440 -1000 0 0 {name=M2
-W=0.55
+W=0.52
 L=1
 nf=1
 mult=1

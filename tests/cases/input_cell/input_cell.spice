@@ -33,7 +33,7 @@ XMSYC_2 Y VCN YS VSS sky130_fd_pr__nfet_01v8 W=1 L=1
 XMSY_2 YS VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=16
 XMSYC_3 Y VCN YS VSS sky130_fd_pr__nfet_01v8 W=1 L=1
 XMSY_3 YS VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=16
-XM2 W W VDD VDD sky130_fd_pr__pfet_01v8 W=0.55 L=1
+XM2 W W VDD VDD sky130_fd_pr__pfet_01v8 W=0.52 L=1
 XM4C W VCN Y4 VSS sky130_fd_pr__nfet_01v8 W=2 L=1
 XM4 Y4 Y VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8
 XMIE_0 W VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=16
