@@ -167,7 +167,7 @@ input range, with the plain common gate and the patched cell at zero) and 40
 mismatch samples at tt (seeds 5000 to 5039, at zero and +0.35 uA). It writes
 the tables below into doc/study/, every run into
 doc/study/input_cell_runs.csv, and the figures. The tables were made by
-``make study`` on commit 2d639cb. The two corners with
+``make study`` on commit 4e6b636. The two corners with
 res and cap set use the same transistor models as ss_hot_low and
 ff_cold_high and give the same figures, because the cell has no resistor or
 capacitor.
