@@ -10,6 +10,11 @@ without one. The input-cell study of release 2 now covers part of DR2, DR3,
 DR6, DR15 and DR16. Every finding keeps a ``review`` entry in the sign-off
 pending list until all of its tests are written.
 
+Once the input cell was sized, a second review took the requirements, the plan
+and the changed parts (the input cell, its study and the MIM array) and gave
+DR17 to DR24. Its numbers come from its own ngspice replica of the cell and
+from hand reasoning, and the replica agreed with the study within 3 %.
+
 Eq. 6 below is the input resistance of the positive-feedback input cell in
 "Design of positive feedback driven current-mode amplifiers Z-Copy CDBA and
 CDTA, and filter applications" (Section 3).
@@ -92,9 +97,12 @@ CDTA, and filter applications" (Section 3).
        at every corner. With T set by current ratios a wider M4 raises T
        directly. The fault must fail the corner row, not the Monte Carlo
        row.
-     - The patch tests/cases/faults/feedback_over_unity.patch widens M4 from
-       2 to 2.95 um. The study gives an effective T of 1.05 to 1.22 for the
-       patched cell and Re Zin at 10 Hz from -2.5 to -9.2 kohm at every
+     - M4 must be 2.95 um wide for an effective T of 1.05 or more at every
+       corner. A second review found that width cannot be drawn from the unit
+       devices of a mirror primitive, so the patch
+       tests/cases/faults/feedback_over_unity.patch adds a second M4 unit
+       instead. The study gives an effective T of 1.30 to 1.45 for the
+       patched cell and Re Zin at 10 Hz from -10.7 to -18.5 kohm at every
        corner. The faults feedback_over_unity_p and _n of the amplifier
        configuration come with the amplifier.
    * - DR7 ``f0_temperature``
@@ -206,8 +214,87 @@ CDTA, and filter applications" (Section 3).
        XP1 and XP2 can return into N1 in the biquad with each X output
        limited to about IB / 2. The input-cell testbench runs at zero and
        both ends, and CI (tests/test_input_cell.py) requires a positive real
-       part there at tt, ss_cold_low and ff_hot_high. In the study T reaches
-       at most 0.971 at +0.35 uA (ss_hot_low), where Re Zin keeps 406 ohm.
-       The amplifier's input impedance bench must print the same three
-       points, and the transconductor must keep each X output within
-       IB / 2.
+       part there at tt, ss_cold_low, ff_hot_high and ss_hot_low. In the
+       study T reaches at most 0.971 at +0.35 uA (ss_hot_low), where Re Zin
+       keeps 406 ohm. In 40 mismatch samples at ss_hot_low and +0.35 uA,
+       however, the real part is negative in 4 (lowest -309 ohm), which is
+       listed as a miss. The amplifier's input impedance bench must print the
+       same three points, and the transconductor must keep each X output
+       within IB / 2.
+   * - DR17 ``y_node_bandwidth``
+     - high
+     - Y carries M3, M4 and every copy that goes to Z. With units of
+       W = 2 um and L = 8 um each full copy adds about 0.5 pF, so the N cell's
+       Y node holds about 1.6 pF against gm3 = 18 uS, a pole near 1.8 MHz.
+       The second review's replica put bw_n at 2.3 to 2.6 MHz with the 1 pF
+       source and two copies, and only 14 % over the 2 MHz row before layout.
+     - None yet. Units of W = 1 um and L = 4 um for M3, M4 and the copies
+       would give 3.1 to 3.6 MHz at the cost of a rin sigma of 0.81 kohm
+       instead of 0.59 kohm, which the samples at tt cannot afford today.
+       To be settled with the copies in the amplifier step.
+     - Not written yet. Rows bw_p and bw_n after extraction, and a stage
+       with the 1 pF source and real copies in the cell study, run at the
+       hot corners.
+   * - DR18 ``z_offset_two_cells``
+     - medium
+     - The study's 28 nA sigma of DC current at the M3 copy is for one cell.
+       With P and N on one bias block the review's replica gave 21 nA for
+       P - N, and the fold adds 15 to 25 nA by estimate, against the 10 nA
+       of the z_offset_sigma stretch row. At the biquad's XP2, which
+       saturates near IB2 / 2, a 2 sigma sample moves Q to about 0.59 and
+       f0 to about 84 kHz.
+     - None yet. Larger I1 and Y-sink units or less current in them. The
+       common-centroid layout removes gradients, not random mismatch.
+     - Not written yet. Stretch row z_offset_sigma and the biquad rows f0_mc
+       and q_mc.
+   * - DR19 ``amplifier_area``
+     - medium
+     - The gate area of two cells, the bias block and the Y copies is about
+       1700 um2, which a drawn layout takes to 2700 to 5300 um2 against the
+       2500 um2 of the area stretch row.
+     - None. The miss is recorded when the layout exists.
+     - Not written yet. Stretch row area.
+   * - DR20 ``input_range_top``
+     - medium
+     - At the top of the IB range, with IB1 = 0.5 uA and IB2 = 0.25 uA, the
+       X outputs feeding N1 return 0.375 uA, above the stated 0.35 uA, and
+       the replica found the real part crossing zero at +0.41 uA at
+       ss_hot_low. If the transconductor's outputs saturate at IB rather
+       than IB / 2, the range doubles. A driver of low resistance could then
+       latch the input.
+     - The transconductor must limit each X output to IB / 2, which is now
+       part of the input cell's description. No change of the cell yet.
+     - Not written yet. The gm bench's output range in release 2 and the
+       input impedance bench at the ends of the range.
+   * - DR21 ``mim_cap_corners``
+     - medium
+     - A 16-unit capacitor of the biquad's array reads 5.000, 5.660 and
+       4.383 pF at typical, high and low cap in the replica, which moves f0
+       by -11.7 % and +14.1 % before the temperature terms of DR7.
+     - None yet. Size the units from the whole Z-node capacitance, and trim
+       IB at the rc corners or record the miss.
+     - Not written yet. The biquad's f0 rows at ss_hot_low_rc_high and
+       ff_cold_high_rc_low.
+   * - DR22 ``eq6_margin``
+     - low
+     - Eq. 6 uses the bare gds of M3 and M4, which are cascoded, and leaves
+       out the Ie sink, so it reads 7.0 to 9.5 % above the .ac figure, within
+       the 10 % asked of it by less than 1 % at the hot corners.
+     - None. Eq. 6 is kept as the paper gives it. A form with the cascoded
+       terms and the Ie sink would agree within about 2.5 %.
+     - The Eq. 6 column of the study at every corner, and
+       tests/test_input_cell.py at four corners.
+   * - DR23 ``headroom_mismatch_cold``
+     - low
+     - At fs_cold_low VDD - VX is 0.132 V with a sigma of 8 mV over mismatch
+       in the replica (lowest 0.115 V), a 2.7 sigma margin on the 0.110 V
+       the cell asks. Neither CI nor the study's samples visit that corner.
+     - None yet.
+     - Not written yet. A mismatch run of the cell at fs_cold_low.
+   * - DR24 ``zin_phase``
+     - low
+     - The largest phase magnitude of Zin is 61 to 71 degrees over the
+       corners, above the 60 degrees of the zin_phase stretch rows. Shorter
+       M1 and M2 bring it to 42 to 58 degrees but take rin to 11.3 kohm.
+     - None. The stretch rows will print the miss.
+     - Not written yet. Stretch rows zin_phase_p and zin_phase_n.

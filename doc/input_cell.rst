@@ -102,7 +102,9 @@ k I1 is below k I3 + Ie, a positive i always raises T. In the biquad N1 takes
 XP1 + XP2, and with each X output limited to about IB / 2 (IB1 = 0.44 uA and
 IB2 = 0.22 uA) that is up to 0.33 uA in either direction. The DC input range
 of P and N is therefore -0.35 to +0.35 uA, and the transconductor must keep
-each X output within IB / 2. The testbench runs at zero input and at both ends
+each X output within IB / 2. Tuned to the top of the IB range with the same
+2:1 ratio, the two outputs could return 0.375 uA, which the design review
+keeps open as DR20. The testbench runs at zero input and at both ends
 of the range. T rises by about 14 % at +0.35 uA, so T at zero input is sized
 low enough to stay below one there, and high enough to keep rin under
 10 kohm at zero input.
@@ -149,8 +151,9 @@ with T (9.5 % at sf_hot_high), and at +0.35 uA, where T nears one, it is 22 %
 at tt and 128 % at ss_hot_low. Eq. 6 is therefore a good guide to T at zero
 input and nothing more near T = 1.
 
-CI runs the testbench at tt, ss_cold_low and ff_hot_high at zero and both
-ends of the input range (tests/test_input_cell.py). It requires rin at most
+CI runs the testbench at tt, ss_cold_low, ff_hot_high and ss_hot_low (the
+corner of the largest T) at zero and both ends of the input range
+(tests/test_input_cell.py). It requires rin at most
 10 kohm and Eq. 6 within 10 % at zero input, a positive real part,
 VDD - VX at least four thermal voltages plus 30 mV, and a loss under 1 %
 everywhere. A second simulation with 0 V sources in series with every I1 and
@@ -164,7 +167,8 @@ Study
 cell with the feedback fault, and runs ``python -m study.input_cell`` over the
 12 corners of the ZC-CDTA specification (each at zero and both ends of the
 input range, with the plain common gate and the patched cell at zero) and 40
-mismatch samples at tt (seeds 5000 to 5039, at zero and +0.35 uA). It writes
+mismatch samples (seeds 5000 to 5039) at tt at zero and +0.35 uA and at
+ss_hot_low at +0.35 uA. It writes
 the tables below into doc/study/, every run into
 doc/study/input_cell_runs.csv, and the figures. The tables were made by
 ``make study`` on commit 4e6b636. The two corners with
@@ -183,6 +187,15 @@ Over the corners T lies between 0.757 (ff_cold_high) and 0.857
 of 0.014 and rin stays at or below 9.75 kohm. These are the cell's margins:
 2.5 % on rin in the worst sample and 2.9 % on T at the worst corner at the
 top of the input range.
+
+Mismatch at that worst corner is not covered. The study also runs the 40
+samples at ss_hot_low with +0.35 uA, and there T reaches 0.943 to 0.993 and
+the real part is negative in 4 of the 40 samples (lowest -309 ohm). This case
+is listed as a miss. Closing it needs a smaller spread of T over temperature
+or over mismatch, because lowering T at tt would take rin over 10 kohm in the
+samples there.
+
+.. include:: study/input_cell_hot.rst
 
 The DC current that the M3 copies will carry to Z has a sigma of 28 nA over
 the samples, against the 10 nA of the z_offset_sigma stretch row of the
@@ -247,12 +260,15 @@ Feedback fault
 --------------
 
 M4 must be 2.95 um wide instead of 2 um for the effective T from Eq. 6 to
-reach 1.05 or more at every corner. tests/cases/faults/feedback_over_unity.patch
-makes that change in the schematic, and ``make study`` runs the patched cell:
+reach 1.05 or more at every corner (at 2.9 um T stays at 1.038 at
+ff_cold_high). A width of 2.95 um cannot be drawn from the unit devices of a
+mirror primitive, though, so the planted fault adds a whole second M4 unit with
+its cascode, which takes the ratio from 6:1 to 6:2.
+tests/cases/faults/feedback_over_unity.patch makes that change in the
+schematic, and ``make study`` runs the patched cell:
 
 .. include:: study/input_cell_fault.rst
 
-T is 1.05 to 1.22 and the real part at 10 Hz is negative at every corner,
-from -2.5 to -9.2 kohm. At 2.9 um T stayed at 1.038 at ff_cold_high. The patch becomes the faults
-feedback_over_unity_p and feedback_over_unity_n of the amplifier when the
-amplifier is drawn.
+T is 1.30 to 1.45 and the real part at 10 Hz is negative at every corner,
+from -10.7 to -18.5 kohm. The patch becomes the faults feedback_over_unity_p
+and feedback_over_unity_n of the amplifier when the amplifier is drawn.

@@ -24,13 +24,14 @@ def netlists(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def runs(netlists, tmp_path_factory):
-    """The testbench at tt and the two extreme corners, at zero and both ends of the DC input range."""
+    """The testbench at tt, the two extreme corners and the corner of the largest T, at zero and
+    both ends of the DC input range."""
     runs_folder = tmp_path_factory.mktemp("runs")
     original = (input_cell.NETLISTS, input_cell.RUNS)
     input_cell.NETLISTS, input_cell.RUNS = netlists, runs_folder
     try:
         results = {}
-        for name in ("tt", "ss_cold_low", "ff_hot_high"):
+        for name in ("tt", "ss_cold_low", "ff_hot_high", "ss_hot_low"):
             for idc in (0.0, -INPUT_RANGE, INPUT_RANGE):
                 results[name, idc] = simulate((f"{name}_{idc:g}", CORNERS[name], idc, "input_cell", None, None))
         results["tt", "cg"] = simulate(("tt_cg", TYPICAL, 0.0, "input_cell_cg", None, None))
@@ -39,7 +40,7 @@ def runs(netlists, tmp_path_factory):
     return results
 
 
-@pytest.mark.parametrize("name", ["tt", "ss_cold_low", "ff_hot_high"])
+@pytest.mark.parametrize("name", ["tt", "ss_cold_low", "ff_hot_high", "ss_hot_low"])
 def test_cell_meets_its_limits_over_the_input_range(runs, name):
     for idc in (0.0, -INPUT_RANGE, INPUT_RANGE):
         assert judge(runs[name, idc], CORNERS[name], idc) == [], (name, idc)
