@@ -167,8 +167,8 @@ Study
 cell with the feedback fault, and runs ``python -m study.input_cell`` over the
 12 corners of the ZC-CDTA specification (each at zero and both ends of the
 input range, with the plain common gate and the patched cell at zero) and 40
-mismatch samples (seeds 5000 to 5039) at tt at zero and +0.35 uA and at
-ss_hot_low at +0.35 uA. It writes
+mismatch samples (seeds 5000 to 5039) at tt at zero and +0.35 uA, at
+ss_hot_low at +0.35 uA and at fs_cold_low at zero input. It writes
 the tables below into doc/study/, every run into
 doc/study/input_cell_runs.csv, and the figures. The tables were made by
 ``make study`` on commit 82a3737. The two corners with
@@ -196,6 +196,12 @@ or over mismatch, because lowering T at tt would take rin over 10 kohm in the
 samples there.
 
 .. include:: study/input_cell_hot.rst
+
+The least headroom for the I1 source is at fs_cold_low, where four thermal
+voltages and 30 mV ask 0.110 V. Over the 40 samples there VDD - VX stays
+between 0.116 and 0.157 V, with a sigma of 7.3 mV.
+
+.. include:: study/input_cell_cold.rst
 
 The DC current that the M3 copies will carry to Z has a sigma of 28 nA over
 the samples, against the 10 nA of the z_offset_sigma stretch row of the

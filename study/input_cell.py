@@ -31,8 +31,10 @@ INPUT_RANGE = 0.35e-6
 CURRENTS = (0.0, -INPUT_RANGE, INPUT_RANGE)
 SAMPLES = 40
 SEED = 5000
-# the corner of the largest T, where the top of the input range is tightest
+# the corner of the largest T, where the top of the input range is tightest, and the
+# corner of the least headroom for the I1 source
 HOT_CORNER = "ss_hot_low"
+COLD_CORNER = "fs_cold_low"
 FIGURES = ("vdd_vx_v", "vsd_i1_v", "dc_error_na", "rin_kohm", "re_min_ohm", "phase_max_deg", "loss_pct")
 
 # units of the repeated devices in the schematics
@@ -229,7 +231,10 @@ def tasks(selected, samples, fault=None):
         if fault is not None:
             jobs.append((f"{corner['name']}_fault", corner, 0.0, "input_cell", None, fault))
     hot = next((corner for corner in selected if corner["name"] == HOT_CORNER), None)
+    cold = next((corner for corner in selected if corner["name"] == COLD_CORNER), None)
     for sample in range(samples):
+        if cold is not None:
+            jobs.append((f"mc{sample:02d}_{COLD_CORNER}_zero", cold, 0.0, "input_cell", SEED + sample, None))
         for idc in (0.0, INPUT_RANGE):
             jobs.append((f"mc{sample:02d}_{current_name(idc)}", typical, idc, "input_cell", SEED + sample, None))
         if hot is not None:
@@ -332,6 +337,15 @@ def hot_rows(samples, results):
         result = results[f"mc{sample:02d}_{HOT_CORNER}_{current_name(INPUT_RANGE)}"]
         rows.append([f"{SEED + sample}", number(result["loop_gain"]), number(result["re_min_ohm"]),
                      number(result["vdd_vx_v"])])
+    return rows
+
+
+def cold_rows(samples, results):
+    rows = []
+    for sample in range(samples):
+        result = results[f"mc{sample:02d}_{COLD_CORNER}_zero"]
+        rows.append([f"{SEED + sample}", number(result["vdd_vx_v"]), number(result["loop_gain"]),
+                     number(result["rin_kohm"]), number(result["loss_pct"], 2)])
     return rows
 
 
@@ -443,6 +457,18 @@ def main(argv=None):
             ["seed", "T", "least Re Zin (ohm)", "VDD - VX (V)"], rows,
             note + f" The real part is negative in {negative} of {args.samples} samples."))
         print(f"{HOT_CORNER} at +0.35 uA: real part negative in {negative} of {args.samples} samples")
+    cold = next((corner for corner in table if corner["name"] == COLD_CORNER), None)
+    if args.samples and cold is not None:
+        headroom = [results[f"mc{sample:02d}_{COLD_CORNER}_zero"]["vdd_vx_v"] for sample in range(args.samples)]
+        need = headroom_needed(cold["temp"])
+        short = sum(1 for value in headroom if value < need)
+        (out / "input_cell_cold.rst").write_text(rst_table(
+            f"Input cell at {COLD_CORNER} and zero input in {args.samples} mismatch samples",
+            ["seed", "VDD - VX (V)", "T", "rin (kohm)", "loss (%)"], cold_rows(args.samples, results),
+            note + f" VDD - VX is {min(headroom):.3f} to {max(headroom):.3f} V (sigma "
+            f"{statistics.pstdev(headroom) * 1000:.1f} mV) against the {need:.3f} V asked, and falls short in "
+            f"{short} of {args.samples} samples."))
+        print(f"{COLD_CORNER}: VDD - VX {min(headroom):.3f} V at least, short of {need:.3f} V in {short} samples")
     if fault is not None:
         (out / "input_cell_fault.rst").write_text(rst_table(
             "Input cell with the feedback fault", ["corner", "T", "Re Zin at 10 Hz (ohm)", "least Re Zin (ohm)"],
