@@ -171,7 +171,7 @@ mismatch samples (seeds 5000 to 5039) at tt at zero and +0.35 uA, at
 ss_hot_low at +0.35 uA and at fs_cold_low at zero input. It writes
 the tables below into doc/study/, every run into
 doc/study/input_cell_runs.csv, and the figures. The tables were made by
-``make study`` on commit 82a3737. The two corners with
+``make study`` on commit 8d611d4. The two corners with
 res and cap set use the same transistor models as ss_hot_low and
 ff_cold_high and give the same figures, because the cell has no resistor or
 capacitor.
