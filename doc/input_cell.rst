@@ -193,7 +193,11 @@ samples at ss_hot_low with +0.35 uA, and there T reaches 0.943 to 0.993 and
 the real part is negative in 4 of the 40 samples (lowest -309 ohm). This case
 is listed as a miss. Closing it needs a smaller spread of T over temperature
 or over mismatch, because lowering T at tt would take rin over 10 kohm in the
-samples there.
+samples there. The current ratios hold well (I1 / I2 stays between 2.70 and
+2.74 over the corners in the study's operating points), and the spread comes
+from g1 / g2, which goes from 1.71 at ff_cold_high to 1.90 at ss_hot_low
+because M2's gm/ID falls faster with temperature in moderate inversion than
+M1's does in weak inversion.
 
 .. include:: study/input_cell_hot.rst
 
