@@ -136,3 +136,73 @@ def test_mismatch_samples_repeat_with_their_seed(netlists, tmp_path):
         input_cell.NETLISTS, input_cell.RUNS = original
     assert first["rin_kohm"] == again["rin_kohm"] and first["loop_gain"] == again["loop_gain"]
     assert first["rin_kohm"] != other["rin_kohm"]
+
+
+def test_netlist_units_reads_the_patched_m4(tmp_path):
+    from study.input_cell import netlist_units
+
+    path = tmp_path / "cell.spice"
+    path.write_text("XM4C W VCN Y4 VSS nfet\nXM4 Y4 Y VSS VSS nfet\nXM4_1 Y4B Y VSS VSS nfet\n")
+    assert netlist_units(path, "xm4") == ["xm4", "xm4_1"]
+    path.write_text("XM4C W VCN Y4 VSS nfet\n")
+    with pytest.raises(SimulationError):
+        netlist_units(path, "xm4")
+
+
+# A stand-in for the cell: every probed device is present but idle, and X sees a known
+# network, so the deck's least real part and largest phase can be worked out by hand.
+STAND_IN = """.subckt input_cell VDD VSS X Y VBP VBN VCN
+{devices}
+{network}
+.ends
+.subckt input_bias VDD VSS IREF VBP VCN
+RB IREF VSS 1meg
+.ends
+"""
+
+
+def stand_in(network):
+    devices = []
+    for name, count, model in (("XM1", 1, "pfet"), ("XM2", 1, "pfet"), ("XM3", 6, "nfet"), ("XM4", 1, "nfet"),
+                               ("XMI1", 12, "pfet"), ("XMSY", 4, "nfet"), ("XMSYC", 4, "nfet")):
+        names = [name] if count == 1 else [f"{name}_{index}" for index in range(count)]
+        devices += [f"{inst} VSS VSS VSS VSS sky130_fd_pr__{model}_01v8 W=1 L=1" for inst in names]
+    return STAND_IN.format(devices="\n".join(devices), network=network)
+
+
+def known_impedance(frequencies, kind):
+    """R1 in series with R2 || C (real part falling with frequency), or R1 || (R2 + L) (rising)."""
+    import cmath
+
+    values = []
+    for frequency in frequencies:
+        omega = 2 * cmath.pi * frequency
+        if kind == "falling":
+            values.append(1e3 + 1 / (1 / 9e3 + 1j * omega * 1e-12))
+        else:
+            branch = 1e3 + 1j * omega * 1e-3
+            values.append(1 / (1 / 9e3 + 1 / branch))
+    return values
+
+
+@pytest.mark.parametrize("kind, network", [
+    ("falling", "R1 X N1 1k\nR2 N1 VSS 9k\nC1 N1 VSS 1p"),
+    ("rising", "R1 X VSS 9k\nR2 X N1 1k\nL1 N1 VSS 1m"),
+])
+def test_least_real_part_and_largest_phase_by_hand(tmp_path, kind, network):
+    import cmath
+    import math
+
+    cell = tmp_path / "stand_in.spice"
+    cell.write_text(stand_in(network))
+    head = header(netlists=[cell]) + ".param idc=0\n"
+    figures = run(with_header(deck(), head), tmp_path / "run", ["re_min_ohm", "phase_max_deg", "rin_kohm"])
+
+    # the deck's grid: 40 points a decade from 10 Hz to 10 MHz
+    grid = [10 * 10 ** (index / 40) for index in range(241)]
+    values = known_impedance(grid, kind)
+    least = min(value.real for value in values)
+    largest = max(abs(math.degrees(cmath.phase(value))) for value in values)
+    assert figures["re_min_ohm"][0] == pytest.approx(least, rel=1e-3)
+    assert figures["phase_max_deg"][0] == pytest.approx(largest, rel=1e-3)
+    assert figures["rin_kohm"][0] == pytest.approx(abs(known_impedance([1e3], kind)[0]) / 1e3, rel=1e-3)
