@@ -1,10 +1,19 @@
-PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+# The clone keeps its own virtual environment, which sees the system's klayout module.
+# A copy of the project without one (a planted fault's copy) falls back to the system's.
+BASE_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+VENV := .venv
+PYTHON ?= $(or $(wildcard $(CURDIR)/$(VENV)/bin/python),$(BASE_PYTHON))
 BUILD := build
 SWEEP := cells/sweep.toml
 
-.PHONY: all cells schematics study bench bench-speed docs sweep sweep-cases layout-check signoff test clean
+.PHONY: setup all cells schematics study bench bench-speed docs sweep sweep-cases layout-check signoff test clean
 
 all: cells schematics
+
+setup:
+	$(BASE_PYTHON) -m venv --system-site-packages $(VENV)
+	$(VENV)/bin/python -m pip install -q --disable-pip-version-check -e '.[test,study]'
+	$(VENV)/bin/python -c 'import klayout.db, pytest'
 
 cells:
 	$(PYTHON) -m hiblip.build $(SWEEP) $(BUILD)

@@ -13,7 +13,15 @@ pending list until all of its tests are written.
 Once the input cell was sized, a second review took the requirements, the plan
 and the changed parts (the input cell, its study and the MIM array) and gave
 DR17 to DR24. Its numbers come from its own ngspice replica of the cell and
-from hand reasoning, and the replica agreed with the study within 3 %.
+from hand reasoning, and the replica agreed with the study within 3 %. The
+replica is not in the repository and was not rerun, so every figure marked
+"replica" below is the review's own and names no run of ours.
+
+After the first sizing the design review itself was amended. The
+transconductor's output range is now about IB, because each X output carries
+the difference of the pair's drain currents, and the sigma aim of DR5, the
+figure of DR8 and the run-time budget of DR10 changed with it. The rows below
+follow the amended review.
 
 Eq. 6 below is the input resistance of the positive-feedback input cell in
 "Design of positive feedback driven current-mode amplifiers Z-Copy CDBA and
@@ -83,9 +91,10 @@ CDTA, and filter applications" (Section 3).
      - Weak-inversion nfet mirrors small enough for a 250 fF node gave
        sigma(Iz / In) of 2.5 to 3.9 %, so the worst of 40 samples lands 6 to
        9 % off.
-     - Gain-path mirrors run at gm/ID 8 to 12 with long L. The review's
-       sigma target of 1.5 % was relaxed to 2.5 % by DR12, which by this
-       finding's own estimate puts the worst sample near 6 %.
+     - Gain-path mirrors run at gm/ID 8 to 12 with long L. The node
+       capacitance limit of DR12 comes first, and matching takes the rest,
+       aiming for a sigma of 2.5 % or less, which still leaves the worst of
+       40 samples near 6 %.
      - Not written yet. Stretch rows gain_p_mc and gain_n_mc (release 2).
    * - DR6 ``feedback_fault_margin``
      - medium
@@ -118,7 +127,12 @@ CDTA, and filter applications" (Section 3).
      - low
      - The low-pass output XN2 has a DC gain of -1, so a figure printed as
        I(XN2) / Iin reads -1.
-     - The bench prints -I(XN2) / Iin.
+     - The bench prints the signed real part of -I(XN2) / Iin, so a sign
+       error reads -1 and fails the 0.9 to 1.1 of the row. Note that the
+       locked row describes its figure as a magnitude at 10 Hz, while the
+       review asks for the signed real part at 1 kHz. Both lie in the flat
+       part of a 100 kHz low-pass, and the bench will print the signed real
+       part, which is the stricter of the two.
      - Not written yet. Row lp_gain_dc on the low-pass gain bench of the biquad
        (release 3).
    * - DR9 ``pole_figures``
@@ -133,7 +147,8 @@ CDTA, and filter applications" (Section 3).
    * - DR10 ``ci_run_time``
      - low
      - About 330 simulator runs must finish in the 60 minutes CI may take,
-       which is under 9 s per run if they run one after another.
+       which is under 11 s per run if they run one after another on one
+       core with nothing else in the run.
      - The three sign-off configurations run side by side, and one run of
        each bench is timed in the issue that adds it.
      - Open until all three configurations run. The bench timings so far:
@@ -168,9 +183,10 @@ CDTA, and filter applications" (Section 3).
      - high
      - With a large Y sink, mismatch between I1 and the sink left a DC
        current at Z with sigma 45 to 70 nA. In the biquad both Z errors add
-       at the second transconductor, whose output range is about 0.22 uA,
-       so a 2 sigma sample cuts gm2 by a third or more and beyond about
-       3 sigma Z2 goes to a rail.
+       at the second transconductor, whose output range is about 0.22 uA
+       (about IB2, because each X output carries the difference of the
+       pair's drain currents), so a 2 sigma sample cuts gm2 by a third or
+       more and beyond about 3 sigma Z2 goes to a rail.
      - I3 stays at two thirds of I1 or more, and the I1 sources and Y sinks
        of both cells form one common-centroid group. A stretch row holds the
        Z DC current to 10 nA sigma, and the biquad gets Monte Carlo rows for
@@ -210,27 +226,33 @@ CDTA, and filter applications" (Section 3).
        the summed X currents in the biquad. The input impedance bench prints
        the least real part at zero and at both ends of that range, and T is
        sized to hold there.
-     - The DC input range of P and N is stated as -0.35 to +0.35 uA, what
-       XP1 and XP2 can return into N1 in the biquad with each X output
-       limited to about IB / 2. The input-cell testbench runs at zero and
+     - The DC input range of P and N is stated as -0.35 to +0.35 uA. It was
+       first taken as what XP1 and XP2 return into N1 with each X output
+       limited to IB / 2, and the amended review gives each X output about
+       IB. The range is kept for another reason. In the biquad's normal
+       operation N1 carries the biquad's DC input, which the plan limits to
+       the current at which gm2 has lost 10 % (about 0.32 IB2, 70 nA at
+       IB2 = 0.22 uA), plus the Z offsets, well inside ±0.35 uA. Overload
+       takes N1 to ±(IB1 + IB2) = ±0.66 uA and N2 to ±0.44 uA, beyond the
+       range, so the next study reports Re Zin out to ±0.75 uA and the
+       biquad's overload bench judges the recovery. The input-cell testbench runs at zero and
        both ends, and CI (tests/test_input_cell.py) requires a positive real
        part there at tt, ss_cold_low, ff_hot_high and ss_hot_low. In the
        study T reaches at most 0.971 at +0.35 uA (ss_hot_low), where Re Zin
        keeps 406 ohm. In 40 mismatch samples at ss_hot_low and +0.35 uA,
        however, the real part is negative in 4 (lowest -309 ohm), which is
        listed as a miss. The amplifier's input impedance bench must print the
-       same three points, and the transconductor must keep each X output
-       within IB / 2.
+       same three points.
    * - DR17 ``y_node_bandwidth``
      - high
      - Y carries M3, M4 and every copy that goes to Z. With units of
        W = 2 um and L = 8 um each full copy adds about 0.5 pF, so the N cell's
        Y node holds about 1.6 pF against gm3 = 18 uS, a pole near 1.8 MHz.
        The second review's replica put bw_n at 2.3 to 2.6 MHz with the 1 pF
-       source and two copies, and only 14 % over the 2 MHz row before layout.
+       source and two copies (replica), and only 14 % over the 2 MHz row before layout.
      - None yet. Units of W = 1 um and L = 4 um for M3, M4 and the copies
        would give 3.1 to 3.6 MHz at the cost of a rin sigma of 0.81 kohm
-       instead of 0.59 kohm, which the samples at tt cannot afford today.
+       instead of 0.59 kohm (replica), which the samples at tt cannot afford today.
        To be settled with the copies in the amplifier step.
      - Not written yet. Rows bw_p and bw_n after extraction, and a stage
        with the 1 pF source and real copies in the cell study, run at the
@@ -239,7 +261,8 @@ CDTA, and filter applications" (Section 3).
      - medium
      - The study's 28 nA sigma of DC current at the M3 copy is for one cell.
        With P and N on one bias block the review's replica gave 21 nA for
-       P - N, and the fold adds 15 to 25 nA by estimate, against the 10 nA
+       P - N (replica), and the fold adds 15 to 25 nA by the review's own
+       estimate, against the 10 nA
        of the z_offset_sigma stretch row. At the biquad's XP2, which
        saturates near IB2 / 2, a 2 sigma sample moves Q to about 0.59 and
        f0 to about 84 kHz.
@@ -259,17 +282,19 @@ CDTA, and filter applications" (Section 3).
      - At the top of the IB range, with IB1 = 0.5 uA and IB2 = 0.25 uA, the
        X outputs feeding N1 return 0.375 uA, above the stated 0.35 uA, and
        the replica found the real part crossing zero at +0.41 uA at
-       ss_hot_low. If the transconductor's outputs saturate at IB rather
-       than IB / 2, the range doubles. A driver of low resistance could then
+       ss_hot_low (replica). The amended review gives each X output about
+       IB, so under overload N1 sees up to 0.75 uA at the top of the IB
+       range. A driver of low resistance could then
        latch the input.
-     - The transconductor must limit each X output to IB / 2, which is now
-       part of the input cell's description. No change of the cell yet.
+     - No change of the cell yet. The amended review keeps the input range
+       for normal operation (see DR16) and moves the overload case to the
+       biquad's overload bench and to the Re Zin figures out to ±0.75 uA.
      - Not written yet. The gm bench's output range in release 2 and the
        input impedance bench at the ends of the range.
    * - DR21 ``mim_cap_corners``
      - medium
      - A 16-unit capacitor of the biquad's array reads 5.000, 5.660 and
-       4.383 pF at typical, high and low cap in the replica, which moves f0
+       4.383 pF at typical, high and low cap (replica), which moves f0
        by -11.7 % and +14.1 % before the temperature terms of DR7.
      - None yet. Size the units from the whole Z-node capacitance, and trim
        IB at the rc corners or record the miss.
@@ -281,13 +306,13 @@ CDTA, and filter applications" (Section 3).
        out the Ie sink, so it reads 7.0 to 9.5 % above the .ac figure, within
        the 10 % asked of it by less than 1 % at the hot corners.
      - None. Eq. 6 is kept as the paper gives it. A form with the cascoded
-       terms and the Ie sink would agree within about 2.5 %.
+       terms and the Ie sink would agree within about 2.5 % (replica).
      - The Eq. 6 column of the study at every corner, and
        tests/test_input_cell.py at four corners.
    * - DR23 ``headroom_mismatch_cold``
      - low
      - At fs_cold_low VDD - VX is 0.132 V with a sigma of 8 mV over mismatch
-       in the replica (lowest 0.115 V), a 2.7 sigma margin on the 0.110 V
+       in the replica (lowest 0.115 V, replica), a 2.7 sigma margin on the 0.110 V
        the cell asks. Neither CI nor the study's samples visit that corner.
      - None needed once measured.
      - The study's 40 samples at fs_cold_low give VDD - VX of 0.116 to
@@ -296,6 +321,7 @@ CDTA, and filter applications" (Section 3).
      - low
      - The largest phase magnitude of Zin is 61 to 71 degrees over the
        corners, above the 60 degrees of the zin_phase stretch rows. Shorter
-       M1 and M2 bring it to 42 to 58 degrees but take rin to 11.3 kohm.
+       M1 and M2 bring it to 42 to 58 degrees but take rin to 11.3 kohm
+       (replica).
      - None. The stretch rows will print the miss.
      - Not written yet. Stretch rows zin_phase_p and zin_phase_n.
