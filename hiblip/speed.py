@@ -1,5 +1,7 @@
 """Time the sweep against Magic's own device generator: python -m hiblip.speed cells/sweep.toml build/speed"""
 
+import argparse
+import math
 import os
 import shutil
 import subprocess
@@ -14,6 +16,7 @@ from hiblip.build import generate, load
 from hiblip.errors import ParameterError
 
 MAGIC_DEVICES = ("nfet_01v8", "pfet_01v8")
+RUNS = 5
 
 DEVICE_SCRIPT = """\
 set outdir {%(outdir)s}
@@ -141,31 +144,47 @@ def check_magic_output(devices, gdsdir):
             raise SpeedError(f"{path} holds no drawn {device}")
 
 
-def benchmark(sweep, outdir, command=None, timed=stopwatch):
+def benchmark(sweep, outdir, runs=RUNS, command=None, timed=stopwatch):
     sweep, outdir = Path(sweep), Path(outdir)
+    if isinstance(runs, bool) or not isinstance(runs, int) or runs < 2:
+        raise SpeedError(f"runs must be a whole number of at least 2, not {runs!r}")
     entries = read_sweep(sweep)
     devices = magic_devices(entries)
     command = command or magic_command()
-
-    # fresh scratch folders
-    hiblip_dir, magic_dir = outdir / "hiblip", outdir / "magic"
-    for folder in (hiblip_dir, magic_dir):
-        shutil.rmtree(folder, ignore_errors=True)
-        folder.mkdir(parents=True)
+    outdir.mkdir(parents=True, exist_ok=True)
 
     # Magic scripts
+    hiblip_dir, magic_dir = outdir / "hiblip", outdir / "magic"
     startup_script = outdir / "startup.tcl"
     startup_script.write_text("quit -noprompt\n")
     device_script = outdir / "devices.tcl"
     rows = "\n".join(f"    {name} {device} {w} {l} {nf}" for name, device, w, l, nf in devices)
     device_script.write_text(DEVICE_SCRIPT % {"outdir": magic_dir.resolve(), "devices": rows})
 
-    # timed runs
-    hiblip = timed("hiblip", lambda: build_hiblip(sweep, hiblip_dir))
-    startup = timed("startup", lambda: run_magic(command, startup_script, outdir))
-    magic = timed("magic", lambda: run_magic(command, device_script, outdir))
-    check_magic_output(devices, magic_dir)
-    return {"cells": len(devices), "hiblip": hiblip, "startup": startup, "magic": magic}
+    # The sides take turns within every run, so a change of load on the shared
+    # machine reaches both sides alike.
+    times = {"hiblip": [], "startup": [], "magic": []}
+    for _ in range(runs):
+        for folder in (hiblip_dir, magic_dir):
+            shutil.rmtree(folder, ignore_errors=True)
+            folder.mkdir(parents=True)
+        times["hiblip"].append(timed("hiblip", lambda: build_hiblip(sweep, hiblip_dir)))
+        times["startup"].append(timed("startup", lambda: run_magic(command, startup_script, outdir)))
+        times["magic"].append(timed("magic", lambda: run_magic(command, device_script, outdir)))
+        check_magic_output(devices, magic_dir)
+    return {"cells": len(devices), **times}
+
+
+def spread(label, times):
+    """Least and greatest of a list of measured times."""
+    if not isinstance(times, (list, tuple)) or not times:
+        raise SpeedError(f"no times for {label}")
+    for value in times:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise SpeedError(f"{label}: {value!r} is not a time")
+        if value <= 0:
+            raise SpeedError(f"{label}: a measured time is zero or negative ({value!r})")
+    return min(times), max(times)
 
 
 def faster(ratio):
@@ -175,34 +194,51 @@ def faster(ratio):
 
 
 def report(sweep, times):
-    cells, hiblip, startup, magic = times["cells"], times["hiblip"], times["startup"], times["magic"]
-    if min(hiblip, magic) <= 0:
-        raise SpeedError("a measured time is zero or negative")
+    try:
+        cells = times["cells"]
+        series = {label: times[label] for label in ("hiblip", "startup", "magic")}
+    except (KeyError, TypeError):
+        raise SpeedError(f"the times lack a side or the cell count ({times!r})")
+    hiblip, startup, magic = (spread(label, values) for label, values in series.items())
+    counts = {len(values) for values in series.values()}
+    if len(counts) != 1:
+        raise SpeedError(f"the sides have different numbers of runs ({counts})")
+    runs = counts.pop()
+    if runs < 2:
+        raise SpeedError(f"{runs} run of each side gives no spread")
+
+    # headline from the least times, spread run by run
+    ratio = magic[0] / hiblip[0]
+    ratios = spread("ratio", [m / h for m, h in zip(series["magic"], series["hiblip"])])
     lines = [
-        f"sweep: {sweep}, {cells} cells",
-        f"HIBLIP, generate and write {cells} cells (in process): {hiblip:.3f} s",
-        f"Magic, start-up alone (empty script): {startup:.3f} s",
-        f"Magic, {cells} devices with guard rings, start-up included: {magic:.3f} s",
-        f"Magic / HIBLIP with start-up: {magic / hiblip:.2f} ({faster(magic / hiblip)})",
+        f"sweep: {sweep}, {cells} cells, {runs} runs of each side, least and greatest time",
+        f"HIBLIP, generate and write {cells} cells (in process): {hiblip[0]:.3f} s to {hiblip[1]:.3f} s",
+        f"Magic, start-up alone (empty script): {startup[0]:.3f} s to {startup[1]:.3f} s",
+        f"Magic, {cells} devices with guard rings, start-up included: {magic[0]:.3f} s to {magic[1]:.3f} s",
+        f"Magic / HIBLIP with start-up, least times: {ratio:.2f} ({faster(ratio)})",
+        f"Magic / HIBLIP with start-up, run by run: {ratios[0]:.2f} to {ratios[1]:.2f}",
     ]
 
     # a drawing time inside the start-up spread gives no ratio
-    drawing = magic - startup
+    drawing = magic[0] - startup[0]
     if drawing > 0:
-        lines.append(f"Magic / HIBLIP without start-up: {drawing / hiblip:.2f} "
-                     f"(Magic drawing {drawing:.3f} s, {faster(drawing / hiblip)})")
+        lines.append(f"Magic / HIBLIP without start-up, least times: {drawing / hiblip[0]:.2f} "
+                     f"(Magic drawing {drawing:.3f} s, {faster(drawing / hiblip[0])})")
     else:
-        lines.append("Magic / HIBLIP without start-up: not resolved, the device run was no longer "
-                     "than the start-up alone")
+        lines.append("Magic / HIBLIP without start-up: not resolved, the least device run was no longer "
+                     "than the least start-up")
     lines.append("a ratio above 1 means HIBLIP is faster")
     return lines
 
 
 def main(argv):
-    if len(argv) != 2:
-        raise SystemExit("usage: python -m hiblip.speed SWEEP OUTDIR")
+    parser = argparse.ArgumentParser(prog="python -m hiblip.speed")
+    parser.add_argument("sweep")
+    parser.add_argument("outdir")
+    parser.add_argument("--runs", type=int, default=RUNS, help=f"runs of each side (default {RUNS})")
+    args = parser.parse_args(argv)
     try:
-        lines = report(argv[0], benchmark(*argv))
+        lines = report(args.sweep, benchmark(args.sweep, args.outdir, runs=args.runs))
     except SpeedError as error:
         raise SystemExit(f"bench-speed failed: {error}")
     print("\n".join(lines))
