@@ -1,5 +1,6 @@
 """Pictures of the sweep cells for the guide: python -m hiblip.pictures BUILD OUTDIR"""
 
+import math
 import os
 import struct
 import sys
@@ -7,6 +8,7 @@ import zlib
 from pathlib import Path
 
 import klayout
+import klayout.db as kdb
 import klayout.lay as klay
 
 from hiblip import tech
@@ -14,8 +16,16 @@ from hiblip import tech
 LAYER_PROPERTIES = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), tech.KIT, "libs.tech/klayout/tech",
                         f"{tech.KIT}.lyp")
 LONG_SIDE = 480
-SHORT_SIDE = 60     # the precision mirror would otherwise come out 27 px high
+LEAST_SIDE = 120
+GREATEST_SIDE = 960
 MARGIN = 0.03
+
+# Room a label takes in pixels with KLayout's default text font (text-font 0) at
+# the oversampling below. The text sits up and to the right of its origin.
+CHARACTER_WIDTH = 8
+TEXT_HEIGHT = 14
+LABEL_GAP = 3
+LABEL_INDENT = 8
 OVERSAMPLING = 3
 SOFTWARE = f"hiblip.pictures with KLayout {klayout.__version__}"
 
@@ -26,6 +36,7 @@ VIEW = {
     "text-visible": "true",
     "text-color": "#ffffff",
     "text-font": "0",
+    "ruler-color": "#ffffff",
 }
 
 
@@ -34,14 +45,97 @@ class PictureError(Exception):
         super().__init__(f"{name}: {message}")
 
 
+def picture_size(width, height):
+    """Pixel size of a picture of a frame of width by height um."""
+    if not (width > 0 and height > 0):
+        raise ValueError(f"a frame of {width} by {height} um has no picture")
+    aspect = max(width, height) / min(width, height)
+
+    # Long strips grow in length until the short side has room for labels,
+    # and past the greatest length they are padded across instead.
+    long_side = min(GREATEST_SIDE, max(LONG_SIDE, math.ceil(LEAST_SIDE * aspect)))
+    short_side = max(LEAST_SIDE, round(long_side / aspect))
+    return (long_side, short_side) if width >= height else (short_side, long_side)
+
+
 def frame_of(box):
     margin = MARGIN * max(box.width(), box.height())
     frame = box.enlarged(margin, margin)
-    if frame.width() >= frame.height():
-        size = (LONG_SIDE, max(SHORT_SIDE, round(LONG_SIDE * frame.height() / frame.width())))
-    else:
-        size = (max(SHORT_SIDE, round(LONG_SIDE * frame.width() / frame.height())), LONG_SIDE)
-    return frame, size
+    return frame, picture_size(frame.width(), frame.height())
+
+
+def pixel_of(point, frame, size):
+    """Pixel position of a point in um, with y downwards, as KLayout fits the frame into the picture."""
+    width, height = size
+    scale = min(width / frame.width(), height / frame.height())
+    centre = frame.center()
+    return width / 2 + (point.x - centre.x) * scale, height / 2 - (point.y - centre.y) * scale
+
+
+def micron_of(x, y, frame, size):
+    width, height = size
+    scale = min(width / frame.width(), height / frame.height())
+    centre = frame.center()
+    return kdb.DPoint(centre.x + (x - width / 2) / scale, centre.y - (y - height / 2) / scale)
+
+
+def label_box(name, x, y):
+    return x, y - TEXT_HEIGHT, x + CHARACTER_WIDTH * len(name), y
+
+
+def overlap(first, second):
+    left, top, right, bottom = first
+    other_left, other_top, other_right, other_bottom = second
+    return (left < other_right + LABEL_GAP and other_left < right + LABEL_GAP
+            and top < other_bottom + LABEL_GAP and other_top < bottom + LABEL_GAP)
+
+
+def place_labels(labels, size):
+    """Pixel spots (x, y) of labels given as (name, x, y) with y downwards, none overlapping."""
+    spots = [(x, y) for _, x, y in labels]
+    groups = [[index] for index in range(len(labels))]
+
+    def clash(first, second):
+        return any(overlap(label_box(labels[i][0], *spots[i]), label_box(labels[j][0], *spots[j]))
+                   for i in first for j in second)
+
+    # Overlapping labels are merged into a group and stacked as a column beside
+    # their pins. Groups only ever merge, so there is at most one pass a label.
+    for _ in range(len(labels)):
+        merged = False
+        for first in range(len(groups)):
+            for second in range(len(groups) - 1, first, -1):
+                if clash(groups[first], groups[second]):
+                    groups[first] += groups.pop(second)
+                    merged = True
+        if not merged:
+            return spots
+        for group in groups:
+            if len(group) > 1:
+                for index, spot in stack(labels, group, size).items():
+                    spots[index] = spot
+    return spots
+
+
+def stack(labels, group, size):
+    """Spots of a group of labels, one above the other in the order of their pins."""
+    width, height = size
+    pitch = TEXT_HEIGHT + LABEL_GAP
+    order = sorted(group, key=lambda index: (-labels[index][2], labels[index][1], labels[index][0]))
+    span = (len(order) - 1) * pitch + TEXT_HEIGHT
+    if span >= height:
+        names = ", ".join(labels[index][0] for index in order)
+        raise ValueError(f"labels {names} need {span} px and the picture is {height} px high")
+
+    # centred on the pins, then pushed inside the picture
+    bottom = round(sum(labels[index][2] for index in group) / len(group) + (len(order) - 1) * pitch / 2)
+    bottom = min(height - 1, max(bottom, span))
+    spots = {}
+    for rank, index in enumerate(order):
+        name, x, _ = labels[index]
+        x = max(0, min(x + LABEL_INDENT, width - 1 - CHARACTER_WIDTH * len(name)))
+        spots[index] = (x, bottom - rank * pitch)
+    return spots
 
 
 def blank(pixels):
@@ -75,6 +169,32 @@ def read_text(png):
     return texts
 
 
+def spread_labels(view, top, frame, size):
+    """Move the labels of the loaded top cell apart and draw a leader from each moved label to its pin."""
+    # The view holds its own copy of the layout, so flattening and moving texts
+    # there leaves the GDS alone.
+    layout = top.layout()
+    top.flatten(-1, True)
+    texts = [shape for index in layout.layer_indexes() for shape in top.shapes(index).each() if shape.is_text()]
+    labels = [(shape.text_string, *pixel_of(shape.dtext.position(), frame, size)) for shape in texts]
+    spots = place_labels(labels, size)
+
+    for shape, (_, *pin), spot in zip(texts, labels, spots):
+        if tuple(pin) == spot:
+            continue
+        position = micron_of(*spot, frame, size)
+        text = shape.dtext
+        text.x, text.y = position.x, position.y
+        shape.dtext = text
+        leader = klay.Annotation()
+        leader.style = klay.Annotation.StyleLine
+        leader.outline = klay.Annotation.OutlineDiag
+        leader.fmt = ""
+        leader.p1 = micron_of(*pin, frame, size)
+        leader.p2 = micron_of(spot[0] - 2, spot[1] - TEXT_HEIGHT / 2, frame, size)
+        view.insert_annotation(leader)
+
+
 def render(gds, name):
     """PNG data of the top cell of one GDS, with its tEXt chunks."""
     gds = Path(gds)
@@ -83,7 +203,7 @@ def render(gds, name):
     if not gds.is_file():
         raise PictureError(name, f"no GDS at {gds}")
 
-    view = klay.LayoutView()
+    view = klay.LayoutView(True)
     for key, value in VIEW.items():
         view.set_config(key, value)
     try:
@@ -116,8 +236,14 @@ def render(gds, name):
         names = ", ".join(sorted(layout.get_info(index).to_s() for index in hidden))
         raise PictureError(name, f"layers {names} have no entry in {LAYER_PROPERTIES}")
 
-    # render
+    # labels apart
     frame, (width, height) = frame_of(top.dbbox())
+    try:
+        spread_labels(view, top, frame, (width, height))
+    except ValueError as error:
+        raise PictureError(name, str(error)) from None
+
+    # render
     pixels = view.get_pixels_with_options(width, height, 1, OVERSAMPLING, 0, frame)
     if blank(pixels):
         raise PictureError(name, f"the picture of {gds} is blank")

@@ -111,3 +111,136 @@ def test_pictures_of_dropped_cells_are_removed(tmp_path):
     result = run_pictures(tmp_path, outdir)
     assert result.returncode == 0, result.stderr
     assert sorted(path.name for path in outdir.iterdir()) == ["drawing.png", "probe.png"]
+
+
+# picture size
+
+@pytest.mark.parametrize("long, short, size", [
+    (400, 100, (480, 120)),
+    (401, 100, (482, 120)),
+    (800, 100, (960, 120)),
+    (801, 100, (960, 120)),
+    (3000, 100, (960, 120)),
+    (100, 100, (480, 480)),
+    (480, 119, (485, 120)),
+])
+def test_picture_follows_aspect_within_limits(long, short, size):
+    assert pictures.picture_size(long, short) == size
+    assert pictures.picture_size(short, long) == size[::-1]
+
+
+@pytest.mark.parametrize("width, height", [(0, 10), (10, 0), (-5, 10), (float("nan"), 10)])
+def test_frame_without_area_has_no_picture(width, height):
+    with pytest.raises(ValueError, match="has no picture"):
+        pictures.picture_size(width, height)
+
+
+# label placement
+
+PITCH = pictures.TEXT_HEIGHT + pictures.LABEL_GAP
+
+
+@pytest.mark.parametrize("first, second", [("D0", "D1"), ("D1", "D0")])
+def test_labels_one_pitch_apart_stay(first, second):
+    labels = [(first, 100, 60), (second, 100, 60 - PITCH)]
+    assert pictures.place_labels(labels, (480, 120)) == [(100, 60), (100, 60 - PITCH)]
+    assert pictures.place_labels(labels[::-1], (480, 120)) == [(100, 60 - PITCH), (100, 60)]
+
+
+@pytest.mark.parametrize("lower, upper", [("D0", "D1"), ("D1", "D0")])
+def test_labels_just_inside_a_pitch_are_stacked_in_pin_order(lower, upper):
+    labels = [(lower, 100, 60), (upper, 100, 61 - PITCH)]
+    for given in (labels, labels[::-1]):
+        spots = dict(zip((name for name, *_ in given), pictures.place_labels(given, (480, 120))))
+        assert spots[lower][1] - spots[upper][1] == PITCH
+        assert spots[lower][0] == spots[upper][0] == 100 + pictures.LABEL_INDENT
+        assert not pictures.overlap(pictures.label_box(lower, *spots[lower]),
+                                    pictures.label_box(upper, *spots[upper]))
+
+
+@pytest.mark.parametrize("apart, moved", [(2 * pictures.CHARACTER_WIDTH + pictures.LABEL_GAP, False),
+                                          (2 * pictures.CHARACTER_WIDTH + pictures.LABEL_GAP - 1, True)])
+def test_labels_side_by_side(apart, moved):
+    for labels in ([("GA", 100, 60), ("GB", 100 + apart, 60)], [("GB", 100 + apart, 60), ("GA", 100, 60)]):
+        spots = pictures.place_labels(labels, (480, 120))
+        assert (spots != [(x, y) for _, x, y in labels]) == moved
+
+
+def test_stack_is_pushed_inside_the_picture():
+    labels = [("D0", 470, 5), ("D1", 470, 4), ("G", 470, 6)]
+    spots = pictures.place_labels(labels, (480, 120))
+    for (name, *_), spot in zip(labels, spots):
+        left, top, right, bottom = pictures.label_box(name, *spot)
+        assert left >= 0 and top >= 0 and right < 480 and bottom < 120
+    assert [y for _, y in spots] == [14 + PITCH, 14, 14 + 2 * PITCH]
+
+
+@pytest.mark.parametrize("height, fits", [((6 - 1) * PITCH + pictures.TEXT_HEIGHT + 1, True),
+                                          ((6 - 1) * PITCH + pictures.TEXT_HEIGHT, False)])
+def test_too_many_labels_for_the_height_fail(height, fits):
+    labels = [(f"L{index}", 100, height // 2 + index) for index in range(6)]
+    if fits:
+        assert len(set(pictures.place_labels(labels, (480, height)))) == 6
+    else:
+        with pytest.raises(ValueError, match="need"):
+            pictures.place_labels(labels, (480, height))
+
+
+def grey(pixel):
+    """A pixel of the white text or leaders, blended with the black background."""
+    red, green, blue = (pixel >> 16) & 0xff, (pixel >> 8) & 0xff, pixel & 0xff
+    return red == green == blue > 0x30
+
+
+def test_text_box_covers_the_drawn_text(tmp_path):
+    layout = kdb.Layout()
+    layout.dbu = tech.DBU_UM
+    cell = layout.create_cell("text_probe")
+    cell.shapes(layout.layer(*tech.LAYERS["met1"])).insert(kdb.Box(0, 0, 40000, 500))
+    cell.shapes(layout.layer(*tech.LAYERS["met2_label"])).insert(kdb.Text("G_LOWER", 20000, 10000))
+    cell.shapes(layout.layer(*tech.LAYERS["met1"])).insert(kdb.Box(0, 19500, 40000, 20000))
+    gds = tmp_path / "text_probe.gds"
+    layout.write(str(gds))
+    pixels = klay.PixelBuffer.from_png_data(pictures.render(gds, "text_probe"))
+
+    frame, size = pictures.frame_of(cell.dbbox())
+    x, y = pictures.pixel_of(kdb.DPoint(20, 10), frame, size)
+    left, top, right, bottom = pictures.label_box("G_LOWER", x, y)
+    text = [(column, row) for row in range(pixels.height()) for column in range(pixels.width())
+            if grey(pixels.pixel(column, row))]
+    columns = [column for column, _ in text]
+    rows = [row for _, row in text]
+    assert text
+    assert left - 1 <= min(columns) and max(columns) <= right + 1
+    assert top - 1 <= min(rows) and max(rows) <= bottom + 1
+    # the box is at most a glyph wider and 5 px higher than the text
+    assert max(columns) - min(columns) > right - left - pictures.CHARACTER_WIDTH
+    assert max(rows) - min(rows) >= bottom - top - 5
+
+
+@pytest.mark.parametrize("wide", [True, False])
+def test_long_strip_gets_its_labels_apart(tmp_path, wide):
+    """A 125 um by 7 um strip with D0, D1 and G 0.46 um apart, as on the precision mirror."""
+    layout = kdb.Layout()
+    layout.dbu = tech.DBU_UM
+    cell = layout.create_cell("strip")
+
+    def placed(x, y):
+        return (x, y) if wide else (-y, x)
+    cell.shapes(layout.layer(*tech.LAYERS["met1"])).insert(kdb.Box(*placed(0, 0), *placed(125000, 7000)))
+    for step, name in enumerate(["G", "D0", "D1"]):
+        cell.shapes(layout.layer(*tech.LAYERS["met2_label"])).insert(kdb.Text(name, *placed(62000, 3500 + 460 * step)))
+    gds = tmp_path / "strip.gds"
+    layout.write(str(gds))
+    png = pictures.render(gds, "strip")
+    assert png_size(png) == ((960, 120) if wide else (120, 960))
+
+    if wide:
+        # three bands of text rows, clear of the leaders left of the text
+        pixels = klay.PixelBuffer.from_png_data(png)
+        frame, size = pictures.frame_of(cell.dbbox())
+        x, _ = pictures.pixel_of(kdb.DPoint(62, 0), frame, size)
+        columns = range(round(x) + pictures.LABEL_INDENT, round(x) + pictures.LABEL_INDENT + 16)
+        rows = [row for row in range(120) if any(grey(pixels.pixel(column, row)) for column in columns)]
+        bands = 1 + sum(1 for above, below in zip(rows, rows[1:]) if below > above + 1)
+        assert bands == 3
