@@ -484,24 +484,72 @@ and writing its GDS, SPICE and row files, inside one Python process, against
 one Magic run that draws the same number of single nfet_01v8 and pfet_01v8
 devices with guard rings through the kit's own generator (``magic::gencell ...
 guard 1``) at the W, L and gate count of the sweep cells and writes each to
-its own GDS. Magic's start-up is timed alone with an empty script, and the
-ratio of Magic's time to HIBLIP's is printed with and without it, so a value
-above 1 means HIBLIP is faster. On commit 0b16d04 HIBLIP took 0.48 s for the
-22 cells and Magic 1.42 s, of which 0.43 s was start-up, a ratio of 2.9 with
-start-up and 2.1 without. The times move by about 30 % on a shared machine,
-and the sweep cells hold far more devices than Magic's single transistors (the
-three MIM arrays alone draw 127 units, dummies included). An independent
-timing of the same scripts with ``date`` and ``/usr/bin/time``, taken right
-after a run on commit 36b78fc with the MIM generator added, agreed with the
-printed times within a few per cent, so the ratio is neither swapped nor off
-by two.
+its own GDS. Magic's start-up is timed alone with an empty script.
+
+The comparison is not like for like. Every HIBLIP cell is a whole primitive
+with its dummies, straps, labels and ring, and the three MIM arrays alone draw
+127 units, while Magic draws one transistor for each cell. The ratio tells how
+long each tool takes over the sweep's list, not which generator is faster on
+the same geometry.
+
+A single run moves a lot on a shared machine (the first version, which ran
+each side once, gave ratios from 3.1 to 6.5 over seven calls in a row), so
+each side runs five times in one call, and ``--runs`` sets another count of
+at least 2. The runs take
+turns (HIBLIP, Magic's start-up, Magic's devices, then again), so a change of
+load reaches both sides. The headline ratio is Magic's least time over
+HIBLIP's least time, with and without the least start-up, and the ratios of
+the runs taken in pairs give its spread. A ratio above 1 means HIBLIP is
+faster. The call below is ``make bench-speed`` on commit 8f498fd, run on
+2026-12-24:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Least
+     - Greatest
+   * - HIBLIP, 22 cells written
+     - 0.210 s
+     - 0.371 s
+   * - Magic, start-up alone
+     - 0.375 s
+     - 0.520 s
+   * - Magic, 22 devices, start-up included
+     - 1.300 s
+     - 1.806 s
+   * - Magic / HIBLIP, run by run
+     - 4.18
+     - 6.40
+
+From the least times the ratio is 6.18 with start-up and 4.39 without it
+(0.924 s of drawing in Magic). Five more calls right after it gave least-time
+ratios from 5.88 to 6.36 with start-up and from 4.00 to 4.67 without, while
+their single runs gave ratios from 3.55 to 9.57. An independent timing of the
+same scripts with ``date`` and ``/usr/bin/time``, taken on commit 36b78fc,
+agreed with the printed times within a few per cent, so the ratio is neither
+swapped nor off by two.
 
 Pictures
 --------
 
 ``make docs`` renders every cell of the sweep to doc/pictures/ with KLayout
 and the kit's layer properties. The PNG files are generated and carry that
-note in their text chunks, so they are never edited. A few of them:
+note in their text chunks, so they are never edited.
+
+A picture keeps the aspect ratio of the cell with a 3 % margin. Its long side
+is normally 480 px. A long strip, such as a mirror at L = 4 um or more, grows
+in length up to 960 px to keep its short side at 120 px, and a cell more than
+eight times as long as it is high, margin included, is drawn at 960 by 120 px
+with room above and below. Labels are drawn at their pins in KLayout's default font, and we
+take a label to need 14 px of height and 8 px a character. Where two labels
+would come closer than 3 px, they are stacked 17 px apart in the order of
+their pins, 8 px to the right of them, and each is joined to its pin by a
+short white line. On the long mirrors this separates D0, D1 and G, which lie
+0.46 um apart. A group of labels that does not fit into the height of the
+picture stops ``make docs`` with an error.
+
+A few of the pictures:
 
 .. figure:: pictures/mirror_n_w2_l1_f1_r1_4_abba.png
 
@@ -511,6 +559,11 @@ note in their text chunks, so they are never edited. A few of them:
 
    PMOS differential pair in two rows, W = 2 um, L = 0.5 um, four fingers a
    side, ABBA/BAAB, in its n-well and n-tap ring.
+
+.. figure:: pictures/mirror_n_w3_l12_f4_r1_1_abba.png
+
+   Precision NMOS 1:1 mirror, W = 3 um, L = 12 um, four fingers, ABBA, at
+   960 by 120 px with its drain and gate labels stacked.
 
 .. figure:: pictures/cascode_n_w2_l4_f1_w1_l0p5_f3.png
 
