@@ -8,7 +8,8 @@ from pathlib import Path
 
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A") / \
     "libs.tech/combined/sky130.lib.spice"
-FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=(.*)$")
+NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 
 
 class SimulationError(RuntimeError):
@@ -52,14 +53,14 @@ def parse(output, names):
         match = FIGURE.match(line)
         if not match or match.group(1) not in names:
             continue
-        name, text = match.groups()
-        try:
-            value = float(text)
-        except ValueError:
-            raise SimulationError(f"{name} is not a number: {line.strip()!r}") from None
-        if value != value:
+
+        # ngspice prints "name = " for a vector it could not evaluate, and a dropped
+        # line would move every later value of that name up by one place
+        name, text = match.group(1), match.group(2).strip()
+        if not NUMBER.fullmatch(text):
             raise SimulationError(f"{name} is not a number: {line.strip()!r}")
-        figures.setdefault(name, []).append(value)
+        figures.setdefault(name, []).append(float(text))
+
     missing = [name for name in names if name not in figures]
     if missing:
         raise SimulationError(f"not printed: {', '.join(missing)}")
