@@ -1,4 +1,5 @@
 import json
+import shutil
 import subprocess
 import sys
 
@@ -75,12 +76,127 @@ def test_two_rows_where_one_lacks_a_dummy(tmp_path, lacking, side):
     assert f"row {lacking}: missing dummy at the {side} end" in findings[0]
 
 
+# one case per dummy rule: the builder, the reason the check must give, and the patch
+# in tests/cases/rules_off that switches that rule off
+RULES = {
+    "L longer": (lambda folder, side: cases.dummy_off_in_l(folder, side, longer=True),
+                 "differs from the next gate", "l_differs"),
+    "L shorter": (lambda folder, side: cases.dummy_off_in_l(folder, side, longer=False),
+                  "differs from the next gate", "l_differs"),
+    "notched": (cases.dummy_notched, "does not cross the full diffusion", "full_crossing"),
+    "W of the end": (lambda folder, side: cases.dummy_off_in_w(folder, side, "end"),
+                     "differs from the next gate", "w_differs"),
+    "W of the neighbour": (lambda folder, side: cases.dummy_off_in_w(folder, side, "neighbour"),
+                           "differs from the next gate", "w_differs"),
+    "bare end": (cases.dummy_without_outer_terminal, "no diffusion terminal beyond it", "terminal_beyond"),
+    "source split": (cases.source_split, "not tied to the source net of the row", "source_net"),
+}
+
+
+@pytest.mark.parametrize("side", ["left", "right"])
+@pytest.mark.parametrize("rule", RULES)
+def test_dummy_rule_catches_its_case(tmp_path, rule, side):
+    build, reason, _ = RULES[rule]
+    findings = check(build(tmp_path, side))
+    assert len(findings) == 1, findings
+    assert f"row 0: missing dummy at the {side} end" in findings[0] and reason in findings[0]
+
+
+def test_dummy_one_grid_step_off_names_its_size(tmp_path):
+    assert "its L of 0.505 um" in check(cases.dummy_off_in_l(tmp_path, "left", longer=True))[0]
+    assert "its L of 0.495 um" in check(cases.dummy_off_in_l(tmp_path, "right", longer=False))[0]
+    assert "its W of 0.995 um" in check(cases.dummy_off_in_w(tmp_path, "left", "end"))[0]
+    assert "its W of 1 um" in check(cases.dummy_off_in_w(tmp_path, "right", "neighbour"))[0]
+
+
+BOTH_ENDS = {
+    "bridged": (cases.dummies_bridged, "its poly also carries other gates", "own_poly"),
+    "source on gate": (cases.source_on_gate, "it is tied to a gate net", "gate_net"),
+}
+
+
+@pytest.mark.parametrize("device", DEVICES)
+@pytest.mark.parametrize("rule", BOTH_ENDS)
+def test_dummy_rule_catches_both_ends(tmp_path, rule, device):
+    build, reason, _ = BOTH_ENDS[rule]
+    findings = check(build(tmp_path, DEVICES[device]))
+    assert len(findings) == 2, findings
+    for finding, side in zip(findings, ["left", "right"]):
+        assert f"row 0: missing dummy at the {side} end ({reason})" in finding
+
+
+WELLS = {
+    "NMOS in n-well": (cases.nwell_into_nmos, "NMOS gate at", "lies in n-well", "nmos_in_nwell"),
+    "PMOS out of n-well": (cases.pmos_out_of_nwell, "PMOS gate at", "is not inside n-well", "pmos_outside_nwell"),
+}
+
+
+@pytest.mark.parametrize("side", ["left", "right"])
+@pytest.mark.parametrize("rule", WELLS)
+def test_well_rule_catches_one_grid_step(tmp_path, rule, side):
+    build, gate, reason, _ = WELLS[rule]
+    findings = check(build(tmp_path, side))
+    assert len(findings) == 1, findings
+    assert gate in findings[0] and reason in findings[0]
+
+
+def test_dummies_on_the_drain_of_a_row_with_drains_outside(tmp_path):
+    # The source is labelled S on met1, but the check takes the most common terminal net as
+    # the source, which here is the drain that the dummies are tied to.
+    findings = check(cases.drains_outside(tmp_path))
+    assert len(findings) == 2, findings
+    assert all("not tied to the source net" in finding for finding in findings)
+
+
+@pytest.fixture(scope="module")
+def switched_off(tmp_path_factory):
+    """A copy of hiblip/ with one rule taken out by its patch, made once per rule."""
+    copies = {}
+
+    def copy(rule):
+        if rule not in copies:
+            folder = tmp_path_factory.mktemp(rule)
+            shutil.copytree(ROOT / "hiblip", folder / "hiblip")
+            patch = ROOT / "tests/cases/rules_off" / f"{rule}.patch"
+            result = subprocess.run(["patch", "-p1", "--fuzz=0", "-d", str(folder), "-i", str(patch)],
+                                    capture_output=True, text=True, timeout=60)
+            assert result.returncode == 0, result.stdout + result.stderr
+            copies[rule] = folder
+        return copies[rule]
+
+    return copy
+
+
+def on_device(build, device):
+    return lambda folder, side: build(folder, DEVICES[device])
+
+
+ALONE = ([(rule, build, patch) for rule, (build, _, patch) in RULES.items()]
+         + [(f"{rule}, {device}", on_device(build, device), patch)
+            for rule, (build, _, patch) in BOTH_ENDS.items() for device in DEVICES]
+         + [(rule, build, patch) for rule, (build, _, _, patch) in WELLS.items()])
+
+
+@pytest.mark.parametrize("rule,build,patch", ALONE, ids=[entry[0] for entry in ALONE])
+def test_case_escapes_once_its_rule_is_off(tmp_path, switched_off, rule, build, patch):
+    path = build(tmp_path, "left")
+    result = subprocess.run([sys.executable, "-m", "hiblip.check", str(path)], cwd=switched_off(patch),
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0 and result.stdout == f"{path.stem}: clean\n", result.stdout + result.stderr
+
+
 def test_hierarchy_is_flattened(tmp_path):
     assert check(cases.nested(tmp_path)) == []
     findings = check(cases.nested(tmp_path, faulty=True))
     assert len(findings) == 1
     # the instance is turned by 180 degrees, so the drawn left end is now the right end
     assert "missing dummy at the right end" in findings[0]
+
+
+@pytest.mark.parametrize("rotation", [90, 270])
+def test_clean_mirror_turned_by_a_quarter_is_clean(tmp_path, rotation):
+    # the row then runs along y, which the check does not expect
+    assert check(cases.turned(tmp_path, rotation)) == []
 
 
 def test_missing_gds(tmp_path):

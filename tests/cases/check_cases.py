@@ -8,6 +8,8 @@ import klayout.db as kdb
 
 from hiblip import mirror, nwell_ring, ptap_ring, tech
 from hiblip.draw import Drawing
+from hiblip.mos import COLUMN, GATE_CUT, HEAD_POLY, SOURCE_STRAP, draw_core
+from hiblip.rings import CLEARANCE, draw_ring
 
 NMOS = dict(device="nfet_01v8", ratio=[1, 1], w=1, l=0.5, fingers=2)
 PMOS = dict(NMOS, device="pfet_01v8")
@@ -227,3 +229,167 @@ def metal_only(folder):
     drawing.box("met1", 0, 0, 1000, 1000)
     rows = {"generator": "case", "rows": [{"device": "nfet_01v8", "order": "dAAd"}], "rings": []}
     return write(drawing, rows, folder, "metal_only")
+
+
+
+def end_gates(drawing, side, row_index=0):
+    """The island box, the end gate box and the box of the gate next to it."""
+    island, gates = rows_of(drawing)[row_index]
+    end, neighbour = (gates[0], gates[1]) if side == "left" else (gates[-1], gates[-2])
+    return island.bbox(), end.bbox(), neighbour.bbox()
+
+
+def outer_band(gate, side, inside, outside, y0, y1):
+    """A band across the outer edge of a gate box, from `outside` nm beyond it to `inside` nm within."""
+    if side == "left":
+        return kdb.Box(gate.left - outside, y0, gate.left + inside, y1)
+    return kdb.Box(gate.right - inside, y0, gate.right + outside, y1)
+
+
+def edited(folder, name, parameters=NMOS):
+    """A clean mirror for a case to edit, and a function that writes it as NAME."""
+    cell = mirror(**parameters)
+    return cell, lambda: write(cell.drawing, cell.rows, folder, f"{cell.name}_{name}")
+
+
+def dummy_off_in_l(folder, side, longer, parameters=NMOS):
+    """The end gate one grid step longer or shorter than the next gate, on its outer edge."""
+    cell, save = edited(folder, f"l_{'longer' if longer else 'shorter'}_{side}", parameters)
+    island, end, _ = end_gates(cell.drawing, side)
+    y0, y1 = island.bottom - tech.rule("poly.8"), island.top + tech.rule("poly.8")
+    poly = shapes(cell.drawing, "poly")
+    if longer:
+        poly += kdb.Region(outer_band(end, side, 0, tech.GRID, y0, y1))
+    else:
+        poly -= kdb.Region(outer_band(end, side, tech.GRID, 0, y0, y1))
+    replace(cell.drawing, "poly", poly)
+    return save()
+
+
+def dummy_off_in_w(folder, side, narrower, parameters=NMOS):
+    """The diffusion one grid step lower at the top, under the end gate and its outer
+    terminal (narrower = "end") or under the gate next to it (narrower = "neighbour")."""
+    cell, save = edited(folder, f"w_{narrower}_{side}", parameters)
+    island, end, neighbour = end_gates(cell.drawing, side)
+    top = island.top
+    if narrower == "end":
+        notch = (kdb.Box(island.left, top - tech.GRID, end.right, top) if side == "left"
+                 else kdb.Box(end.left, top - tech.GRID, island.right, top))
+    else:
+        notch = kdb.Box(neighbour.left, top - tech.GRID, neighbour.right, top)
+    replace(cell.drawing, "diff", shapes(cell.drawing, "diff") - kdb.Region(notch))
+    return save()
+
+
+def dummy_notched(folder, side, parameters=NMOS):
+    """The end poly loses one grid step at its outer top corner over all of its L but one
+    grid step, so the gate box still spans the diffusion while the gate does not."""
+    cell, save = edited(folder, f"notched_{side}", parameters)
+    island, end, _ = end_gates(cell.drawing, side)
+    notch = outer_band(end, side, end.width() - tech.GRID, 0, island.top - tech.GRID, island.top)
+    replace(cell.drawing, "poly", shapes(cell.drawing, "poly") - kdb.Region(notch))
+    return save()
+
+
+def dummies_bridged(folder, parameters=NMOS):
+    """A poly bar under the two dummy heads joins them."""
+    cell, save = edited(folder, "bridged", parameters)
+    _, left, _ = end_gates(cell.drawing, "left")
+    _, right, _ = end_gates(cell.drawing, "right")
+    cell.drawing.box("poly", left.center().x, HEAD_POLY[0] - 200, right.center().x, HEAD_POLY[0] + tech.GRID)
+    replace(cell.drawing, "poly", shapes(cell.drawing, "poly"))
+    return save()
+
+
+def dummy_without_outer_terminal(folder, side, parameters=NMOS):
+    """The diffusion ends at the outer edge of the end gate."""
+    cell, save = edited(folder, f"bare_{side}", parameters)
+    island, end, _ = end_gates(cell.drawing, side)
+    beyond = (kdb.Box(island.left, island.bottom, end.left, island.top) if side == "left"
+              else kdb.Box(end.right, island.bottom, island.right, island.top))
+    replace(cell.drawing, "diff", shapes(cell.drawing, "diff") - kdb.Region(beyond))
+    return save()
+
+
+def source_on_gate(folder, parameters=NMOS):
+    """A met1 link from the first inner source column up to the gate strap above it,
+    which puts the source and the gates on one net."""
+    cell, save = edited(folder, "source_on_gate", parameters)
+    island = rows_of(cell.drawing)[0][0].bbox()
+    cut = island.top + GATE_CUT
+    contacts = [box for box in (polygon.bbox() for polygon in shapes(cell.drawing, "licon").each())
+                if box.center().y == cut]
+    x = min(box.center().x for box in contacts)
+    cell.drawing.box("met1", x - COLUMN // 2, island.center().y, x + COLUMN // 2, cut)
+    replace(cell.drawing, "met1", shapes(cell.drawing, "met1"))
+    return save()
+
+
+def source_split(folder, side):
+    """A PMOS mirror whose met1 source strap is cut at the first drain from one end, so
+    the end dummy and its two terminals are left on a piece of source of their own."""
+    cell, save = edited(folder, f"source_split_{side}", PMOS)
+    _, gates = rows_of(cell.drawing)[0]
+    first, second = (gates[1], gates[2]) if side == "left" else (gates[-3], gates[-2])
+    drain = (first.bbox().right + second.bbox().left) // 2
+    gap = tech.rule("m1.2")
+    cut = kdb.Box(drain - gap, SOURCE_STRAP[0] - 10, drain + gap, SOURCE_STRAP[1] + 10)
+    replace(cell.drawing, "met1", shapes(cell.drawing, "met1") - kdb.Region(cut))
+    return save()
+
+
+def nwell_into_nmos(folder, side):
+    """An n-well box that reaches one grid step into the end gate of an NMOS mirror."""
+    cell, save = edited(folder, f"nwell_{side}")
+    island, end, _ = end_gates(cell.drawing, side)
+    cell.drawing.region("nwell", kdb.Region(outer_band(end, side, tech.GRID, 200, island.bottom, island.top)))
+    return save()
+
+
+def pmos_out_of_nwell(folder, side):
+    """The n-well of a PMOS mirror pulled back by one grid step from the outer edge of the end gate."""
+    cell, save = edited(folder, f"out_of_nwell_{side}", PMOS)
+    island, end, _ = end_gates(cell.drawing, side)
+    band = outer_band(end, side, tech.GRID, 200, island.bottom, island.top)
+    replace(cell.drawing, "nwell", shapes(cell.drawing, "nwell") - kdb.Region(band))
+    return save()
+
+
+def drains_outside(folder):
+    """One NMOS pair of gates around a shared source, with both drains outside and the
+    dummies tied to the drain, labelled S and D on met1 like a generated cell."""
+    drawing = Drawing("drains_outside")
+    w, l = 1000, 500
+    row = draw_core(drawing, "n", w, l, [0])
+    xs = row.terminals
+
+    # source down to a strap, drains and dummies up to another
+    drawing.box("met1", xs[2] - COLUMN // 2, SOURCE_STRAP[0], xs[2] + COLUMN // 2, row.mcons[2][1])
+    drawing.box("met1", xs[2] - COLUMN, SOURCE_STRAP[0], xs[2] + COLUMN, SOURCE_STRAP[1])
+    top = w + 400
+    for index in (1, 3):
+        drawing.box("met1", xs[index] - COLUMN // 2, row.mcons[index][0], xs[index] + COLUMN // 2, top + 300)
+    drawing.box("met1", xs[1] - COLUMN // 2, top, xs[3] + COLUMN // 2, top + 300)
+    drawing.label("met1", "S", xs[2], (SOURCE_STRAP[0] + SOURCE_STRAP[1]) // 2)
+    drawing.label("met1", "D", xs[2], top + 150)
+
+    core = drawing.bbox()
+    draw_ring(drawing, "ptap", (core.left - CLEARANCE, core.bottom - CLEARANCE,
+                                core.right + CLEARANCE, core.top + CLEARANCE))
+    drawing.merge()
+    rows = {"generator": "case", "rows": [{"device": "nfet_01v8", "order": "".join(row.order)}],
+            "rings": [{"kind": "ptap"}]}
+    return write(drawing, rows, folder, "drains_outside")
+
+
+def turned(folder, rotation):
+    """A clean mirror placed as an instance under a top cell, turned by a multiple of 90 degrees."""
+    cell = mirror(**NMOS)
+    name = f"turned_r{rotation}"
+    top = cell.layout.create_cell(name)
+    top.insert(kdb.CellInstArray(cell.cell.cell_index(), kdb.Trans(rotation // 90, False, 3000, -2000)))
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    cell.layout.write(str(folder / f"{name}.gds"))
+    (folder / f"{name}.rows.json").write_text(json.dumps(dict(cell.rows, cell=name), indent=1) + "\n")
+    return folder / f"{name}.gds"
