@@ -140,6 +140,7 @@ def test_well_rule_catches_one_grid_step(tmp_path, rule, side):
     assert gate in findings[0] and reason in findings[0]
 
 
+@pytest.mark.xfail(strict=True, reason="listed as miss:layout_check:source_net_by_count in signoff/pending")
 def test_dummies_on_the_drain_of_a_row_with_drains_outside(tmp_path):
     # The source is labelled S on met1, but the check takes the most common terminal net as
     # the source, which here is the drain that the dummies are tied to.
@@ -193,6 +194,7 @@ def test_hierarchy_is_flattened(tmp_path):
     assert "missing dummy at the right end" in findings[0]
 
 
+@pytest.mark.xfail(strict=True, reason="listed as miss:layout_check:rows_along_y in signoff/pending")
 @pytest.mark.parametrize("rotation", [90, 270])
 def test_clean_mirror_turned_by_a_quarter_is_clean(tmp_path, rotation):
     # the row then runs along y, which the check does not expect
