@@ -32,9 +32,10 @@ $(FAULT)/input_cell.spice: blocks/zc_cdta/input_cell.sch blocks/zc_cdta/input_ce
 	patch -s -p1 -d $(FAULT) < tests/cases/faults/feedback_over_unity.patch
 	$(XSCHEM_NETLIST) -o $(FAULT) $(FAULT)/blocks/zc_cdta/input_cell.sch
 
-# the input-cell study: tables and figures in doc/study
+# the input-cell study: tables and figures in doc/study, with JOBS workers if given
+JOBS ?=
 study: schematics $(FAULT)/input_cell.spice
-	$(PYTHON) -m study.input_cell --out doc/study --fault $(FAULT)/input_cell.spice
+	$(PYTHON) -m study.input_cell --out doc/study --fault $(FAULT)/input_cell.spice $(if $(JOBS),--jobs $(JOBS))
 
 # the bench decks are generated from the sweep and committed
 bench:

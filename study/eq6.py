@@ -97,6 +97,13 @@ def loop_gain(op):
     return m1["gm"] * m4["gm"] / (node_w * node_y)
 
 
+def loop_gain_for_rin(op, rin):
+    """The effective T at which Eq. 6 gives rin (in ohm) with the conductances of op."""
+    m1, m3 = op["m1"], op["m3"]
+    node_y = m1["gds"] + m3["gm"] + m3["gds"]
+    return 1 - rin * m1["gm"] * m3["gm"] / node_y
+
+
 def agree(rin_eq, rin_ac, limit=LIMIT):
     """|rin_eq - rin_ac| / |rin_ac| and whether it is at most the limit."""
     if not (math.isfinite(rin_eq) and math.isfinite(rin_ac)) or rin_ac == 0:

@@ -1,7 +1,4 @@
-"""Input-cell study over the corners of the ZC-CDTA specification and mismatch samples.
-
-python -m study.input_cell [--out doc/study] [--jobs N] [--corners tt,ss_cold_low] [--samples 40]
-"""
+"""Input-cell study over the corners of the ZC-CDTA specification and mismatch samples."""
 
 import argparse
 import csv
@@ -13,6 +10,7 @@ import sys
 import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
+from typing import NamedTuple
 
 from hiblip.sim import SimulationError, header, run, with_header
 from study import eq6
@@ -25,8 +23,8 @@ RUNS = ROOT / "build/study"
 NMOS = "msky130_fd_pr__nfet_01v8"
 PMOS = "msky130_fd_pr__pfet_01v8"
 
-# DC input range of P and N: the most that the X outputs feeding N1 in the biquad return
-# together, each limited to about IB / 2 (IB1 = 0.44 uA and IB2 = 0.22 uA)
+# The amplifier's specification and its benches use -0.35, 0 and +0.35 uA as the DC
+# inputs of P and N, so the study runs the same three points.
 INPUT_RANGE = 0.35e-6
 CURRENTS = (0.0, -INPUT_RANGE, INPUT_RANGE)
 SAMPLES = 40
@@ -35,10 +33,23 @@ SEED = 5000
 # corner of the least headroom for the I1 source
 HOT_CORNER = "ss_hot_low"
 COLD_CORNER = "fs_cold_low"
-FIGURES = ("vdd_vx_v", "vsd_i1_v", "dc_error_na", "rin_kohm", "re_min_ohm", "phase_max_deg", "loss_pct")
+FIGURES = ("vdd_vx_v", "vsd_i1_v", "dc_error_na", "rin_kohm", "re_min_ohm", "phase_max_deg", "loss_pct",
+           "idd_ua", "i1_ua", "isink_ua", "ie_ua", "vd_m3_v", "vcn_vy_v", "zin_2mhz_kohm")
+OPERATING_POINT = ("op_m1_gm", "op_m1_id", "op_m2_gm", "op_m2_id", "op_m3_gm", "op_m3_id")
+
+# widths of M4 (um) at which the study reads T, to size the feedback fault
+M4_WIDTHS = (2.9, 2.95)
 
 # units of the repeated devices in the schematics
-UNITS = {"xm3": 6, "xmi1": 12, "xmsy": 4, "xmsyc": 4}
+UNITS = {"xm3": 6, "xmi1": 12, "xmsy": 4, "xmsyc": 4, "xmie": 3}
+PLAIN_UNITS = {"xmie": 4}
+
+# workers of the study, at most this many whatever the machine offers
+WORKER_CAP = 4
+
+
+class StudyError(RuntimeError):
+    """A run, figure or sample set that the study needs and does not have."""
 
 
 def instances(name, units=None):
@@ -61,6 +72,8 @@ def deck(version="input_cell", units=None):
     """The testbench of one cell; version is input_cell or input_cell_cg. units gives the
     instance names of a device where a patched netlist holds other ones."""
     feedback = version == "input_cell"
+    if not feedback:
+        units = {name: [f"{name}_{index}" for index in range(count)] for name, count in PLAIN_UNITS.items()}
 
     def total(name, model, parameter):
         return " + ".join(f"@m.xdut.{inst}.{model}[{parameter}]" for inst in instances(name, units))
@@ -82,6 +95,12 @@ def deck(version="input_cell", units=None):
         "let headroom = v(vdd) - v(x)",
         'echo "vdd_vx_v = $&headroom"',
         'echo "vsd_i1_v = $&headroom"',
+        "let supply = -1e6 * i(vdd)",
+        'echo "idd_ua = $&supply"',
+        "let node = v(xdut.y3)",
+        'echo "vd_m3_v = $&node"',
+        "let node = v(vcn) - v(y)",
+        'echo "vcn_vy_v = $&node"',
     ]
     devices = [("m1", "xm1", PMOS), ("m2", "xm2", PMOS), ("m3", "xm3", NMOS)]
     if feedback:
@@ -94,8 +113,11 @@ def deck(version="input_cell", units=None):
     # DC error that reaches Z, I1 less the Y sink less the nominal I3 of 1 uA
     lines += [f"let i1 = {total('xmi1', PMOS, 'id')}",
               f"let isink = {total('xmsy', NMOS, 'id')}",
+              f"let ie = {total('xmie', NMOS, 'id')}",
               "let error = 1e9 * (abs(i1) - abs(isink) - 1u)",
               'echo "dc_error_na = $&error"']
+    for name in ("i1", "isink", "ie"):
+        lines += [f"let current = 1e6 * abs({name})", f'echo "{name}_ua = $&current"']
 
     # output conductance of the I1 source and of the cascoded Y sink
     lines.append(f"let g_i1 = {total('xmi1', PMOS, 'gds')}")
@@ -115,6 +137,9 @@ def deck(version="input_cell", units=None):
         "meas ac rin_ohm find zmag at=1k",
         "let rin = rin_ohm / 1000",
         'echo "rin_kohm = $&rin"',
+        "meas ac zin_2meg find zmag at=2meg",
+        "let zin_2m = zin_2meg / 1000",
+        'echo "zin_2mhz_kohm = $&zin_2m"',
         "let re_min = vecmin(real(zin))",
         'echo "re_min_ohm = $&re_min"',
         "let phase_deg = 180 / pi * abs(ph(zin))",
@@ -157,7 +182,9 @@ def simulate(task):
     head += f".param idc={idc:g}\n"
     if seed is not None:
         head += f".option seed={seed}\n"
-    names = list(FIGURES) + ["op_m3_id"]
+    names = list(FIGURES) + list(OPERATING_POINT)
+    if version == "input_cell":
+        names.append("op_m4_id")
     units = {"xm4": netlist_units(patched, "xm4")} if patched else None
     figures = run(with_header(deck(version, units), head), folder, names)
     result = {name: values[0] for name, values in figures.items()}
@@ -166,10 +193,12 @@ def simulate(task):
         reading = eq6.parse(log)
         result["rin_eq6_kohm"] = eq6.rin_eq6(reading.op) / 1e3
         result["loop_gain"] = eq6.loop_gain(reading.op)
+        result["loop_gain_floor"] = eq6.loop_gain_for_rin(reading.op, RIN_MAX_KOHM * 1e3)
         difference, passed = eq6.agree(eq6.rin_eq6(reading.op), reading.rin_ac)
         result["eq6_difference_pct"] = 100 * difference
         result["eq6_agrees"] = passed
     result["zin"] = read_zin(folder / "zin.txt")
+    result["zin_peak_mhz"], result["zin_peak_kohm"] = zin_peak(result["zin"])
     return result
 
 
@@ -188,11 +217,47 @@ def read_zin(path):
     return rows
 
 
-# limits of the cell, from the Input cell section of the architecture
+def zin_peak(zin):
+    """Frequency (MHz) and magnitude (kohm) of the largest |Zin| on the run's grid."""
+    frequency, real, imaginary = greatest(zin, lambda row: math.hypot(row[1], row[2]))
+    return frequency / 1e6, math.hypot(real, imaginary) / 1e3
+
+
+# limits of the cell
+
 RIN_MAX_KOHM = 10.0
 LOSS_MAX_PCT = 1.0
 HEADROOM_MARGIN_V = 0.03
+T_SIGMAS = 4
+DC_ERROR_SIGMA_MAX_NA = 10.0
 BOLTZMANN_OVER_CHARGE = 8.617333e-5
+
+RELATIONS = {"at most": lambda value, bound: value <= bound, "under": lambda value, bound: value < bound,
+             "at least": lambda value, bound: value >= bound, "above": lambda value, bound: value > bound}
+
+
+class Miss(NamedTuple):
+    limit: str
+    value: float
+    relation: str
+    bound: float
+    unit: str = ""
+
+    def excess(self):
+        """How far the value lies on the wrong side of the bound; infinite when it was not judged."""
+        if self.relation not in RELATIONS:
+            return math.inf
+        return self.value - self.bound if self.relation in ("at most", "under") else self.bound - self.value
+
+    def describe(self):
+        if self.relation not in RELATIONS:
+            return self.relation
+        unit = f" {self.unit}" if self.unit else ""
+        value, bound = distinct(self.value, self.bound)
+        return f"{value}{unit}, must be {self.relation} {bound}{unit}"
+
+    def text(self):
+        return f"{self.limit} {self.describe()}"
 
 
 def headroom_needed(temp):
@@ -200,53 +265,245 @@ def headroom_needed(temp):
     return 4 * BOLTZMANN_OVER_CHARGE * (temp + 273.15) + HEADROOM_MARGIN_V
 
 
-def judge(result, corner, idc):
-    """What a run of the feedback cell misses, as a list of words; empty when it meets every limit.
-    rin and the agreement of Eq. 6 with the .ac figure are judged at zero input, and the rest
-    at every input current."""
+def figure(result, key):
+    if key not in result:
+        raise StudyError(f"run has no {key}")
+    value = result[key]
+    if isinstance(value, bool) or not math.isfinite(value):
+        raise StudyError(f"{key} is not a finite number: {value!r}")
+    return value
+
+
+def judge(result, corner, idc, t_sigma=None, sample=False):
+    """The limits of the cell that a run of the feedback cell misses; empty when it meets them all.
+
+    rin, the bottom of the T window and the agreement of Eq. 6 are judged at zero input,
+    the rest at every input current. The top of the T window is 1 - 4 sigma for a corner
+    run and 1 for a mismatch sample, whose own draw is what the sigma stands for."""
     missed = []
-    if idc == 0 and not result["rin_kohm"] <= RIN_MAX_KOHM:
-        missed.append(f"rin {result['rin_kohm']:.3g} kohm above {RIN_MAX_KOHM:g}")
-    if not result["re_min_ohm"] > 0:
-        missed.append(f"least Re Zin {result['re_min_ohm']:.3g} ohm not positive")
-    if not result["vdd_vx_v"] >= headroom_needed(corner["temp"]):
-        missed.append(f"VDD - VX {result['vdd_vx_v']:.3g} V below {headroom_needed(corner['temp']):.3g}")
-    if not result["loss_pct"] < LOSS_MAX_PCT:
-        missed.append(f"loss {result['loss_pct']:.3g} % not under {LOSS_MAX_PCT:g}")
-    if idc == 0 and "eq6_agrees" in result and not result["eq6_agrees"]:
-        missed.append(f"Eq. 6 {result['eq6_difference_pct']:.3g} % off the .ac figure")
+
+    def check(limit, key, relation, bound, unit=""):
+        value = figure(result, key)
+        if not RELATIONS[relation](value, bound):
+            missed.append(Miss(limit, value, relation, bound, unit))
+
+    if idc == 0:
+        check("rin", "rin_kohm", "at most", RIN_MAX_KOHM, "kohm")
+        check("t_window_bottom", "loop_gain", "at least", figure(result, "loop_gain_floor"))
+        if not result.get("eq6_agrees", False):
+            missed.append(Miss("eq6", figure(result, "eq6_difference_pct"), "at most", 100 * eq6.LIMIT, "%"))
+    if sample:
+        check("t_window_top", "loop_gain", "under", 1.0)
+    elif t_sigma is None:
+        missed.append(Miss("t_window_top", figure(result, "loop_gain"), "not judged, no mismatch samples", math.nan))
+    else:
+        check("t_window_top", "loop_gain", "at most", 1 - T_SIGMAS * t_sigma)
+    check("re_zin", "re_min_ohm", "above", 0.0, "ohm")
+    check("headroom", "vdd_vx_v", "at least", headroom_needed(corner["temp"]), "V")
+    check("loss", "loss_pct", "under", LOSS_MAX_PCT, "%")
     return missed
+
+
+def judge_offset(values):
+    """The DC error limit of one sample set at zero input, on the sigma over its samples."""
+    sigma = spread(values)[3]
+    if sigma <= DC_ERROR_SIGMA_MAX_NA:
+        return []
+    return [Miss("dc_error_sigma", sigma, "at most", DC_ERROR_SIGMA_MAX_NA, "nA")]
+
+
+# pickers
+
+def figure_values(results, labels, key):
+    """The figure key of every run in labels, each of which must be there."""
+    if not labels:
+        raise StudyError(f"no runs for {key}")
+    missing = [label for label in labels if label not in results]
+    if missing:
+        raise StudyError(f"runs missing for {key}: {', '.join(missing)}")
+    return [figure(results[label], key) for label in labels]
+
+
+def finite(values):
+    values = list(values)
+    if not values:
+        raise StudyError("no values")
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+        raise StudyError(f"values not finite: {values!r}")
+    return values
+
+
+def spread(values):
+    """Least, greatest, mean and sigma of a list of figures."""
+    values = finite(values)
+    return min(values), max(values), statistics.fmean(values), statistics.pstdev(values)
+
+
+def count_negative(values):
+    """How many values are zero or below."""
+    return sum(1 for value in finite(values) if value <= 0)
+
+
+def count_short(values, need):
+    """How many values fall below need."""
+    return sum(1 for value in finite(values) if value < need)
+
+
+def greatest(items, key):
+    """The item with the greatest key, the first of equals."""
+    items = list(items)
+    if not items:
+        raise StudyError("nothing to pick from")
+    best = items[0]
+    for item in items[1:]:
+        if key(item) > key(best):
+            best = item
+    return best
+
+
+def worst_corners(selected, results):
+    """Besides tt, the corner of the largest rin and the corner of the largest T, at zero input."""
+    others = [corner for corner in selected if corner["name"] != "tt"] or selected
+
+    def zero(key):
+        return lambda corner: figure_values(results, [f"{corner['name']}_zero"], key)[0]
+
+    by_rin = greatest(others, zero("rin_kohm"))
+    by_gain = greatest(others, zero("loop_gain"))
+    return list(dict.fromkeys([by_rin["name"], by_gain["name"]]))
+
+
+def largest_sigma(results, sets):
+    """The largest sigma of T over the sample sets, or None without any."""
+    if not sets:
+        return None
+    return max(spread(figure_values(results, labels, "loop_gain"))[3] for _, _, _, labels in sets)
+
+
+def worst_misses(misses):
+    """For each limit, the number of runs that miss it and the worst of them, as
+    (limit, count, label, miss) in the order the limits first appear."""
+    grouped = {}
+    for label, miss in misses:
+        grouped.setdefault(miss.limit, []).append((label, miss))
+    return [(limit, len(group), *greatest(group, lambda entry: entry[1].excess()))
+            for limit, group in grouped.items()]
 
 
 # study
 
+def current_name(idc):
+    if idc == 0:
+        return "zero"
+    return ("plus" if idc > 0 else "minus") + f"{abs(idc) * 1e9:.0f}n"
+
+
+def sample_sets(selected, samples):
+    """Each set of mismatch runs as (name, corner, idc, labels)."""
+    if not samples:
+        return []
+    table = {corner["name"]: corner for corner in corners()}
+    names = {corner["name"] for corner in selected}
+    top = current_name(INPUT_RANGE)
+    sets = [("tt_zero", table["tt"], 0.0, "zero"), (f"tt_{top}", table["tt"], INPUT_RANGE, top)]
+    if HOT_CORNER in names:
+        sets.append((f"{HOT_CORNER}_{top}", table[HOT_CORNER], INPUT_RANGE, f"{HOT_CORNER}_{top}"))
+    if COLD_CORNER in names:
+        sets.append((f"{COLD_CORNER}_zero", table[COLD_CORNER], 0.0, f"{COLD_CORNER}_zero"))
+    return [(name, corner, idc, [f"mc{sample:02d}_{suffix}" for sample in range(samples)])
+            for name, corner, idc, suffix in sets]
+
+
 def tasks(selected, samples, fault=None):
     """Every run of the study as (label, corner, idc, version, seed, patched)."""
     jobs = []
-    typical = next(corner for corner in corners() if corner["name"] == "tt")
     for corner in selected:
         for idc in CURRENTS:
             jobs.append((f"{corner['name']}_{current_name(idc)}", corner, idc, "input_cell", None, None))
         jobs.append((f"{corner['name']}_cg", corner, 0.0, "input_cell_cg", None, None))
         if fault is not None:
             jobs.append((f"{corner['name']}_fault", corner, 0.0, "input_cell", None, fault))
-    hot = next((corner for corner in selected if corner["name"] == HOT_CORNER), None)
-    cold = next((corner for corner in selected if corner["name"] == COLD_CORNER), None)
-    for sample in range(samples):
-        if cold is not None:
-            jobs.append((f"mc{sample:02d}_{COLD_CORNER}_zero", cold, 0.0, "input_cell", SEED + sample, None))
-        for idc in (0.0, INPUT_RANGE):
-            jobs.append((f"mc{sample:02d}_{current_name(idc)}", typical, idc, "input_cell", SEED + sample, None))
-        if hot is not None:
-            jobs.append((f"mc{sample:02d}_{HOT_CORNER}_{current_name(INPUT_RANGE)}", hot, INPUT_RANGE, "input_cell",
-                         SEED + sample, None))
+    for _, corner, idc, labels in sample_sets(selected, samples):
+        for sample, label in enumerate(labels):
+            jobs.append((label, corner, idc, "input_cell", SEED + sample, None))
     return jobs
 
 
-def current_name(idc):
-    if idc == 0:
-        return "zero"
-    return ("plus" if idc > 0 else "minus") + f"{abs(idc) * 1e9:.0f}n"
+def width_label(name, width):
+    return f"{name}_m4_{width:g}".replace(".", "p")
+
+
+def widened_m4(width, folder):
+    """A copy of the cell netlist with M4 drawn at another width, in folder."""
+    source = NETLISTS / "input_cell.spice"
+    if not source.is_file():
+        raise SimulationError(f"netlist missing: {source} (run make schematics)")
+    text, count = re.subn(r"^(XM4 .*?\bW=)\S+", rf"\g<1>{width:g}", source.read_text(), flags=re.M)
+    if count != 1:
+        raise SimulationError(f"{source}: expected one XM4 line, found {count}")
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"input_cell_m4_{width:g}.spice"
+    path.write_text(text)
+    return path
+
+
+def width_tasks(selected, widths):
+    jobs = []
+    for width in widths:
+        path = widened_m4(width, RUNS / "netlists")
+        jobs += [(width_label(corner["name"], width), corner, 0.0, "input_cell", None, path) for corner in selected]
+    return jobs
+
+
+def judge_runs(jobs, results, t_sigma, sets):
+    """Every miss of the feedback cell as (run, miss), the runs first and then the sample sets."""
+    misses = []
+    for label, corner, idc, version, seed, patched in jobs:
+        if version == "input_cell" and patched is None:
+            for miss in judge(results[label], corner, idc, t_sigma, sample=seed is not None):
+                misses.append((label, miss))
+    offset_sets = [(name, labels) for name, _, idc, labels in sets if idc == 0]
+    if not offset_sets:
+        misses.append(("no sample set", Miss("dc_error_sigma", math.nan, "not judged, no mismatch samples", math.nan)))
+    for name, labels in offset_sets:
+        for miss in judge_offset(figure_values(results, labels, "dc_error_na")):
+            misses.append((f"samples {name}", miss))
+    return misses
+
+
+def read_runs(path):
+    """The figures of every run in a runs file that the study wrote, by run and name."""
+    try:
+        with open(path, newline="") as handle:
+            rows = [row for row in csv.reader(handle) if row and not row[0].startswith("#")]
+    except OSError as error:
+        raise StudyError(f"cannot read {path} ({error.strerror or error})") from None
+    if not rows or rows[0][0] != "run":
+        raise StudyError(f"{path}: no header row")
+    keys = rows[0][1:]
+    results = {}
+    for row in rows[1:]:
+        if len(row) != len(rows[0]):
+            raise StudyError(f"{path}: run {row[0]!r} has {len(row)} fields, not {len(rows[0])}")
+        try:
+            results[row[0]] = {key: float(text) for key, text in zip(keys, row[1:]) if text != ""}
+        except ValueError:
+            raise StudyError(f"{path}: run {row[0]!r} holds a field that is not a number") from None
+    if not results:
+        raise StudyError(f"{path}: no runs")
+    return results
+
+
+def worker_count(cores=None, cap=WORKER_CAP):
+    """Workers for the study: the cores this process may run on, at most cap."""
+    if cores is None:
+        try:
+            cores = len(os.sched_getaffinity(0))
+        except AttributeError:
+            cores = os.cpu_count() or 1
+    if cores < 1 or cap < 1:
+        raise ValueError(f"cannot run on {cores} cores with a cap of {cap}")
+    return min(cores, cap)
 
 
 def run_all(jobs, workers):
@@ -259,24 +516,40 @@ def run_all(jobs, workers):
 
 # tables
 
-def rst_table(title, header_row, rows, note):
-    lines = [f".. generated by python -m study.input_cell; do not edit", "", f".. list-table:: {title}",
-             "   :header-rows: 1", ""]
+def rst_table(title, header_row, rows, note=""):
+    lines = [f".. list-table:: {title}", "   :header-rows: 1", ""]
     for row in [header_row] + rows:
         lines.append(f"   * - {row[0]}")
         lines += [f"     - {cell}" for cell in row[1:]]
-    return "\n".join(lines) + "\n\n" + note + "\n"
+    text = "\n".join(lines) + "\n"
+    return text + ("\n" + note + "\n" if note else "")
 
 
-def number(value, digits=3):
+def rst_file(*parts):
+    return "\n".join([".. generated by python -m study.input_cell; do not edit\n"] + list(parts))
+
+
+def number(value, digits=4):
+    """A figure to 4 significant digits, trailing zeros kept, and whole above 1000."""
     if isinstance(value, bool):
         return "yes" if value else "no"
-    if value == 0:
-        return "0"
-    magnitude = abs(value)
-    if magnitude >= 100:
+    if not math.isfinite(value):
+        return str(value)
+    if abs(value) >= 10 ** (digits - 1):
         return f"{value:.0f}"
-    return f"{value:.{digits}g}"
+    text = f"{value:#.{digits}g}"
+    if "e" in text:
+        return f"{value:.{digits - 1}e}"
+    return text.rstrip(".")
+
+
+def distinct(value, bound, digits=4):
+    """Value and bound as text, with enough digits that a value off the bound never prints as it."""
+    for places in range(digits, 16):
+        value_text, bound_text = f"{value:.{places}g}", f"{bound:.{places}g}"
+        if value == bound or value_text != bound_text:
+            return value_text, bound_text
+    return repr(value), repr(bound)
 
 
 def corner_rows(selected, results):
@@ -286,17 +559,63 @@ def corner_rows(selected, results):
         zero = results[f"{name}_zero"]
         plus = results[f"{name}_{current_name(INPUT_RANGE)}"]
         minus = results[f"{name}_{current_name(-INPUT_RANGE)}"]
-        rows.append([name, number(zero["loop_gain"]), number(zero["rin_kohm"]), number(zero["rin_eq6_kohm"]),
-                     number(zero["eq6_difference_pct"], 2), number(zero["re_min_ohm"]), number(zero["phase_max_deg"]),
-                     number(zero["vdd_vx_v"]), number(zero["loss_pct"], 2), number(zero["dc_error_na"]),
-                     number(minus["loop_gain"]), number(minus["re_min_ohm"]),
-                     number(plus["loop_gain"]), number(plus["re_min_ohm"])])
+        rows.append([name] + [number(zero[key]) for key in (
+            "loop_gain", "loop_gain_floor", "rin_kohm", "rin_eq6_kohm", "eq6_difference_pct", "re_min_ohm",
+            "vdd_vx_v", "loss_pct", "dc_error_na")] +
+            [number(minus[key]) for key in ("loop_gain", "rin_kohm", "re_min_ohm", "loss_pct")] +
+            [number(plus[key]) for key in ("loop_gain", "re_min_ohm", "loss_pct")])
     return rows
 
 
-CORNER_HEADER = ["corner", "T", "rin (kohm)", "rin Eq. 6 (kohm)", "Eq. 6 off (%)", "least Re Zin (ohm)",
-                 "largest phase (deg)", "VDD - VX (V)", "loss (%)", "DC error (nA)",
-                 "T at -0.35 uA", "least Re Zin at -0.35 uA (ohm)", "T at +0.35 uA", "least Re Zin at +0.35 uA (ohm)"]
+CORNER_HEADER = ["corner", "T", "least T for 10 kohm", "rin (kohm)", "rin Eq. 6 (kohm)", "Eq. 6 off (%)",
+                 "least Re Zin (ohm)", "VDD - VX (V)", "loss (%)", "DC error (nA)",
+                 "T at -0.35 uA", "rin at -0.35 uA (kohm)", "least Re Zin at -0.35 uA (ohm)", "loss at -0.35 uA (%)",
+                 "T at +0.35 uA", "least Re Zin at +0.35 uA (ohm)", "loss at +0.35 uA (%)"]
+
+
+def current_rows(selected, results):
+    rows = []
+    for corner in selected:
+        zero = results[f"{corner['name']}_zero"]
+        microamps = [1e6 * zero[key] for key in ("op_m1_id", "op_m3_id")]
+        rows.append([corner["name"], number(zero["idd_ua"]), number(zero["i1_ua"]), number(microamps[0]),
+                     number(microamps[1]), number(zero["isink_ua"]), number(1e6 * zero["op_m4_id"]),
+                     number(1e6 * zero["op_m2_id"]), number(zero["ie_ua"]),
+                     number(zero["op_m1_id"] / zero["op_m2_id"])])
+    return rows
+
+
+CURRENT_HEADER = ["corner", "supply (uA)", "I1 (uA)", "M1 (uA)", "M3 (uA)", "Y sink (uA)", "M4 (uA)", "M2 (uA)",
+                  "Ie (uA)", "I1 / I2"]
+
+
+def bias_rows(selected, results):
+    rows = []
+    for corner in selected:
+        zero = results[f"{corner['name']}_zero"]
+        ratios = [zero[f"op_{device}_gm"] / zero[f"op_{device}_id"] for device in ("m1", "m2", "m3")]
+        rows.append([corner["name"]] + [number(ratio) for ratio in ratios] +
+                    [number(ratios[0] / ratios[1]), number(zero["vd_m3_v"]), number(zero["vcn_vy_v"])])
+    return rows
+
+
+BIAS_HEADER = ["corner", "gm/ID of M1 (1/V)", "gm/ID of M2 (1/V)", "gm/ID of M3 (1/V)", "g1 / g2", "M3 drain (V)",
+               "VCN - VY (V)"]
+
+
+def zin_rows(selected, results):
+    rows = []
+    for corner in selected:
+        zero = results[f"{corner['name']}_zero"]
+        plain = results[f"{corner['name']}_cg"]
+        rows.append([corner["name"], number(zero["phase_max_deg"]), number(zero["zin_2mhz_kohm"]),
+                     number(zero["zin_peak_kohm"]), number(zero["zin_peak_mhz"]),
+                     number(plain["zin_peak_kohm"]), number(plain["zin_peak_mhz"])])
+    return rows
+
+
+ZIN_HEADER = ["corner", "largest phase (deg)", "abs Zin at 2 MHz (kohm)", "peak abs Zin (kohm)", "peak at (MHz)",
+              "common gate peak (kohm)", "common gate peak at (MHz)"]
 
 
 def sample_rows(samples, results):
@@ -304,72 +623,86 @@ def sample_rows(samples, results):
     for sample in range(samples):
         zero = results[f"mc{sample:02d}_zero"]
         plus = results[f"mc{sample:02d}_{current_name(INPUT_RANGE)}"]
-        rows.append([f"{SEED + sample}", number(zero["loop_gain"]), number(zero["rin_kohm"]), number(zero["re_min_ohm"]),
-                     number(zero["vdd_vx_v"]), number(zero["loss_pct"], 2), number(zero["dc_error_na"]),
-                     number(plus["loop_gain"]), number(plus["re_min_ohm"])])
+        rows.append([f"{SEED + sample}"] + [number(zero[key]) for key in (
+            "loop_gain", "loop_gain_floor", "rin_kohm", "re_min_ohm", "vdd_vx_v", "loss_pct", "dc_error_na")] +
+            [number(plus[key]) for key in ("loop_gain", "re_min_ohm", "loss_pct")])
     return rows
 
 
-SAMPLE_HEADER = ["seed", "T", "rin (kohm)", "least Re Zin (ohm)", "VDD - VX (V)", "loss (%)", "DC error (nA)",
-                 "T at +0.35 uA", "least Re Zin at +0.35 uA (ohm)"]
+SAMPLE_HEADER = ["seed", "T", "least T for 10 kohm", "rin (kohm)", "least Re Zin (ohm)", "VDD - VX (V)", "loss (%)",
+                 "DC error (nA)", "T at +0.35 uA", "least Re Zin at +0.35 uA (ohm)", "loss at +0.35 uA (%)"]
 
-
-def spread(samples, results, key, suffix="zero"):
-    values = [results[f"mc{sample:02d}_{suffix}"][key] for sample in range(samples)]
-    return min(values), max(values), statistics.fmean(values), statistics.pstdev(values)
+SPREAD_FIGURES = (("loop_gain", "T", "zero"), ("rin_kohm", "rin (kohm)", "zero"),
+                  ("re_min_ohm", "least Re Zin (ohm)", "zero"), ("vdd_vx_v", "VDD - VX (V)", "zero"),
+                  ("loss_pct", "loss (%)", "zero"), ("dc_error_na", "DC error (nA)", "zero"),
+                  ("loop_gain", "T at +0.35 uA", current_name(INPUT_RANGE)),
+                  ("re_min_ohm", "least Re Zin at +0.35 uA (ohm)", current_name(INPUT_RANGE)))
 
 
 def summary_rows(samples, results):
     rows = []
-    for key, label, suffix in (("loop_gain", "T", "zero"), ("rin_kohm", "rin (kohm)", "zero"),
-                               ("re_min_ohm", "least Re Zin (ohm)", "zero"), ("vdd_vx_v", "VDD - VX (V)", "zero"),
-                               ("loss_pct", "loss (%)", "zero"), ("dc_error_na", "DC error (nA)", "zero"),
-                               ("loop_gain", "T at +0.35 uA", current_name(INPUT_RANGE)),
-                               ("re_min_ohm", "least Re Zin at +0.35 uA (ohm)", current_name(INPUT_RANGE))):
-        low, high, mean, sigma = spread(samples, results, key, suffix)
-        rows.append([label, number(low), number(high), number(mean), number(sigma, 2)])
+    for key, label, suffix in SPREAD_FIGURES:
+        labels = [f"mc{sample:02d}_{suffix}" for sample in range(samples)]
+        rows.append([label] + [number(value) for value in spread(figure_values(results, labels, key))])
     return rows
 
 
-def hot_rows(samples, results):
-    rows = []
-    for sample in range(samples):
-        result = results[f"mc{sample:02d}_{HOT_CORNER}_{current_name(INPUT_RANGE)}"]
-        rows.append([f"{SEED + sample}", number(result["loop_gain"]), number(result["re_min_ohm"]),
-                     number(result["vdd_vx_v"])])
-    return rows
+def hot_rows(labels, results):
+    return [[f"{SEED + sample}"] + [number(results[label][key]) for key in ("loop_gain", "re_min_ohm", "vdd_vx_v")]
+            for sample, label in enumerate(labels)]
 
 
-def cold_rows(samples, results):
-    rows = []
-    for sample in range(samples):
-        result = results[f"mc{sample:02d}_{COLD_CORNER}_zero"]
-        rows.append([f"{SEED + sample}", number(result["vdd_vx_v"]), number(result["loop_gain"]),
-                     number(result["rin_kohm"]), number(result["loss_pct"], 2)])
-    return rows
+def cold_rows(labels, results):
+    return [[f"{SEED + sample}"] + [number(results[label][key])
+                                    for key in ("vdd_vx_v", "loop_gain", "rin_kohm", "loss_pct")]
+            for sample, label in enumerate(labels)]
 
 
 def cg_rows(selected, results):
     rows = []
     for corner in selected:
         cg = results[f"{corner['name']}_cg"]
-        rows.append([corner["name"], number(cg["rin_kohm"]), number(cg["re_min_ohm"]), number(cg["vdd_vx_v"]),
-                     number(cg["loss_pct"], 2)])
+        rows.append([corner["name"]] + [number(cg[key]) for key in ("rin_kohm", "re_min_ohm", "vdd_vx_v", "loss_pct")])
     return rows
 
 
-def fault_rows(selected, results):
+def fault_rows(selected, results, caught):
     rows = []
     for corner in selected:
-        fault = results[f"{corner['name']}_fault"]
-        zin = fault["zin"][0]
-        rows.append([corner["name"], number(fault["loop_gain"]), number(zin[1]), number(fault["re_min_ohm"])])
+        label = f"{corner['name']}_fault"
+        fault = results[label]
+        rows.append([corner["name"], number(fault["loop_gain"]), number(fault["zin"][0][1]),
+                     number(fault["re_min_ohm"]), ", ".join(caught[label]) or "none"])
     return rows
+
+
+def width_rows(selected, results, widths):
+    return [[corner["name"]] + [number(results[width_label(corner["name"], width)]["loop_gain"]) for width in widths]
+            for corner in selected]
+
+
+def miss_rows(misses, jobs):
+    where = {job[0]: (job[1]["name"], job[2]) for job in jobs}
+    rows = []
+    for label, miss in misses:
+        corner, idc = where.get(label, ("", None))
+        value, bound = distinct(miss.value, miss.bound)
+        if miss.relation not in RELATIONS:
+            value, bound = number(miss.value), miss.relation
+        else:
+            bound = f"{miss.relation} {bound}"
+        unit = f" {miss.unit}" if miss.unit and miss.relation in RELATIONS else ""
+        current = "" if idc is None else "0" if idc == 0 else f"{idc * 1e6:+.2f}"
+        rows.append([label, corner, current, miss.limit, value + unit, bound + unit])
+    return rows
+
+
+MISS_HEADER = ["run", "corner", "DC input (uA)", "limit", "value", "bound"]
 
 
 # figures
 
-def figure(name, results, labels, path):
+def zin_figure(name, results, labels, path):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -395,23 +728,25 @@ def figure(name, results, labels, path):
     plt.close(fig)
 
 
-def worst_corners(selected, results):
-    """Besides tt, the corner of the largest rin and the corner of the largest T, at zero input."""
-    others = [corner for corner in selected if corner["name"] != "tt"] or selected
-    by_rin = max(others, key=lambda corner: results[f"{corner['name']}_zero"]["rin_kohm"])
-    by_gain = max(others, key=lambda corner: results[f"{corner['name']}_zero"]["loop_gain"])
-    return list(dict.fromkeys([by_rin["name"], by_gain["name"]]))
-
-
 # command line
+
+def positive(text):
+    value = int(text)
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"must be 1 or more, got {value}")
+    return value
+
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m study.input_cell")
     parser.add_argument("--out", default=str(ROOT / "doc/study"))
-    parser.add_argument("--jobs", type=int, default=max(1, min(8, os.cpu_count() or 1)))
+    parser.add_argument("--jobs", type=positive, default=None,
+                        help=f"workers, by default the cores this process may use, at most {WORKER_CAP}")
     parser.add_argument("--corners", help="comma-separated corner names, default all")
     parser.add_argument("--samples", type=int, default=SAMPLES)
     parser.add_argument("--fault", help="netlist of the cell with the feedback fault")
+    parser.add_argument("--m4-widths", default=",".join(f"{width:g}" for width in M4_WIDTHS),
+                        help="widths of M4 in um at which to read T, empty for none")
     parser.add_argument("--decks", help="write the testbenches into this folder and stop")
     args = parser.parse_args(argv)
 
@@ -427,57 +762,53 @@ def main(argv=None):
         if unknown:
             parser.error(f"unknown corner {', '.join(sorted(unknown))}")
         table = [corner for corner in table if corner["name"] in wanted]
+    widths = [float(width) for width in args.m4_widths.split(",") if width.strip()]
     fault = Path(args.fault).resolve() if args.fault else None
+    workers = args.jobs or worker_count()
+    print(f"input cell study: {workers} workers")
     try:
-        results = run_all(tasks(table, args.samples, fault), args.jobs)
-    except (SimulationError, eq6.LogError) as error:
+        jobs = tasks(table, args.samples, fault)
+        jobs += width_tasks(table, widths)
+        results = run_all(jobs, workers)
+    except (SimulationError, eq6.LogError, StudyError) as error:
         print(f"study failed: {error}", file=sys.stderr)
         return 2
 
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
-    note = "Runs of python -m study.input_cell, one ngspice run a row."
-    (out / "input_cell_corners.rst").write_text(rst_table("Input cell at every corner", CORNER_HEADER,
-                                                          corner_rows(table, results), note))
-    (out / "input_cell_cg.rst").write_text(rst_table("Plain common gate at every corner",
-                                                     ["corner", "rin (kohm)", "least Re Zin (ohm)", "VDD - VX (V)",
-                                                      "loss (%)"], cg_rows(table, results), note))
-    if args.samples:
-        (out / "input_cell_samples.rst").write_text(rst_table(f"Input cell in {args.samples} mismatch samples at tt",
-                                                              SAMPLE_HEADER, sample_rows(args.samples, results), note))
-        (out / "input_cell_spread.rst").write_text(rst_table(
-            f"Spread over {args.samples} mismatch samples at tt", ["figure", "least", "greatest", "mean", "sigma"],
-            summary_rows(args.samples, results), note))
-    if args.samples and any(corner["name"] == HOT_CORNER for corner in table):
-        rows = hot_rows(args.samples, results)
-        negative = sum(1 for sample in range(args.samples)
-                       if results[f"mc{sample:02d}_{HOT_CORNER}_{current_name(INPUT_RANGE)}"]["re_min_ohm"] <= 0)
-        (out / "input_cell_hot.rst").write_text(rst_table(
-            f"Input cell at {HOT_CORNER} and +0.35 uA in {args.samples} mismatch samples",
-            ["seed", "T", "least Re Zin (ohm)", "VDD - VX (V)"], rows,
-            note + f" The real part is negative in {negative} of {args.samples} samples."))
-        print(f"{HOT_CORNER} at +0.35 uA: real part negative in {negative} of {args.samples} samples")
-    cold = next((corner for corner in table if corner["name"] == COLD_CORNER), None)
-    if args.samples and cold is not None:
-        headroom = [results[f"mc{sample:02d}_{COLD_CORNER}_zero"]["vdd_vx_v"] for sample in range(args.samples)]
-        need = headroom_needed(cold["temp"])
-        short = sum(1 for value in headroom if value < need)
-        (out / "input_cell_cold.rst").write_text(rst_table(
-            f"Input cell at {COLD_CORNER} and zero input in {args.samples} mismatch samples",
-            ["seed", "VDD - VX (V)", "T", "rin (kohm)", "loss (%)"], cold_rows(args.samples, results),
-            note + f" VDD - VX is {min(headroom):.3f} to {max(headroom):.3f} V (sigma "
-            f"{statistics.pstdev(headroom) * 1000:.1f} mV) against the {need:.3f} V asked, and falls short in "
-            f"{short} of {args.samples} samples."))
-        print(f"{COLD_CORNER}: VDD - VX {min(headroom):.3f} V at least, short of {need:.3f} V in {short} samples")
-    if fault is not None:
-        (out / "input_cell_fault.rst").write_text(rst_table(
-            "Input cell with the feedback fault", ["corner", "T", "Re Zin at 10 Hz (ohm)", "least Re Zin (ohm)"],
-            fault_rows(table, results), note))
+    sets = sample_sets(table, args.samples)
+    try:
+        t_sigma = largest_sigma(results, sets)
+        misses = judge_runs(jobs, results, t_sigma, sets)
+        write_tables(out, table, args.samples, sets, results, t_sigma)
+        caught = {}
+        if fault is not None:
+            caught = {f"{corner['name']}_fault": [miss.limit for miss in judge(
+                results[f"{corner['name']}_fault"], corner, 0.0, t_sigma)] for corner in table}
+            (out / "input_cell_fault.rst").write_text(rst_file(rst_table(
+                "Input cell with the feedback fault",
+                ["corner", "T", "Re Zin at 10 Hz (ohm)", "least Re Zin (ohm)", "limits missed"],
+                fault_rows(table, results, caught), RUNS_NOTE)))
+        if widths:
+            least = [min(results[width_label(corner["name"], width)]["loop_gain"] for corner in table)
+                     for width in widths]
+            (out / "input_cell_m4_width.rst").write_text(rst_file(rst_table(
+                "Effective T from Eq. 6 with a wider M4, at zero input",
+                ["corner"] + [f"T with M4 at {width:g} um" for width in widths], width_rows(table, results, widths),
+                RUNS_NOTE + " The least T is " +
+                ", ".join(f"{number(value)} at {width:g} um" for value, width in zip(least, widths)) + ".")))
+            for value, width in zip(least, widths):
+                print(f"M4 at {width:g} um: least T over the corners {value:.4f}")
+        write_misses(out, misses, jobs)
+    except StudyError as error:
+        print(f"study failed: {error}", file=sys.stderr)
+        return 2
 
     # every run into one file for the record
     with open(out / "input_cell_runs.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
-        keys = ["loop_gain", "rin_eq6_kohm", "eq6_difference_pct"] + list(FIGURES)
+        keys = ["loop_gain", "loop_gain_floor", "rin_eq6_kohm", "eq6_difference_pct"] + list(FIGURES) + \
+            ["zin_peak_kohm", "zin_peak_mhz"] + list(OPERATING_POINT) + ["op_m4_id"]
         writer.writerow(["# generated by python -m study.input_cell; do not edit"])
         writer.writerow(["run"] + keys)
         for label, result in results.items():
@@ -487,20 +818,89 @@ def main(argv=None):
     names = [corner["name"] for corner in table]
     shown = list(dict.fromkeys((["tt"] if "tt" in names else []) + worst_corners(table, results)))
     for name in shown:
-        figure(f"input impedance at {name}", results,
-               [(f"{name}_zero", "with the feedback pair"), (f"{name}_cg", "plain common gate")],
-               out / f"zin_{name}.png")
+        zin_figure(f"input impedance at {name}", results,
+                   [(f"{name}_zero", "with the feedback pair"), (f"{name}_cg", "plain common gate")],
+                   out / f"zin_{name}.png")
 
-    # Eq. 6 against the .ac figure at every corner
-    failed = [corner["name"] for corner in table if not results[f"{corner['name']}_zero"]["eq6_agrees"]]
     for corner in table:
         result = results[f"{corner['name']}_zero"]
         print(f"{corner['name']}: T = {result['loop_gain']:.4f}, rin = {result['rin_kohm']:.3f} kohm, "
               f"Eq. 6 {result['rin_eq6_kohm']:.3f} kohm ({result['eq6_difference_pct']:.2f} % off)")
-    if failed:
-        print(f"Eq. 6 and the .ac figure differ by more than 10 % at {', '.join(failed)}", file=sys.stderr)
-        return 1
-    return 0
+    for label, miss in misses:
+        print(f"miss: {label}: {miss.text()}")
+    uncaught = [label for label, limits in caught.items() if "re_zin" not in limits]
+    if uncaught:
+        print(f"the feedback fault keeps a positive real part at {', '.join(uncaught)}", file=sys.stderr)
+    judged = {job[0] for job in jobs if job[3] == "input_cell" and job[5] is None}
+    missed = {label for label, _ in misses}
+    offset_sets = [name for name, _, idc, _ in sets if idc == 0]
+    print(f"input cell: {len(misses)} misses, in {len(missed & judged)} of {len(judged)} runs and "
+          f"{len(missed - judged)} of {len(offset_sets)} sample sets at zero input")
+    return 1 if misses or uncaught else 0
+
+
+RUNS_NOTE = "Runs of python -m study.input_cell, one ngspice run a row."
+JUDGED_NOTE = RUNS_NOTE + " Misses are listed in input_cell_misses.rst."
+
+
+def write_tables(out, table, samples, sets, results, t_sigma):
+    note = JUDGED_NOTE
+    (out / "input_cell_corners.rst").write_text(rst_file(rst_table(
+        "Input cell at every corner", CORNER_HEADER, corner_rows(table, results), note)))
+    (out / "input_cell_currents.rst").write_text(rst_file(rst_table(
+        "Currents at every corner at zero input, with the bias block", CURRENT_HEADER, current_rows(table, results),
+        RUNS_NOTE)))
+    (out / "input_cell_bias.rst").write_text(rst_file(rst_table(
+        "Operating point at every corner at zero input", BIAS_HEADER, bias_rows(table, results),
+        RUNS_NOTE)))
+    (out / "input_cell_zin.rst").write_text(rst_file(rst_table(
+        "Input impedance above the band at zero input", ZIN_HEADER, zin_rows(table, results),
+        RUNS_NOTE + " The peak is read on the grid of 40 points a decade.")))
+    (out / "input_cell_cg.rst").write_text(rst_file(rst_table(
+        "Plain common gate at every corner", ["corner", "rin (kohm)", "least Re Zin (ohm)", "VDD - VX (V)", "loss (%)"],
+        cg_rows(table, results), "Runs of python -m study.input_cell. The plain common gate is not judged.")))
+    by_name = {name: labels for name, _, _, labels in sets}
+    top = current_name(INPUT_RANGE)
+    if samples:
+        (out / "input_cell_samples.rst").write_text(rst_file(rst_table(
+            f"Input cell in {samples} mismatch samples at tt", SAMPLE_HEADER, sample_rows(samples, results), note)))
+        (out / "input_cell_spread.rst").write_text(rst_file(rst_table(
+            f"Spread over {samples} mismatch samples at tt", ["figure", "least", "greatest", "mean", "sigma"],
+            summary_rows(samples, results),
+            note + f" The top of the T window is 1 - {T_SIGMAS} sigma with the largest sigma of T over the "
+            f"study's sample sets, {number(t_sigma)}, which puts it at {number(1 - T_SIGMAS * t_sigma)}.")))
+    hot = by_name.get(f"{HOT_CORNER}_{top}")
+    if hot:
+        negative = count_negative(figure_values(results, hot, "re_min_ohm"))
+        (out / "input_cell_hot.rst").write_text(rst_file(rst_table(
+            f"Input cell at {HOT_CORNER} and +0.35 uA in {samples} mismatch samples",
+            ["seed", "T", "least Re Zin (ohm)", "VDD - VX (V)"], hot_rows(hot, results),
+            note + f" The real part is negative in {negative} of {samples} samples.")))
+        print(f"{HOT_CORNER} at +0.35 uA: real part negative in {negative} of {samples} samples")
+    cold = by_name.get(f"{COLD_CORNER}_zero")
+    if cold:
+        headroom = figure_values(results, cold, "vdd_vx_v")
+        least, most, _, sigma = spread(headroom)
+        need = headroom_needed(next(corner for corner in table if corner["name"] == COLD_CORNER)["temp"])
+        short = count_short(headroom, need)
+        (out / "input_cell_cold.rst").write_text(rst_file(rst_table(
+            f"Input cell at {COLD_CORNER} and zero input in {samples} mismatch samples",
+            ["seed", "VDD - VX (V)", "T", "rin (kohm)", "loss (%)"], cold_rows(cold, results),
+            note + f" VDD - VX is {least:.4f} to {most:.4f} V (sigma {sigma * 1000:.2f} mV) against the "
+            f"{need:.4f} V asked, and falls short in {short} of {samples} samples.")))
+        print(f"{COLD_CORNER}: VDD - VX {least:.4f} V at least, short of {need:.4f} V in {short} samples")
+
+
+def write_misses(out, misses, jobs):
+    if not misses:
+        text = rst_file("No run of the input cell misses a limit.\n")
+    else:
+        worst = [[limit, str(count), label, miss.describe()] for limit, count, label, miss in worst_misses(misses)]
+        text = rst_file(
+            rst_table("Limits that the input cell misses", ["limit", "runs", "worst run", "worst figure"], worst),
+            rst_table("Every miss of the input cell", MISS_HEADER, miss_rows(misses, jobs),
+                      "Runs of python -m study.input_cell. A sample set stands for its runs as one line."))
+    (out / "input_cell_misses.rst").write_text(text)
 
 
 if __name__ == "__main__":

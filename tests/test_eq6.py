@@ -52,6 +52,21 @@ def test_rin_and_loop_gain_by_hand():
     assert 25375 * (1 - eq6.loop_gain(HAND)) == pytest.approx(eq6.rin_eq6(HAND), rel=1e-9)
 
 
+def test_loop_gain_for_rin_by_hand():
+    # T = 1 - rin gm1 gm3 / node Y = 1 - 10 kohm * 800 uS^2 / 20.3 uS = 1 - 8 / 20.3 = 12.3 / 20.3
+    assert eq6.loop_gain_for_rin(HAND, 10e3) == pytest.approx(12.3 / 20.3, rel=1e-9)
+    assert eq6.loop_gain_for_rin(HAND, eq6.rin_eq6(HAND)) == pytest.approx(eq6.loop_gain(HAND), rel=1e-9)
+
+    # a lower rin asks a higher T
+    assert eq6.loop_gain_for_rin(HAND, 5e3) > eq6.loop_gain_for_rin(HAND, 10e3)
+
+
+def test_loop_gain_for_rin_needs_m1_and_m3():
+    op = {device: terms for device, terms in HAND.items() if device != "m3"}
+    with pytest.raises(KeyError):
+        eq6.loop_gain_for_rin(op, 10e3)
+
+
 def test_loop_gain_above_one_gives_negative_rin():
     op = {device: dict(terms) for device, terms in HAND.items()}
     op["m4"]["gm"] = 6e-6

@@ -24,14 +24,14 @@ def netlists(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def runs(netlists, tmp_path_factory):
-    """The testbench at tt, the two extreme corners and the corner of the largest T, at zero and
-    both ends of the DC input range."""
+    """The testbench at tt, the two extreme corners, the corner of the largest T and the corner
+    of the least headroom, at zero and both ends of the DC input range."""
     runs_folder = tmp_path_factory.mktemp("runs")
     original = (input_cell.NETLISTS, input_cell.RUNS)
     input_cell.NETLISTS, input_cell.RUNS = netlists, runs_folder
     try:
         results = {}
-        for name in ("tt", "ss_cold_low", "ff_hot_high", "ss_hot_low"):
+        for name in ("tt", "ss_cold_low", "ff_hot_high", "ss_hot_low", "fs_cold_low"):
             for idc in (0.0, -INPUT_RANGE, INPUT_RANGE):
                 results[name, idc] = simulate((f"{name}_{idc:g}", CORNERS[name], idc, "input_cell", None, None))
         results["tt", "cg"] = simulate(("tt_cg", TYPICAL, 0.0, "input_cell_cg", None, None))
@@ -40,10 +40,18 @@ def runs(netlists, tmp_path_factory):
     return results
 
 
-@pytest.mark.parametrize("name", ["tt", "ss_cold_low", "ff_hot_high", "ss_hot_low"])
-def test_cell_meets_its_limits_over_the_input_range(runs, name):
-    for idc in (0.0, -INPUT_RANGE, INPUT_RANGE):
-        assert judge(runs[name, idc], CORNERS[name], idc) == [], (name, idc)
+def committed_sigma():
+    """The largest sigma of T over the sample sets of the committed study, which sets the top
+    of the T window for a corner run."""
+    results = input_cell.read_runs(ROOT / "doc/study/input_cell_runs.csv")
+    return input_cell.largest_sigma(results, input_cell.sample_sets(corners(), input_cell.SAMPLES))
+
+
+@pytest.mark.parametrize("idc", [0.0, -INPUT_RANGE, INPUT_RANGE], ids=["zero", "minus", "plus"])
+@pytest.mark.parametrize("name", ["tt", "ss_cold_low", "ff_hot_high", "ss_hot_low", "fs_cold_low"])
+def test_cell_meets_its_limits_over_the_input_range(runs, name, idc):
+    missed = judge(runs[name, idc], CORNERS[name], idc, committed_sigma())
+    assert missed == [], [miss.text() for miss in missed]
 
 
 def test_positive_input_current_raises_the_loop_gain(runs):
@@ -94,30 +102,74 @@ def test_missing_netlist_fails(tmp_path):
 
 
 GOOD = {"rin_kohm": 8.0, "re_min_ohm": 8000.0, "vdd_vx_v": 0.2, "loss_pct": 0.2, "eq6_agrees": True,
-        "eq6_difference_pct": 5.0}
+        "eq6_difference_pct": 5.0, "loop_gain": 0.78, "loop_gain_floor": 0.70}
+SIGMA = 0.014
+
+
+def limits(result, corner=TYPICAL, idc=0.0, t_sigma=SIGMA, sample=False):
+    return [miss.limit for miss in judge(result, corner, idc, t_sigma, sample)]
 
 
 def test_judge_just_past_each_limit():
-    assert judge(GOOD, TYPICAL, 0.0) == []
-    assert judge(dict(GOOD, rin_kohm=10.0), TYPICAL, 0.0) == []
-    assert judge(dict(GOOD, rin_kohm=10.01), TYPICAL, 0.0)
-    assert judge(dict(GOOD, rin_kohm=10.01), TYPICAL, INPUT_RANGE) == []
-    assert judge(dict(GOOD, re_min_ohm=0.0), TYPICAL, 0.0)
-    assert judge(dict(GOOD, re_min_ohm=-1e-3), TYPICAL, INPUT_RANGE)
-    assert judge(dict(GOOD, re_min_ohm=1e-3), TYPICAL, INPUT_RANGE) == []
-    assert judge(dict(GOOD, loss_pct=1.0), TYPICAL, 0.0)
-    assert judge(dict(GOOD, loss_pct=0.99), TYPICAL, 0.0) == []
-    assert judge(dict(GOOD, eq6_agrees=False), TYPICAL, 0.0)
-    assert judge(dict(GOOD, eq6_agrees=False), TYPICAL, INPUT_RANGE) == []
+    assert limits(GOOD) == []
+    assert limits(dict(GOOD, rin_kohm=10.0)) == []
+    assert limits(dict(GOOD, rin_kohm=10.01)) == ["rin"]
+    assert limits(dict(GOOD, rin_kohm=10.01), idc=INPUT_RANGE) == []
+    assert limits(dict(GOOD, re_min_ohm=0.0)) == ["re_zin"]
+    assert limits(dict(GOOD, re_min_ohm=-1e-3), idc=INPUT_RANGE) == ["re_zin"]
+    assert limits(dict(GOOD, re_min_ohm=1e-3), idc=INPUT_RANGE) == []
+    assert limits(dict(GOOD, loss_pct=1.0)) == ["loss"]
+    assert limits(dict(GOOD, loss_pct=0.99), idc=-INPUT_RANGE) == []
+    assert limits(dict(GOOD, loss_pct=1.002), idc=-INPUT_RANGE) == ["loss"]
+    assert limits(dict(GOOD, eq6_agrees=False)) == ["eq6"]
+    assert limits(dict(GOOD, eq6_agrees=False), idc=INPUT_RANGE) == []
     need = input_cell.headroom_needed(27)
     # kT/q at 300.15 K is 25.865 mV
     assert need == pytest.approx(4 * 0.025865 + 0.03, abs=1e-5)
-    assert judge(dict(GOOD, vdd_vx_v=need + 1e-4), TYPICAL, 0.0) == []
-    assert judge(dict(GOOD, vdd_vx_v=need - 1e-4), TYPICAL, 0.0)
+    assert limits(dict(GOOD, vdd_vx_v=need + 1e-4)) == []
+    assert limits(dict(GOOD, vdd_vx_v=need - 1e-4)) == ["headroom"]
     # the headroom limit follows the temperature, so a cold corner accepts less
-    cold = CORNERS["ss_cold_low"]
-    assert judge(dict(GOOD, vdd_vx_v=need - 1e-4), cold, 0.0) == []
-    assert judge(dict(GOOD, rin_kohm=float("nan")), TYPICAL, 0.0)
+    assert limits(dict(GOOD, vdd_vx_v=need - 1e-4), CORNERS["ss_cold_low"]) == []
+
+
+def test_judge_the_t_window():
+    # bottom: the T at which Eq. 6 gives 10 kohm, judged at zero input only
+    assert limits(dict(GOOD, loop_gain=0.7001)) == []
+    assert limits(dict(GOOD, loop_gain=0.6999)) == ["t_window_bottom"]
+    assert limits(dict(GOOD, loop_gain=0.6999), idc=-INPUT_RANGE) == []
+
+    # top: 1 - 4 sigma for a corner run, at every input
+    top = 1 - 4 * SIGMA
+    assert limits(dict(GOOD, loop_gain=top - 1e-4), idc=INPUT_RANGE) == []
+    assert limits(dict(GOOD, loop_gain=top + 1e-4), idc=INPUT_RANGE) == ["t_window_top"]
+    assert limits(dict(GOOD, loop_gain=top + 1e-4), idc=INPUT_RANGE, t_sigma=SIGMA / 2) == []
+
+    # a mismatch sample is its own draw, so its top is one
+    assert limits(dict(GOOD, loop_gain=0.9999), idc=INPUT_RANGE, sample=True) == []
+    assert limits(dict(GOOD, loop_gain=1.0), idc=INPUT_RANGE, sample=True) == ["t_window_top"]
+
+    # without a sigma the top cannot be judged, which is a miss
+    assert limits(GOOD, t_sigma=None) == ["t_window_top"]
+    assert limits(GOOD, t_sigma=None, sample=True) == []
+
+
+@pytest.mark.parametrize("key", ["rin_kohm", "loop_gain", "loop_gain_floor", "re_min_ohm", "vdd_vx_v", "loss_pct"])
+def test_judge_refuses_a_missing_or_garbled_figure(key):
+    missing = {name: value for name, value in GOOD.items() if name != key}
+    for result in (missing, dict(GOOD, **{key: float("nan")}), dict(GOOD, **{key: True})):
+        with pytest.raises(input_cell.StudyError):
+            judge(result, TYPICAL, 0.0, SIGMA)
+
+
+def test_judge_refuses_a_missing_eq6_figure():
+    result = {name: value for name, value in GOOD.items() if name not in ("eq6_agrees", "eq6_difference_pct")}
+    with pytest.raises(input_cell.StudyError):
+        judge(result, TYPICAL, 0.0, SIGMA)
+
+
+def test_misses_print_past_their_bound():
+    miss = judge(dict(GOOD, loss_pct=1.0002), TYPICAL, -INPUT_RANGE, SIGMA)[0]
+    assert miss.text() == "loss 1.0002 %, must be under 1 %"
 
 
 def test_committed_decks_are_current():
@@ -149,11 +201,13 @@ def test_netlist_units_reads_the_patched_m4(tmp_path):
         netlist_units(path, "xm4")
 
 
-# A stand-in for the cell: every probed device is present but idle, and X sees a known
-# network, so the deck's least real part and largest phase can be worked out by hand.
+# A stand-in for the cell: every probed device is present but idle, X sees a known network
+# and a divider from VDD sets the M3 drain, so the deck's figures can be worked out by hand.
 STAND_IN = """.subckt input_cell VDD VSS X Y VBP VBN VCN
 {devices}
 {network}
+RA VDD Y3 800k
+RB Y3 VSS 100k
 .ends
 .subckt input_bias VDD VSS IREF VBP VCN
 RB IREF VSS 1meg
@@ -164,7 +218,7 @@ RB IREF VSS 1meg
 def stand_in(network):
     devices = []
     for name, count, model in (("XM1", 1, "pfet"), ("XM2", 1, "pfet"), ("XM3", 6, "nfet"), ("XM4", 1, "nfet"),
-                               ("XMI1", 12, "pfet"), ("XMSY", 4, "nfet"), ("XMSYC", 4, "nfet")):
+                               ("XMI1", 12, "pfet"), ("XMSY", 4, "nfet"), ("XMSYC", 4, "nfet"), ("XMIE", 3, "nfet")):
         names = [name] if count == 1 else [f"{name}_{index}" for index in range(count)]
         devices += [f"{inst} VSS VSS VSS VSS sky130_fd_pr__{model}_01v8 W=1 L=1" for inst in names]
     return STAND_IN.format(devices="\n".join(devices), network=network)
@@ -196,7 +250,8 @@ def test_least_real_part_and_largest_phase_by_hand(tmp_path, kind, network):
     cell = tmp_path / "stand_in.spice"
     cell.write_text(stand_in(network))
     head = header(netlists=[cell]) + ".param idc=0\n"
-    figures = run(with_header(deck(), head), tmp_path / "run", ["re_min_ohm", "phase_max_deg", "rin_kohm"])
+    names = ["re_min_ohm", "phase_max_deg", "rin_kohm", "zin_2mhz_kohm", "idd_ua", "vd_m3_v"]
+    figures = run(with_header(deck(), head), tmp_path / "run", names)
 
     # the deck's grid: 40 points a decade from 10 Hz to 10 MHz
     grid = [10 * 10 ** (index / 40) for index in range(241)]
@@ -206,3 +261,23 @@ def test_least_real_part_and_largest_phase_by_hand(tmp_path, kind, network):
     assert figures["re_min_ohm"][0] == pytest.approx(least, rel=1e-3)
     assert figures["phase_max_deg"][0] == pytest.approx(largest, rel=1e-3)
     assert figures["rin_kohm"][0] == pytest.approx(abs(known_impedance([1e3], kind)[0]) / 1e3, rel=1e-3)
+    assert figures["zin_2mhz_kohm"][0] == pytest.approx(abs(known_impedance([2e6], kind)[0]) / 1e3, rel=1e-2)
+
+    # 1.8 V across RA and RB is 2 uA, and IREF adds 0.5 uA; RB takes 0.2 V
+    assert figures["idd_ua"][0] == pytest.approx(2.5, rel=1e-4)
+    assert figures["vd_m3_v"][0] == pytest.approx(0.2, rel=1e-4)
+
+
+def test_widened_m4_changes_only_m4(tmp_path):
+    original = (input_cell.NETLISTS, input_cell.RUNS)
+    input_cell.NETLISTS = tmp_path
+    try:
+        (tmp_path / "input_cell.spice").write_text("XM4C W VCN Y4 VSS nfet L=1 W=2 nf=1\nXM4 Y4 Y VSS VSS nfet L=8 W=2 nf=1\n")
+        path = input_cell.widened_m4(2.95, tmp_path / "out")
+        assert path.read_text() == "XM4C W VCN Y4 VSS nfet L=1 W=2 nf=1\nXM4 Y4 Y VSS VSS nfet L=8 W=2.95 nf=1\n"
+        for text in ("XM4C W VCN Y4 VSS nfet L=1 W=2\n", "XM4 Y4 Y VSS VSS nfet W=2\nXM4 Y4 Y VSS VSS nfet W=2\n"):
+            (tmp_path / "input_cell.spice").write_text(text)
+            with pytest.raises(SimulationError):
+                input_cell.widened_m4(2.95, tmp_path / "out")
+    finally:
+        input_cell.NETLISTS, input_cell.RUNS = original
