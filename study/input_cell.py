@@ -42,6 +42,7 @@ M4_WIDTHS = (2.9, 2.95)
 
 # units of the repeated devices in the schematics
 UNITS = {"xm3": 6, "xmi1": 12, "xmsy": 4, "xmsyc": 4, "xmie": 3}
+# the plain common gate has a fourth Ie unit where M4 was
 PLAIN_UNITS = {"xmie": 4}
 
 # workers of the study, at most this many whatever the machine offers
