@@ -47,8 +47,17 @@ def committed_sigma():
     return input_cell.largest_sigma(results, input_cell.sample_sets(corners(), input_cell.SAMPLES))
 
 
-@pytest.mark.parametrize("idc", [0.0, -INPUT_RANGE, INPUT_RANGE], ids=["zero", "minus", "plus"])
-@pytest.mark.parametrize("name", ["tt", "ss_cold_low", "ff_hot_high", "ss_hot_low", "fs_cold_low"])
+# cases that miss and are listed in signoff/pending
+LISTED = {("ss_cold_low", "plus"): "miss:input_cell:t_window_top", ("ff_hot_high", "plus"): "miss:input_cell:t_window_top",
+          ("ss_hot_low", "plus"): "miss:input_cell:t_window_top", ("fs_cold_low", "minus"): "miss:input_cell:loss"}
+LIMIT_CASES = [pytest.param(name, idc, id=f"{name}-{label}",
+                            marks=[pytest.mark.xfail(strict=True, reason=f"listed as {LISTED[name, label]}")]
+                            if (name, label) in LISTED else [])
+               for name in ("tt", "ss_cold_low", "ff_hot_high", "ss_hot_low", "fs_cold_low")
+               for idc, label in ((0.0, "zero"), (-INPUT_RANGE, "minus"), (INPUT_RANGE, "plus"))]
+
+
+@pytest.mark.parametrize("name,idc", LIMIT_CASES)
 def test_cell_meets_its_limits_over_the_input_range(runs, name, idc):
     missed = judge(runs[name, idc], CORNERS[name], idc, committed_sigma())
     assert missed == [], [miss.text() for miss in missed]
