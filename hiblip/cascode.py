@@ -7,8 +7,8 @@ from hiblip.cell import Generated
 from hiblip.draw import Drawing
 from hiblip.mirror import interleave
 from hiblip.mos import COLUMN, GATE_CUT, SOURCE_STRAP, STRAP_PITCH, draw_core, route_common_gate, strap_at
-from hiblip.rings import CLEARANCE, DEFAULT_WIDTH, draw_ring, fmt
-from hiblip.sizes import check_count, device_size, split_fingers
+from hiblip.rings import CLEARANCE, DEFAULT_WIDTH, draw_ring, fmt, ring_width
+from hiblip.sizes import check_count, check_row, device_size, split_fingers
 
 
 def cascode(device, w_lower, l_lower, fingers_lower, w_upper, l_upper, fingers_upper,
@@ -19,9 +19,11 @@ def cascode(device, w_lower, l_lower, fingers_lower, w_upper, l_upper, fingers_u
     _, upper_w, upper_l = device_size(device, w_upper, l_upper, kit, "w_upper", "l_upper")
     check_count("fingers_lower", fingers_lower)
     check_count("fingers_upper", fingers_upper)
-    ring_nm = tech.to_nm(ring, "ring")
+    ring_nm = ring_width(ring)
     lower_split, lower_drawn = split_fingers(info, w_lower, lower_w, [fingers_lower], w_name="w_lower")
     upper_split, upper_drawn = split_fingers(info, w_upper, upper_w, [fingers_upper], w_name="w_upper")
+    check_row(fingers_lower * lower_split + 2, lower_l, lower_w + upper_w, ring_nm, "l_lower", "w_lower")
+    check_row(fingers_upper * upper_split + 2, upper_l, lower_w + upper_w, ring_nm, "l_upper", "w_upper")
 
     kind = info["type"]
     name = (f"cascode_{kind}_w{fmt(w_lower)}_l{fmt(l_lower)}_f{fingers_lower}"

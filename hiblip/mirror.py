@@ -4,9 +4,9 @@ from hiblip import tech
 from hiblip.cell import Generated
 from hiblip.draw import Drawing
 from hiblip.errors import ParameterError
-from hiblip.sizes import check_count, device_size, split_fingers
+from hiblip.sizes import check_count, check_row, device_size, drawn_width, splits
 from hiblip.mos import draw_core, route_common_gate
-from hiblip.rings import CLEARANCE, DEFAULT_WIDTH, draw_ring, fmt
+from hiblip.rings import CLEARANCE, DEFAULT_WIDTH, draw_ring, fmt, ring_width
 
 PATTERNS = ("ABAB", "ABBA")
 
@@ -48,6 +48,16 @@ def slot_order(counts, pattern):
     return symmetric(counts)
 
 
+def interleaved(slots):
+    """No device lies wholly to one side of another."""
+    spans = {}
+    for place, device in enumerate(slots):
+        spans[device] = (spans.get(device, (place,))[0], place)
+    ends = list(spans.values())
+    return all(first[1] > second[0] and second[1] > first[0]
+               for index, first in enumerate(ends) for second in ends[index + 1:])
+
+
 def mirror(device, ratio, w, l, fingers=1, pattern="ABAB", kit=tech.KIT, ring=DEFAULT_WIDTH / 1000):
     """A mirror of len(ratio) devices; device k has ratio[k] unit devices of `fingers` fingers W x L (um)."""
     info, w_nm, l_nm = device_size(device, w, l, kit)
@@ -55,13 +65,24 @@ def mirror(device, ratio, w, l, fingers=1, pattern="ABAB", kit=tech.KIT, ring=DE
     check_ratio(ratio)
     if pattern not in PATTERNS:
         raise ParameterError("pattern", f"one of {', '.join(PATTERNS)} expected, got {pattern!r}")
-    ring_nm = tech.to_nm(ring, "ring")
+    ring_nm = ring_width(ring)
 
-    # gates sit in pairs around a shared drain
+    # Gates sit in pairs around a shared drain, so a device of one pair cannot be spread. We draw
+    # every finger as two or four narrower gates until the devices interleave.
     gates = [value * fingers for value in ratio]
-    split, drawn_w = split_fingers(info, w, w_nm, gates)
-    pairs = [count * split // 2 for count in gates]
-    slots = slot_order(pairs, pattern)
+    choices = splits(gates)
+    for split in choices:
+        check_row(sum(gates) * split + 2, l_nm, w_nm, ring_nm)
+        pairs = [count * split // 2 for count in gates]
+        slots = slot_order(pairs, pattern)
+        if interleaved(slots):
+            break
+    else:
+        raise ParameterError("pattern", f"{pattern} cannot interleave the devices of ratio {ratio}")
+    why = "these finger counts are drawn"
+    if split != choices[0]:
+        why = "the devices interleave only when the fingers are drawn"
+    drawn_w = drawn_width(info, w, w_nm, split, why=why)
 
     kind = info["type"]
     name = (f"mirror_{kind}_w{fmt(w)}_l{fmt(l)}_f{fingers}_r{'_'.join(str(value) for value in ratio)}"

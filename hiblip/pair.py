@@ -8,8 +8,8 @@ from hiblip.draw import Drawing
 from hiblip.errors import ParameterError
 from hiblip.mirror import symmetric
 from hiblip.mos import COLUMN, STRAP, column, draw_core, route_split_gate, via
-from hiblip.rings import CLEARANCE, DEFAULT_WIDTH, draw_ring, fmt
-from hiblip.sizes import check_count, device_size, split_fingers
+from hiblip.rings import CLEARANCE, DEFAULT_WIDTH, draw_ring, fmt, ring_width
+from hiblip.sizes import check_count, check_row, device_size, split_fingers
 
 PATTERNS = ("ABBA", "ABBA/BAAB")
 A, B = 0, 1
@@ -30,7 +30,7 @@ def diff_pair(device, w, l, fingers=4, pattern="ABBA", kit=tech.KIT, ring=DEFAUL
     check_count("fingers", fingers)
     if pattern not in PATTERNS:
         raise ParameterError("pattern", f"one of {', '.join(PATTERNS)} expected, got {pattern!r}")
-    ring_nm = tech.to_nm(ring, "ring")
+    ring_nm = ring_width(ring)
 
     # one row needs an even number of gate pairs a side to read the same from both ends,
     # and two rows take half of them each
@@ -39,6 +39,7 @@ def diff_pair(device, w, l, fingers=4, pattern="ABBA", kit=tech.KIT, ring=DEFAUL
     pairs = fingers * split // 2
     if rows == 2:
         pairs //= 2
+    check_row(4 * pairs + 2, l_nm, rows * w_nm, ring_nm)
 
     kind = info["type"]
     name = f"pair_{kind}_w{fmt(w)}_l{fmt(l)}_f{fingers}_{'abba' if rows == 1 else 'abba_baab'}"

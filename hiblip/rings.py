@@ -6,6 +6,7 @@ from hiblip import tech
 from hiblip.cell import Generated
 from hiblip.draw import Drawing, cut_column, cut_row
 from hiblip.errors import ParameterError
+from hiblip.sizes import check_parameters
 
 LICON = tech.rule("licon.1")
 MCON = tech.rule("ct.1")
@@ -22,8 +23,23 @@ def loop(x0, y0, x1, y1, width):
 def check_width(width):
     least = LICON + 2 * 60
     if width < least:
-        raise ParameterError("width", f"a ring must be at least {least / 1000} um wide to hold its "
+        raise ParameterError("ring", f"a ring must be at least {least / 1000} um wide to hold its "
                              f"licons (licon.7), got {width / 1000} um")
+
+
+def ring_width(ring_um):
+    """The ring width in nm, checked before anything is drawn."""
+    ring = tech.to_nm(ring_um, "ring")
+    check_width(ring)
+    return ring
+
+
+def least_opening():
+    """The implant grown from the tap by nsd.5a must leave nsd.2 across the opening, and the li
+    loop its own spacing."""
+    implant = tech.rule("nsd.2") + 2 * tech.rule("nsd.5a")
+    li = LICON + 2 * tech.rule("li.3")
+    return max(implant, li)
 
 
 def draw_ring(drawing, kind, inner, width=DEFAULT_WIDTH, filled=True):
@@ -86,18 +102,22 @@ def check_pairing(kind, around):
 
 
 def standalone(kind, width_um, height_um, ring_um, around, filled):
-    ring = tech.to_nm(ring_um, "ring")
-    if around is not None and width_um is None:
-        width_um = fitted(around.drawing.bbox().width())
-    if around is not None and height_um is None:
-        height_um = fitted(around.drawing.bbox().height())
+    ring = ring_width(ring_um)
+    if not isinstance(filled, bool):
+        raise ParameterError("filled", f"true or false expected, got {filled!r}")
+    fit = None
+    if around is not None:
+        box = around.drawing.bbox()
+        fit = (fitted(box.width()), fitted(box.height()))
+        width_um = fit[0] if width_um is None else width_um
+        height_um = fit[1] if height_um is None else height_um
     width = tech.to_nm(width_um, "width")
     height = tech.to_nm(height_um, "height")
-    check_width(ring)
-    least = LICON + 2 * tech.rule("li.3")
+    least = least_opening()
     for name, value in (("width", width), ("height", height)):
         if value < least:
-            raise ParameterError(name, f"the opening must be at least {least / 1000} um, got {value / 1000} um")
+            raise ParameterError(name, f"the opening must be at least {least / 1000} um, so that the implant "
+                                 f"around it keeps its spacing (nsd.2), got {value / 1000} um")
 
     inside = None
     if around is not None:
@@ -109,17 +129,25 @@ def standalone(kind, width_um, height_um, ring_um, around, filled):
                 raise ParameterError(name, f"the opening of {value / 1000} um is smaller than the enclosed "
                                      f"cell ({need / 1000} um with {CLEARANCE / 1000} um clearance)")
 
-    base = f"{kind}_ring_{fmt(width_um)}x{fmt(height_um)}_w{fmt(ring_um)}"
-    name = f"{around.name}_{kind}" if around is not None else base
-    drawing = Drawing(name)
+    if around is None:
+        name = f"{kind}_ring_{fmt(width_um)}x{fmt(height_um)}_w{fmt(ring_um)}"
+    else:
+        name = f"{around.name}_{kind}" + variant(width, height, ring, fit)
     x0, y0 = 0, 0
     if inside is not None:
         x0 = inside.center().x - width // 2
         y0 = inside.center().y - height // 2
         x0 -= x0 % tech.GRID
         y0 -= y0 % tech.GRID
-        around_cell = around.drawing.cell
-        drawing.cell.copy_tree(around_cell)
+    reach = ring + tech.rule("difftap.10")
+    for side, low, size in (("width", x0, width), ("height", y0, height)):
+        if max(reach - low, low + size + reach) > tech.LARGEST:
+            raise ParameterError(side, f"the ring would reach beyond the {tech.LARGEST / 1e6:g} mm that a layout "
+                                 "coordinate can hold")
+
+    drawing = Drawing(name)
+    if inside is not None:
+        drawing.cell.copy_tree(around.drawing.cell)
     outer = draw_ring(drawing, kind, (x0, y0, x0 + width, y0 + height), ring, filled)
     drawing.merge()
     drawing.label("met1", "RING", (outer[0] + x0) // 2, y0 + height // 2)
@@ -135,6 +163,17 @@ def standalone(kind, width_um, height_um, ring_um, around, filled):
     rows = dict(around.rows, cell=name)
     rows["rings"] = list(around.rows.get("rings", [])) + [ring_row]
     return Generated(name, drawing, spice, rows, ports)
+
+
+def variant(width, height, ring, fit):
+    """The name suffix of a ring around a cell: the opening unless it is the fitted one, and the
+    ring width unless it is the default, so that no two drawings share a name."""
+    suffix = ""
+    if (width, height) != tuple(tech.to_nm(value, "width") for value in fit):
+        suffix += f"_{fmt(width / 1000)}x{fmt(height / 1000)}"
+    if ring != DEFAULT_WIDTH:
+        suffix += f"_w{fmt(ring / 1000)}"
+    return suffix
 
 
 def fitted(size_nm):
@@ -157,6 +196,9 @@ def resolve(around):
     (kind, parameters), = around.items()
     if kind not in generators:
         raise ParameterError("around", f"one of {', '.join(generators)} expected, got {kind!r}")
+    if not isinstance(parameters, dict):
+        raise ParameterError("around", f"a table of {kind} parameters expected, got {parameters!r}")
+    check_parameters(generators[kind], parameters)
     return generators[kind](**parameters)
 
 
@@ -177,4 +219,6 @@ def nwell_ring(width=None, height=None, ring=DEFAULT_WIDTH / 1000, around=None, 
 
 
 def fmt(value):
-    return f"{value:g}".replace(".", "p").replace("-", "m")
+    """A size in um for a cell name, exact to the nanometre."""
+    text = f"{value:.3f}".rstrip("0").rstrip(".")
+    return text.replace(".", "p").replace("-", "m")

@@ -4,11 +4,16 @@ Every length is in nanometres on the 5 nm manufacturing grid. Rule names are
 those of the SkyWater SKY130 PDK documentation, Periphery Rules.
 """
 
+import math
+
 from hiblip.errors import ParameterError
 
 KIT = "sky130A"
 DBU_UM = 0.001
 GRID = 5
+
+# layout coordinates are 32-bit integers of 1 nm
+LARGEST = 2**31 - 1
 
 # GDS layer, datatype
 LAYERS = {
@@ -106,6 +111,7 @@ RULES = {
     "capm.4": 140,        # capm enclosure of via3
     "capm.5": 140,        # capm spacing to via3 off the capacitor
     "nsd.1": 380,         # implant width (psd.1 alike)
+    "nsd.2": 380,         # implant spacing (psd.2 alike)
     "nsd.5a": 125,        # implant enclosure of diffusion and tap (psd.5a alike)
     "npc.1": 270,         # npc width
 }
@@ -126,7 +132,7 @@ def rule(name):
 def device(name, kit=KIT):
     if kit != KIT:
         raise ParameterError("kit", f"only {KIT} is supported, got {kit!r}")
-    if name not in DEVICES:
+    if not isinstance(name, str) or name not in DEVICES:
         raise ParameterError("device", f"one of {', '.join(DEVICES)} expected, got {name!r}")
     return DEVICES[name]
 
@@ -135,7 +141,12 @@ def to_nm(value_um, parameter):
     """Micrometres to nanometres, which must fall on the manufacturing grid."""
     if isinstance(value_um, bool) or not isinstance(value_um, (int, float)):
         raise ParameterError(parameter, f"a number in um expected, got {value_um!r}")
+    if isinstance(value_um, float) and not math.isfinite(value_um):
+        raise ParameterError(parameter, f"a finite size in um expected, got {value_um}")
     nm = round(value_um * 1000)
+    if abs(nm) > LARGEST:
+        raise ParameterError(parameter, f"{value_um} um is beyond the {LARGEST / 1e6:g} mm that a layout "
+                             "coordinate can hold")
     if abs(nm - value_um * 1000) > 1e-6 or nm % GRID:
         raise ParameterError(parameter, f"{value_um} um is off the {GRID} nm grid")
     return nm

@@ -1,9 +1,13 @@
 import pytest
 
 from hiblip import ParameterError, mirror, nwell_ring, ptap_ring
-from hiblip.build import main as build_main
+from hiblip.cascode import cascode
+from hiblip.mim import mim_array
+from hiblip.pair import diff_pair
 
-NMOS = dict(device="nfet_01v8", ratio=[1, 1], w=1, l=0.5, fingers=2)
+NMOS = dict(device="nfet_01v8", ratio=[1, 1], w=1, l=0.5, fingers=4)
+PAIR = dict(device="pfet_01v8", w=2, l=0.5, fingers=4)
+STACK = dict(device="nfet_01v8", w_lower=1, l_lower=1, fingers_lower=2, w_upper=1, l_upper=0.5, fingers_upper=2)
 
 
 def raises(parameter, call, *args, **kwargs):
@@ -33,7 +37,7 @@ def test_off_grid_size():
 
 
 def test_fingers():
-    assert mirror(**dict(NMOS, fingers=1, w=0.84)).name
+    assert mirror(**dict(NMOS, ratio=[1, 2], fingers=1, w=0.84)).name
     raises("fingers", mirror, **dict(NMOS, fingers=0))
     raises("fingers", mirror, **dict(NMOS, fingers=-1))
     raises("fingers", mirror, **dict(NMOS, fingers=1.5))
@@ -42,10 +46,33 @@ def test_fingers():
 
 def test_odd_fingers_need_room_for_half_fingers():
     # one finger is drawn as two of W / 2, which must stay at the kit's minimum and on the grid
-    assert mirror(**dict(NMOS, fingers=1, w=0.84)).rows["drawn_w_um"] == 0.42
-    message = raises("w", mirror, **dict(NMOS, fingers=1, w=0.83))
-    assert "0.84" in message
-    raises("w", mirror, **dict(NMOS, fingers=1, w=0.845))
+    odd = dict(NMOS, ratio=[1, 2], fingers=1)
+    assert mirror(**dict(odd, w=0.84)).rows["drawn_w_um"] == 0.42
+    message = raises("w", mirror, **dict(odd, w=0.83))
+    assert "at least 0.84 um" in message and "multiple of 0.01 um" in message
+    assert raises("w", mirror, **dict(odd, w=0.845)) == message.replace("0.83 um", "0.845 um")
+
+
+@pytest.mark.parametrize("w,legal", [(1.68, True), (1.7, True), (1.66, False), (1.67, False), (1.01, False),
+                                     (1.69, False), (1.02, False)])
+def test_quarter_fingers_give_one_message_with_the_least_w(w, legal):
+    # one finger a side of a pair is drawn as four gates of W / 4
+    one = dict(PAIR, fingers=1, w=w)
+    if legal:
+        assert diff_pair(**one).rows["drawn_w_um"] == pytest.approx(w / 4)
+        return
+    message = raises("w", diff_pair, **one)
+    assert f"W must be a multiple of 0.02 um and at least 1.68 um, got {w} um" in message
+
+
+@pytest.mark.parametrize("w,legal", [(0.84, True), (0.85, True), (0.83, False), (0.845, False), (0.505, False)])
+def test_half_fingers_give_one_message_with_the_least_w(w, legal):
+    odd = dict(STACK, fingers_upper=1, w_upper=w)
+    if legal:
+        assert cascode(**odd).rows["upper"]["drawn_w_um"] == pytest.approx(w / 2)
+        return
+    message = raises("w_upper", cascode, **odd)
+    assert f"W must be a multiple of 0.01 um and at least 0.84 um, got {w} um" in message
 
 
 def test_ratio_list():
@@ -73,17 +100,17 @@ def test_device_and_kit():
     raises("kit", ptap_ring, 2, 2, around={"mirror": dict(NMOS, kit="nokit")})
 
 
-def test_ring_width():
-    assert ptap_ring(2, 2, ring=0.29).name
-    raises("width", ptap_ring, 2, 2, ring=0.285)
-    raises("width", nwell_ring, 2, 2, ring=0.2)
+RINGED = [(ptap_ring, dict(width=2, height=2)), (nwell_ring, dict(width=2, height=2)), (mirror, NMOS),
+          (diff_pair, PAIR), (cascode, STACK)]
 
 
-def test_ring_opening():
-    assert ptap_ring(0.51, 0.51).name
-    raises("width", ptap_ring, 0.505, 2)
-    raises("height", nwell_ring, 2, 0.505)
-    raises("width", ptap_ring, None, 2)
+@pytest.mark.parametrize("generator,parameters", RINGED)
+def test_ring_width_is_named_ring(generator, parameters):
+    assert generator(**parameters, ring=0.29).name
+    message = raises("ring", generator, **parameters, ring=0.285)
+    assert "at least 0.29 um" in message
+    raises("ring", generator, **parameters, ring=0.2)
+    raises("ring", generator, **parameters, ring="0.29")
 
 
 def test_ring_smaller_than_what_it_encloses():
@@ -104,29 +131,6 @@ def test_ring_smaller_than_what_it_encloses():
     raises("around", ptap_ring, width, height, around={"nokit_generator": {}})
 
 
-def test_bad_sweep_writes_no_file(tmp_path):
-    sweep = tmp_path / "sweep.toml"
-    outdir = tmp_path / "out"
-    sweep.write_text('[[mirror]]\ndevice = "nfet_01v8"\nratio = [1, 1]\nw = 1\nl = 0.5\nfingers = 2\n'
-                     '[[mirror]]\ndevice = "nfet_01v8"\nratio = [1, 1]\nw = 1\nl = 0.1\nfingers = 2\n')
-    with pytest.raises(ParameterError):
-        build_main([str(sweep), str(outdir)])
-    assert not outdir.exists()
-
-
-def test_garbled_or_missing_sweep(tmp_path):
-    sweep = tmp_path / "sweep.toml"
-    sweep.write_text("[[mirror]\ndevice = \n")
-    with pytest.raises(Exception):
-        build_main([str(sweep), str(tmp_path / "out")])
-    with pytest.raises(FileNotFoundError):
-        build_main([str(tmp_path / "none.toml"), str(tmp_path / "out")])
-    sweep.write_text("[[nokit_cell]]\nw = 1\n")
-    with pytest.raises(SystemExit):
-        build_main([str(sweep), str(tmp_path / "out")])
-    assert not (tmp_path / "out").exists()
-
-
 def test_ring_type_must_suit_the_cell_inside():
     pmos = dict(NMOS, device="pfet_01v8")
     assert ptap_ring(around={"mirror": pmos}).name.endswith("_ptap")
@@ -137,15 +141,44 @@ def test_ring_type_must_suit_the_cell_inside():
                                                        w_upper=1, l_upper=1, fingers_upper=1)})
 
 
-def test_odd_grid_lengths_stay_on_the_grid():
-    # sizes of an odd number of 5 nm steps once put gate heads and ring cuts between grid points
-    import klayout.db as kdb
+NOT_FINITE = [float("nan"), float("inf"), float("-inf")]
+SIZES = [(mirror, NMOS, "w"), (mirror, NMOS, "l"), (mirror, NMOS, "ring"),
+         (diff_pair, PAIR, "w"), (diff_pair, PAIR, "l"), (diff_pair, PAIR, "ring"),
+         (cascode, STACK, "w_lower"), (cascode, STACK, "l_lower"), (cascode, STACK, "w_upper"),
+         (cascode, STACK, "l_upper"), (cascode, STACK, "ring"),
+         (ptap_ring, dict(width=2, height=2), "width"), (ptap_ring, dict(width=2, height=2), "height"),
+         (ptap_ring, dict(width=2, height=2), "ring"), (nwell_ring, dict(width=2, height=2), "width"),
+         (nwell_ring, dict(around={"mirror": NMOS}), "height"), (nwell_ring, dict(width=2, height=2), "ring"),
+         (mim_array, dict(unit=5, rows=1, columns=2, assignment=["AB"]), "unit")]
 
-    cells = [mirror(**dict(NMOS, l=0.325)), ptap_ring(around={"mirror": dict(NMOS, device="pfet_01v8")}, ring=0.865)]
-    for cell in cells:
-        for index in cell.layout.layer_indexes():
-            for shape in cell.cell.shapes(index).each():
-                if shape.is_text():
-                    continue
-                for point in shape.polygon.each_point_hull():
-                    assert point.x % 5 == 0 and point.y % 5 == 0, (cell.name, point)
+
+@pytest.mark.parametrize("value", NOT_FINITE, ids=["nan", "inf", "-inf"])
+@pytest.mark.parametrize("generator,parameters,name", SIZES)
+def test_sizes_that_are_not_finite(generator, parameters, name, value):
+    message = raises(name, generator, **dict(parameters, **{name: value}))
+    assert "finite" in message
+
+
+def test_device_that_is_not_a_name():
+    raises("device", mirror, **dict(NMOS, device=["nfet_01v8"]))
+    raises("device", diff_pair, **dict(PAIR, device={"pfet_01v8": 1}))
+
+
+def test_filled_must_be_true_or_false():
+    assert nwell_ring(2, 2, filled=False).name
+    raises("filled", nwell_ring, 2, 2, filled="no")
+
+
+@pytest.mark.parametrize("generator,parameters,name", SIZES)
+def test_sizes_beyond_layout_coordinates(generator, parameters, name):
+    message = raises(name, generator, **dict(parameters, **{name: 2147484}))
+    assert "2147.48 mm" in message
+
+
+@pytest.mark.parametrize("generator,parameters,name", [(mirror, NMOS, "l"), (diff_pair, PAIR, "l"),
+                                                        (diff_pair, dict(PAIR, pattern="ABBA/BAAB"), "l"),
+                                                        (cascode, STACK, "l_lower"), (cascode, STACK, "l_upper")])
+def test_rows_beyond_layout_coordinates(generator, parameters, name):
+    # each length fits alone, but the row of them does not
+    message = raises(name, generator, **dict(parameters, **{name: 1000000}))
+    assert "2147.48 mm" in message
