@@ -29,9 +29,42 @@ contacted from below through a small poly head that is tied on li1 to the
 outer source columns.
 
 Because the drains are shared by gate pairs, a device must have an even
-number of gates. When the ratio times the number of fingers is odd for any
-device, every finger is drawn as two gates of half the width. The total width
-of each device is unchanged, and the subcircuit lists the gates as drawn.
+number of gates, and the gate pair (one slot) is the unit that the patterns
+place. When the counts do not allow that, every finger is drawn as two or four
+gates of a half or a quarter of the width. The total width of each device is
+unchanged, and the subcircuit lists the gates as drawn. A split gate must
+still meet the kit's minimum W of 0.42 um and lie on the 5 nm grid, which sets
+the least W and its step that users meet first:
+
+.. list-table::
+   :header-rows: 1
+
+   * - When
+     - Gates a finger
+     - Least W (um)
+     - W a multiple of (um)
+   * - mirror or cascode with an odd gate count in a device (ratio times fingers)
+     - 2
+     - 0.84
+     - 0.01
+   * - ABAB mirror whose devices would not interleave otherwise (1:1 with
+       one or two fingers, for example)
+     - 2 or 4
+     - 0.84 or 1.68
+     - 0.01 or 0.02
+   * - differential pair with an even number of fingers a side that is not
+       a multiple of 4
+     - 2
+     - 0.84
+     - 0.01
+   * - differential pair with an odd number of fingers a side
+     - 4
+     - 1.68
+     - 0.02
+
+A size that breaks either rule is refused with one message that gives both,
+for example ``w: these finger counts are drawn as 4 gates a finger, so W must
+be a multiple of 0.02 um and at least 1.68 um, got 1.01 um``.
 
 Current mirror
 --------------
@@ -50,6 +83,18 @@ along the row, or ``ABBA``, which makes the order read the same from both ends
 so that all devices share one centroid. ABBA needs an even number of gate pairs
 in every device but one. The example gives the row ``dBBBBAABBBBd``, with
 ``d`` for a dummy.
+
+Either pattern must interleave the devices, so that none lies wholly to one
+side of another. A 1:1 mirror of two fingers has one slot a device, which can
+only be drawn ``dAABBd``. In that case ABAB draws every finger as two gates of
+half the width, or four of a quarter, until it interleaves. The 1:1 mirror of
+W = 2 um and two fingers becomes ``dAABBAABBd`` with gates of 1 um, and a
+1:1:1:1 mirror of the same size becomes ``dAABBCCDDAABBCCDDd``. A 1:4 mirror
+needs no split, because ``dBBBBAABBBBd`` already has B on both sides of A.
+When the kit's minimum W prevents the split, the mirror is refused with the
+least W, for example ``w: the devices interleave only when the fingers are
+drawn as 2 gates a finger, so W must be a multiple of 0.01 um and at least
+0.84 um, got 0.5 um``.
 
 .. list-table::
    :header-rows: 1
@@ -89,18 +134,50 @@ Guard rings
    from hiblip import mirror, nwell_ring, ptap_ring
 
    alone = ptap_ring(5, 5)
-   guarded = nwell_ring(8.2, 7.2, ring=0.5,
+   guarded = nwell_ring(11.3, 7.2, ring=0.5,
                         around=mirror("nfet_01v8", [1, 1], 2, 0.5, fingers=2))
 
 A ring is one closed loop of tap, licon, li1, mcon and met1 around an opening
-of ``width`` by ``height`` um, labelled RING. With ``around`` the ring is drawn
-centred on a generated cell, which is copied into the new cell, and the ports
-of that cell come first. The opening must hold the enclosed cell with 0.5 um
-to spare on every side. Left out, the width and height are fitted to the cell.
+of ``width`` by ``height`` um, labelled RING. ``ring`` sets the width of the
+loop (0.29 um unless given, which is also the least that holds its licons).
+With ``around`` the ring is drawn centred on a generated cell, which is copied
+into the new cell, and the ports of that cell come first. The opening must
+hold the enclosed cell with 0.5 um to spare on every side. Left out, the width
+and height are fitted to the cell on a 10 nm step.
 ``ptap_ring`` draws a p-tap ring in the substrate. ``nwell_ring`` draws an
 n-tap ring in an n-well, which fills the opening when the ring stands alone
 and follows the ring as a loop at least 0.84 um wide when it guards another
 cell, so that an NMOS circuit inside stays out of the well.
+
+The implant of the ring reaches 0.125 um past the tap on both sides, so the
+opening must be at least 0.63 um wide and high to keep the 0.38 um implant
+spacing across it (psdm.1 and nsdm.1 in the kit's KLayout deck). A smaller
+opening is refused.
+
+A ring alone is named from its opening and width, for example
+``ptap_ring_5x5_w0p29``. A ring around a cell takes the cell's name with
+``_ptap`` or ``_nwell`` added. The opening follows when it is not the fitted
+one, and the ring width when it is not 0.29 um, so two different rings around
+one cell never share a name. The second example above is
+``mirror_n_w2_l0p5_f2_r1_1_abab_nwell_11p3x7p2_w0p5``, and
+``nwell_ring(around=...)`` with the defaults gives
+``mirror_n_w2_l0p5_f2_r1_1_abab_nwell``.
+
+A ring alone holds no device, which signoff's LVS refuses, so the standalone
+rings are checked by DRC alone. tests/cases/rings/sweep.toml lists both rings
+at the least opening of 0.63 um, at 0.635, 0.64 and 0.65 um, with one side at
+0.63 um and the other at 3 um, and at 0.63 um with a 0.5 um ring. They are
+built and checked by hand with
+
+.. code-block:: sh
+
+   python -m hiblip.build tests/cases/rings/sweep.toml build/rings
+   signoff run signoff/rings.toml --only drc
+
+On the tree of commit c525838 (2026-12-24) this gave SIGNOFF PARTIAL with DRC
+passing for all 12 rings, which is the full verdict of a run limited to DRC.
+The same deck reports psdm.1 or nsdm.1 on rings with an opening of 0.51, 0.62
+and 0.625 um, which a throwaway script drew with the least opening lowered.
 
 Differential pair
 -----------------
@@ -245,18 +322,34 @@ Bad parameters
 --------------
 
 Every generator checks its parameters before it draws, and raises
-``hiblip.ParameterError`` with the parameter's name and the limit. The
-checks are the kit's minimum W (0.42 um) and L (0.15 um) for nfet_01v8 and
-pfet_01v8, sizes off the grid, fewer than one finger, a ratio list with fewer
+``hiblip.ParameterError`` with the parameter's name and the limit. The checks
+are the kit's minimum W (0.42 um) and L (0.15 um) for nfet_01v8 and pfet_01v8,
+the split-finger rules of the MOS row, sizes that are not finite, too large
+for layout coordinates (2147.48 mm) or off the grid, a cell whose rows would
+reach past those coordinates, fewer than one finger, a ratio list with fewer
 than two entries or with entries that are not whole numbers of at least 1, a
 pattern other than ABAB and ABBA, an ABBA pattern that cannot be made
-symmetric, a ring narrower than 0.29 um, an opening smaller than the
-enclosed cell, and a ring of the wrong type for the cell inside (a p-tap ring
-around NMOS devices, whose own ring already ties the substrate to their
-source, or an n-well ring around PMOS devices in their own well). The MIM
-array adds its unit side and assignment checks. A device that the kit does not have and a kit other than
-sky130A are refused as well. ``python -m hiblip.build`` generates every cell of
-a sweep before it writes any file.
+symmetric, a ring narrower than 0.29 um (named ``ring`` in every generator),
+an opening under 0.63 um or smaller than the enclosed cell, and a ring of the
+wrong type for the cell inside (a p-tap ring around NMOS devices, whose own
+ring already ties the substrate to their source, or an n-well ring around PMOS
+devices in their own well). The MIM array adds its unit side and assignment
+checks. A device that the kit does not have and a kit other than sky130A are
+refused as well.
+
+``python -m hiblip.build SWEEP OUTDIR`` generates every cell of a sweep before
+it writes any file. A bad entry stops it with one line that names the file,
+the entry by generator and index within that generator, the parameter and the
+rule, and an exit code of 1:
+
+.. code-block:: text
+
+   cells/sweep.toml: mirror 2: l: 0.1 um is below the kit's minimum of 0.15 um for nfet_01v8
+   cells/sweep.toml: mirror 1: finger: mirror has no such parameter (it takes device, ratio, w, l, fingers, pattern, kit, ring)
+
+A missing or garbled file, a generator that does not exist, a table written
+``[mirror]`` instead of ``[[mirror]]`` and two entries that give the same
+cell name are reported the same way.
 
 The sweep and the mirror bench
 ------------------------------

@@ -54,22 +54,17 @@ def test_default_ring_keeps_the_plain_name(ring, inside, kind):
 @pytest.mark.parametrize("ring,inside", [(ptap_ring, PMOS), (nwell_ring, NMOS)])
 def test_ring_name_carries_what_differs(ring, inside):
     width, height = fitted_opening(mirror(**inside))
-    cells = [ring(around={"mirror": inside}),
-             ring(around={"mirror": inside}, ring=0.3),
-             ring(around={"mirror": inside}, ring=0.5),
-             ring(width + 0.01, height, around={"mirror": inside}),
-             ring(width, height + 0.01, around={"mirror": inside}),
-             ring(width + 0.01, height, ring=0.3, around={"mirror": inside}),
-             ring(height + 0.01, width + 0.01, around={"mirror": inside}) if height > width else
-             ring(width + 0.02, height + 0.01, around={"mirror": inside})]
+    variants = [{}, dict(ring=0.3), dict(ring=0.5), dict(width=width + 0.01), dict(height=height + 0.01),
+                dict(width=width + 0.01, ring=0.3), dict(width=width + 0.01, height=height + 0.01)]
+    cells = [ring(around={"mirror": inside}, **variant) for variant in variants]
     names = [cell.name for cell in cells]
     assert len(set(names)) == len(names), names
     assert names[1].endswith("_w0p3") and names[3].endswith(f"x{str(height).replace('.', 'p')}")
 
 
 def test_standalone_names_differ_to_the_nanometre():
-    names = {ptap_ring(1000, 1), ptap_ring(1000.005, 1), ptap_ring(1000.01, 1), ptap_ring(1, 1000.005)}
-    assert len({cell.name for cell in names}) == 4
+    cells = [ptap_ring(1000, 1), ptap_ring(1000.005, 1), ptap_ring(1000.01, 1), ptap_ring(1, 1000.005)]
+    assert len({cell.name for cell in cells}) == 4
     assert ptap_ring(1000.005, 1).name == "ptap_ring_1000p005x1_w0p29"
 
 
