@@ -5,8 +5,10 @@ VENV := .venv
 PYTHON ?= $(or $(wildcard $(CURDIR)/$(VENV)/bin/python),$(BASE_PYTHON))
 BUILD := build
 SWEEP := cells/sweep.toml
+# sizes that once failed, built beside the sweep and signed off with it
+CASES := $(sort $(wildcard tests/cases/sweep/*.toml))
 
-.PHONY: setup all cells schematics study bench bench-speed docs sweep sweep-cases layout-check signoff test clean
+.PHONY: setup all cells schematics study bench bench-speed docs sweep layout-check signoff test clean
 
 all: cells schematics
 
@@ -16,7 +18,7 @@ setup:
 	$(VENV)/bin/python -c 'import klayout.db, pytest'
 
 cells:
-	$(PYTHON) -m hiblip.build $(SWEEP) $(BUILD)
+	$(PYTHON) -m hiblip.build $(SWEEP) $(CASES) $(BUILD)
 
 # schematics of the ZC-CDTA, each written as a .subckt with the ports of its symbol
 PDK_ROOT ?= /opt/pdk
@@ -65,11 +67,7 @@ COUNT ?= 5
 sweep:
 	$(PYTHON) -m hiblip.sweep --seed $(SEED) --count $(COUNT) --out $(BUILD)/sweep_$(SEED)
 
-# sizes that once failed, judged again by DRC and LVS
-sweep-cases:
-	$(PYTHON) -m hiblip.sweep --cases tests/cases/sweep --out $(BUILD)/sweep_cases
-
-# only the cells of the sweep, not what an earlier build left
+# only the cells of the sweep and its cases, not what an earlier build left
 layout-check: cells
 	$(PYTHON) -m hiblip.check $$(sed 's|.*|$(BUILD)/gds/&.gds|' $(BUILD)/cells.txt)
 
@@ -83,7 +81,6 @@ signoff: cells
 test: cells schematics
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) --no-print-directory layout-check
-	$(MAKE) --no-print-directory sweep-cases
 	@$(SIGNOFF_RUN)
 
 clean:

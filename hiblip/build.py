@@ -1,4 +1,4 @@
-"""Build every cell of a sweep file: python -m hiblip.build cells/sweep.toml build"""
+"""Build every cell of one or more sweep files: python -m hiblip.build cells/sweep.toml build"""
 
 import sys
 import tomllib
@@ -49,12 +49,9 @@ def generate(path):
     return cells
 
 
-def main(argv):
-    if len(argv) != 2:
-        raise SystemExit("usage: python -m hiblip.build SWEEP OUTDIR")
-    sweep, outdir = argv
+def read(sweep):
     try:
-        cells = generate(sweep)
+        return generate(sweep)
     except FileNotFoundError:
         raise SystemExit(f"{sweep}: no such sweep file") from None
     except OSError as error:
@@ -64,11 +61,20 @@ def main(argv):
     except ParameterError as error:
         raise SystemExit(f"{sweep}: {error}") from None
 
+
+def main(argv):
+    if len(argv) < 2:
+        raise SystemExit("usage: python -m hiblip.build SWEEP [SWEEP ...] OUTDIR")
+    *sweeps, outdir = argv
+    cells = []
     seen = {}
-    for (_, cell), label in zip(cells, labels(cells)):
-        if cell.name in seen:
-            raise SystemExit(f"{sweep}: {seen[cell.name]} and {label} both give the cell {cell.name}")
-        seen[cell.name] = label
+    for sweep in sweeps:
+        found = read(sweep)
+        for (_, cell), label in zip(found, labels(found)):
+            if cell.name in seen:
+                raise SystemExit(f"{sweep}: {seen[cell.name]} and {label} both give the cell {cell.name}")
+            seen[cell.name] = f"{label} of {sweep}" if len(sweeps) > 1 else label
+        cells += found
 
     for _, cell in cells:
         cell.write(outdir)

@@ -417,40 +417,13 @@ def read_cases(folder):
     return draws
 
 
-def recheck(folder, out):
-    """Build every fixed case again and judge it; returns the number of cases not clean."""
-    out = Path(out)
-    draws = read_cases(folder)
-    for sub in ("gds", "spice"):
-        for old in (out / sub).glob("*"):
-            old.unlink()
-    out.mkdir(parents=True, exist_ok=True)
-    cells = []
-    for _, draw in draws:
-        if draw.cell is not None and draw.cell.name not in cells:
-            draw.cell.write(out)
-            cells.append(draw.cell.name)
-    results = judge("sweep_cases", cells, out) if cells else {}
-    found = failures([draw for _, draw in draws], results)
-    for path, draw in draws:
-        print(f"{'clean ' if draw.label not in found else 'failed'} {project_path(path)}"
-              + (f": {found[draw.label]}" if draw.label in found else ""))
-    print(f"{len(draws) - len(found)} of {len(draws)} fixed cases clean")
-    return len(found)
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m hiblip.sweep")
-    parser.add_argument("--seed", type=int)
-    parser.add_argument("--count", type=int, help="sizes a generator")
+    parser.add_argument("--seed", type=int, required=True)
+    parser.add_argument("--count", type=int, required=True, help="sizes a generator")
     parser.add_argument("--out", help="folder of the sweep, default build/sweep_SEED")
-    parser.add_argument("--cases", help="judge the fixed cases of this folder instead of drawing")
     args = parser.parse_args(argv)
     try:
-        if args.cases:
-            return 1 if recheck(args.cases, args.out or ROOT / "build/sweep_cases") else 0
-        if args.seed is None or args.count is None:
-            parser.error("--seed and --count are needed unless --cases is given")
         run(args.seed, args.count, args.out or ROOT / f"build/sweep_{args.seed}")
     except ScoreError as error:
         print(f"sweep not scored: {error}", file=sys.stderr)
