@@ -22,39 +22,51 @@ describes the cell and gives the study's tables and figures.
 
 ## Commands
 
-Set up and build every layout and netlist into build/:
+Set up the clone and build every layout and netlist into build/:
 
-    $PYTHON_EXE -m pip install -e '.[test,study]' && make
+    make setup && make
+
+`make setup` makes a virtual environment in .venv that sees the system's
+`klayout` module (`--system-site-packages`) and installs HIBLIP into it with
+pytest and matplotlib. It takes its Python from PYTHON_EXE where that is set
+and from `python3` otherwise, and either must be able to import `klayout.db`.
+Every later `make` uses .venv/bin/python, so two clones never share an install.
 
 Run the tests and the sign-off (the CI target):
 
     make test
 
-`make test` runs pytest (which also runs the input cell's testbench at three
-corners and the tests of Eqs. 6 and 7), the layout check over the sweep, DRC
-and LVS of the sizes kept in tests/cases/sweep/, and then
-`signoff run signoff/primitives.toml`.
+`make test` runs three steps, and each prints its own verdict:
+
+| step | what it runs | its last line |
+|---|---|---|
+| pytest | the generator, check, bench, study and schematic tests, including the input cell's testbench at tt, ss_cold_low, ff_hot_high, ss_hot_low and fs_cold_low | `N passed` (with `N xfailed` for the cases listed as misses in signoff/pending) |
+| layout check | `hiblip.check` on every built cell, the sweep and its kept cases | one line a cell, `clean` or its findings |
+| sign-off | `signoff run signoff/primitives.toml` | `SIGNOFF PASS`, `SIGNOFF OPEN` or `SIGNOFF FAIL` |
+
 Only a run whose last line from `signoff` reads SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the list in
-signoff/pending, which CI prints.
+signoff/pending, which CI prints before the tests. A test that fails and is
+listed there as a `miss:` row is marked as an expected failure, and it fails
+the run again once it passes, so that the row leaves the list.
 
 Other targets, which CI does not run:
 
 | target | what it does |
 |---|---|
 | `make schematics` | netlists the xschem schematics into build/netlists/ |
-| `make study` | runs the input-cell study and writes its tables and figures into doc/study/ |
+| `make study` | runs the input-cell study and writes its tables and figures into doc/study/ (`JOBS=n` sets the workers, by default the cores this process may use, at most 4) |
 | `make bench` | writes the bench decks in benches/ from the sweep and the input cell |
 | `make docs` | renders every sweep cell to a PNG in doc/pictures/ |
 | `make sweep SEED=n COUNT=m` | scores random legal sizes of every generator by DRC and LVS |
-| `make bench-speed` | times the sweep against Magic's own device generator |
+| `make bench-speed` | times the sweep against Magic's own device generator, the least of five runs of each |
 
 ## Tools
 
 | tool | use |
 |---|---|
 | `signoff` | the project's sign-off: DRC, LVS, extraction and the specification rows over corners |
-| Python 3.11 with `klayout` ($PYTHON_EXE) | the generators |
+| Python 3.11 with `klayout` (PYTHON_EXE, or `python3`) | the generators, in the clone's .venv |
 | xschem 3.4 with the kit's xschemrc | schematics and their netlists |
 | matplotlib | the study's figures (`make study` only) |
 | ngspice 45 with the kit's sky130.lib.spice | benches and the tests' own simulations |
@@ -76,5 +88,5 @@ the specification names is served here, so none is replaced.
 | study/ | Eqs. 6 and 7 as code and the input-cell study |
 | benches/ | ngspice decks, written from the sweep by `make bench` |
 | signoff/ | the sign-off configuration, copies of the locked limits and the pending list |
-| tests/ | pytest tests, tests/cases/ for own inputs, tests/fixtures/ for files from elsewhere |
+| tests/ | pytest tests, tests/cases/ for own inputs (kept sweep sizes, layout-check cases, faults), tests/fixtures/ for files from elsewhere |
 | doc/ | the primitives guide, its pictures, the input cell and its study, and the design review table |
