@@ -141,6 +141,37 @@ def test_pair_bench_reads_a_planted_offset(built, tmp_path, device):
     assert figures["imbalance_pct"][0] == pytest.approx(by_hand, rel=0.05)
 
 
+# An ideal source draws a known current from one drain into the tail node, so the sense
+# sources read 1 uA + I/2 and 1 uA - I/2 on identical devices, whatever the bench computes.
+PLANTED = 10e-9
+
+
+@pytest.mark.parametrize("side", ["a", "b"])
+@pytest.mark.parametrize("device", ["nfet_01v8", "pfet_01v8"])
+def test_pair_imbalance_of_a_planted_current(built, tmp_path, device, side):
+    outdir, cells = built
+    cell = next(cell for cell in cells if cell.rows.get("generator") == "diff_pair" and cell.rows["device"] == device)
+    lines, control = pair_block(0, cell)
+    drain, source = f"p0_d{side}", "p0_s"
+    if device == "pfet_01v8":
+        drain, source = source, drain
+    lines.append(f"Ip0_planted {drain} {source} {PLANTED:g}")
+    head = header(netlists=[outdir / "spice" / f"{cell.name}.spice"])
+    figures = run(small_deck("pair with a planted current", head, lines, ["dc Vvid -1m 1m 1m"] + control),
+                  tmp_path / f"{device}_{side}", ["imbalance_pct"])
+
+    # the same netlist at its operating point, with the sense currents printed as they are
+    reads = ["op", 'let a_ua = 1e6 * i(Vp0_a)', 'let b_ua = 1e6 * i(Vp0_b)', 'echo "a_ua = $&a_ua"',
+             'echo "b_ua = $&b_ua"']
+    currents = run(small_deck("pair currents at the operating point", head, lines, reads),
+                   tmp_path / f"{device}_{side}_op", ["a_ua", "b_ua"])
+    high, low = (currents["a_ua"][0], currents["b_ua"][0])[::1 if side == "a" else -1]
+    assert high == pytest.approx(1 + 1e6 * PLANTED / 2, abs=1e-4)
+    assert low == pytest.approx(1 - 1e6 * PLANTED / 2, abs=1e-4)
+
+    assert figures["imbalance_pct"][0] == pytest.approx(100 * PLANTED / 1e-6, abs=1e-4)
+
+
 def test_cascode_rout_against_gm_and_gds(built, tmp_path):
     outdir, cells = built
     cell = next(cell for cell in cells if cell.rows.get("generator") == "cascode")
