@@ -296,6 +296,15 @@ W = 4 um and L = 2 um, the largest NMOS pair of the sweep. A test plants a
 2 mV source in series with one gate and reads -2.00 mV back, so a factor of
 two or a swapped sense would show.
 
+The imbalance is checked apart from the bench's own arithmetic. A second test
+adds an ideal 10 nA source from one drain to the tail node of an NMOS and a
+PMOS pair. The devices are identical in the schematic, so the sense sources
+must read 1.005 uA and 0.995 uA, which an operating point of the same netlist
+confirms, and the imbalance must be 1 % by hand. The bench prints 0.99999 %
+with the current on either side (``pytest tests/test_bench.py`` on commit
+41ef040). With the division by two taken out of the mean, the bench reads
+0.49999 % and this test fails, while the other ten bench tests still pass.
+
 benches/cascode.sp feeds each stack 1 uA from a diode replica of the lower
 device, sets the upper gate 0.2 V above the replica's drain, holds the drain
 at half the supply and prints ``rout_mohm`` from an AC current at 1 Hz. A test
