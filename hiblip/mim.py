@@ -22,6 +22,10 @@ BUS_PITCH = BUS + 4000    # m5.2 asks 1.6 um; more keeps the buses of one side a
 BUS_CLEARANCE = 2000
 VIA4 = tech.rule("via4.1")
 PAD = 1200          # met4 under a via4, via4.4 asks 0.19 um a side
+SHIELD = 400
+TRACK_END = 300     # m4.2, between a column's own track and the BOT track beyond it
+BUS_GAP = tech.rule("m5.2")
+VIA4_END = VIA4 // 2 + tech.rule("m5.3")
 
 
 def check_unit(unit):
@@ -85,11 +89,7 @@ def mim_array(unit, rows, columns, assignment, kit=tech.KIT):
     def corner(column, row):
         return GAP + column * pitch, GAP + row * pitch
 
-    # bottom plate under every unit, dummies included
-    width = 2 * GAP + (columns + 2) * unit_nm + (columns + 1) * GAP
     height = 2 * GAP + (rows + 2) * unit_nm + (rows + 1) * GAP
-    drawing.box("met3", 0, 0, width, height)
-
     for row in range(rows + 2):
         for column in range(columns + 2):
             x0, y0 = corner(column, row)
@@ -100,35 +100,91 @@ def mim_array(unit, rows, columns, assignment, kit=tech.KIT):
             else:
                 cut_column(drawing, "via3", VIA3, VIA3_SPACE, x0 + half, y0, y0 + unit_nm, VIA3_INSIDE)
 
-    # Buses alternate below and above the array, so that two capacitors need no crossing.
-    # Each bus is as long as its capacitor's share, the same length for every column it
-    # serves, so that the wiring of each capacitor grows with its unit count.
+    # Buses alternate below and above the array, A below, B above, C below A and so on.
+    # Every capacitor gets the same number of track positions of bus for each column it
+    # owns. A bus ends a quarter pitch past the outer positions it covers, so it crosses one
+    # shield fewer than it covers positions. In the extraction that nearly cancels the
+    # fringe of its two ends, which a single-column capacitor would otherwise pay double.
     letters = sorted(set(pattern))
-    centres = {letter: [corner(column, 0)[0] + half for column, held in enumerate(pattern, start=1) if held == letter]
-               for letter in letters}
-    step = 2 * tech.GRID
-    share = max(-(-(max(xs) - min(xs) + 2 * PAD) // (len(xs) * step)) * step for xs in centres.values())
-    middle = (corner(1, 0)[0] + corner(columns, 0)[0] + 2 * half) // 2 // tech.GRID * tech.GRID
+    owned = {letter: [column for column, held in enumerate(pattern, start=1) if held == letter]
+             for letter in letters}
+    per_column = max(-(-(max(held) - min(held) + 1) // len(held)) for held in owned.values())
+    quarter = pitch // 4 // tech.GRID * tech.GRID
+
+    def track_x(position):
+        return corner(position, 0)[0] + half
+
+    def shield_x(index):
+        return index * pitch + GAP // 2
+
+    def level_y(level, below):
+        offset = BUS_CLEARANCE + BUS // 2 + level * BUS_PITCH
+        return -offset if below else height + offset
+
+    covered = {}
+    for letter in letters:
+        positions = per_column * len(owned[letter])
+        first = (columns + 2 - positions) // 2
+        covered[letter] = (first, first + positions - 1)
+
+    # Every level on both sides is a full bar: a capacitor's bus with BOT on either side of
+    # it, or BOT alone. With three or more capacitors a BOT guard follows the deepest level,
+    # so the deepest buses have a neighbour on both sides as the others do.
+    levels = (count + 1) // 2 + (1 if count > 2 else 0)
+    lowest = min(first for first, _ in covered.values()) - 2
+    highest = max(last for _, last in covered.values()) + 2
+    outer = (track_x(lowest) - quarter, track_x(highest) + quarter)
+    bars = []
+    buses = {}
+    for level in range(levels):
+        for below in (True, False):
+            y = level_y(level, below)
+            index = 2 * level + (0 if below else 1)
+            if index < count:
+                first, last = covered[letters[index]]
+                left, right = track_x(first) - quarter, track_x(last) + quarter
+                buses[letters[index]] = (left, y, right)
+                drawing.box("met5", left, y - BUS // 2, right, y + BUS // 2)
+                bars += [(outer[0], y, left - BUS_GAP), (right + BUS_GAP, y, outer[1])]
+            else:
+                bars.append((outer[0], y, outer[1]))
+    for left, y, right in bars:
+        drawing.box("met5", left, y - BUS // 2, right, y + BUS // 2)
+
+    # Every track runs to the depth of the deepest level. A column's own track leaves the
+    # array on its capacitor's side, and a track on BOT takes its place on the other side.
+    reach = BUS_CLEARANCE + BUS // 2 + (levels - 1) * BUS_PITCH + PAD // 2
     first_via = corner(0, 1)[1] + VIA3_INSIDE - 100
     last_via = corner(0, rows)[1] + unit_nm - VIA3_INSIDE + 100
-    buses = {}
-    for index, letter in enumerate(letters):
-        level = index // 2
-        if index % 2 == 0:
-            y = -BUS_CLEARANCE - BUS // 2 - level * BUS_PITCH
+    for position in range(lowest, highest + 1):
+        x = track_x(position)
+        if not 1 <= position <= columns:
+            draw_track(drawing, x, -reach, height + reach, height)
+            continue
+        letter = pattern[position - 1]
+        _, y, _ = buses[letter]
+        if y < 0:
+            drawing.box("met4", x - TRACK // 2, -reach, x + TRACK // 2, last_via)
+            draw_track(drawing, x, last_via + TRACK_END, height + reach, height)
         else:
-            y = height + BUS_CLEARANCE + BUS // 2 + level * BUS_PITCH
-        length = share * len(centres[letter])
-        buses[letter] = (middle - length // 2, y, middle + length // 2)
-        for x in centres[letter]:
-            if index % 2 == 0:
-                drawing.box("met4", x - TRACK // 2, y - PAD // 2, x + TRACK // 2, last_via)
-            else:
-                drawing.box("met4", x - TRACK // 2, first_via, x + TRACK // 2, y + PAD // 2)
-            drawing.box("met4", x - PAD // 2, y - PAD // 2, x + PAD // 2, y + PAD // 2)
-            drawing.box("via4", x - VIA4 // 2, y - VIA4 // 2, x + VIA4 // 2, y + VIA4 // 2)
-        left, _, right = buses[letter]
-        drawing.box("met5", left, y - BUS // 2, right, y + BUS // 2)
+            drawing.box("met4", x - TRACK // 2, first_via, x + TRACK // 2, height + reach)
+            draw_track(drawing, x, -reach, first_via - TRACK_END, height)
+        drawing.box("met4", x - PAD // 2, y - PAD // 2, x + PAD // 2, y + PAD // 2)
+        drawing.box("via4", x - VIA4 // 2, y - VIA4 // 2, x + VIA4 // 2, y + VIA4 // 2)
+
+    # The bottom plate reaches past the dummies to hold a BOT shield between every two
+    # track positions. Each shield is tied to every BOT bar above it.
+    drawing.box("met3", shield_x(lowest) - GAP // 2, 0, shield_x(highest + 1) + GAP // 2, height)
+    for index in range(lowest, highest + 2):
+        x = shield_x(index)
+        drawing.box("met4", x - SHIELD // 2, -reach, x + SHIELD // 2, height + reach)
+        for level in range(rows + 3):
+            y = level * pitch + GAP // 2
+            drawing.box("via3", x - VIA3 // 2, y - VIA3 // 2, x + VIA3 // 2, y + VIA3 // 2)
+        for left, y, right in bars:
+            if left + VIA4_END <= x <= right - VIA4_END:
+                drawing.box("met4", x - PAD // 2, y - PAD // 2, x + PAD // 2, y + PAD // 2)
+                drawing.box("via4", x - VIA4 // 2, y - VIA4 // 2, x + VIA4 // 2, y + VIA4 // 2)
     drawing.merge()
 
     ports = [f"TOP_{index}" for index in range(count)] + ["BOT"]
@@ -150,6 +206,14 @@ def mim_array(unit, rows, columns, assignment, kit=tech.KIT):
         "rings": [],
     }
     return Generated(name, drawing, spice, description, ports)
+
+
+def draw_track(drawing, x, y0, y1, height):
+    """A track on BOT, tied to the met3 margin below or above the array."""
+    drawing.box("met4", x - TRACK // 2, y0, x + TRACK // 2, y1)
+    for y in (GAP // 2, height - GAP // 2):
+        if y0 < y < y1:
+            drawing.box("via3", x - VIA3 // 2, y - VIA3 // 2, x + VIA3 // 2, y + VIA3 // 2)
 
 
 def draw_tie(drawing, x0, y0, unit_nm):

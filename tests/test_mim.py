@@ -8,7 +8,7 @@ from conftest import ROOT
 from hiblip import ParameterError, tech
 from hiblip.benches import mim_block, mim_deck
 from hiblip.mim import mim_array
-from hiblip.sim import SimulationError, header, run, with_header
+from hiblip.sim import MODELS, SimulationError, header, run, with_header
 
 ABBA = dict(unit=5, rows=2, columns=4, assignment=["ABBA", "ABBA"])
 
@@ -71,67 +71,135 @@ def test_netlist_puts_the_top_plate_first():
     assert cell.ports == ["TOP_0", "TOP_1", "BOT"]
 
 
-@pytest.mark.parametrize("pattern", ["ABBA", "BABBAB", "ACBCA"])
-def test_units_dummies_and_wiring(pattern):
-    rows = 3
-    cell = mim_array(unit=5, rows=rows, columns=len(pattern), assignment=[pattern] * rows)
+def region(cell, layer):
+    index = cell.layout.find_layer(*tech.LAYERS[layer])
+    return kdb.Region() if index is None else kdb.Region(cell.cell.shapes(index))
+
+
+def across(cell, layer, y):
+    """The x spans of a layer along a line at height y, left to right."""
+    box = cell.cell.bbox()
+    line = kdb.Region(kdb.Box(box.left - 1, y - 1, box.right + 1, y + 1))
+    return sorted((piece.bbox().left, piece.bbox().right) for piece in (region(cell, layer) & line).each())
+
+
+def buses(cell):
+    """The met5 box under each TOP label."""
+    labels = cell.cell.shapes(cell.layout.find_layer(*tech.LAYERS["met5_label"]))
+    met5 = [polygon.bbox() for polygon in region(cell, "met5").each()]
+    return {text.text_string: next(box for box in met5 if box.contains(text.text_pos)) for text in labels.each()}
+
+
+def array(unit, rows, pattern):
+    return mim_array(unit=unit, rows=rows, columns=len(pattern), assignment=[pattern] * rows)
+
+
+SHAPES = [(2, 1, "BAB"), (2, 2, "ABBA"), (2, 3, "ACBCA"), (2.005, 2, "BABBAB"), (5, 3, "ACBCA"),
+          (3, 1, "ABCDEDCBA"), (4, 2, "ABBBBA")]
+
+
+@pytest.mark.parametrize("unit, rows, pattern", SHAPES)
+def test_units_and_their_via3(unit, rows, pattern):
+    cell = array(unit, rows, pattern)
+    side = round(unit * 1000)
     units = boxes(cell, "capm")
     assert len(units) == (rows + 2) * (len(pattern) + 2)
-    assert {(unit.bbox().width(), unit.bbox().height()) for unit in units} == {(5000, 5000)}
+    assert {(unit.bbox().width(), unit.bbox().height()) for unit in units} == {(side, side)}
 
     # every unit, dummies too, holds the same number of via3
-    via3 = kdb.Region(cell.cell.shapes(cell.layout.find_layer(*tech.LAYERS["via3"])))
+    via3 = region(cell, "via3")
     counts = {(via3 & kdb.Region(unit)).count() for unit in units}
     assert len(counts) == 1 and counts.pop() > 0
 
-    # one track a column with one via4; the tracks of one bus level share one length
-    tracks = [track.bbox() for track in boxes(cell, "met4") if track.bbox().height() > 5000 * rows]
-    assert len(tracks) == len(pattern)
-    assert len(boxes(cell, "via4")) == len(pattern)
-    lengths = {}
-    for track, letter in zip(sorted(tracks, key=lambda box: box.left), pattern):
-        lengths.setdefault((ord(letter) - ord("A")) // 2, set()).add(track.height())
-    assert all(len(value) == 1 for value in lengths.values())
 
-    # each bus is as long as its capacitor's columns ask, the same length a column
-    buses = sorted((bus.bbox() for bus in boxes(cell, "met5")), key=lambda box: box.center().y)
-    assert len(buses) == len(set(pattern))
-    shares = {bus.width() // pattern.count(letter) for bus, letter in zip(buses, bus_order(pattern))}
+@pytest.mark.parametrize("unit, rows, pattern", SHAPES)
+def test_every_track_has_a_shield_on_each_side(unit, rows, pattern):
+    # Over the units in use, nothing but the track and two shields lies within half a
+    # pitch of a column's centre, so outer and inner columns see the same metal. An odd
+    # pitch puts the track 2.5 nm off the middle, on the grid.
+    cell = array(unit, rows, pattern)
+    side = round(unit * 1000)
+    pitch = side + 1200
+    met4 = region(cell, "met4")
+    bottom, top = 1200 + pitch + 100, 1200 + rows * pitch + side - 100
+    for column in range(1, len(pattern) + 1):
+        x = 1200 + column * pitch + side // 2 // 5 * 5
+        window = kdb.Region(kdb.Box(x - pitch // 2 - 205, bottom, x + pitch // 2 + 205, top))
+        assert (met4 & window).area() == 3 * 400 * (top - bottom), f"column {column}"
+
+
+@pytest.mark.parametrize("unit, rows, pattern", SHAPES)
+def test_every_line_reaches_the_same_depth(unit, rows, pattern):
+    cell = array(unit, rows, pattern)
+    pitch = round(unit * 1000) + 1200
+    met4 = region(cell, "met4")
+    extent = met4.bbox()
+    plate = region(cell, "met3").bbox()
+    lines = across(cell, "met4", plate.bottom - 1000)
+    assert lines == across(cell, "met4", plate.top + 1000)
+    assert {right - left for left, right in lines} == {400}
+    assert all(abs(2 * (second[0] - first[0]) - pitch) <= 10 for first, second in zip(lines, lines[1:]))
+
+    # each line runs unbroken from the plate to the far end on both sides
+    for left, right in lines:
+        x = (left + right) // 2
+        for y0, y1 in ((extent.bottom, plate.bottom), (plate.top, extent.top)):
+            probe = kdb.Box(x - 1, y0, x + 1, y1)
+            assert (met4 & kdb.Region(probe)).area() == probe.area(), (x, y0)
+
+
+@pytest.mark.parametrize("unit, rows, pattern", SHAPES)
+def test_bus_length_grows_with_the_columns(unit, rows, pattern):
+    cell = array(unit, rows, pattern)
+    pitch = round(unit * 1000) + 1200
+    found = buses(cell)
+    assert sorted(found) == [f"TOP_{index}" for index in range(len(set(pattern)))]
+
+    # a bus covers whole track positions, the same number for every column it serves
+    shares = set()
+    for port, box in found.items():
+        letter = chr(ord("A") + int(port[4:]))
+        positions = round((box.width() + pitch / 2) / pitch)
+        assert abs(box.width() - (positions - 0.5) * pitch) <= 10
+        assert positions > pattern.rindex(letter) - pattern.index(letter)
+        shares.add(positions / pattern.count(letter))
     assert len(shares) == 1
 
+    # every level, above and below the array, reaches as far, with BOT beside each bus
+    ends = set()
+    levels = {box.center().y for box in found.values()}
+    height = region(cell, "met3").bbox().top
+    for y in levels | {height - y for y in levels}:
+        pieces = across(cell, "met5", y)
+        ends.add((pieces[0][0], pieces[-1][1]))
+    assert len(ends) == 1
 
-def bus_order(pattern):
-    """Capacitor letters from the lowest bus to the highest: even indices below, odd above."""
-    letters = sorted(set(pattern))
-    below = [letter for index, letter in enumerate(letters) if index % 2 == 0]
-    above = [letter for index, letter in enumerate(letters) if index % 2 == 1]
-    return below[::-1] + above
 
-
-def test_dummy_ring_is_tied_to_the_bottom_plate(tmp_path):
+def test_dummy_ring_is_tied_to_the_bottom_plate():
     cell = mim_array(**ABBA)
-    gds = cell.write(tmp_path)
-    layout = kdb.Layout()
-    layout.read(str(gds))
-    # via3 off the capacitors land on met3: only the dummies' ties
-    capm = kdb.Region(layout.top_cell().begin_shapes_rec(layout.find_layer(*tech.LAYERS["capm"])))
-    via3 = kdb.Region(layout.top_cell().begin_shapes_rec(layout.find_layer(*tech.LAYERS["via3"])))
-    assert (via3 - capm).count() == (2 + 2) * (4 + 2) - 2 * 4
+    via3 = region(cell, "via3")
+    pitch = 5000 + 1200
+    for row in range(2 + 2):
+        for column in range(4 + 2):
+            if row in (0, 3) or column in (0, 5):
+                x, y = 1200 + column * pitch + 300, 1200 + row * pitch - 600
+                tie = kdb.Box(x - 100, y - 100, x + 100, y + 100)
+                assert (via3 & kdb.Region(tie)).area() == tie.area(), (row, column)
 
 
 def unit_ff(side_um):
-    """Hand calculation with the kit's typical 2.00 fF/um^2 and 0.19 fF/um."""
-    return 2.00 * side_um ** 2 + 0.19 * 4 * side_um
+    """Hand calculation with the kit's 2.00 fF/um^2 over each side widened by 0.15 um."""
+    return 2.00 * (side_um + 0.15) ** 2
 
 
 def test_kit_values_of_the_hand_calculation():
-    text = (tech_root() / "libs.tech/ngspice/r+c/res_typical__cap_typical__lin.spice").read_text()
-    assert re.search(r"camimc\s*=\s*2\.00e-15", text) and re.search(r"cpmimc\s*=\s*0\.19e-15", text)
-
-
-def tech_root():
-    from hiblip.sim import MODELS
-    return MODELS.parents[2]
+    # the combined library that every bench loads gives the MIM no perimeter term
+    parameters = (MODELS.parent / "continuous/parameters_cap_nom.spice").read_text()
+    assert re.search(r"sw_cap_mim_ca\s*=\s*\{2e-15\+", parameters)
+    assert re.search(r"sw_cap_mim_dw\s*=\s*\{1\.5e-07\+", parameters)
+    models = (MODELS.parent / "continuous/models_capacitors.spice").read_text()
+    body = re.search(r"\.subckt\s+sky130_fd_pr__cap_mim_m3_1\b(.*?)\.ends", models, re.S).group(1)
+    assert "carea = {sw_cap_mim_ca*wc*lc*" in body and "perim" not in body
 
 
 def test_unit_capacitance_against_hand_calculation(tmp_path):
@@ -142,11 +210,10 @@ def test_unit_capacitance_against_hand_calculation(tmp_path):
     deck = with_header(mim_deck(cells), header(netlists=[tmp_path / "spice" / f"{cell.name}.spice" for cell in cells]))
     figures = run(deck, tmp_path / "run", ["cap_ff_a0_a", "cap_ff_a0_b", "cap_ff_a1_a", "cap_ff_a1_b",
                                            "ratio_err_pct"])
-    # the model narrows each side by 0.025 um, about 0.5 % of a 10 um unit
-    assert figures["cap_ff_a0_a"][0] / 2 == pytest.approx(unit_ff(10), rel=0.01)
-    assert figures["cap_ff_a0_b"][0] / 2 == pytest.approx(unit_ff(10), rel=0.01)
-    assert figures["cap_ff_a1_a"][0] / 4 == pytest.approx(unit_ff(5), rel=0.02)
-    assert figures["cap_ff_a1_b"][0] / 8 == pytest.approx(unit_ff(5), rel=0.02)
+    assert figures["cap_ff_a0_a"][0] / 2 == pytest.approx(unit_ff(10), rel=1e-4)
+    assert figures["cap_ff_a0_b"][0] / 2 == pytest.approx(unit_ff(10), rel=1e-4)
+    assert figures["cap_ff_a1_a"][0] / 4 == pytest.approx(unit_ff(5), rel=1e-4)
+    assert figures["cap_ff_a1_b"][0] / 8 == pytest.approx(unit_ff(5), rel=1e-4)
     assert figures["ratio_err_pct"] == [0, 0]
 
 
