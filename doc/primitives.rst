@@ -177,24 +177,41 @@ shares one met3 bottom plate (BOT). A ring of dummy units surrounds the grid,
 so every unit in use sees the same capm edges on all four sides. The dummies
 have their top plates tied to BOT through a via3 column at their left edge and
 a met4 strap down to the met3 beside them, and LVS drops them as shorted
-devices. The units are 1.2 um apart, and the met3 plate reaches 1.2 um past the
-outer dummies.
+devices. The units are 1.2 um apart. The met3 plate reaches 1.2 um past the
+outer dummies above and below, and further to the sides to hold the outer
+shields.
 
 Each column belongs to one capacitor, and the column pattern must put every
 capacitor's centroid on the centre of the array (``ABBA``, ``BABBAB`` for
-1:2, ``ACBCA`` for three capacitors). A column of one capacitor has its top
-plates joined by a met4 track that runs over its own units only, with one
-column of via3 under the track in every unit. No top wire of one capacitor
-crosses a unit of another. The tracks leave the array through the dummy row to
-a met5 bus, capacitor A below the array, B above it, C below A and so on, so
-two capacitors need no crossing at all and a third crosses only the bus of
-the first. Every unit has the same via3 count, every column the same track
-and one via4, and each bus is as long as a fixed share times the number of
-columns it serves. The wiring of a capacitor therefore grows with its unit
-count and the extracted ratio holds. A first version, with every bus as long
-as the array and all buses below it, gave 2.1 % on the three-capacitor array
-of the sweep.
-The tracks to a bus of the second level are one bus pitch (5.6 um) longer.
+1:2, ``ACBCA`` for three capacitors). A column's top plates are joined by a
+met4 track over its own units, with one column of via3 under the track in
+every unit. The track leaves the array through the dummy row to a met5 bus,
+capacitor A below the array, B above it, C below A, D above B and so on.
+
+Every column sees the same metal, whichever capacitor its neighbours belong
+to. A BOT shield on met4 runs midway between every two track positions, and
+every track position carries a met4 line on both sides of the array. On its
+capacitor's side that is the column's own track, and on the other side a BOT
+track, which starts 0.3 um past the end of the own track, at the edge of the
+last unit in use.
+Positions without a column of their own (the dummy columns and beyond) carry a
+BOT line over the full height. All these lines are 0.4 um wide and run to the
+depth of the deepest bus level, and they continue past the dummy columns to
+two positions beyond the widest bus.
+
+Each bus level is a full row of met5 over that width. It holds the bus of one
+capacitor with BOT met5 1.6 um beyond either end, or BOT alone where the level
+has no capacitor. With three or more capacitors a BOT level follows the deepest
+one, so the deepest buses have a neighbour on both sides as the others do.
+Every capacitor gets the same number of track positions of bus for each of its
+columns, which is the largest span over column count of any capacitor (three
+for ``ACBCA``, where A spans five columns with two). A bus ends a quarter
+pitch past the outer positions it covers. It therefore crosses one line at
+every position it covers other than its own columns, and one shield fewer
+than it covers positions. In the extraction this nearly cancels the fringe of
+its two ends, which a capacitor of few columns would otherwise pay more of.
+The BOT lines are tied to the plate by via3 in the gaps and the margins, and
+to the BOT met5 by a via4 wherever a shield passes under it.
 
 .. list-table::
    :header-rows: 1
@@ -204,7 +221,7 @@ The tracks to a bus of the second level are one bus pitch (5.6 um) longer.
    * - TOP_0 to TOP_n
      - top plates, one met5 bus each
    * - BOT
-     - common bottom plate and the dummies, on met3
+     - common bottom plate, the dummies, the shields and the BOT lines and bars
 
 The subcircuit lists one ``sky130_fd_pr__cap_mim_m3_1`` a unit with the top
 plate first, as LVS expects, and W and L equal to the unit side. The unit side
@@ -212,6 +229,89 @@ must lie between 2 um (the smallest unit of the kit's own MIM generator) and
 30 um (its largest), and the assignment must fill the grid, name two or more
 capacitors from A without a gap, keep one capacitor a column and be
 centroid-symmetric. Met2 is kept out of the array.
+
+Wiring at small units
+~~~~~~~~~~~~~~~~~~~~~
+
+A unit of side s holds 2.00 fF/um2 times (s + 0.15 um) squared in the model
+that every bench loads (the kit's combined library at the typical corner),
+which has no perimeter term. That is 9.25 fF at 2 um, 14.0 fF at 2.5 um,
+19.8 fF at 3 um and 34.4 fF at 4 um. At the small end the wiring is of the
+same order. With the met4 coefficients of the kit's Magic technology file
+(84 aF/um2 to met3 and 70.5 aF/um of fringe from each edge), a 0.4 um track
+adds 0.04 + 0.17 = 0.21 fF for every 1.2 um gap it crosses over the plate,
+2.3 % of a 2 um unit. A column of two units crosses three gaps, passes a
+dummy's tie strap 0.3 um away (94 aF/um / (0.3 + 0.57) um over 2.6 um, or
+0.28 fF) and runs 3.4 um over the substrate to its bus. A Magic extraction of
+the release 1 layout (commit 7873e56), with the buses cut off and each track
+labelled, gives such a column 2.2 to 2.5 fF, about 13 % of its two units. The
+via3 count is the same in every unit and the cuts lie on the top plate, so
+they add no wiring, and the release 1 buses already grew with the column
+count.
+
+The error came from the difference between columns. Neighbouring tracks
+2.8 um apart couple by 94 / (2.8 + 0.57) = 28 aF/um, or about 0.3 fF over the
+11 um they run side by side. The bench holds every other plate at AC ground,
+so this coupling counts for both capacitors when the two tracks belong to
+different ones, and for neither when they belong to the same one. In ``ABBA``
+the two B columns lose it to each other, while the outer A columns spend it on
+the plate and the substrate instead. By this estimate A carries 0.15 fF more a
+unit, 1.6 % of a 2 um unit, and the extraction gave 1.32 %. With three
+capacitors the second bus level added more through the longer tracks of C,
+their crossing under the bus of A and the two buses side by side.
+
+The shields and the full bus levels remove these differences. The table gives
+the extracted ratio error of release 1 and of the shielded layout, from
+``signoff sim CONFIG mim --corner tt`` on a configuration that lists these
+arrays, built from commit 7873e56 and from commit feaea18.
+
+.. list-table:: Extracted ratio error, release 1 / shielded (%)
+   :header-rows: 1
+
+   * - Assignment, rows
+     - 2 um
+     - 2.5 um
+     - 3 um
+     - 4 um
+   * - ABBA, 2
+     - 1.32 / 0.068
+     - 0.89 / 0.044
+     - 0.64 / 0.030
+     - 0.37 / 0.015
+   * - BABBAB, 2
+     - 1.20 / 0.051
+     - 0.78 / 0.003
+     - 0.41 / 0.020
+     - 0.22 / 0.036
+   * - ACBCA, 3
+     - 1.29 / 0.045
+     - 0.89 / 0.075
+     - 0.87 / 0.088
+     - 0.52 / 0.088
+   * - ABBA, 1
+     - 1.68 / 0.12
+     - 1.14 / 0.081
+     - 0.81 / 0.056
+     - 0.47 / 0.030
+   * - BAB, 1
+     - 1.28 / 0.003
+     - 0.83 / 0.11
+     - 0.33 / 0.16
+     - 0.15 / 0.18
+   * - ACBCA, 1
+     - 3.45 / 0.11
+     - 2.44 / 0.19
+     - 2.43 / 0.23
+     - 1.47 / 0.24
+
+Every shielded array holds the 0.5 % of mim_ratio, so the generator keeps
+the 2 um minimum of the kit. Release 1 also missed it with three capacitors
+in one row of 5 um units (0.96 %, now 0.22 %). What is left grows with the
+pitch in a single row, where a bus end weighs most, and stays under 0.25 %
+in these runs. The matching has a price in area and absolute value. A 2 um
+unit now carries 2.0 fF of wiring in two rows and 3.2 fF in one row, which
+adds to every capacitor in proportion, and the three-capacitor array of 5 um
+units grew from 2007 to 3906 um2.
 
 Layout check
 ------------
@@ -267,11 +367,14 @@ fingers, a precision 1:1 NMOS mirror at W = 3 um, L = 12 um and four fingers,
 three differential pairs (an NMOS pair in one row, a PMOS and an NMOS pair in
 two rows), three cascode stacks (two NMOS, one PMOS, with lower L from 2 to
 4 um), three p-tap rings around a PMOS mirror, pair and cascode, three n-well
-rings around an NMOS mirror, pair and cascode, and three MIM arrays. The
+rings around an NMOS mirror, pair and cascode, and six MIM arrays. The
 largest array holds the two 5 pF capacitors of the biquad (16 units of
 12.35 um each), the second a 1:2 pair of 10 um units and the third three
-capacitors of 5 um units in the ratio 2:1:2. A ring with nothing inside is not
-in the sweep, because signoff's LVS refuses a schematic without a device.
+capacitors of 5 um units in the ratio 2:1:2. The other three use 2 um units,
+the smallest allowed, where the wiring weighs most: a 1:2 pair in two rows
+(``BABBAB``), three capacitors in three rows (``ACBCA``) and a 1:2 pair in
+one row (``BAB``). A ring with nothing inside is not in the sweep, because
+signoff's LVS refuses a schematic without a device.
 
 benches/mirror.sp is written from the sweep by ``make bench``. For each
 mirror the diode takes 1 uA per unit device, and every output drain is held
@@ -321,8 +424,9 @@ plates. It prints ``cap_ff_aN_X`` for every capacitor and one
 ``ratio_err_pct`` an array, the spread of capacitance a unit between the
 largest and the smallest capacitor of the array in per cent. A test runs the
 schematic of a 10 um and a 5 um array and compares the unit with the kit's
-typical 2.00 fF/um2 and 0.19 fF/um by hand: 206.0 fF from the bench against
-207.6 fF for a 10 um unit, which the model narrows by 0.025 um a side. Another
+model by hand, 2.00 fF/um2 times (s + 0.15 um) squared. The bench and the
+hand calculation both give 206.05 fF for a 10 um unit and 53.05 fF for a
+5 um unit (``pytest tests/test_mim.py`` on commit feaea18). Another
 test feeds ideal capacitors 0.51 % apart in both orders, and three
 capacitors 0.2 % apart, through the same measurement.
 
@@ -354,7 +458,7 @@ the absolute value. The per-cell sigma of the mirrors comes from
      - at least 385 Mohm (cascode_n_w1_l2_f2_w1_l1_f2 at ff_hot_high)
    * - mim_ratio, at tt, ss_cold_low and ff_hot_high
      - at most 0.5 %
-     - at most 0.33 % (mim_u5_r3_c5_acbca)
+     - at most 0.08 % (mim_u5_r3_c5_acbca), run again on commit feaea18
    * - mirror_ratio_sigma (stretch), 40 samples at tt
      - at most 1 %
      - 0.80 % on the precision mirror
@@ -435,8 +539,11 @@ The PMOS pair at L = 0.5 um misses the 2 mV of the stretch row, as a small
 pair at 1 uA a side in weak inversion must. The stretch row is judged on the
 largest NMOS pair of the sweep.
 
-The MIM arrays of the same run, extracted, from
-``signoff sim signoff/primitives.toml mim --corner tt``:
+The MIM rows were run again with the shielded layout of commit feaea18, where
+``signoff run signoff/primitives.toml`` ended in SIGNOFF PASS with DRC, LVS
+and extraction passing for all 25 cells. The capacitors of the arrays,
+extracted, come from ``signoff sim signoff/primitives.toml mim --corner tt``
+on the same build:
 
 .. list-table::
    :header-rows: 1
@@ -446,21 +553,33 @@ The MIM arrays of the same run, extracted, from
      - Capacitors (fF)
      - Ratio error
    * - mim_u12p35_r4_c8_abbaabba
-     - 12262
-     - 5064.4 and 5064.6
-     - 0.003 %
+     - 14693
+     - 5066.2 and 5066.2
+     - 0.0003 %
    * - mim_u10_r2_c6_babbab
-     - 4831
-     - 841.9 and 1683.6
-     - 0.01 %
+     - 7214
+     - 843.2 and 1686.9
+     - 0.027 %
    * - mim_u5_r3_c5_acbca
-     - 2007
-     - 332.4, 165.9 and 332.9
-     - 0.33 %
+     - 3906
+     - 338.1, 168.9 and 338.0
+     - 0.080 %
+   * - mim_u2_r2_c6_babbab
+     - 840
+     - 44.91 and 89.77
+     - 0.051 %
+   * - mim_u2_r3_c5_acbca
+     - 1554
+     - 70.00, 34.99 and 70.01
+     - 0.045 %
+   * - mim_u2_r1_c3_bab
+     - 482
+     - 12.43 and 24.87
+     - 0.003 %
 
-The third array is the hardest case, with 5 um units of 53 fF and a single
-column for B, and its error comes from the longer tracks of C, which reach
-the second bus level below A.
+Release 1 gave 0.33 % on the three-capacitor array of 5 um units, the worst
+of its sweep, and missed the row on all three 2 um arrays (1.20 %, 1.29 % and
+1.28 %).
 
 Random sizes
 ------------
@@ -538,3 +657,4 @@ note in their text chunks, so they are never edited. A few of them:
 .. figure:: pictures/mim_u5_r3_c5_acbca.png
 
    MIM array of 3 by 5 units of 5 um with three capacitors in columns ACBCA.
+   A and C have their buses below, B above, and the other levels are BOT.
