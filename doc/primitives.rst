@@ -308,7 +308,10 @@ Every shielded array holds the 0.5 % of mim_ratio, so the generator keeps
 the 2 um minimum of the kit. Release 1 also missed it with three capacitors
 in one row of 5 um units (0.96 %, now 0.22 %). What is left grows with the
 pitch in a single row, where a bus end weighs most, and stays under 0.25 %
-in these runs. The matching has a price in area and absolute value. A 2 um
+in these runs. Sixteen arrays drawn at random by the MIM drawer of
+``hiblip.sweep`` from seed 11 (units from 2.4 to 19.5 um, one to six rows,
+two or three capacitors) passed DRC and LVS and gave at most 0.13 % on commit
+feaea18, the worst being a single row of 4.75 um units in ``AAABBAAA``. The matching has a price in area and absolute value. A 2 um
 unit now carries 2.0 fF of wiring in two rows and 3.2 fF in one row, which
 adds to every capacitor in proportion, and the three-capacitor array of 5 um
 units grew from 2007 to 3906 um2.
