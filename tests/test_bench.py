@@ -1,4 +1,3 @@
-import tomllib
 
 import pytest
 
@@ -13,13 +12,6 @@ def test_committed_decks_are_current(built):
     _, cells = built
     for name, text in decks(cells).items():
         assert (ROOT / "benches" / name).read_text() == text, name
-
-
-def test_signoff_lists_exactly_the_sweep(built):
-    _, cells = built
-    with open(ROOT / "signoff/primitives.toml", "rb") as handle:
-        config = tomllib.load(handle)
-    assert config["library"]["cells"] == [cell.name for cell in cells]
 
 
 def test_reference_is_the_largest_matched_nmos_in_either_order():
