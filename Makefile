@@ -58,8 +58,10 @@ bench-speed:
 	$(PYTHON) -m hiblip.speed $(SWEEP) $(BUILD)/speed
 
 # pictures for doc/primitives.rst, committed
-docs: cells
-	$(PYTHON) -m hiblip.pictures $(BUILD) doc/pictures
+# pictures of the sweep only, not of its kept cases
+docs:
+	$(PYTHON) -m hiblip.build $(SWEEP) $(BUILD)/docs
+	$(PYTHON) -m hiblip.pictures $(BUILD)/docs doc/pictures
 
 # a score of random legal sizes, not a gate, so CI does not run it
 SEED ?= 1

@@ -695,8 +695,9 @@ The first run, ``make sweep SEED=7 COUNT=5`` on commit 36b78fc with the MIM
 generator added, scored 13 of 30 clean. Every failure was an off-grid vertex:
 an L of an odd number of 5 nm steps put the dummy gate heads between grid
 points, and so did a ring width of an odd number of steps for the ring cuts.
-Both were mended, and the 17 failing sizes are kept in tests/cases/sweep/,
-where ``make sweep-cases`` (run by ``make test``) judges them again. On commit
+Both were mended, and the 17 failing sizes are kept in tests/cases/sweep/.
+``make cells`` builds them beside the sweep, and signoff/primitives.toml lists
+them, so every sign-off run judges them again by DRC and LVS. On commit
 0b16d04, ``make sweep SEED=7 COUNT=5`` and ``make sweep SEED=23 COUNT=5`` each
 scored 30 of 30 clean.
 
@@ -794,7 +795,7 @@ A few of the pictures:
    NMOS cascode stack, lower device W = 2 um, L = 4 um, one finger, upper
    device W = 1 um, L = 0.5 um, three fingers.
 
-.. figure:: pictures/cascode_p_w2_l2_f2_w2_l0p5_f2_ptap.png
+.. figure:: pictures/cascode_p_w2_l2_f2_w2_l0p5_f2_ptap_13x10p5.png
 
    P-tap guard ring around the PMOS cascode stack.
 
