@@ -105,8 +105,8 @@ def test_dummy_rule_catches_its_case(tmp_path, rule, side):
 def test_dummy_one_grid_step_off_names_its_size(tmp_path):
     assert "its L of 0.505 um" in check(cases.dummy_off_in_l(tmp_path, "left", longer=True))[0]
     assert "its L of 0.495 um" in check(cases.dummy_off_in_l(tmp_path, "right", longer=False))[0]
-    assert "its W of 0.995 um" in check(cases.dummy_off_in_w(tmp_path, "left", "end"))[0]
-    assert "its W of 1 um" in check(cases.dummy_off_in_w(tmp_path, "right", "neighbour"))[0]
+    assert "its W of 0.495 um" in check(cases.dummy_off_in_w(tmp_path, "left", "end"))[0]
+    assert "its W of 0.5 um" in check(cases.dummy_off_in_w(tmp_path, "right", "neighbour"))[0]
 
 
 BOTH_ENDS = {
