@@ -107,7 +107,8 @@ CDTA, and filter applications" (Section 3).
        directly. The fault must fail the corner row, not the Monte Carlo
        row.
      - M4 must be 2.95 um wide for an effective T of 1.05 or more at every
-       corner. A second review found that width cannot be drawn from the unit
+       corner (1.053 at ff_cold_high, the least, where 2.9 um gives 1.0385,
+       ``make study`` on commit ca8d2bd). A second review found that width cannot be drawn from the unit
        devices of a mirror primitive, so the patch
        tests/cases/faults/feedback_over_unity.patch adds a second M4 unit
        instead. The study gives an effective T of 1.30 to 1.45 for the
@@ -209,9 +210,12 @@ CDTA, and filter applications" (Section 3).
        it does not cancel between the two paths.
      - The Y sink is cascoded, and what remains is counted with the loss into
        the I1 source (under 1 % together).
-     - The loss column of the input-cell study: 0.10 to 0.81 % over the
-       corners and at most 0.42 % over the samples. The gain rows wait for
-       the amplifier.
+     - The loss column of the input-cell study, judged against the cell's own
+       limit of 1 %. At zero input it is met at every corner, but at -0.35 uA
+       it reaches 1.152 % at ff_cold_high and 1.592 % at fs_cold_low, and
+       10 of the 40 samples at fs_cold_low exceed 1 % at zero input (up to
+       1.717 %, ``make study`` on commit ca8d2bd). The misses are listed as
+       ``miss:input_cell:loss``. The gain rows wait for the amplifier.
    * - DR16 ``dc_input_range``
      - not rated
      - A DC current i into P or N flows through both M1 and M3, so

@@ -529,13 +529,15 @@ capacitors 0.2 % apart, through the same measurement.
 Sign-off figures
 ----------------
 
-The figures below come from ``signoff run signoff/primitives.toml`` in
-``make test`` on the tree of commit 0b16d04, which ended in SIGNOFF PASS with
-DRC, LVS and extraction passing for all 22 cells, every row met and both
-faults caught. The corners of the specification set no capacitor corner, so
-the MIM figures are typical at every corner, and the ratio does not depend on
-the absolute value. The per-cell sigma of the mirrors comes from
-``signoff sim signoff/primitives.toml mirror`` on the build of commit 0b80a5d.
+The figures below come from ``make signoff`` (``signoff run
+signoff/primitives.toml``) on the tree of commit 26ee711, which ended in
+SIGNOFF PASS with DRC, LVS and extraction passing for all 42 cells (the 25 of
+the sweep and the 17 kept cases), every row met and both faults caught. The
+corners of the specification set no capacitor corner, so the MIM figures are
+typical at every corner, and the ratio does not depend on the absolute value.
+The per-cell sigma of the mirrors comes from ``signoff sim
+signoff/primitives.toml mirror`` on the build of commit c525838, the first
+with the interleaved 1:1 mirror.
 
 .. list-table::
    :header-rows: 1
@@ -548,7 +550,7 @@ the absolute value. The per-cell sigma of the mirrors comes from
      - at most 1e-9 % (worst at ss_cold_low)
    * - pair_balance, at tt, ss_cold_low and ff_hot_high
      - at most 1 %
-     - at most 3e-9 % (worst at ff_hot_high)
+     - at most 7e-9 % (worst at tt)
    * - cascode_rout, at tt, ss_cold_low and ff_hot_high
      - at least 100 Mohm
      - at least 385 Mohm (cascode_n_w1_l2_f2_w1_l1_f2 at ff_hot_high)
@@ -557,7 +559,7 @@ the absolute value. The per-cell sigma of the mirrors comes from
      - at most 0.08 % (mim_u5_r3_c5_acbca), run again on commit feaea18
    * - mirror_ratio_sigma (stretch), 40 samples at tt
      - at most 1 %
-     - 0.80 % on the precision mirror
+     - 0.70 % on the precision mirror
    * - pair_offset_sigma (stretch), 40 samples at tt
      - at most 2 mV
      - 1.05 mV on pair_n_w4_l2_f4_abba
@@ -573,32 +575,32 @@ run in weak inversion and match poorly, which a designer should size for:
      - Area (um2)
      - Sigma of the signed error, 40 samples at tt
    * - mirror_n_w2_l0p5_f2_r1_1_abab
-     - 43.5
-     - 10.3 %
+     - 52.5
+     - 9.95 %
    * - mirror_n_w2_l1_f1_r1_4_abba
      - 91.3
-     - 5.45 %
+     - 5.19 %
    * - mirror_n_w1_l4_f4_r1_1_abba
      - 231.6
-     - 2.59 %
+     - 2.35 %
    * - mirror_p_w2_l0p5_f2_r1_4_abab
      - 74.5
-     - 7.93 %
+     - 8.16 %
    * - mirror_p_w2_l1_f3_r1_1_abab
      - 107.3
-     - 6.27 %
+     - 4.87 %
    * - mirror_p_w1_l4_f1_r1_4_abba
      - 255.0
-     - 1.77 %
+     - 1.65 %
    * - mirror_n_w3_l12_f4_r1_1_abba
      - 891.3
-     - 0.80 %
-   * - mirror_p_w2_l0p5_f2_r1_4_abab_ptap
+     - 0.70 %
+   * - mirror_p_w2_l0p5_f2_r1_4_abab_ptap_13x7p5
      - 115.2
-     - 7.39 %
-   * - mirror_n_w2_l0p5_f2_r1_1_abab_nwell
-     - 81.8
-     - 7.89 %
+     - 8.52 %
+   * - mirror_n_w2_l0p5_f2_r1_1_abab_nwell_11p3x7p2_w0p5
+     - 108.4
+     - 10.6 %
 
 The two ringed cells hold the same mirrors as the fourth and first rows. Each
 instance draws its own mismatch, and a sigma from 40 samples is only known to
