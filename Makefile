@@ -22,16 +22,17 @@ cells:
 
 # schematics of the ZC-CDTA, each written as a .subckt with the ports of its symbol
 PDK_ROOT ?= /opt/pdk
-SCHEMATICS := input_cell input_cell_cg input_bias
+SCHEMATICS := input_cell input_cell_cg input_bias zc_cdta
 
 # The kit's xschemrc opens a socket for bespice, which collides between parallel
-# jobs, so we clear its port.
+# jobs, so we clear its port. The amplifier finds the symbols of its cells beside it.
 XSCHEM_NETLIST = xschem --rcfile $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc \
-	--tcl 'set top_is_subckt 1; set bespice_listen_port {}' -n -s -q --no_x
+	--tcl 'set top_is_subckt 1; set bespice_listen_port {}; append XSCHEM_LIBRARY_PATH :$(CURDIR)/blocks/zc_cdta' \
+	-n -s -q --no_x
 
 schematics: $(SCHEMATICS:%=$(BUILD)/netlists/%.spice)
 
-$(BUILD)/netlists/%.spice: blocks/zc_cdta/%.sch blocks/zc_cdta/%.sym
+$(BUILD)/netlists/%.spice: blocks/zc_cdta/%.sch blocks/zc_cdta/%.sym $(wildcard blocks/zc_cdta/*.sym)
 	@mkdir -p $(@D)
 	$(XSCHEM_NETLIST) -o $(@D) $<
 

@@ -16,15 +16,18 @@ L 4 0 80 0 100 {}
 L 4 -140 -20 -120 -20 {}
 L 4 120 -20 140 -20 {}
 L 4 120 20 140 20 {}
+L 4 120 60 140 60 {}
 B 5 -2.5 -102.5 2.5 -97.5 {name=VDD dir=inout}
 B 5 -2.5 97.5 2.5 102.5 {name=VSS dir=inout}
 B 5 -142.5 -22.5 -137.5 -17.5 {name=IREF dir=inout}
 B 5 137.5 -22.5 142.5 -17.5 {name=VBP dir=out}
 B 5 137.5 17.5 142.5 22.5 {name=VCN dir=out}
+B 5 137.5 57.5 142.5 62.5 {name=VCP dir=out}
 T {VDD} 0 -76 0 0 0.2 0.2 {hcenter=true}
 T {VSS} 0 64 0 0 0.2 0.2 {hcenter=true}
 T {IREF} -115 -26 0 0 0.2 0.2 {}
 T {VBP} 115 -26 0 1 0.2 0.2 {}
 T {VCN} 115 14 0 1 0.2 0.2 {}
+T {VCP} 115 54 0 1 0.2 0.2 {}
 T {@symname} 0 -20 0 0 0.25 0.25 {hcenter=true}
 T {@name} -120 -105 0 0 0.25 0.25 {}
