@@ -74,11 +74,18 @@ sweep:
 layout-check: cells
 	$(PYTHON) -m hiblip.check $$(sed 's|.*|$(BUILD)/gds/&.gds|' $(BUILD)/cells.txt)
 
-# signoff prints its verdict last; the wall time follows it
-SIGNOFF_RUN = start=$$(date +%s); status=0; signoff run signoff/primitives.toml || status=$$?; \
-	echo "wall time of signoff run signoff/primitives.toml: $$(( $$(date +%s) - start )) s"; exit $$status
+# Both configurations run side by side, each in its own folder under build/signoff/.
+# signoff prints its verdict last; the wall time follows it.
+CONFIGS := primitives zc_cdta
+SIGNOFF_RUN = pids=""; for name in $(CONFIGS); do \
+		( start=$$(date +%s); signoff run signoff/$$name.toml > $(BUILD)/signoff_$$name.txt 2>&1; status=$$?; \
+		  echo "wall time of signoff run signoff/$$name.toml: $$(( $$(date +%s) - start )) s" >> $(BUILD)/signoff_$$name.txt; \
+		  exit $$status ) & pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for name in $(CONFIGS); do echo "== signoff run signoff/$$name.toml"; cat $(BUILD)/signoff_$$name.txt; done; \
+	exit $$status
 
-signoff: cells
+signoff: cells schematics
 	@$(SIGNOFF_RUN)
 
 test: cells schematics
