@@ -17,6 +17,12 @@ from hand reasoning, and the replica agreed with the study within 3 %. The
 replica is not in the repository and was not rerun, so every figure marked
 "replica" below is the review's own and names no run of ours.
 
+A probe then put the 1 pF source and two output copies on the first sizing
+of the cell and found it below the 2 MHz row, so the plan was changed to size
+the amplifier bandwidth first. One reviewer who had not worked on the plan took
+the requirements and the changed sections, and gave DR25 to DR29, each fixed
+in the plan. DR27 and DR28 belong to the biquad.
+
 After the first sizing the design review itself was amended. The
 transconductor's output range is now about IB, because each X output carries
 the difference of the pair's drain currents, and the sigma aim of DR5, the
@@ -329,3 +335,63 @@ CDTA, and filter applications" (Section 3).
        (replica).
      - None. The stretch rows will print the miss.
      - Not written yet. Stretch rows zin_phase_p and zin_phase_n.
+   * - DR25 ``y_sink_ratio``
+     - high
+     - The probe's sizing ran I1 = 2 uA with I3 = 1 uA, against the old rule
+       of I3 at two thirds of I1, which raises the DC error at Z about 1.4
+       times. Keeping two thirds at I1 = 2 uA costs 1 uA more across the
+       fold, Z and ZC branches and reaches 12.5 uA.
+     - I3 is at least half of I1, and the ratio is chosen together with the
+       Z offset, which is measured over 40 samples. Every cascode bias is
+       counted in the bias line, and a fold overdrive gets a line of its own.
+     - The drawn amplifier runs I1 = 1.875 uA and I3 = 1 uA (0.53). The
+       stretch row z_offset_sigma runs in every sign-off of
+       signoff/zc_cdta.toml (73.49 nA against 10 nA on commit 48ba01b, a
+       miss), and the budget table of the amplifier study gives the current
+       of every branch at every corner.
+   * - DR26 ``fold_pole_low_current``
+     - high
+     - At -0.35 uA into P the fold carries 0.65 uA, so a fold node sized for
+       5 MHz at 1 uA sits at 3.25 MHz. Behind a well-damped cell of 4 to
+       4.5 MHz the P path reaches only 2.4 to 2.8 MHz, under 2 MHz once a
+       third goes to wiring.
+     - Copy nodes are sized for 5 MHz at I3 - 0.35 uA, or the fold runs above
+       the M3 current at a counted cost. The P path's hand model includes the
+       fold, and peaking and fold pole are chosen together.
+     - Rows bw_p and bw_n take the least over the three DC inputs (least
+       3.484 and 3.490 MHz on the schematic, both at ss_hot_low), the
+       stretch rows peaking_p and peaking_n hold 3 dB (at most 2.920 and
+       2.952 dB), and the amplifier study gives each node's pole and the
+       hand model of both paths beside the simulated bandwidth. The rows
+       after extraction wait for the layout.
+   * - DR27 ``biquad_input_range``
+     - medium
+     - XP2 = IB2 tanh(dV / 2 n UT), so a DC input of 0.117 uA at
+       IB2 = 0.22 uA cuts gm2 by 28 % and moves f0 and Q by 15 %. A range
+       of about IB2 is where gm2 collapses.
+     - The biquad's DC input range is the current at which gm2 has lost
+       10 % (about 0.32 IB2 less the Z offsets), and the biquad bench reports
+       f0 and Q at zero and at that input.
+     - Not written yet. The biquad's f0 and Q at its DC input range
+       (release 3).
+   * - DR28 ``overload_recovery``
+     - medium
+     - The overload bench said "settles again" with no band, time or limit,
+       so it could not fail. It also sent XN1 to N1, where the wiring takes
+       it to N2 (N1 sees up to 0.66 uA and N2 up to 0.44 uA).
+     - A fixed ±0.44 uA into P1 for 50 us, then release. Recovery lasts
+       until V1 and V2 are within 5 mV and every output within 1 %, and must
+       be under 50 us at every corner, with a case just past the limit. The
+       input-cell study reports Re Zin out to ±0.75 uA.
+     - Not written yet for the biquad (release 3). The input-cell study
+       reports Re Zin out to ±0.75 uA.
+   * - DR29 ``x_node_capacitance``
+     - low
+     - The resonance was given with about 1 pF at X, near 2.7 MHz, where X
+       itself holds about 0.5 pF beside the 1 pF source (about 2.2 MHz). A
+       hand model with the wrong X overstates that pole by 40 %.
+     - X is budgeted as the source capacitance plus its own, including M1's
+       n-well on X and the drains of the I1 source.
+     - The pole table of the amplifier study sums the capacitance on X from
+       the operating point, the 1 pF source included, and sets the hand
+       model's bandwidth beside the simulated one.
