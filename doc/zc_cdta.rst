@@ -1,0 +1,336 @@
+The ZC-CDTA
+===========
+
+The ZC-CDTA (Z-copy current differencing transconductance amplifier) takes
+two input currents at P and N and gives their difference Iz = Ip - In out of
+Z, with a copy of it out of ZC. A transconductor then turns the voltage that
+Iz builds on a load at Z into the currents XP and XN. This release draws the
+current differencing part, that is both input cells, the Z and ZC outputs and
+the bias generator, in blocks/zc_cdta/zc_cdta.sch. The transconductor comes
+next, so XP, XN, IB and VCM reach nothing inside the block yet.
+
+Each input is one positive-feedback input cell (doc/input_cell.rst). A current
+into P raises the current of M3 in the P cell, and a current into N raises the
+current of M3 in the N cell. The N cell's M3 current is copied by NMOS devices
+that sink from Z and ZC. The P cell's M3 current is copied once into a PMOS
+diode, the fold, whose PMOS copies source into Z and ZC. The bias currents of
+the two paths cancel at Z, and what is left is Ip - In, out of Z.
+
+Every mirror is a low-voltage cascode mirror. M3, M4 and every NMOS copy of
+M3 share one drain voltage near 0.1 V set by VCN, so the copies match M3 at
+every corner without the 0.5 V mismatch of drain voltages that an uncascoded
+copy feeding the fold would see. The fold diode and its copies are cascoded
+from VCP in the same way. All biases come from the 0.5 uA at IREF through
+mirrors, so the supply current follows IREF and hardly moves with process.
+
+The schematics are written by blocks/zc_cdta/draw.py from its tables of unit
+devices (``python blocks/zc_cdta/draw.py``), and ``make schematics`` netlists
+them with xschem. Every matched device is a row of separate units of one size,
+so every unit draws its own mismatch in a Monte Carlo run and a planted fault
+is one more unit.
+
+Sizing for bandwidth
+--------------------
+
+The first sizing of the input cell was drawn for T and matching alone, and
+with the 1 pF source and two output copies on Y it reached only 1.74 to
+1.97 MHz over the corners. We therefore sized this amplifier from its loads.
+Three nodes set the bandwidth of a path: X with the 1 pF source, W inside the
+feedback loop, and Y, which carries M3, M4 and every copy of M3. The P path
+adds the fold node F, which carries the fold diode and its two copies.
+
+On Y the units of M3, M4 and the copies are small (W = 0.5, L = 2 um), so
+that the 11 units of M3, 2 of M4 and two copies of 11 units stay a small load
+for gm3 at the lowest current Y carries (the pole table below gives the
+capacitance).
+On W, M1 is wide and short (W = 160, L = 0.5 um), so it runs in weak
+inversion at 1.875 uA with a low VSG, and M2 is the narrowest device at the
+same length (W = 0.42 um), so the difference of their gate voltages leaves
+the I1 source its headroom at every corner (the headroom table below). With
+the loop gain near 0.8, however, Zin turns inductive above the W pole and
+resonates with the source capacitance, and with a fast W node that resonance
+peaked by 5 to 10 dB in our sizing runs. Three
+NMOS capacitors of W = L = 4 um on W slow the W pole on purpose, which moves
+the resonance into the region where the loop has given up and damps it to
+under 3 dB at every corner. That costs bandwidth, and both paths still reach
+3.48 MHz at the worst corner before extraction.
+
+The fold runs at the M3 current and is built from PMOS units of W = 1,
+L = 2 um. With L = 1 um the fold pole was higher, but the P path's gain
+sigma over mismatch was near 4.5 % in our sizing runs, against about 3.6 %
+with L = 2 um, and the P path stays as fast as the N path.
+
+The sizing runs were made with a scratch deck of the same circuit over the
+12 corners and 20 to 40 samples at tt, which is not in the repository, so
+their figures above were not rerun. Every other figure in this document
+names the run that made it.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Level
+     - Use
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V, 0 V
+     - supply
+   * - P, N
+     - current input
+     - about VDD - 0.2 V
+     - low-impedance inputs, Iz = Ip - In
+   * - Z
+     - current output
+     - held near VCM
+     - Iz out of the pin
+   * - ZC
+     - current output
+     - held near VCM
+     - a copy of Iz
+   * - XP, XN
+     - current output
+     - near the input level
+     - transconductor outputs, not drawn yet
+   * - IREF
+     - current input
+     - 0.5 uA drawn from VDD into the pin
+     - every fixed bias
+   * - IB
+     - current input
+     - 0.0625 to 0.5 uA
+     - transconductor tail, not drawn yet
+   * - VCM
+     - gate only
+     - VDD / 2
+     - transconductor reference, not drawn yet
+
+Devices
+-------
+
+Sizes are in um. A unit is one instance, and a cascoded unit is a pair of
+instances with its own cascode device. The currents are nominal.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Device
+     - Units and size
+     - Current (uA)
+   * - bias
+     - reference diode at IREF
+     - 4 NMOS, W = 1, L = 16
+     - 0.5
+   * - bias
+     - VBP feed and PMOS diode
+     - 1 NMOS, W = 1, L = 16, into 1 PMOS, W = 4, L = 2
+     - 0.125
+   * - bias
+     - VCN feed and stack
+     - 1 PMOS, W = 4, L = 2, into NMOS W = 0.5, L = 4 over W = 0.5, L = 8
+     - 0.125
+   * - bias
+     - VCP feed and stack
+     - 1 NMOS, W = 1, L = 16, from PMOS W = 0.5, L = 2 over W = 0.5, L = 4
+     - 0.125
+   * - each input cell
+     - I1 source
+     - 15 PMOS, W = 4, L = 2
+     - 1.875
+   * - each input cell
+     - M1
+     - PMOS, W = 160 in 16 fingers, L = 0.5, own n-well on X
+     - 1.875
+   * - each input cell
+     - M3
+     - 11 NMOS, W = 0.5, L = 2, cascodes W = 0.5, L = 0.5
+     - 1.0
+   * - each input cell
+     - Y sink
+     - 7 NMOS, W = 1, L = 16, cascodes W = 1, L = 1
+     - 0.875
+   * - each input cell
+     - M4
+     - 2 NMOS as M3, k = 2 / 11
+     - 0.18
+   * - each input cell
+     - Ie sink
+     - 5 NMOS, W = 1, L = 16
+     - 0.625
+   * - each input cell
+     - M2
+     - PMOS diode, W = 0.42, L = 0.5
+     - 0.81
+   * - each input cell
+     - damping capacitors on W
+     - 3 NMOS, W = 4, L = 4, gate on W
+     - 0
+   * - N path
+     - Z sink, ZC sink
+     - 11 NMOS each, as M3
+     - 1.0 each
+   * - P path
+     - fold feed
+     - 11 NMOS, as M3
+     - 1.0
+   * - P path
+     - fold diode
+     - 10 PMOS, W = 1, L = 2, cascodes W = 1, L = 0.5
+     - 1.0
+   * - P path
+     - Z source, ZC source
+     - 10 PMOS each, as the fold diode
+     - 1.0 each
+
+Benches
+-------
+
+The three benches are plain ngspice decks that print one figure a line.
+signoff/zc_cdta.toml runs them at the 12 corners of the specification and
+in 40 mismatch samples at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Conditions
+     - Figures
+   * - benches/zin.sp
+     - 1 A AC into P, then into N, no source capacitance, Z and ZC at VCM,
+       DC input -0.35, 0 and +0.35 uA
+     - ``rin_p_kohm``, ``rin_n_kohm`` (1 kHz, zero input), ``re_p_min_ohm``,
+       ``re_n_min_ohm`` (least real part from 10 Hz to 10 MHz over the three
+       inputs), ``phase_p_max_deg``, ``phase_n_max_deg``,
+       ``rin_p_range_kohm``, ``rin_n_range_kohm``
+   * - benches/gain.sp
+     - as zin, with 1 pF from the driven input to ground
+     - ``gain_p`` (signed real part of Iz / Ip at 1 kHz), ``gain_n``
+       (-Iz / In), ``copy_zc``, ``bw_p_mhz``, ``bw_n_mhz`` (least first
+       -3 dB crossing relative to 1 kHz), ``peak_p_db``, ``peak_n_db``
+   * - benches/zout.sp
+     - P and N open, Z at VCM
+     - ``rout_z_mohm`` (1 kHz), ``iz_dc_na``
+
+The gain bench reads Iz as the current out of Z, so a swapped sense reads -1
+and fails the gain rows. The measuring lines of each deck are tested on
+stand-in networks with hand-worked answers in tests/test_zc_benches.py. Each
+deck switches off ngspice's transient fallback for the operating point, so a
+corner whose DC point is found only through it fails instead of printing
+figures of a point that may not be a solution.
+
+Sign-off
+--------
+
+``signoff run signoff/zc_cdta.toml`` on commit 48ba01b ended in SIGNOFF OPEN.
+Every binding row that the schematic can carry is met on it at all 12 corners
+and, for the Monte Carlo rows, in all 40 samples. The rows stay open in
+signoff/pending because they are judged on the extracted layout, which comes
+with release 3, and the supply row waits for the transconductor, which draws
+from IB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Schematic, worst of 12 corners
+   * - rin_p, rin_n
+     - at most 10 kohm
+     - 8.340 kohm (ff_cold_high)
+   * - re_zin_p, re_zin_n
+     - above 0
+     - 2475 ohm (ss_hot_low, +0.35 uA)
+   * - re_zin_p_mc, re_zin_n_mc
+     - above 0 in 40 samples
+     - 2571 and 2709 ohm
+   * - gain_p
+     - 0.95 to 1.05
+     - 0.9901 (fs_cold_low) to 1.005
+   * - gain_n
+     - 0.95 to 1.05
+     - 0.9986 to 1.003 (fs_hot_high)
+   * - rout_z
+     - at least 2 Mohm
+     - 86.57 Mohm (fs_cold_low)
+   * - bw_p, bw_n
+     - at least 2 MHz (3 MHz before extraction)
+     - 3.484 and 3.490 MHz (ss_hot_low)
+   * - supply_current
+     - at most 12 uA
+     - not measured, no supply bench yet
+
+The stretch rows of the same run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Schematic
+     - Status
+   * - peaking_p, peaking_n
+     - at most 3 dB
+     - 2.920 and 2.952 dB (ss_cold_low)
+     - met
+   * - copy_zc
+     - 0.95 to 1.05
+     - 1.000
+     - met
+   * - zin_phase_p, zin_phase_n
+     - at most 60 deg
+     - 63.74 and 64.06 deg (ss_hot_low)
+     - missed at 3 of 12 corners
+   * - rin_p_range, rin_n_range
+     - at most 10 kohm over the three DC inputs
+     - 13.74 kohm (ff_cold_high, at -0.35 uA)
+     - missed at every corner
+   * - rin_p_mc, rin_n_mc
+     - at most 10 kohm in 40 samples
+     - 11.50 and 12.46 kohm
+     - missed in 5 and 10 samples
+   * - gain_p_mc, gain_n_mc
+     - 0.95 to 1.05 in 40 samples
+     - 0.9137 to 1.097 and 0.9399 to 1.054
+     - missed in 11 and 4 samples
+   * - z_offset_sigma
+     - at most 10 nA
+     - 73.49 nA
+     - missed
+   * - gm_tuning, rout_x, area
+     - 
+     - not measured
+     - no transconductor, no layout
+
+At -0.35 uA the loop gain is lower, so rin rises to 10.8 to 13.7 kohm. The
+stretch row over the input range misses at every corner, and holding it would
+take T so high at +0.35 uA that the real part would no longer hold in every
+sample. The mismatch rows miss because the units on Y and on the fold are
+small for bandwidth. The offset at Z comes from the I1 sources against the Y
+sinks and from the copies, and DR13, DR18 and DR25 in doc/design_review.rst
+keep it open for the biquad.
+
+The three faults of the specification are planted by patches in
+tests/cases/faults/. Each fails its row on the schematic at every one of the
+12 corners (``signoff run signoff/zc_cdta.toml --only faults`` on commit
+48ba01b):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Patch
+     - Caught by
+   * - feedback_over_unity_p
+     - M4 of the P cell doubled to 4 units (a copy of the cell,
+       input_cell_fb.sch)
+     - re_zin_p, from -14205 to -7837 ohm
+   * - feedback_over_unity_n
+     - the same on the N cell
+     - re_zin_n, from -14205 to -7837 ohm
+   * - output_mirror_width
+     - an eleventh unit in the Z source of the P path (10 % wider)
+     - gain_p, from 1.089 to 1.105
