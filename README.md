@@ -15,10 +15,12 @@ common-centroid MIM capacitor array (`mim_array`). `hiblip.check` reports MOS
 rows without dummies and devices without their guard ring. doc/primitives.rst
 shows how to call each generator and gives the sign-off figures.
 
-Release 2 begins with the positive-feedback input cell of the ZC-CDTA, drawn
-in xschem under blocks/zc_cdta/ and sized in its own study over the corners
-and mismatch samples of the amplifier's specification. doc/input_cell.rst
-describes the cell and gives the study's tables and figures.
+Release 2 draws the ZC-CDTA in xschem under blocks/zc_cdta/. Its current
+differencing part (both positive-feedback input cells, the Z and ZC outputs
+and the bias) is drawn and signed off on the schematic over the 12 corners and
+40 mismatch samples of the amplifier's specification; the transconductor comes
+next. doc/zc_cdta.rst describes the amplifier and doc/input_cell.rst its
+input cell with the cell's own study.
 
 ## Commands
 
@@ -42,7 +44,7 @@ Run the tests and the sign-off (the CI target):
 |---|---|---|
 | pytest | the generator, check, bench, study and schematic tests, including the input cell's testbench at tt, ss_cold_low, ff_hot_high, ss_hot_low and fs_cold_low | `N passed` (with `N xfailed` for the cases listed as misses in signoff/pending) |
 | layout check | `hiblip.check` on every built cell, the sweep and its kept cases | one line a cell, `clean` or its findings |
-| sign-off | `signoff run signoff/primitives.toml` | `SIGNOFF PASS`, `SIGNOFF OPEN` or `SIGNOFF FAIL` |
+| sign-off | `signoff run signoff/primitives.toml` and `signoff run signoff/zc_cdta.toml`, side by side, each printed whole after both end | for each, `SIGNOFF PASS`, `SIGNOFF OPEN` or `SIGNOFF FAIL`, then its wall time |
 
 Only a run whose last line from `signoff` reads SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the list in
@@ -54,9 +56,10 @@ Other targets, which CI does not run:
 
 | target | what it does |
 |---|---|
-| `make schematics` | netlists the xschem schematics into build/netlists/ |
+| `make schematics` | netlists the xschem schematics into build/netlists/ (`python blocks/zc_cdta/draw.py` writes the schematics from their unit tables) |
+| `make study-amp` | runs the amplifier study (branch currents, budget, headroom, poles and the hand model of the bandwidth) into doc/study/ |
 | `make study` | runs the input-cell study and writes its tables and figures into doc/study/ (`JOBS=n` sets the workers, by default the cores this process may use, at most 4) |
-| `make bench` | writes the bench decks in benches/ from the sweep and the input cell |
+| `make bench` | writes the primitives' and the input cell's decks in benches/ from the sweep and the cell; the amplifier's decks (zin, gain, zout) are written by hand |
 | `make docs` | renders every sweep cell to a PNG in doc/pictures/ |
 | `make sweep SEED=n COUNT=m` | scores random legal sizes of every generator by DRC and LVS |
 | `make bench-speed` | times the sweep against Magic's own device generator, the least of five runs of each |
@@ -84,9 +87,9 @@ the specification names is served here, so none is replaced.
 |---|---|
 | hiblip/ | the generators, the layout check, the bench writer, the random sweep, the speed benchmark and the picture renderer |
 | cells/sweep.toml | the fixed list of sizes that CI builds and signs off |
-| blocks/zc_cdta/ | xschem schematics and symbols of the input cell, its plain common-gate version and its bias |
-| study/ | Eqs. 6 and 7 as code and the input-cell study |
-| benches/ | ngspice decks, written from the sweep by `make bench` |
-| signoff/ | the sign-off configuration, copies of the locked limits and the pending list |
+| blocks/zc_cdta/ | xschem schematics and symbols of the ZC-CDTA, its input cell, the cell's plain common-gate version and the bias, and draw.py, which writes them |
+| study/ | Eqs. 6 and 7 as code, the input-cell study and the amplifier study |
+| benches/ | ngspice decks of the primitives, the input cell and the amplifier |
+| signoff/ | the sign-off configurations, copies of the locked limits and the pending list |
 | tests/ | pytest tests, tests/cases/ for own inputs (kept sweep sizes, layout-check cases, faults), tests/fixtures/ for files from elsewhere |
-| doc/ | the primitives guide, its pictures, the input cell and its study, and the design review table |
+| doc/ | the primitives guide, its pictures, the amplifier, the input cell, their studies, and the design review table |
