@@ -49,6 +49,11 @@ JOBS ?=
 study: schematics $(FAULT)/input_cell.spice
 	$(PYTHON) -m study.input_cell --out doc/study --fault $(FAULT)/input_cell.spice $(if $(JOBS),--jobs $(JOBS))
 
+# the amplifier study over the corners of the ZC-CDTA, tables in doc/study, outside CI
+.PHONY: study-amp
+study-amp: schematics
+	$(PYTHON) -m study.zc_cdta --out doc/study $(if $(JOBS),--jobs $(JOBS))
+
 # the bench decks are generated from the sweep and committed
 bench:
 	$(PYTHON) -m hiblip.benches $(SWEEP) benches
