@@ -688,6 +688,13 @@ def input_label(state):
     return "0" if figure == 0 else f"{figure * 1e6:+.2f}"
 
 
+def state_label(state):
+    """The DC input of a state with the input it drives, such as -0.35 uA into P."""
+    if state == "zero":
+        return "no DC input"
+    return f"{input_label(state)} uA into {state[0].upper()}"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m study.zc_cdta")
     parser.add_argument("--out", default=str(ROOT / "doc/study"))
@@ -755,7 +762,7 @@ def write_tables(out, table, devices, results, timed, caption, limit_ua):
     for corner in table:
         for state in STATES:
             entries += headroom(devices, results[corner["name"], "op"], corner, state)
-    misses += [f"headroom {entry.label} {entry.value:.4g} V at {entry.corner} {input_label(entry.state)} uA, "
+    misses += [f"headroom {entry.label} {entry.value:.4g} V at {entry.corner}, {state_label(entry.state)}, "
                f"under {entry.need:.4g} V" for entry in short(entries)]
     entry_labels = list(dict.fromkeys(entry.label for entry in entries))
     summary = []
@@ -765,7 +772,7 @@ def write_tables(out, table, devices, results, timed, caption, limit_ua):
             continue
         lowest = least(judged, lambda entry: entry.margin)
         summary.append([label, number(lowest.need), number(lowest.value), number(lowest.margin), lowest.corner,
-                        lowest.state])
+                        state_label(lowest.state)])
     grid = []
     for corner in table:
         for state in STATES:
@@ -802,7 +809,7 @@ def write_tables(out, table, devices, results, timed, caption, limit_ua):
                 band_rows.append([name, input_label(state), path.upper(), number(modelled), number(simulated),
                                   number(modelled / simulated)])
                 if simulated < BANDWIDTH_TARGET_MHZ:
-                    misses.append(f"bandwidth {path.upper()} {simulated:.4g} MHz at {name} {input_label(state)} uA, "
+                    misses.append(f"bandwidth {path.upper()} {simulated:.4g} MHz at {name} {state_label(state)}, "
                                   f"under the {BANDWIDTH_TARGET_MHZ:g} MHz target")
                 if STATE_INPUT[state] < 0:
                     for node, label in (("y", f"Y{path.upper()}"), ("f", "F")):
