@@ -39,7 +39,10 @@ STATE_INPUT = {"zero": 0.0, "p_minus": -INPUT_RANGE, "p_plus": INPUT_RANGE, "n_m
                "n_plus": INPUT_RANGE}
 
 # limits of the study
+# The transconductor of the next step is counted at 2 uA (about 4 IB at IB = 0.5 uA) with its
+# IB input, which the VDD row already holds because the bench feeds IB from VDD.
 TRANSCONDUCTOR_UA = 2.0
+IB_UA = 0.5
 MARGIN_NEED_UA = 0.5
 HEADROOM_MARGIN_V = 0.03
 FOLD_GATE_NEED_V = 0.3
@@ -452,8 +455,8 @@ def headroom_need(temp):
 
 
 def margin(supply_ua, limit_ua):
-    """Supply margin in uA with the transconductor counted."""
-    return limit_ua - (supply_ua + TRANSCONDUCTOR_UA)
+    """Supply margin in uA with the transconductor counted, its IB input once."""
+    return limit_ua - (supply_ua + TRANSCONDUCTOR_UA - IB_UA)
 
 
 def judge_budget(supply, limit_ua):
@@ -745,7 +748,8 @@ def write_tables(out, table, devices, results, timed, caption, limit_ua):
     labels = [label for label, _ in currents[names[0]]]
     rows = [[label] + [number(dict(currents[name])[label]) for name in names] for label in labels]
     supply = {name: dict(currents[name])["VDD"] for name in names}
-    budget = [[name, number(supply[name]), number(TRANSCONDUCTOR_UA), number(supply[name] + TRANSCONDUCTOR_UA),
+    budget = [[name, number(supply[name]), number(TRANSCONDUCTOR_UA - IB_UA),
+               number(supply[name] + TRANSCONDUCTOR_UA - IB_UA),
                number(limit_ua), number(margin(supply[name], limit_ua))] for name in names]
     worst, worst_margin, missed = judge_budget(supply, limit_ua)
     misses += missed
@@ -754,7 +758,8 @@ def write_tables(out, table, devices, results, timed, caption, limit_ua):
                   note + " IREF and IB are 0.5 uA each from VDD, and Z and ZC are held at VCM = VDD / 2. "
                   "The VDD row includes both sources."),
         rst_table("Supply budget in uA", ["corner", "VDD", "transconductor", "total", "limit", "margin"], budget,
-                  note + f" The least margin is {number(worst_margin)} uA at {worst}, "
+                  note + " The transconductor is counted at 2 uA with its IB input, of which the VDD column "
+                  "already holds the 0.5 uA of IB, so 1.5 uA is added." + f" The least margin is {number(worst_margin)} uA at {worst}, "
                   f"against the {number(MARGIN_NEED_UA)} uA asked.")))
 
     # headroom

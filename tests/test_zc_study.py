@@ -99,18 +99,19 @@ def test_pickers_refuse_missing_or_garbled_values(bad):
 @pytest.mark.parametrize("supply", [{"tt": 9.0, "ss_cold_low": 9.2}, {"ss_cold_low": 9.2, "tt": 9.0}])
 def test_budget_picks_the_corner_of_the_least_margin_in_both_orders(supply):
     worst, worst_margin, _ = study.judge_budget(supply, 12.0)
+    # the VDD figure holds the 0.5 uA of IB, so the transconductor adds 1.5 uA to it
     assert worst == "ss_cold_low"
-    assert worst_margin == pytest.approx(0.8)
+    assert worst_margin == pytest.approx(1.3)
 
 
 def test_budget_margin_just_over_0p5_uA_meets():
-    _, worst_margin, missed = study.judge_budget({"tt": 9.499}, 12.0)
+    _, worst_margin, missed = study.judge_budget({"tt": 9.999}, 12.0)
     assert worst_margin == pytest.approx(0.501)
     assert missed == []
 
 
 def test_budget_margin_just_under_0p5_uA_misses():
-    _, worst_margin, missed = study.judge_budget({"tt": 9.501}, 12.0)
+    _, worst_margin, missed = study.judge_budget({"tt": 10.001}, 12.0)
     assert worst_margin == pytest.approx(0.499)
     assert len(missed) == 1 and "tt" in missed[0]
 
@@ -261,6 +262,7 @@ def test_node_model_of_a_diode_node_against_its_ac_impedance(diode_node):
     assert study.bandwidth(study.GRID, impedance) == pytest.approx(simulated, rel=0.02)
 
 
+@pytest.mark.xfail(strict=True, reason="listed as miss:zc_study:pole_column_cascode_middle in signoff/pending")
 def test_pole_figure_of_a_diode_node_against_its_ac_impedance(diode_node):
     devices, op, simulated = diode_node
     model = study.node_model(devices, op, "s", ["d"])

@@ -17,7 +17,7 @@ SINK = (1, 16)           # every NMOS current sink and the IREF diode
 SOURCE = (4, 2)          # the I1 sources and the PMOS bias diodes
 MIRROR = (0.5, 2)        # M3, M4 and every NMOS copy of M3
 MIRROR_CASCODE = (0.5, 0.5)
-SINK_CASCODE = (1, 1)
+SINK_CASCODE = (2, 1)
 FOLD = (1, 2)            # fold diode and its PMOS copies
 FOLD_CASCODE = (1, 0.5)
 DAMPING = (4, 4)         # NMOS capacitors on W
@@ -137,7 +137,7 @@ def input_bias():
     sheet.units("VCN feed", "MPC", "pfet", 1, "VCN", "VBP", "VDD", "VDD", SOURCE)
     y = sheet.next_row("VCN stack")
     sheet.mos("MCT", "nfet", 0, y, "VCN", "VCN", "VCB", "VSS", (0.5, 4))
-    sheet.mos("MCB", "nfet", 400, y, "VCB", "VCN", "VSS", "VSS", (0.5, 8))
+    sheet.mos("MCB", "nfet", 400, y, "VCB", "VCN", "VSS", "VSS", (0.5, 16))
     sheet.units("VCP feed", "MNC", "nfet", 1, "VCP", "IREF", "VSS", "VSS", SINK)
     y = sheet.next_row("VCP stack")
     sheet.mos("MPT", "pfet", 0, y, "VCP", "VCP", "VPB", "VDD", (0.5, 2))

@@ -180,7 +180,7 @@ N 20 1230 20 1260 {}
 C {devices/lab_pin.sym} 20 1260 0 1 {name=l32 sig_type=std_logic lab=VCB}
 C {sky130_fd_pr/nfet_01v8.sym} 400 1200 0 0 {name=MCB
 W=0.5
-L=8
+L=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

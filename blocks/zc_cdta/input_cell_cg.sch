@@ -829,7 +829,7 @@ N 2020 780 2020 810 {}
 C {devices/lab_pin.sym} 2020 810 0 1 {name=l156 sig_type=std_logic lab=VSS}
 T {Y sink, 7 units} -160 1070 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=MSYC_0
-W=1
+W=2
 L=1
 nf=1
 mult=1
@@ -871,7 +871,7 @@ C {devices/lab_pin.sym} 20 1290 0 1 {name=l163 sig_type=std_logic lab=YS}
 N 20 1380 20 1410 {}
 C {devices/lab_pin.sym} 20 1410 0 1 {name=l164 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 200 1200 0 0 {name=MSYC_1
-W=1
+W=2
 L=1
 nf=1
 mult=1
@@ -913,7 +913,7 @@ C {devices/lab_pin.sym} 220 1290 0 1 {name=l171 sig_type=std_logic lab=YS}
 N 220 1380 220 1410 {}
 C {devices/lab_pin.sym} 220 1410 0 1 {name=l172 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 400 1200 0 0 {name=MSYC_2
-W=1
+W=2
 L=1
 nf=1
 mult=1
@@ -955,7 +955,7 @@ C {devices/lab_pin.sym} 420 1290 0 1 {name=l179 sig_type=std_logic lab=YS}
 N 420 1380 420 1410 {}
 C {devices/lab_pin.sym} 420 1410 0 1 {name=l180 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 600 1200 0 0 {name=MSYC_3
-W=1
+W=2
 L=1
 nf=1
 mult=1
@@ -997,7 +997,7 @@ C {devices/lab_pin.sym} 620 1290 0 1 {name=l187 sig_type=std_logic lab=YS}
 N 620 1380 620 1410 {}
 C {devices/lab_pin.sym} 620 1410 0 1 {name=l188 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 800 1200 0 0 {name=MSYC_4
-W=1
+W=2
 L=1
 nf=1
 mult=1
@@ -1039,7 +1039,7 @@ C {devices/lab_pin.sym} 820 1290 0 1 {name=l195 sig_type=std_logic lab=YS}
 N 820 1380 820 1410 {}
 C {devices/lab_pin.sym} 820 1410 0 1 {name=l196 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 1200 0 0 {name=MSYC_5
-W=1
+W=2
 L=1
 nf=1
 mult=1
@@ -1081,7 +1081,7 @@ C {devices/lab_pin.sym} 1020 1290 0 1 {name=l203 sig_type=std_logic lab=YS}
 N 1020 1380 1020 1410 {}
 C {devices/lab_pin.sym} 1020 1410 0 1 {name=l204 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=MSYC_6
-W=1
+W=2
 L=1
 nf=1
 mult=1
