@@ -26,8 +26,9 @@ SCHEMATICS := input_cell input_cell_cg input_bias zc_cdta
 
 # The kit's xschemrc opens a socket for bespice, which collides between parallel
 # jobs, so we clear its port. The amplifier finds the symbols of its cells beside it.
+XSCHEM_BLOCKS = $(CURDIR)/blocks/zc_cdta
 XSCHEM_NETLIST = xschem --rcfile $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc \
-	--tcl 'set top_is_subckt 1; set bespice_listen_port {}; append XSCHEM_LIBRARY_PATH :$(CURDIR)/blocks/zc_cdta' \
+	--tcl 'set top_is_subckt 1; set bespice_listen_port {}; append XSCHEM_LIBRARY_PATH :$(XSCHEM_BLOCKS)' \
 	-n -s -q --no_x
 
 schematics: $(SCHEMATICS:%=$(BUILD)/netlists/%.spice)
@@ -36,18 +37,20 @@ $(BUILD)/netlists/%.spice: blocks/zc_cdta/%.sch blocks/zc_cdta/%.sym $(wildcard 
 	@mkdir -p $(@D)
 	$(XSCHEM_NETLIST) -o $(@D) $<
 
-# the input cell with the feedback fault, patched in a copy
+# the input cell with M4 at four units, from a copy patched with the P-side feedback fault
 FAULT := $(BUILD)/fault
-$(FAULT)/input_cell.spice: blocks/zc_cdta/input_cell.sch blocks/zc_cdta/input_cell.sym tests/cases/faults/feedback_over_unity.patch
+FAULT_PATCH := tests/cases/faults/feedback_over_unity_p.patch
+$(FAULT)/input_cell_fb.spice: XSCHEM_BLOCKS = $(abspath $(FAULT))/blocks/zc_cdta
+$(FAULT)/input_cell_fb.spice: $(wildcard blocks/zc_cdta/*.sch blocks/zc_cdta/*.sym) $(FAULT_PATCH)
 	rm -rf $(FAULT) && mkdir -p $(FAULT)/blocks/zc_cdta
-	cp blocks/zc_cdta/input_cell.sch blocks/zc_cdta/input_cell.sym $(FAULT)/blocks/zc_cdta/
-	patch -s -p1 -d $(FAULT) < tests/cases/faults/feedback_over_unity.patch
-	$(XSCHEM_NETLIST) -o $(FAULT) $(FAULT)/blocks/zc_cdta/input_cell.sch
+	cp blocks/zc_cdta/*.sch blocks/zc_cdta/*.sym $(FAULT)/blocks/zc_cdta/
+	patch -s -p1 -d $(FAULT) < $(FAULT_PATCH)
+	$(XSCHEM_NETLIST) -o $(FAULT) $(FAULT)/blocks/zc_cdta/input_cell_fb.sch
 
 # the input-cell study: tables and figures in doc/study, with JOBS workers if given
 JOBS ?=
-study: schematics $(FAULT)/input_cell.spice
-	$(PYTHON) -m study.input_cell --out doc/study --fault $(FAULT)/input_cell.spice $(if $(JOBS),--jobs $(JOBS))
+study: schematics $(FAULT)/input_cell_fb.spice
+	$(PYTHON) -m study.input_cell --out doc/study --fault $(FAULT)/input_cell_fb.spice $(if $(JOBS),--jobs $(JOBS))
 
 # the bench decks are generated from the sweep and committed
 bench:

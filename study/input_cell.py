@@ -37,13 +37,18 @@ FIGURES = ("vdd_vx_v", "vsd_i1_v", "dc_error_na", "rin_kohm", "re_min_ohm", "pha
            "idd_ua", "i1_ua", "isink_ua", "ie_ua", "vd_m3_v", "vcn_vy_v", "zin_2mhz_kohm")
 OPERATING_POINT = ("op_m1_gm", "op_m1_id", "op_m2_gm", "op_m2_id", "op_m3_gm", "op_m3_id")
 
-# widths of M4 (um) at which the study reads T, to size the feedback fault
-M4_WIDTHS = (2.9, 2.95)
+# The biquad can push up to 0.75 uA into N1 in overload, so we also read rin and the
+# real part out there. These runs give figures only and are not judged.
+OVERLOAD = 0.75e-6
+OVERLOAD_CURRENTS = (-OVERLOAD, OVERLOAD)
+
+# M4 unit counts at which the study reads T, besides the two drawn and the four of the fault
+M4_COUNTS = (3,)
 
 # units of the repeated devices in the schematics
-UNITS = {"xm3": 6, "xmi1": 12, "xmsy": 4, "xmsyc": 4, "xmie": 3}
-# the plain common gate has a fourth Ie unit where M4 was
-PLAIN_UNITS = {"xmie": 4}
+UNITS = {"xm3": 11, "xm4": 2, "xmi1": 15, "xmsy": 7, "xmsyc": 7, "xmie": 5, "xmcw": 3}
+# the plain common gate has a sixth Ie unit where M4 was
+PLAIN_UNITS = {"xmie": 6}
 
 # workers of the study, at most this many whatever the machine offers
 WORKER_CAP = 4
@@ -61,7 +66,7 @@ def instances(name, units=None):
 
 
 def netlist_units(path, name):
-    """The instances of one device in a cell netlist, such as xm4 and xm4_1 for a patched M4."""
+    """The instances of one device in a cell netlist, such as xm4_0 to xm4_3 for a patched M4."""
     pattern = re.compile(rf"^({name}(?:_\d+)?)\s", re.IGNORECASE | re.MULTILINE)
     found = [match.group(1).lower() for match in pattern.finditer(Path(path).read_text())]
     if not found:
@@ -69,9 +74,18 @@ def netlist_units(path, name):
     return found
 
 
-def deck(version="input_cell", units=None):
+def subckt_name(path):
+    """The name of the one subcircuit in a cell netlist."""
+    names = re.findall(r"^\.subckt\s+(\S+)", Path(path).read_text(), re.IGNORECASE | re.MULTILINE)
+    if len(names) != 1:
+        raise SimulationError(f"{path}: expected one .subckt, found {len(names)}")
+    return names[0]
+
+
+def deck(version="input_cell", units=None, cell=None):
     """The testbench of one cell; version is input_cell or input_cell_cg. units gives the
-    instance names of a device where a patched netlist holds other ones."""
+    instance names of a device where a patched netlist holds other ones, and cell the
+    subcircuit name of such a netlist."""
     feedback = version == "input_cell"
     if not feedback:
         units = {name: [f"{name}_{index}" for index in range(count)] for name, count in PLAIN_UNITS.items()}
@@ -87,8 +101,8 @@ def deck(version="input_cell", units=None):
         "",
         "VDD vdd 0 {vdd}",
         "IREF vdd iref 0.5u",
-        "XBIAS vdd 0 iref vbp vcn input_bias",
-        f"XDUT vdd 0 x y vbp iref vcn {version}",
+        "XBIAS vdd 0 iref vbp vcn vcp input_bias",
+        f"XDUT vdd 0 x y vbp iref vcn {cell or version}",
         "IIN 0 x dc {idc} ac 1",
         "",
         ".control",
@@ -186,8 +200,8 @@ def simulate(task):
     names = list(FIGURES) + list(OPERATING_POINT)
     if version == "input_cell":
         names.append("op_m4_id")
-    units = {"xm4": netlist_units(patched, "xm4")} if patched else None
-    figures = run(with_header(deck(version, units), head), folder, names)
+    units, cell = ({"xm4": netlist_units(patched, "xm4")}, subckt_name(patched)) if patched else (None, None)
+    figures = run(with_header(deck(version, units, cell), head), folder, names)
     result = {name: values[0] for name, values in figures.items()}
     log = (folder / "run.out").read_text()
     if version == "input_cell":
@@ -231,6 +245,7 @@ LOSS_MAX_PCT = 1.0
 HEADROOM_MARGIN_V = 0.03
 T_SIGMAS = 4
 DC_ERROR_SIGMA_MAX_NA = 10.0
+FAULT_T_MIN = 1.05
 BOLTZMANN_OVER_CHARGE = 8.617333e-5
 
 RELATIONS = {"at most": lambda value, bound: value <= bound, "under": lambda value, bound: value < bound,
@@ -303,6 +318,15 @@ def judge(result, corner, idc, t_sigma=None, sample=False):
     check("headroom", "vdd_vx_v", "at least", headroom_needed(corner["temp"]), "V")
     check("loss", "loss_pct", "under", LOSS_MAX_PCT, "%")
     return missed
+
+
+def fault_short(selected, results):
+    """The corners at which the feedback fault leaves T under FAULT_T_MIN."""
+    if not selected:
+        raise StudyError("no corners for the feedback fault")
+    labels = [f"{corner['name']}_fault" for corner in selected]
+    values = figure_values(results, labels, "loop_gain")
+    return [corner["name"] for corner, value in zip(selected, values) if value < FAULT_T_MIN]
 
 
 def judge_offset(values):
@@ -419,7 +443,7 @@ def tasks(selected, samples, fault=None):
     """Every run of the study as (label, corner, idc, version, seed, patched)."""
     jobs = []
     for corner in selected:
-        for idc in CURRENTS:
+        for idc in CURRENTS + OVERLOAD_CURRENTS:
             jobs.append((f"{corner['name']}_{current_name(idc)}", corner, idc, "input_cell", None, None))
         jobs.append((f"{corner['name']}_cg", corner, 0.0, "input_cell_cg", None, None))
         if fault is not None:
@@ -430,29 +454,43 @@ def tasks(selected, samples, fault=None):
     return jobs
 
 
-def width_label(name, width):
-    return f"{name}_m4_{width:g}".replace(".", "p")
+def count_label(name, count):
+    return f"{name}_m4_{count}_units"
 
 
-def widened_m4(width, folder):
-    """A copy of the cell netlist with M4 drawn at another width, in folder."""
+def more_m4(count, folder):
+    """A copy of the cell netlist with M4 and its cascode repeated to count units, in folder."""
     source = NETLISTS / "input_cell.spice"
     if not source.is_file():
         raise SimulationError(f"netlist missing: {source} (run make schematics)")
-    text, count = re.subn(r"^(XM4 .*?\bW=)\S+", rf"\g<1>{width:g}", source.read_text(), flags=re.M)
-    if count != 1:
-        raise SimulationError(f"{source}: expected one XM4 line, found {count}")
+    text = source.read_text()
+    drawn = UNITS["xm4"]
+    if count <= drawn:
+        raise SimulationError(f"M4 has {drawn} units drawn, so {count} adds none")
+
+    # a unit is its first line and any continuation lines that follow
+    units = []
+    for name in ("XM4C_0", "XM4_0"):
+        found = re.findall(rf"^{name} .*\n(?:\+.*\n)*", text, flags=re.M)
+        if len(found) != 1:
+            raise SimulationError(f"{source}: expected one {name} line, found {len(found)}")
+        units.append(found[0])
+    extra = "".join(unit.replace("_0 ", f"_{index} ", 1) for index in range(drawn, count) for unit in units)
+    text, ends = re.subn(r"^\.ends\b", lambda match: extra + match.group(0), text, flags=re.M | re.I)
+    if ends != 1:
+        raise SimulationError(f"{source}: expected one .ends, found {ends}")
+
     folder.mkdir(parents=True, exist_ok=True)
-    path = folder / f"input_cell_m4_{width:g}.spice"
+    path = folder / f"input_cell_m4_{count}.spice"
     path.write_text(text)
     return path
 
 
-def width_tasks(selected, widths):
+def count_tasks(selected, counts):
     jobs = []
-    for width in widths:
-        path = widened_m4(width, RUNS / "netlists")
-        jobs += [(width_label(corner["name"], width), corner, 0.0, "input_cell", None, path) for corner in selected]
+    for count in counts:
+        path = more_m4(count, RUNS / "netlists")
+        jobs += [(count_label(corner["name"], count), corner, 0.0, "input_cell", None, path) for corner in selected]
     return jobs
 
 
@@ -460,7 +498,7 @@ def judge_runs(jobs, results, t_sigma, sets):
     """Every miss of the feedback cell as (run, miss), the runs first and then the sample sets."""
     misses = []
     for label, corner, idc, version, seed, patched in jobs:
-        if version == "input_cell" and patched is None:
+        if version == "input_cell" and patched is None and abs(idc) <= INPUT_RANGE:
             for miss in judge(results[label], corner, idc, t_sigma, sample=seed is not None):
                 misses.append((label, miss))
     offset_sets = [(name, labels) for name, _, idc, labels in sets if idc == 0]
@@ -677,9 +715,33 @@ def fault_rows(selected, results, caught):
     return rows
 
 
-def width_rows(selected, results, widths):
-    return [[corner["name"]] + [number(results[width_label(corner["name"], width)]["loop_gain"]) for width in widths]
+def count_rows(selected, results, counts):
+    return [[corner["name"], number(results[f"{corner['name']}_zero"]["loop_gain"])] +
+            [number(results[count_label(corner["name"], count)]["loop_gain"]) for count in counts] +
+            [number(results[f"{corner['name']}_fault"]["loop_gain"])]
             for corner in selected]
+
+
+RANGE_CURRENTS = (-OVERLOAD, -INPUT_RANGE, 0.0, INPUT_RANGE, OVERLOAD)
+
+
+def microamps(idc):
+    return "0" if idc == 0 else f"{idc * 1e6:+.2f}"
+
+
+def range_rows(selected, results):
+    rows = []
+    for corner in selected:
+        labels = [f"{corner['name']}_{current_name(idc)}" for idc in RANGE_CURRENTS]
+        values = [figure_values(results, labels, key) for key in ("rin_kohm", "re_min_ohm")]
+        top = figure_values(results, labels[-1:], "loop_gain")
+        rows.append([corner["name"]] + [number(value) for value in values[0] + values[1] + top])
+    return rows
+
+
+RANGE_HEADER = (["corner"] + [f"rin at {microamps(idc)} uA (kohm)" for idc in RANGE_CURRENTS] +
+                [f"least Re Zin at {microamps(idc)} uA (ohm)" for idc in RANGE_CURRENTS] +
+                [f"T at {microamps(OVERLOAD)} uA"])
 
 
 def miss_rows(misses, jobs):
@@ -693,7 +755,7 @@ def miss_rows(misses, jobs):
         else:
             bound = f"{miss.relation} {bound}"
         unit = f" {miss.unit}" if miss.unit and miss.relation in RELATIONS else ""
-        current = "" if idc is None else "0" if idc == 0 else f"{idc * 1e6:+.2f}"
+        current = "" if idc is None else microamps(idc)
         rows.append([label, corner, current, miss.limit, value + unit, bound + unit])
     return rows
 
@@ -746,8 +808,8 @@ def main(argv=None):
     parser.add_argument("--corners", help="comma-separated corner names, default all")
     parser.add_argument("--samples", type=int, default=SAMPLES)
     parser.add_argument("--fault", help="netlist of the cell with the feedback fault")
-    parser.add_argument("--m4-widths", default=",".join(f"{width:g}" for width in M4_WIDTHS),
-                        help="widths of M4 in um at which to read T, empty for none")
+    parser.add_argument("--m4-units", default=",".join(str(count) for count in M4_COUNTS),
+                        help="M4 unit counts at which to read T, empty for none (needs --fault)")
     parser.add_argument("--decks", help="write the testbenches into this folder and stop")
     args = parser.parse_args(argv)
 
@@ -763,13 +825,18 @@ def main(argv=None):
         if unknown:
             parser.error(f"unknown corner {', '.join(sorted(unknown))}")
         table = [corner for corner in table if corner["name"] in wanted]
-    widths = [float(width) for width in args.m4_widths.split(",") if width.strip()]
+    try:
+        counts = [int(count) for count in args.m4_units.split(",") if count.strip()]
+    except ValueError:
+        parser.error(f"--m4-units must be whole numbers, got {args.m4_units!r}")
     fault = Path(args.fault).resolve() if args.fault else None
+    if counts and fault is None:
+        parser.error("--m4-units needs --fault, whose T closes the table")
     workers = args.jobs or worker_count()
     print(f"input cell study: {workers} workers")
     try:
         jobs = tasks(table, args.samples, fault)
-        jobs += width_tasks(table, widths)
+        jobs += count_tasks(table, counts)
         results = run_all(jobs, workers)
     except (SimulationError, eq6.LogError, StudyError) as error:
         print(f"study failed: {error}", file=sys.stderr)
@@ -783,6 +850,7 @@ def main(argv=None):
         misses = judge_runs(jobs, results, t_sigma, sets)
         write_tables(out, table, args.samples, sets, results, t_sigma)
         caught = {}
+        weak = []
         if fault is not None:
             caught = {f"{corner['name']}_fault": [miss.limit for miss in judge(
                 results[f"{corner['name']}_fault"], corner, 0.0, t_sigma)] for corner in table}
@@ -790,16 +858,21 @@ def main(argv=None):
                 "Input cell with the feedback fault",
                 ["corner", "T", "Re Zin at 10 Hz (ohm)", "least Re Zin (ohm)", "limits missed"],
                 fault_rows(table, results, caught), RUNS_NOTE)))
-        if widths:
-            least = [min(results[width_label(corner["name"], width)]["loop_gain"] for corner in table)
-                     for width in widths]
-            (out / "input_cell_m4_width.rst").write_text(rst_file(rst_table(
-                "Effective T from Eq. 6 with a wider M4, at zero input",
-                ["corner"] + [f"T with M4 at {width:g} um" for width in widths], width_rows(table, results, widths),
-                RUNS_NOTE + " The least T is " +
-                ", ".join(f"{number(value)} at {width:g} um" for value, width in zip(least, widths)) + ".")))
-            for value, width in zip(least, widths):
-                print(f"M4 at {width:g} um: least T over the corners {value:.4f}")
+        if fault is not None:
+            shown = [UNITS["xm4"]] + counts + [len(netlist_units(fault, "xm4"))]
+            labels = [[f"{corner['name']}_zero" for corner in table]] + \
+                [[count_label(corner["name"], count) for corner in table] for count in counts] + \
+                [[f"{corner['name']}_fault" for corner in table]]
+            least = [min(figure_values(results, group, "loop_gain")) for group in labels]
+            (out / "input_cell_m4_units.rst").write_text(rst_file(rst_table(
+                "Effective T from Eq. 6 with more M4 units, at zero input",
+                ["corner"] + [f"T with {count} M4 units" for count in shown[:-1]] +
+                [f"T with the fault ({shown[-1]} units)"], count_rows(table, results, counts),
+                RUNS_NOTE + " The least T over the corners is " +
+                ", ".join(f"{number(value)} with {count} units" for value, count in zip(least, shown)) + ".")))
+            for value, count in zip(least, shown):
+                print(f"M4 at {count} units: least T over the corners {value:.4f}")
+            weak = fault_short(table, results)
         write_misses(out, misses, jobs)
     except StudyError as error:
         print(f"study failed: {error}", file=sys.stderr)
@@ -832,12 +905,14 @@ def main(argv=None):
     uncaught = [label for label, limits in caught.items() if "re_zin" not in limits]
     if uncaught:
         print(f"the feedback fault keeps a positive real part at {', '.join(uncaught)}", file=sys.stderr)
-    judged = {job[0] for job in jobs if job[3] == "input_cell" and job[5] is None}
+    if weak:
+        print(f"the feedback fault keeps T under {FAULT_T_MIN} at {', '.join(weak)}", file=sys.stderr)
+    judged = {job[0] for job in jobs if job[3] == "input_cell" and job[5] is None and abs(job[2]) <= INPUT_RANGE}
     missed = {label for label, _ in misses}
     offset_sets = [name for name, _, idc, _ in sets if idc == 0]
     print(f"input cell: {len(misses)} misses, in {len(missed & judged)} of {len(judged)} runs and "
           f"{len(missed - judged)} of {len(offset_sets)} sample sets at zero input")
-    return 1 if misses or uncaught else 0
+    return 1 if misses or uncaught or weak else 0
 
 
 RUNS_NOTE = "Runs of python -m study.input_cell, one ngspice run a row."
@@ -857,6 +932,10 @@ def write_tables(out, table, samples, sets, results, t_sigma):
     (out / "input_cell_zin.rst").write_text(rst_file(rst_table(
         "Input impedance above the band at zero input", ZIN_HEADER, zin_rows(table, results),
         RUNS_NOTE + " The peak is read on the grid of 40 points a decade.")))
+    (out / "input_cell_range.rst").write_text(rst_file(rst_table(
+        "rin and the least real part of Zin over the DC input, not judged", RANGE_HEADER, range_rows(table, results),
+        RUNS_NOTE + f" Only the runs from {microamps(-INPUT_RANGE)} to {microamps(INPUT_RANGE)} uA are judged "
+        "against the cell's limits.")))
     (out / "input_cell_cg.rst").write_text(rst_file(rst_table(
         "Plain common gate at every corner", ["corner", "rin (kohm)", "least Re Zin (ohm)", "VDD - VX (V)", "loss (%)"],
         cg_rows(table, results), "Runs of python -m study.input_cell. The plain common gate is not judged.")))

@@ -35,7 +35,8 @@ def tree(tmp_path):
 
 def test_every_fault_patch_is_found():
     names = {patch.name for patch in FAULTS.glob("*.patch")}
-    assert {"missing_dummy.patch", "missing_guard_ring.patch", "feedback_over_unity.patch"} <= names
+    assert {"missing_dummy.patch", "missing_guard_ring.patch", "feedback_over_unity_p.patch",
+            "feedback_over_unity_n.patch"} <= names
 
 
 @pytest.mark.parametrize("patch", PATCHES, ids=[str(patch.relative_to(ROOT / "tests/cases")) for patch in PATCHES])

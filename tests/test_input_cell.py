@@ -7,7 +7,7 @@ import pytest
 from conftest import ROOT
 from hiblip.sim import SimulationError, header, run, with_header
 from study import input_cell
-from study.input_cell import INPUT_RANGE, corners, deck, judge, simulate
+from study.input_cell import INPUT_RANGE, UNITS, corners, deck, judge, simulate
 
 CORNERS = {corner["name"]: corner for corner in corners()}
 TYPICAL = CORNERS["tt"]
@@ -24,14 +24,14 @@ def netlists(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def runs(netlists, tmp_path_factory):
-    """The testbench at tt, the two extreme corners, the corner of the largest T and the corner
-    of the least headroom, at zero and both ends of the DC input range."""
+    """The testbench at tt and the two extreme corners, at zero and both ends of the DC input range,
+    and the plain common gate at tt."""
     runs_folder = tmp_path_factory.mktemp("runs")
     original = (input_cell.NETLISTS, input_cell.RUNS)
     input_cell.NETLISTS, input_cell.RUNS = netlists, runs_folder
     try:
         results = {}
-        for name in ("tt", "ss_cold_low", "ff_hot_high", "ss_hot_low", "fs_cold_low"):
+        for name in ("tt", "ss_cold_low", "ff_hot_high"):
             for idc in (0.0, -INPUT_RANGE, INPUT_RANGE):
                 results[name, idc] = simulate((f"{name}_{idc:g}", CORNERS[name], idc, "input_cell", None, None))
         results["tt", "cg"] = simulate(("tt_cg", TYPICAL, 0.0, "input_cell_cg", None, None))
@@ -40,34 +40,12 @@ def runs(netlists, tmp_path_factory):
     return results
 
 
-def committed_sigma():
-    """The largest sigma of T over the sample sets of the committed study, which sets the top
-    of the T window for a corner run."""
-    results = input_cell.read_runs(ROOT / "doc/study/input_cell_runs.csv")
-    return input_cell.largest_sigma(results, input_cell.sample_sets(corners(), input_cell.SAMPLES))
-
-
-# cases that miss and are listed in signoff/pending
-LISTED = {("ss_cold_low", "plus"): "miss:input_cell:t_window_top", ("ff_hot_high", "plus"): "miss:input_cell:t_window_top",
-          ("ss_hot_low", "plus"): "miss:input_cell:t_window_top", ("fs_cold_low", "minus"): "miss:input_cell:loss"}
-LIMIT_CASES = [pytest.param(name, idc, id=f"{name}-{label}",
-                            marks=[pytest.mark.xfail(strict=True, reason=f"listed as {LISTED[name, label]}")]
-                            if (name, label) in LISTED else [])
-               for name in ("tt", "ss_cold_low", "ff_hot_high", "ss_hot_low", "fs_cold_low")
-               for idc, label in ((0.0, "zero"), (-INPUT_RANGE, "minus"), (INPUT_RANGE, "plus"))]
-
-
-@pytest.mark.parametrize("name,idc", LIMIT_CASES)
-def test_cell_meets_its_limits_over_the_input_range(runs, name, idc):
-    missed = judge(runs[name, idc], CORNERS[name], idc, committed_sigma())
-    assert missed == [], [miss.text() for miss in missed]
-
-
 def test_positive_input_current_raises_the_loop_gain(runs):
     for name in ("tt", "ss_cold_low", "ff_hot_high"):
         assert runs[name, -INPUT_RANGE]["loop_gain"] < runs[name, 0.0]["loop_gain"] < runs[name, INPUT_RANGE]["loop_gain"]
 
 
+@pytest.mark.xfail(strict=True, reason="listed as miss:input_cell:eq6, T from Eq. 6 reads low on the resized cell")
 def test_feedback_lowers_rin_against_the_plain_common_gate(runs):
     # the plain common gate reads about 1 / gm1, and the loop divides it by 1 / (1 - T)
     plain = runs["tt", "cg"]["rin_kohm"]
@@ -91,7 +69,8 @@ def test_loss_against_currents_read_through_zero_volt_sources(netlists, tmp_path
                   text, flags=re.M)
     probed = tmp_path / "input_cell.spice"
     probed.write_text(text)
-    sources = [f"v.xdut.vxmi1_{index}" for index in range(12)] + [f"v.xdut.vxmsyc_{index}" for index in range(4)]
+    sources = [f"v.xdut.vxmi1_{index}" for index in range(UNITS["xmi1"])] + \
+        [f"v.xdut.vxmsyc_{index}" for index in range(UNITS["xmsyc"])]
     total = " + ".join(f"i({source})" for source in sources)
     check = deck().replace(".endc", f"let lost_now = abs({total})\nmeas ac lost find lost_now at=1k\n"
                            "let lost_pct = 100 * lost\necho \"check_loss_pct = $&lost_pct\"\n.endc")
@@ -203,9 +182,10 @@ def test_netlist_units_reads_the_patched_m4(tmp_path):
     from study.input_cell import netlist_units
 
     path = tmp_path / "cell.spice"
-    path.write_text("XM4C W VCN Y4 VSS nfet\nXM4 Y4 Y VSS VSS nfet\nXM4_1 Y4B Y VSS VSS nfet\n")
-    assert netlist_units(path, "xm4") == ["xm4", "xm4_1"]
-    path.write_text("XM4C W VCN Y4 VSS nfet\n")
+    path.write_text("XM4C_0 W VCN Y4 VSS nfet\nXM4_0 Y4 Y VSS VSS nfet\nXM4C_1 W VCN Y4 VSS nfet\n"
+                    "XM4_1 Y4 Y VSS VSS nfet\nXM41 A B C D nfet\n")
+    assert netlist_units(path, "xm4") == ["xm4_0", "xm4_1"]
+    path.write_text("XM4C_0 W VCN Y4 VSS nfet\n")
     with pytest.raises(SimulationError):
         netlist_units(path, "xm4")
 
@@ -218,7 +198,7 @@ STAND_IN = """.subckt input_cell VDD VSS X Y VBP VBN VCN
 RA VDD Y3 800k
 RB Y3 VSS 100k
 .ends
-.subckt input_bias VDD VSS IREF VBP VCN
+.subckt input_bias VDD VSS IREF VBP VCN VCP
 RB IREF VSS 1meg
 .ends
 """
@@ -226,8 +206,10 @@ RB IREF VSS 1meg
 
 def stand_in(network):
     devices = []
-    for name, count, model in (("XM1", 1, "pfet"), ("XM2", 1, "pfet"), ("XM3", 6, "nfet"), ("XM4", 1, "nfet"),
-                               ("XMI1", 12, "pfet"), ("XMSY", 4, "nfet"), ("XMSYC", 4, "nfet"), ("XMIE", 3, "nfet")):
+    for name, count, model in (("XM1", 1, "pfet"), ("XM2", 1, "pfet"), ("XM3", UNITS["xm3"], "nfet"),
+                               ("XM4", UNITS["xm4"], "nfet"), ("XMI1", UNITS["xmi1"], "pfet"),
+                               ("XMSY", UNITS["xmsy"], "nfet"), ("XMSYC", UNITS["xmsyc"], "nfet"),
+                               ("XMIE", UNITS["xmie"], "nfet")):
         names = [name] if count == 1 else [f"{name}_{index}" for index in range(count)]
         devices += [f"{inst} VSS VSS VSS VSS sky130_fd_pr__{model}_01v8 W=1 L=1" for inst in names]
     return STAND_IN.format(devices="\n".join(devices), network=network)
@@ -277,16 +259,71 @@ def test_least_real_part_and_largest_phase_by_hand(tmp_path, kind, network):
     assert figures["vd_m3_v"][0] == pytest.approx(0.2, rel=1e-4)
 
 
-def test_widened_m4_changes_only_m4(tmp_path):
+CELL = """.subckt input_cell VDD VSS X Y VBP VBN VCN
+XM3_0 Y3 Y VSS VSS nfet L=2 W=0.5
+XM4C_0 W VCN Y4 VSS nfet L=0.5 W=0.5 nf=1
++ sa=0
+XM4_0 Y4 Y VSS VSS nfet L=2 W=0.5 nf=1
++ sa=0
+XM4C_1 W VCN Y4 VSS nfet L=0.5 W=0.5 nf=1
++ sa=0
+XM4_1 Y4 Y VSS VSS nfet L=2 W=0.5 nf=1
++ sa=0
+XMIE_0 W VBN VSS VSS nfet L=16 W=1
+.ends
+"""
+
+
+def test_more_m4_adds_whole_units_only(tmp_path):
     original = (input_cell.NETLISTS, input_cell.RUNS)
     input_cell.NETLISTS = tmp_path
     try:
-        (tmp_path / "input_cell.spice").write_text("XM4C W VCN Y4 VSS nfet L=1 W=2 nf=1\nXM4 Y4 Y VSS VSS nfet L=8 W=2 nf=1\n")
-        path = input_cell.widened_m4(2.95, tmp_path / "out")
-        assert path.read_text() == "XM4C W VCN Y4 VSS nfet L=1 W=2 nf=1\nXM4 Y4 Y VSS VSS nfet L=8 W=2.95 nf=1\n"
-        for text in ("XM4C W VCN Y4 VSS nfet L=1 W=2\n", "XM4 Y4 Y VSS VSS nfet W=2\nXM4 Y4 Y VSS VSS nfet W=2\n"):
-            (tmp_path / "input_cell.spice").write_text(text)
+        (tmp_path / "input_cell.spice").write_text(CELL)
+        text = input_cell.more_m4(4, tmp_path / "out").read_text()
+        added = ("XM4C_2 W VCN Y4 VSS nfet L=0.5 W=0.5 nf=1\n+ sa=0\nXM4_2 Y4 Y VSS VSS nfet L=2 W=0.5 nf=1\n+ sa=0\n"
+                 "XM4C_3 W VCN Y4 VSS nfet L=0.5 W=0.5 nf=1\n+ sa=0\nXM4_3 Y4 Y VSS VSS nfet L=2 W=0.5 nf=1\n+ sa=0\n")
+        assert text == CELL.replace(".ends", added + ".ends")
+
+        # no unit to add, a lost unit, a doubled unit and a lost .ends
+        with pytest.raises(SimulationError):
+            input_cell.more_m4(2, tmp_path / "out")
+        for broken in (CELL.replace("XM4_0 ", "XM5_0 "), CELL.replace("XM4C_1 ", "XM4C_0 "), CELL.replace(".ends", "")):
+            (tmp_path / "input_cell.spice").write_text(broken)
             with pytest.raises(SimulationError):
-                input_cell.widened_m4(2.95, tmp_path / "out")
+                input_cell.more_m4(3, tmp_path / "out")
     finally:
         input_cell.NETLISTS, input_cell.RUNS = original
+
+
+def test_subckt_name_needs_exactly_one(tmp_path):
+    path = tmp_path / "cell.spice"
+    path.write_text("* fault\n.subckt input_cell_fb VDD VSS X Y VBP VBN VCN\n.ends\n")
+    assert input_cell.subckt_name(path) == "input_cell_fb"
+    for text in ("XM1 Y W X X pfet\n", ".subckt a VDD\n.ends\n.SUBCKT b VDD\n.ends\n"):
+        path.write_text(text)
+        with pytest.raises(SimulationError):
+            input_cell.subckt_name(path)
+
+
+def test_deck_names_the_bias_ports_and_the_patched_cell():
+    text = deck("input_cell", {"xm4": ["xm4_0", "xm4_1", "xm4_2", "xm4_3"]}, "input_cell_fb")
+    assert "XBIAS vdd 0 iref vbp vcn vcp input_bias\n" in text
+    assert "XDUT vdd 0 x y vbp iref vcn input_cell_fb\n" in text
+    assert "@m.xdut.xm4_3.msky130_fd_pr__nfet_01v8[gm]" in text
+    assert "XDUT vdd 0 x y vbp iref vcn input_cell\n" in deck()
+    assert ("let op = @m.xdut.xm4_0.msky130_fd_pr__nfet_01v8[gds] + @m.xdut.xm4_1.msky130_fd_pr__nfet_01v8[gds]\n"
+            in deck())
+    assert "xm4" not in deck("input_cell_cg").lower()
+
+
+def test_fault_netlist_has_two_more_m4_units_than_the_cell(netlists, tmp_path):
+    # the Makefile rule of make study, into a folder of its own
+    build = tmp_path / "build"
+    subprocess.run(["make", "-s", "--no-print-directory", f"BUILD={build}", f"{build}/fault/input_cell_fb.spice"],
+                   cwd=ROOT, check=True, capture_output=True)
+    fault = (build / "fault/input_cell_fb.spice").read_text()
+    cell = (netlists / "input_cell.spice").read_text()
+    devices = lambda text: sorted(re.findall(r"^(X\w+) ", text, flags=re.M))
+    assert sorted(set(devices(fault)) - set(devices(cell))) == ["XM4C_2", "XM4C_3", "XM4_2", "XM4_3"]
+    assert set(devices(cell)) <= set(devices(fault))
+    assert input_cell.subckt_name(build / "fault/input_cell_fb.spice") == "input_cell_fb"

@@ -68,3 +68,41 @@ def test_schematic_matches_reference(cell, tmp_path):
 
     # Benches probe devices by these names, and ngspice cannot address a bus instance such as XM3[0].
     assert sorted(devices) == sorted(ref_devices)
+
+
+def unit_count(devices, prefix):
+    return sum(1 for name in devices if re.fullmatch(rf"{prefix}(_\d+)?", name))
+
+
+def test_study_units_follow_the_reference():
+    from study.input_cell import PLAIN_UNITS, UNITS
+
+    _, _, cell = read_subckt((CASES / "input_cell.spice").read_text())
+    _, _, plain = read_subckt((CASES / "input_cell_cg.spice").read_text())
+    assert {name: unit_count(cell, name.upper()) for name in UNITS} == UNITS
+    assert {name: unit_count(plain, name.upper()) for name in PLAIN_UNITS} == PLAIN_UNITS
+    assert unit_count(plain, "XM4") == 0
+
+
+def test_reference_currents_leave_one_microamp_for_m3():
+    # Every sink unit copies the reference diode, and every PMOS unit copies the VBP diode,
+    # which one sink unit feeds. I3 = I1 - Y sink must be the 1 uA that the DC error assumes.
+    _, _, bias = read_subckt((CASES / "input_bias.spice").read_text())
+    _, _, cell = read_subckt((CASES / "input_cell.spice").read_text())
+    sink = 0.5 / unit_count(bias, "XMNR")
+    assert bias["XMNP"][2:] == bias["XMNR_0"][2:] and bias["XMPR"][2:] == cell["XMI1_0"][2:]
+    assert cell["XMSY_0"][2:] == cell["XMIE_0"][2:] == bias["XMNR_0"][2:]
+    i1 = unit_count(cell, "XMI1") * sink
+    assert i1 == pytest.approx(1.875)
+    assert i1 - unit_count(cell, "XMSY") * sink == pytest.approx(1.0)
+
+    # M4 copies M3 unit for unit, k = 2/11
+    assert cell["XM4_0"][2:] == cell["XM3_0"][2:] and cell["XM4C_0"][2:] == cell["XM3C_0"][2:]
+    assert unit_count(cell, "XM4") / unit_count(cell, "XM3") == pytest.approx(2 / 11)
+
+
+def test_damping_capacitors_hang_on_w():
+    _, _, cell = read_subckt((CASES / "input_cell.spice").read_text())
+    capacitors = {name: device for name, device in cell.items() if name.startswith("XMCW")}
+    assert len(capacitors) == 3
+    assert {device[1] for device in capacitors.values()} == {("VSS", "W", "VSS", "VSS")}

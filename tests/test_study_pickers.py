@@ -221,3 +221,46 @@ def test_worker_count_reads_the_affinity(monkeypatch):
 def test_jobs_must_be_a_positive_count(jobs):
     with pytest.raises(SystemExit):
         input_cell.main(["--jobs", jobs])
+
+
+# the feedback fault and the overload runs
+
+def fault_runs(first, second):
+    return {"tt_fault": {"loop_gain": first}, "ss_hot_low_fault": {"loop_gain": second}}
+
+
+def test_fault_short_just_past_its_floor_in_both_orders():
+    selected = [CORNERS["tt"], CORNERS["ss_hot_low"]]
+    assert input_cell.fault_short(selected, fault_runs(1.05, 1.3)) == []
+    assert input_cell.fault_short(selected, fault_runs(1.0499, 1.3)) == ["tt"]
+    assert input_cell.fault_short(selected, fault_runs(1.3, 1.0499)) == ["ss_hot_low"]
+
+
+def test_fault_short_refuses_missing_runs():
+    with pytest.raises(StudyError):
+        input_cell.fault_short([CORNERS["tt"], CORNERS["ff_cold_high"]], fault_runs(1.2, 1.3))
+    with pytest.raises(StudyError):
+        input_cell.fault_short([CORNERS["tt"]], {"tt_fault": {"loop_gain": math.nan}})
+    with pytest.raises(StudyError):
+        input_cell.fault_short([], fault_runs(1.2, 1.3))
+
+
+def test_overload_runs_are_not_judged():
+    bad = {"rin_kohm": 30.0, "loop_gain": 1.2, "loop_gain_floor": 0.7, "eq6_agrees": False,
+           "eq6_difference_pct": 70.0, "re_min_ohm": -900.0, "vdd_vx_v": 0.05, "loss_pct": 3.0}
+    tt = CORNERS["tt"]
+    jobs = [("tt_plus350n", tt, input_cell.INPUT_RANGE, "input_cell", None, None),
+            ("tt_plus750n", tt, input_cell.OVERLOAD, "input_cell", None, None),
+            ("tt_minus750n", tt, -input_cell.OVERLOAD, "input_cell", None, None)]
+    results = {label: bad for label, *_ in jobs}
+    judged = {label for label, _ in judge_runs(jobs, results, 0.01, [])}
+    assert judged == {"tt_plus350n", "no sample set"}
+
+
+def test_range_rows_refuse_a_missing_run():
+    runs = {f"tt_{name}": {"rin_kohm": 8.0, "re_min_ohm": 8000.0, "loop_gain": 0.7}
+            for name in ("minus750n", "minus350n", "zero", "plus350n", "plus750n")}
+    assert input_cell.range_rows([CORNERS["tt"]], runs)[0][0] == "tt"
+    del runs["tt_plus750n"]
+    with pytest.raises(StudyError, match="tt_plus750n"):
+        input_cell.range_rows([CORNERS["tt"]], runs)
