@@ -6,24 +6,23 @@ Each input of the ZC-CDTA (P and N) is one input cell. It follows Eq. 6 of
 CDTA, and filter applications" (Section 3), with our own device names, and it
 is drawn in blocks/zc_cdta/input_cell.sch. The input X is the source of the
 PMOS common-gate device M1, which the I1 source feeds from VDD. M1's drain
-goes to the NMOS diode M3 at Y. M4 copies the M3 current into the PMOS diode
-M2 at W, and W drives the gate of M1. A current into X raises the M1 and M3
-currents, M4 pulls W down, and W takes the gate of M1 with it, so X moves
-less than it would with a fixed gate. That is the positive feedback, and its
-loop gain T sets the input resistance, close to (1 - T) / gm1.
+goes to the cascoded NMOS diode M3 at Y. M4 copies the M3 current into the
+PMOS diode M2 at W, and W drives the gate of M1. A current into X raises the
+M1 and M3 currents, M4 pulls W down, and W takes the gate of M1 with it, so X
+moves less than it would with a fixed gate. That is the positive feedback,
+and its loop gain T sets the input resistance, close to (1 - T) / gm1.
 
-We want rin well under 10 kohm, so T must be high, and the real part of the
-input impedance must stay positive, so T must stay below one. T is set by
-current ratios rather than by the gm/ID of unlike devices:
+We want rin under 10 kohm, so T must be high, and the real part of the input
+impedance must stay positive, so T must stay below one. T is set mostly by
+current ratios:
 
     T = gm1 gm4 / (gm2 gm3), about (g1 / g2) k I1 / (k I3 + Ie)
 
-with g = gm/ID, k the M4 to M3 ratio, I3 the M3 current and Ie an extra
-current that the Ie sink draws from W besides k I3. M1 and M2 share one
-channel length (1 um), so their threshold moves together over process. M1 is
-wide and runs in weak inversion, M2 is narrow and runs in moderate inversion,
-and the difference of their gate voltages is the headroom VDD - VX of the I1
-source.
+with g = gm/ID, k the M4 to M3 ratio (2/11), I3 the M3 current and Ie the
+current that the Ie sink draws from W besides k I3. The cell was resized
+bandwidth first: M1 and M2 now have L = 0.5 um, so that the gate of M1 loads
+W far less than before, and three damping capacitors hold down the peak of
+\|Zin\| above the band.
 
 Circuit
 -------
@@ -36,11 +35,14 @@ Circuit
    * - VDD, VSS
      - supply
    * - X
-     - current input (P or N of the amplifier), about VDD - 0.2 V
+     - current input (P or N of the amplifier), about 0.22 V below VDD at tt
    * - Y
-     - gate of M3, for the copies that will carry the signal to Z
+     - gate of M3, for the copies that carry the signal to Z
    * - VBP, VBN, VCN
      - bias lines from the bias block (VBN is its IREF node)
+
+The currents below are those of the study at tt and zero input
+(input_cell_currents.rst, run named under Study).
 
 .. list-table::
    :header-rows: 1
@@ -50,60 +52,68 @@ Circuit
      - Current at tt (uA)
      - Use
    * - I1 source
-     - 12 PMOS units of W = 2, L = 8
-     - 1.478
+     - 15 PMOS units of W = 4, L = 2
+     - 1.837
      - feeds X, gate on VBP
    * - M1
-     - PMOS, W = 160 in 8 fingers, L = 1, own n-well on X
-     - 1.478
+     - PMOS, W = 160 in 16 fingers, L = 0.5, own n-well on X
+     - 1.837
      - common-gate input
    * - M3 and its cascode
-     - 6 NMOS units of W = 2, L = 8, cascodes W = 2, L = 1 on VCN
-     - 0.993
+     - 11 NMOS units of W = 0.5, L = 2, cascodes W = 0.5, L = 0.5 on VCN
+     - 1.023
      - diode at Y, low-voltage cascode mirror
    * - Y sink
-     - 4 NMOS units of W = 1, L = 16, cascodes W = 1, L = 1 on VCN
-     - 0.485
-     - returns part of I1 (I3 at two thirds of I1)
+     - 7 NMOS units of W = 1, L = 16, cascodes W = 1, L = 1 on VCN
+     - 0.8134
+     - returns part of I1, so that I3 = I1 - Y sink is 1 uA
    * - M4 and its cascode
-     - 1 NMOS unit of W = 2, L = 8, cascode W = 2, L = 1
-     - 0.166
-     - copy of M3 into W, k = 1/6
+     - 2 units as for M3 (M4_0, M4_1)
+     - 0.1863
+     - copy of M3 into W, k = 2/11
    * - M2
-     - PMOS diode, W = 0.52, L = 1
-     - 0.541
+     - PMOS diode, W = 0.42, L = 0.5
+     - 0.8137
      - sets W
    * - Ie sink
-     - 3 NMOS units of W = 1, L = 16
-     - 0.376
+     - 5 NMOS units of W = 1, L = 16
+     - 0.6274
      - extra current in M2
+   * - damping capacitors MCW_0 to MCW_2
+     - 3 NMOS, W = 4, L = 4, gate on W, the rest on VSS
+     - 0
+     - slow the W pole
 
-The currents are those of the study's currents table below at tt. The bias
-block (blocks/zc_cdta/input_bias.sch) takes the 0.5 uA of IREF into an NMOS
-diode of four sink units, which is VBN for every sink. Two sink units pull
-0.25 uA from a PMOS diode of two source units (VBP), and two more source units
-feed a diode stacked on a long device, which gives the cascode bias VCN about
-0.2 V above the gate of M3. With the bias block and one cell the testbench
-draws 3.02 uA from VDD at tt. That is the 0.5 uA of IREF, 2.02 uA for the
-cell (I1 and M2) and about 0.5 uA for the bias generator, as the current
-budget of the plan has it. Every matched device is drawn as separate units of
-one size, so that the I1 sources and Y sinks of both cells can be placed as
-one common-centroid group, and every unit draws its own mismatch in a Monte
-Carlo run.
+Every matched device is drawn as separate units of one size, so that the I1
+sources and Y sinks of both cells can be placed as one common-centroid group
+and every unit draws its own mismatch in a Monte Carlo run. The nominal
+currents follow from a sink unit at 0.125 uA: I1 is 15 units (1.875 uA), the
+Y sink 7 (0.875 uA) and the Ie sink 5 (0.625 uA). At tt the Y sink runs
+7 % low and I1 2 % low, so M3 carries 1.023 uA.
 
-At tt X sits 0.196 V below VDD and the drain of M3 at 0.211 V. M1 runs at a
-gm/ID of about 18, M2 at about 10 and M3 at about 18 (the operating-point
-table below). The plain common-gate version (blocks/zc_cdta/input_cell_cg.sch)
-replaces M4 and its cascode by a fourth Ie unit, so W is a fixed bias and rin
-is about 1 / gm1.
+The damping capacitors put 48 um2 of NMOS gate on W. They slow the W pole,
+so that the resonance of Zin with the 1 pF source of the gain bench is
+damped. The section Above the band gives the \|Zin\| peak that is left.
+
+The bias block (blocks/zc_cdta/input_bias.sch, ports VDD VSS IREF VBP VCN
+VCP) takes the 0.5 uA of IREF into an NMOS diode of four sink units, which
+is VBN for every sink. One sink unit pulls 0.125 uA from a PMOS diode unit
+of W = 4, L = 2, which is VBP. One more PMOS unit feeds MCT (W = 0.5, L = 4)
+stacked on MCB (W = 0.5, L = 8), which gives VCN. VCP, for the fold cascodes
+of the amplifier, comes from one sink unit pulling from MPT (W = 0.5, L = 2)
+over MPB (W = 0.5, L = 4). With the bias block and one cell the testbench
+draws 3.527 uA from VDD at tt.
+
+The plain common-gate version (blocks/zc_cdta/input_cell_cg.sch) has six Ie
+units and no M4, so W is a fixed bias and rin is about 1 / gm1.
 
 Limits
 ------
 
 The cell's limits come from the table of the input cell in "HIBLIP
-architecture" (section Input cell) and from the re_zin rows of the amplifier's
-specification. The study and the tests judge a run with the same function
-(``judge`` in study/input_cell.py), and its names appear in the misses table.
+architecture" (section Input cell) and from the re_zin rows of the
+amplifier's specification. The study judges every run with ``judge`` in
+study/input_cell.py, and its names appear in the misses table.
 
 .. list-table::
    :header-rows: 1
@@ -119,16 +129,16 @@ specification. The study and the tests judge a run with the same function
      - runs at zero input
    * - ``t_window_top``
      - T from Eq. 6 at most 1 - 4 sigma at a corner, under 1 in a sample
-     - every run
+     - every judged run
    * - ``re_zin``
      - least Re Zin from 10 Hz to 10 MHz above 0 ohm
-     - every run
+     - every judged run
    * - ``headroom``
      - VDD - VX at least 4 kT/q + 30 mV at the corner's temperature
-     - every run
+     - every judged run
    * - ``loss``
      - signal lost into the I1 source and the Y sink under 1 %
-     - every run
+     - every judged run
    * - ``eq6``
      - rin from Eq. 6 within 10 % of the .ac figure
      - runs at zero input
@@ -136,93 +146,93 @@ specification. The study and the tests judge a run with the same function
      - sigma of the DC error over a sample set at most 10 nA
      - each sample set at zero input
 
-A run here is one ngspice run of the feedback cell, at a corner or in a
-mismatch sample, at zero or at either end of the DC input range. rin and the
-bottom of the T window are judged at zero input because the binding rin rows
-of the amplifier apply no DC current. rin at -0.35 uA is held by the
-amplifier's stretch rows rin_p_range and rin_n_range, and the cell reads
-13.36 to 16.24 kohm there, so those rows will report a miss once the
-amplifier's bench exists.
+A judged run is one ngspice run of the feedback cell, at a corner or in a
+mismatch sample, at zero or at either end of the -0.35 to +0.35 uA input
+range. The sigma in the top of the T window is the largest sigma of T over
+the study's four sample sets, 0.03801 in the committed run (fs_cold_low at
+zero input), which puts the top at 0.8480. Without samples the top cannot be
+judged, and the study lists that as a miss. The plain common gate, the
+overload runs at -0.75 and +0.75 uA and the runs with more M4 units are not
+judged. The rin and re_zin rows of the amplifier are signed off by
+``signoff run signoff/zc_cdta.toml``, so CI no longer judges the cell's
+limits over corners.
 
-The sigma in the top of the T window is the largest sigma of T over the
-study's four sample sets. Only four pairs of corner and input have samples,
-so we take the largest rather than guess one for the other corners. In the
-committed run it is 0.01798 (fs_cold_low at zero input), which puts the top
-at 0.9281. A mismatch sample is judged against T under 1 instead, because
-its own draw is what the 4 sigma stands for. Without samples the top cannot
-be judged, and the study lists that as a miss. The plain common gate is a
-reference and is not judged. Every run of the feedback fault must miss the
-real part, and the study fails if one does not.
-
-Of these limits, the real part, the headroom and Eq. 6 are met at every
-corner, and rin is met in every run. The loss, both ends of the T window, the
-real part in four samples and the sigma of the DC error are missed:
+The results of the committed run are:
 
 .. list-table::
    :header-rows: 1
 
    * - Limit
-     - Result in the committed run
+     - Result
    * - ``rin``
-     - met, at most 9.748 kohm (sample 5005 at tt)
+     - met at every corner (at most 8.340 kohm, ff_cold_high), missed in 3 of
+       the 40 samples at tt (up to 11.23 kohm) and in 7 of the 40 at
+       fs_cold_low (up to 11.76 kohm, sample 5010)
    * - ``t_window_bottom``
-     - missed in sample 5005 at tt (T 0.7459 against 0.7537) and at
-       fs_cold_low (0.7253 against 0.7284), where Eq. 6 gives 10.32 and
-       10.11 kohm although the .ac figure is 9.748 and 9.504 kohm
+     - missed at tt (0.6698 against 0.6805), ff_cold_high, ff_cold_high_rc_low
+       and fs_cold_low (0.6201 against 0.6609), and in 26 samples at tt and
+       34 at fs_cold_low, worst 0.5282 against 0.6788 (sample 5010 at
+       fs_cold_low)
    * - ``t_window_top``
-     - missed at +0.35 uA at ss_cold_low, ss_hot_low, ss_hot_low_rc_high,
-       ff_hot_high, ff_hot_low, sf_hot_high and fs_hot_high, worst 0.9714 at
-       ss_hot_low against 0.9281
+     - met, at most 0.8021 at +0.35 uA (sf_hot_high) against 0.8480, and at
+       most 0.8402 in the samples at ss_hot_low and +0.35 uA against 1
    * - ``re_zin``
-     - met at every corner, missed in 4 of the 40 samples at ss_hot_low and
-       +0.35 uA (lowest -308.7 ohm)
+     - met in every judged run, at least 918.2 ohm (samples at ss_hot_low and
+       +0.35 uA)
    * - ``headroom``
-     - met, at least 0.1164 V against 0.1104 V (fs_cold_low samples)
+     - met, at least 0.1189 V against 0.1104 V (samples at fs_cold_low)
    * - ``loss``
-     - missed at -0.35 uA at ff_cold_high and ff_cold_high_rc_low (1.152 %)
-       and at fs_cold_low (1.592 %), and in 10 of the 40 samples at
-       fs_cold_low at zero input (1.002 to 1.717 %)
+     - met, at most 0.8065 % (samples at fs_cold_low)
    * - ``eq6``
-     - met, at most 9.513 % off (sf_hot_high)
+     - missed in every run at zero input, 23.18 to 40.05 % over the corners
+       and up to 67.68 % in the samples
    * - ``dc_error_sigma``
-     - missed, 27.97 nA at tt and 31.73 nA at fs_cold_low
+     - missed, 61.13 nA at tt and 73.84 nA at fs_cold_low
 
-The loss grows with rin and with the output conductance of the I1 source.
-At -0.35 uA rin roughly doubles, and at the cold corners the I1 source has
-the least headroom and the highest output conductance. The samples that miss
-are those with the least VDD - VX (sample 5020 has 0.1164 V and 1.717 %). The sigma of the DC
-error is the same figure as the z_offset_sigma stretch row of the amplifier
-and comes mostly from the I1 source and the Y sink. A larger unit area or less
-current in them is the way to close it, and the common-centroid layout removes
-gradients but not random mismatch. None of these misses has a fix yet, and
-each is on the pending list as a ``miss:input_cell`` row.
+So the cell misses ``rin`` in samples, ``t_window_bottom``, ``eq6`` and
+``dc_error_sigma``, and each is on the pending list as a ``miss:input_cell``
+row. The misses of ``t_window_bottom`` and ``eq6`` have one cause. Eq. 6
+reads T too low on this cell, so the bottom of the T window, which is worked
+out with Eq. 6, is missed at corners where the .ac rin is well inside
+10 kohm (8.160 kohm at tt). Eq. 6 counts the gds of M3 as a load at Y,
+while the cascode above M3 hides most of it. M3 runs with only 85 to 150 mV
+across it (the M3 drain column), and at tt its gds is 4.8 % of its gm.
+Worked by hand from the tt operating point, Eq. 6 without gds3 gives
+T = 0.7013 and 8.931 kohm, 9.4 % above the .ac figure.
+
+The rin misses in the samples are real. The sigma of T over the samples at
+tt is 0.03366, more than twice the 0.01403 of the earlier cell (make study
+on commit ca8d2bd), whose M3 and M4 units had 16 um2 of gate against 1 um2
+now. The sigma of the DC error has also doubled (27.97 nA at tt before), and
+the I1 units have gone from 16 to 8 um2. We have not split either sigma by
+device yet.
 
 DC input range
 --------------
 
 A DC current i into X adds to both the M1 and the M3 current, and since
-k I1 is below k I3 + Ie, a positive i always raises T. The DC input range of
-P and N is -0.35 to +0.35 uA. We keep it because the amplifier's
-specification and its benches use -0.35, 0 and +0.35 uA as the three DC
-inputs (rows rin_p_range and rin_n_range), so the cell is judged at the same
-points. In steady state the biquad's N1 carries only the biquad's DC input
-current, whose range is about 70 nA at IB2 = 0.22 uA. Each X output of the transconductor
-spans about IB, though, so under overload N1 takes XP1 + XP2, up to
-0.66 uA at the biquad's IB1 and IB2 and up to 0.75 uA at the top of the IB
-range. That is beyond the cell's DC range. The next step will report Re Zin
-out to plus and minus 0.75 uA, so the overload case is known before the
-biquad is built.
+k I1 is below k I3 + Ie, a positive i raises T. The judged range is -0.35 to
++0.35 uA because the amplifier's specification and its benches use -0.35, 0
+and +0.35 uA as the DC inputs of P and N. Under overload the biquad's N1 can
+take up to 0.75 uA, so the study also runs every corner at -0.75 and
++0.75 uA and reports rin and the least real part without judging them:
 
-T rises by about 14 % from zero input to +0.35 uA at tt (0.7820 to 0.8939),
-so T at zero input is sized low enough to stay below one at the top of the
-range, and high enough to keep rin under 10 kohm at zero input.
+.. include:: study/input_cell_range.rst
+
+The real part stays positive at every corner out to +0.75 uA, but only just
+at ss_hot_low, where rin falls to 22.04 ohm and the least real part to
+18.76 ohm. At sf_hot_high and fs_hot_high the least real part at +0.75 uA is
+588.9 and 411.8 ohm. At -0.75 uA rin rises to 21.36 to 25.24 kohm. Note that
+Eq. 6 gives T = 0.8013 at ss_hot_low and +0.75 uA, which with rin near zero
+shows again how low Eq. 6 reads near T = 1. No sample was run out at
++0.75 uA, so the overload case in mismatch is not known.
 
 Testbench and Eq. 6
 -------------------
 
 benches/input_cell.sp (written by ``make bench``) holds the bias block, one
-cell and an AC current source of 1 A at X with a DC part ``idc``, so v(x) reads
-as Zin. It prints:
+cell and an AC current source of 1 A at X with a DC part ``idc``, so v(x)
+reads as Zin. It prints:
 
 .. list-table::
    :header-rows: 1
@@ -253,40 +263,33 @@ as Zin. It prints:
      - drain voltage of M3, and VCN less the gate voltage of M3
    * - ``op_m1_gm`` ... ``op_m4_id``
      - gm, gds and drain current of M1 to M4 at the operating point, summed
-       over units
+       over units (11 for M3, 2 for M4)
 
-study/eq6.py takes the operating-point lines and gives rin from Eq. 6 and the
-effective loop gain T = gm1 gm4 / ((gds4 + gm2 + gds2) (gds1 + gm3 + gds3)),
-with rin = (gds1 + gm3 + gds3) (1 - T) / (gm1 gm3). Solving the same relation
-for T at rin = 10 kohm gives the bottom of the T window. Eq. 7 is the same
-expression for the paper's P-terminal devices. Its tests work a case out by
-hand, check a difference just past 10 % in each direction, and refuse a
-missing device and garbled lines. At zero input Eq. 6 reads 6.98 to 9.51 %
-above the .ac figure over the 12 corners, within the 10 % asked of it but
-not by much. Eq. 6 leaves out the Ie sink and the cascodes, and their small
-conductances shift T by about 1 %, which 1 / (1 - T) magnifies. The gap grows
-with T, and at +0.35 uA, where T nears one, it is 21.8 % at tt and 128 % at
-ss_hot_low (doc/study/input_cell_runs.csv). Eq. 6 is therefore a good guide
-to T at zero input and nothing more near T = 1.
+study/eq6.py takes the operating-point lines and gives rin from Eq. 6 and
+the effective loop gain T = gm1 gm4 / ((gds4 + gm2 + gds2) (gds1 + gm3 +
+gds3)), with rin = (gds1 + gm3 + gds3) (1 - T) / (gm1 gm3). Solving the same
+relation for T at rin = 10 kohm gives the bottom of the T window. Eq. 7 is
+the same expression for the paper's P-terminal devices.
 
-CI runs the testbench at tt, ss_cold_low, ff_hot_high, ss_hot_low (the corner
-of the largest T) and fs_cold_low (the corner of the least headroom), at zero
-and both ends of the input range (tests/test_input_cell.py). Each run is
-judged by the same function as the study, with the sigma for the top of the
-T window taken from the committed doc/study/input_cell_runs.csv. Four of the
-15 cases fail and are listed as misses, the top of the T window at +0.35 uA
-at ss_cold_low, ff_hot_high and ss_hot_low, and the loss at -0.35 uA at
-fs_cold_low. A second simulation with 0 V sources in series with every I1 and
-Y-sink unit reads the lost current directly, and it agrees with
-``loss_pct`` within 10 %.
+CI runs the testbench at tt, ss_cold_low and ff_hot_high at zero and both
+ends of the input range, and the plain common gate at tt
+(tests/test_input_cell.py). Those runs check the measuring lines, not the
+limits: T rises with the input current, the DC error equals the M3 current
+less 1 uA by KCL at Y, and a second simulation with 0 V sources in series
+with every I1 and Y-sink unit reads the lost current within 10 % of
+``loss_pct``. Stand-in networks worked out by hand check the least real
+part, the largest phase, rin and \|Zin\| at 2 MHz. One case fails and is
+listed under ``miss:input_cell:eq6``. It expects rin to be the plain
+common-gate rin times 1 - T within 15 %, and with T from Eq. 6 it gets
+9.768 kohm against the 8.160 kohm of the .ac run.
 
 Study
 -----
 
 ``make study`` netlists the schematics with xschem, patches a copy of the
-cell with the feedback fault, and runs ``python -m study.input_cell`` over the
-12 corners of the ZC-CDTA specification and 40 mismatch samples (seeds 5000 to
-5039). The runs are:
+blocks with the P-side feedback fault, and runs ``python -m study.input_cell``
+over the 12 corners of the ZC-CDTA specification and 40 mismatch samples
+(seeds 5000 to 5039). The runs are:
 
 .. list-table::
    :header-rows: 1
@@ -296,11 +299,8 @@ cell with the feedback fault, and runs ``python -m study.input_cell`` over the
      - DC input
    * - feedback cell
      - all 12
-     - zero, -0.35 and +0.35 uA
-   * - plain common gate, feedback fault
-     - all 12
-     - zero
-   * - M4 widened to 2.9 and 2.95 um
+     - zero, -0.35 and +0.35 uA (judged), -0.75 and +0.75 uA (not judged)
+   * - plain common gate, feedback fault, M4 at 3 units
      - all 12
      - zero
    * - 40 samples
@@ -315,15 +315,15 @@ cell with the feedback fault, and runs ``python -m study.input_cell`` over the
 
 It writes the tables below into doc/study/, every run into
 doc/study/input_cell_runs.csv, and the figures. It prints every miss and
-exits with status 1 when there is one. The study starts one worker for each
-core that the process may use (``os.sched_getaffinity``), at most four,
-because the machine is shared. ``make study JOBS=n`` sets the count.
+exits with status 1 when there is one. It starts one worker for each core
+that the process may use, at most four, and ``make study JOBS=n`` sets the
+count.
 
-The tables and the figures in this document were made by ``make study JOBS=4``
-on commit ca8d2bd, which took 531 s and reported 28 misses in 25 of the 196
-judged runs and in both sample sets at zero input. The two corners with res
-and cap set use the same transistor models as ss_hot_low and ff_cold_high and
-give the same figures, because the cell has no resistor or capacitor.
+The tables and figures in this document were made by ``make study JOBS=4``
+on commit ce53edb (2026-12-24), which took 311 s and reported 168 misses in
+92 of the 196 judged runs and in both sample sets at zero input. The two
+corners with res and cap set give the same figures as ss_hot_low and
+ff_cold_high, because the cell has no resistor or MIM capacitor.
 
 .. include:: study/input_cell_misses.rst
 
@@ -333,40 +333,31 @@ give the same figures, because the cell has no resistor or capacitor.
 
 .. include:: study/input_cell_bias.rst
 
-Over the corners T lies between 0.7572 (ff_cold_high) and 0.8573
-(ss_hot_low), rin between 5.153 and 7.722 kohm, and VDD - VX between 0.1337
-and 0.2394 V. At +0.35 uA T reaches 0.9714 at ss_hot_low, where the real part
-keeps 406.5 ohm, and at -0.35 uA rin roughly doubles. The current ratios hold
-well (I1 / I2 stays between 2.700 and 2.742), and the spread of T comes from
-g1 / g2, which goes from 1.709 at ff_cold_high to 1.904 at ss_hot_low because
-M2's gm/ID falls faster with temperature in moderate inversion than M1's does
-in weak inversion. The supply current stays between 2.952 and 3.051 uA.
+Over the corners T from Eq. 6 lies between 0.6201 (fs_cold_low) and 0.7534
+(ss_hot_low), rin between 5.722 and 8.340 kohm, and VDD - VX between 0.1342
+and 0.2844 V. The spread of T comes from g1 / g2, which goes from 1.686 at
+ff_cold_high to 1.984 at ss_hot_low. The supply current stays between 3.455
+and 3.568 uA.
 
 .. include:: study/input_cell_samples.rst
 
 .. include:: study/input_cell_spread.rst
 
-Over the samples at tt T has a sigma of 0.01403 and rin stays at or below
-9.748 kohm, 2.5 % inside its limit. The samples at ss_hot_low and +0.35 uA
-reach T of 0.9426 to 0.9932, and the real part is negative in 4 of the 40.
-Closing that needs a smaller spread of T over temperature or over mismatch,
-because lowering T at tt would take rin over 10 kohm in the samples there.
-
 .. include:: study/input_cell_hot.rst
-
-The least headroom for the I1 source is at fs_cold_low, where four thermal
-voltages and 30 mV ask 0.1104 V. Over the 40 samples there VDD - VX stays
-between 0.1164 and 0.1565 V, with a sigma of 7.27 mV. These samples run at
-zero input only, where the loss is lower than at -0.35 uA, so the loss in
-samples at fs_cold_low and -0.35 uA is not known yet.
 
 .. include:: study/input_cell_cold.rst
 
+At fs_cold_low, the corner of the least headroom, four thermal voltages and
+30 mV ask 0.1104 V, and VDD - VX stays between 0.1189 and 0.1638 V over the
+40 samples.
+
 .. include:: study/input_cell_cg.rst
 
-The plain common gate reads 31.71 to 38.86 kohm, about 1 / gm1. Its loss is
-larger (up to 4.347 % at fs_cold_low), because the I1 source sees the higher
-impedance.
+The plain common gate reads 26.32 to 30.35 kohm, about 1 / gm1, and loses up
+to 1.512 % (fs_cold_low) because the I1 source sees the higher impedance.
+
+Above the band
+--------------
 
 .. include:: study/input_cell_zin.rst
 
@@ -382,57 +373,30 @@ impedance.
 
    At ss_hot_low, the corner of the largest T.
 
-Above about 100 kHz the loop gives way and \|Zin\| rises towards 1 / gm1, as
-the plan expects. It then keeps rising to a peak of 102.3 to 178.4 kohm at
-5.96 to 7.08 MHz on the study's grid, in both versions, because M1's gate
-capacitance sits on the high-impedance W node and the gate follows the
-source. The largest phase magnitude is 60.48 to 70.89 degrees, above the
-60 degrees of the zin_phase stretch rows at every corner. With the 1 pF source
-of the gain bench, \|Zin\| of 48.02 to 73.07 kohm at 2 MHz will cost
-bandwidth, and the amplifier's bandwidth rows must be checked against it
-first in the next step.
-
-Sizing attempts
----------------
-
-Three sizings were simulated before the schematic was drawn, with scratch
-netlists of the same circuit over ten of the corners, at zero and +0.35 uA.
-Those netlists are not in the repository and were not rerun, so the figures
-of this section name no run of ours and show only why the sizes moved.
-
-1. M1 W = 80 um and M2 W = 0.42 um at L = 1 um, with small units (sinks
-   W = 1, L = 4, I1 units W = 2, L = 2, M3 and M4 units W = 1, L = 2). T was
-   0.81 to 0.89 at zero input, but at +0.35 uA T passed one at ss_cold_low
-   and ss_hot_low, and VDD - VX fell to about 0.10 V at fs_cold_low.
-2. L = 2 um for M1 and M2 (M1 W = 200 um, M2 W = 1.05 um), with the units of
-   the final design. T moved less over the corners, but the 400 um2 of M1's
-   gate on the W node put \|Zin\| near 120 kohm at 2 MHz, which the 1 pF
-   source of the gain bench would not survive.
-3. L = 1 um with M1 W = 160 um and M2 W = 0.6 um first, with units half to a
-   quarter the area of the final ones. The spread of T over the samples was
-   too wide for rin, so the units were made two to four times larger, and
-   M2 went to 0.52 um to raise T. That is the design above, whose limits are
-   judged in the Limits section.
+Above about 100 kHz the loop gives way and \|Zin\| rises towards 1 / gm1.
+The peak is now 40.28 to 51.58 kohm at 8.4 to 10 MHz, against 102.3 to
+178.4 kohm at 6 to 7 MHz before the resize (make study on commit ca8d2bd),
+and \|Zin\| at 2 MHz is 20.47
+to 30.39 kohm. The largest phase magnitude is 40.23 to 52.63 degrees, under
+the 60 degrees of the zin_phase stretch rows at every corner. Note that the
+peak lies at the 10 MHz end of the grid at ss_cold_low, sf_cold_low and
+fs_cold_low, so there the table gives a lower bound and not the peak.
 
 Feedback fault
 --------------
 
-M4 must be 2.95 um wide instead of 2 um for the effective T from Eq. 6 to
-reach 1.05 or more at every corner. The study reads T with M4 at 2.9 and
-2.95 um, and the least over the corners is 1.038 and 1.053, both at
-ff_cold_high:
+The planted faults feedback_over_unity_p and feedback_over_unity_n
+(tests/cases/faults/) add blocks/zc_cdta/input_cell_fb.sch, the cell with M4
+doubled to four units, and point the P or N cell of the amplifier at it.
+``make study`` netlists input_cell_fb.sch from a copy patched with the P-side
+patch and runs it at every corner. The fault must take T from Eq. 6 to 1.05
+or more at every corner, and the study fails if it does not:
 
-.. include:: study/input_cell_m4_width.rst
-
-A width of 2.95 um cannot be drawn from the unit devices of a mirror
-primitive, though, so the planted fault adds a whole second M4 unit with its
-cascode, which takes the ratio from 6:1 to 6:2.
-tests/cases/faults/feedback_over_unity.patch makes that change in the
-schematic, and ``make study`` runs the patched cell:
+.. include:: study/input_cell_m4_units.rst
 
 .. include:: study/input_cell_fault.rst
 
-T is 1.297 to 1.448 and the real part at 10 Hz is negative at every corner,
-from -10689 to -18455 ohm, so every fault run misses ``re_zin``. The patch
-becomes the faults feedback_over_unity_p and feedback_over_unity_n of the
-amplifier when the amplifier is drawn.
+With four units T is 1.068 to 1.299 and the real part at 10 Hz is negative at
+every corner, from -5629 to -12908 ohm, so every fault run misses
+``re_zin``. Three units would not make a fault that is always caught,
+because T stays under one at eight of the 12 corners.
