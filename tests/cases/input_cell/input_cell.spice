@@ -38,19 +38,19 @@ XM3C_9 Y VCN Y3 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5
 XM3_9 Y3 Y VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=2
 XM3C_10 Y VCN Y3 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5
 XM3_10 Y3 Y VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=2
-XMSYC_0 Y VCN YS VSS sky130_fd_pr__nfet_01v8 W=1 L=1
+XMSYC_0 Y VCN YS VSS sky130_fd_pr__nfet_01v8 W=2 L=1
 XMSY_0 YS VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=16
-XMSYC_1 Y VCN YS VSS sky130_fd_pr__nfet_01v8 W=1 L=1
+XMSYC_1 Y VCN YS VSS sky130_fd_pr__nfet_01v8 W=2 L=1
 XMSY_1 YS VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=16
-XMSYC_2 Y VCN YS VSS sky130_fd_pr__nfet_01v8 W=1 L=1
+XMSYC_2 Y VCN YS VSS sky130_fd_pr__nfet_01v8 W=2 L=1
 XMSY_2 YS VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=16
-XMSYC_3 Y VCN YS VSS sky130_fd_pr__nfet_01v8 W=1 L=1
+XMSYC_3 Y VCN YS VSS sky130_fd_pr__nfet_01v8 W=2 L=1
 XMSY_3 YS VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=16
-XMSYC_4 Y VCN YS VSS sky130_fd_pr__nfet_01v8 W=1 L=1
+XMSYC_4 Y VCN YS VSS sky130_fd_pr__nfet_01v8 W=2 L=1
 XMSY_4 YS VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=16
-XMSYC_5 Y VCN YS VSS sky130_fd_pr__nfet_01v8 W=1 L=1
+XMSYC_5 Y VCN YS VSS sky130_fd_pr__nfet_01v8 W=2 L=1
 XMSY_5 YS VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=16
-XMSYC_6 Y VCN YS VSS sky130_fd_pr__nfet_01v8 W=1 L=1
+XMSYC_6 Y VCN YS VSS sky130_fd_pr__nfet_01v8 W=2 L=1
 XMSY_6 YS VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=16
 XM2 W W VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5
 XM4C_0 W VCN Y4 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5

@@ -42,7 +42,7 @@ Run the tests and the sign-off (the CI target):
 
 | step | what it runs | its last line |
 |---|---|---|
-| pytest | the generator, check, bench, study and schematic tests, including the input cell's testbench at tt, ss_cold_low, ff_hot_high, ss_hot_low and fs_cold_low | `N passed` (with `N xfailed` for the cases listed as misses in signoff/pending) |
+| pytest | the generator, check, bench, study and schematic tests, including the input cell's testbench at tt, ss_cold_low and ff_hot_high and the amplifier's benches on stand-in networks | `N passed` (with `N xfailed` for the cases listed as misses in signoff/pending) |
 | layout check | `hiblip.check` on every built cell, the sweep and its kept cases | one line a cell, `clean` or its findings |
 | sign-off | `signoff run signoff/primitives.toml` and `signoff run signoff/zc_cdta.toml`, side by side, each printed whole after both end | for each, `SIGNOFF PASS`, `SIGNOFF OPEN` or `SIGNOFF FAIL`, then its wall time |
 
