@@ -225,12 +225,13 @@ figures of a point that may not be a solution.
 Sign-off
 --------
 
-``signoff run signoff/zc_cdta.toml`` on commit 48ba01b ended in SIGNOFF OPEN.
+``signoff run signoff/zc_cdta.toml`` on commit ecc1861 ended in SIGNOFF OPEN.
 Every binding row that the schematic can carry is met on it at all 12 corners
 and, for the Monte Carlo rows, in all 40 samples. The rows stay open in
 signoff/pending because they are judged on the extracted layout, which comes
 with release 3, and the supply row waits for the transconductor, which draws
-from IB.
+from IB. ``make test`` runs this configuration beside the primitives', and
+CI fails when either fails.
 
 .. list-table::
    :header-rows: 1
@@ -240,25 +241,25 @@ from IB.
      - Schematic, worst of 12 corners
    * - rin_p, rin_n
      - at most 10 kohm
-     - 8.340 kohm (ff_cold_high)
+     - 8.259 kohm (ff_cold_high)
    * - re_zin_p, re_zin_n
      - above 0
-     - 2475 ohm (ss_hot_low, +0.35 uA)
+     - 2364 ohm (ss_hot_low, +0.35 uA)
    * - re_zin_p_mc, re_zin_n_mc
      - above 0 in 40 samples
-     - 2571 and 2709 ohm
+     - 2495 and 2625 ohm
    * - gain_p
      - 0.95 to 1.05
-     - 0.9901 (fs_cold_low) to 1.005
+     - 0.9942 (fs_cold_low) to 1.001
    * - gain_n
      - 0.95 to 1.05
-     - 0.9986 to 1.003 (fs_hot_high)
+     - 0.9969 (fs_cold_low) to 1.001
    * - rout_z
      - at least 2 Mohm
-     - 86.57 Mohm (fs_cold_low)
+     - 184.8 Mohm (ss_cold_low)
    * - bw_p, bw_n
      - at least 2 MHz (3 MHz before extraction)
-     - 3.484 and 3.490 MHz (ss_hot_low)
+     - 3.434 and 3.494 MHz (ss_hot_low)
    * - supply_current
      - at most 12 uA
      - not measured, no supply bench yet
@@ -272,51 +273,56 @@ The stretch rows of the same run:
      - Limit
      - Schematic
      - Status
-   * - peaking_p, peaking_n
+   * - peaking_p
      - at most 3 dB
-     - 2.920 and 2.952 dB (ss_cold_low)
+     - 2.988 dB (ss_cold_low)
      - met
+   * - peaking_n
+     - at most 3 dB
+     - 3.071 dB (ss_cold_low)
+     - missed at one corner
    * - copy_zc
      - 0.95 to 1.05
      - 1.000
      - met
    * - zin_phase_p, zin_phase_n
      - at most 60 deg
-     - 63.74 and 64.06 deg (ss_hot_low)
-     - missed at 3 of 12 corners
+     - 64.03 and 64.26 deg (ss_hot_low)
+     - missed
    * - rin_p_range, rin_n_range
      - at most 10 kohm over the three DC inputs
-     - 13.74 kohm (ff_cold_high, at -0.35 uA)
+     - 13.64 kohm (ff_cold_high, at -0.35 uA)
      - missed at every corner
    * - rin_p_mc, rin_n_mc
      - at most 10 kohm in 40 samples
-     - 11.50 and 12.46 kohm
-     - missed in 5 and 10 samples
+     - 11.57 and 12.85 kohm
+     - missed
    * - gain_p_mc, gain_n_mc
      - 0.95 to 1.05 in 40 samples
-     - 0.9137 to 1.097 and 0.9399 to 1.054
-     - missed in 11 and 4 samples
+     - 0.9100 to 1.097 and 0.9318 to 1.062
+     - missed
    * - z_offset_sigma
      - at most 10 nA
-     - 73.49 nA
+     - 71.88 nA
      - missed
    * - gm_tuning, rout_x, area
      - 
      - not measured
      - no transconductor, no layout
 
-At -0.35 uA the loop gain is lower, so rin rises to 10.8 to 13.7 kohm. The
+At -0.35 uA the loop gain is lower, so rin rises to 10.7 to 13.6 kohm. The
 stretch row over the input range misses at every corner, and holding it would
 take T so high at +0.35 uA that the real part would no longer hold in every
 sample. The mismatch rows miss because the units on Y and on the fold are
 small for bandwidth. The offset at Z comes from the I1 sources against the Y
 sinks and from the copies, and DR13, DR18 and DR25 in doc/design_review.rst
-keep it open for the biquad.
+keep it open for the biquad. The N path's peaking sits 0.07 dB over its row at
+ss_cold_low, where the loop gain is highest. A fourth damping capacitor on W
+would trade bandwidth for it, which we have not run on this sizing.
 
 The three faults of the specification are planted by patches in
 tests/cases/faults/. Each fails its row on the schematic at every one of the
-12 corners (``signoff run signoff/zc_cdta.toml --only faults`` on commit
-48ba01b):
+12 corners (same run):
 
 .. list-table::
    :header-rows: 1
@@ -327,10 +333,10 @@ tests/cases/faults/. Each fails its row on the schematic at every one of the
    * - feedback_over_unity_p
      - M4 of the P cell doubled to 4 units (a copy of the cell,
        input_cell_fb.sch)
-     - re_zin_p, from -14205 to -7837 ohm
+     - re_zin_p, from -14451 to -7958 ohm
    * - feedback_over_unity_n
      - the same on the N cell
-     - re_zin_n, from -14205 to -7837 ohm
+     - re_zin_n, from -14451 to -7958 ohm
    * - output_mirror_width
      - an eleventh unit in the Z source of the P path (10 % wider)
-     - gain_p, from 1.089 to 1.105
+     - gain_p, from 1.094 to 1.101
