@@ -65,6 +65,43 @@ The sizing runs were made with a scratch deck of the same circuit over the
 their figures above were not rerun. Every other figure in this document
 names the run that made it.
 
+Study
+-----
+
+``make study-amp`` (study/zc_cdta.py) runs the schematic at the 12 corners with
+no DC input and with -0.35 and +0.35 uA into P and into N. It tabulates the
+current of every branch, the headroom of every stacked device and the gm and
+capacitance of X, W, Y and the fold node, and it sets a hand model of each
+path beside the bandwidth of the gain bench. The hand model is the nodal
+matrix of X, W, Y (and F on the P path) built from the operating-point gm,
+gds and capacitances of every device, with nothing fitted, and it comes within
+1.3 % of the gain bench at every corner, path and DC input. doc/study/zc_cdta_study.rst
+describes the model and its limits, and the run on commit b492c3b found no
+miss.
+
+The supply budget counts the transconductor of the next step at 2 uA with its
+IB input. The least margin to the 12 uA of the supply row is 0.7276 uA, at
+sf_hot_high.
+
+.. include:: study/zc_cdta_currents.rst
+
+Every lower device of a low-voltage cascode keeps at least 45 mV beyond its
+saturation voltage, and the I1 source keeps 0.1314 V against the 0.1104 V it
+needs at fs_cold_low with +0.35 uA into the cell.
+
+.. include:: study/zc_cdta_headroom.rst
+
+The slowest node is the fold F at -0.35 uA, where it carries 0.65 uA. It holds
+250.8 fF against the 288.2 fF that a 5 MHz pole allows at ss_hot_low, so the
+fold runs at the M3 current with no overdrive.
+
+.. include:: study/zc_cdta_poles.rst
+
+One run of each bench at tt on the schematic, alone (the sign-off runs them in
+parallel at every corner and sample):
+
+.. include:: study/zc_cdta_benches.rst
+
 Ports
 -----
 
