@@ -89,9 +89,10 @@ CDTA, and filter applications" (Section 3).
        0.945, and at ff, 85 C, 1.98 V the error turned to about +4 %.
      - Every copy runs at its diode's drain voltage or is cascoded. On the
        fold path DR11 replaces this.
-     - Not written yet. The gain rows at ss_cold_low and ff_hot_high
-       (release 2). The primitives' mirror_ratio row holds both drains at
-       the same voltage, so it does not cover this case.
+     - The gain rows hold at every corner on the schematic, 0.9942 to 1.001
+       (P) and 0.9969 to 1.001 (N), with ss_cold_low and ff_hot_high among
+       them (``signoff run signoff/zc_cdta.toml`` on commit ecc1861). Every copy is a low-voltage cascode copy at M3's drain
+       voltage (DR11).
    * - DR5 ``gain_mirror_mismatch``
      - medium
      - Weak-inversion nfet mirrors small enough for a 250 fF node gave
@@ -101,7 +102,10 @@ CDTA, and filter applications" (Section 3).
        capacitance limit of DR12 comes first, and matching takes the rest,
        aiming for a sigma of 2.5 % or less, which still leaves the worst of
        40 samples near 6 %.
-     - Not written yet. Stretch rows gain_p_mc and gain_n_mc (release 2).
+     - Stretch rows gain_p_mc and gain_n_mc run in every sign-off. On the
+       schematic they miss, 0.9100 to 1.097 (P) and 0.9318 to 1.062 (N) over
+       40 samples (``signoff run signoff/zc_cdta.toml`` on commit ecc1861), because the units on Y and on the fold are small
+       for bandwidth.
    * - DR6 ``feedback_fault_margin``
      - medium
      - A feedback fault sized for T = 1.01 still left Re Zin near
@@ -112,15 +116,11 @@ CDTA, and filter applications" (Section 3).
        at every corner. With T set by current ratios a wider M4 raises T
        directly. The fault must fail the corner row, not the Monte Carlo
        row.
-     - M4 must be 2.95 um wide for an effective T of 1.05 or more at every
-       corner (1.053 at ff_cold_high, the least, where 2.9 um gives 1.0385,
-       ``make study`` on commit ca8d2bd). A second review found that width cannot be drawn from the unit
-       devices of a mirror primitive, so the patch
-       tests/cases/faults/feedback_over_unity.patch adds a second M4 unit
-       instead. The study gives an effective T of 1.30 to 1.45 for the
-       patched cell and Re Zin at 10 Hz from -10.7 to -18.5 kohm at every
-       corner. The faults feedback_over_unity_p and _n of the amplifier
-       configuration come with the amplifier.
+     - The faults feedback_over_unity_p and _n of signoff/zc_cdta.toml double
+       M4 of one cell to four units (a copy of the cell drawn by the patch), and
+       each fails its re_zin row at all 12 corners, from -14451 to -7958 ohm
+       (``signoff run signoff/zc_cdta.toml`` on commit ecc1861). The input-cell study prints the effective T of the patched
+       cell.
    * - DR7 ``f0_temperature``
      - medium
      - At a fixed IB the weak-inversion gm goes as the inverse of absolute
@@ -173,8 +173,10 @@ CDTA, and filter applications" (Section 3).
        shared drain voltage near 0.15 V. The fold diode and its copies are
        cascoded, and the fold's L keeps VDD - VSG(fold) at 0.3 V or more at
        that corner.
-     - Not written yet. The gain rows at ss_cold_low and ff_hot_high and the
-       headroom table of the amplifier study (release 2).
+     - The gain rows at ss_cold_low and ff_hot_high hold on the schematic
+       (``signoff run signoff/zc_cdta.toml`` on commit ecc1861), and the headroom table of the amplifier study (``make
+       study-amp`` on commit b492c3b) gives at least 45 mV beyond saturation
+       for every lower device and 0.4891 V for VDD - VSG(fold) at ss_cold_low.
    * - DR12 ``fold_node_capacitance``
      - high
      - Matching both P-path mirrors to 1.06 % each at gm/ID 8 puts about
@@ -184,8 +186,11 @@ CDTA, and filter applications" (Section 3).
        matching takes the area left (sigma 2.5 % or less). The fold may run
        at more current, counted in the budget, and no P-path copy runs below
        1 uA.
-     - Not written yet. Rows bw_p and bw_n after extraction (release 3) and
-       stretch rows gain_p_mc and gain_n_mc (release 2).
+     - The fold node is sized for its pole at I3 - 0.35 uA, 250.8 fF against
+       the 288.2 fF that 5 MHz allows at ss_hot_low (amplifier study, commit
+       b492c3b). Rows bw_p and bw_n hold on the schematic (least 3.434 MHz)
+       and wait for the extracted layout of release 3, and the stretch rows
+       gain_p_mc and gain_n_mc run (DR5).
    * - DR13 ``z_dc_offset``
      - high
      - With a large Y sink, mismatch between I1 and the sink left a DC
@@ -207,9 +212,10 @@ CDTA, and filter applications" (Section 3).
        probe) draws 5.1 uA per cell, 14.7 uA in all.
      - IB runs from 0.0625 to 0.5 uA, the supply bench measures at the top
        of that range, and the budget is 10 uA with I1 = 1.5 uA per cell.
-     - Not written yet. Row supply_current at every corner on the supply
-       bench, and the budget table filled from simulation in the study
-       (release 2).
+     - The amplifier study's budget table gives the current of every branch at
+       every corner, with a least margin of 0.7276 uA to 12 uA at sf_hot_high
+       (commit b492c3b). Row supply_current waits for the supply bench, which
+       comes with the transconductor.
    * - DR15 ``y_sink_loss``
      - medium
      - The signal lost into the Y sink is gds(sink) / gm3, 0.9 to 2.7 %, and
@@ -236,23 +242,18 @@ CDTA, and filter applications" (Section 3).
        the summed X currents in the biquad. The input impedance bench prints
        the least real part at zero and at both ends of that range, and T is
        sized to hold there.
-     - The DC input range of P and N is stated as -0.35 to +0.35 uA. It was
-       first taken as what XP1 and XP2 return into N1 with each X output
-       limited to IB / 2, and the amended review gives each X output about
-       IB. The range is kept for another reason. In the biquad's normal
-       operation N1 carries the biquad's DC input, which the plan limits to
-       the current at which gm2 has lost 10 % (about 0.32 IB2, 70 nA at
-       IB2 = 0.22 uA), plus the Z offsets, well inside ±0.35 uA. Overload
-       takes N1 to ±(IB1 + IB2) = ±0.66 uA and N2 to ±0.44 uA, beyond the
-       range, so the next study reports Re Zin out to ±0.75 uA and the
-       biquad's overload bench judges the recovery. The input-cell testbench runs at zero and
-       both ends, and CI (tests/test_input_cell.py) requires a positive real
-       part there at tt, ss_cold_low, ff_hot_high and ss_hot_low. In the
-       study T reaches at most 0.971 at +0.35 uA (ss_hot_low), where Re Zin
-       keeps 406 ohm. In 40 mismatch samples at ss_hot_low and +0.35 uA,
-       however, the real part is negative in 4 (lowest -309 ohm), which is
-       listed as a miss. The amplifier's input impedance bench must print the
-       same three points.
+     - The DC input range of P and N is -0.35 to +0.35 uA. It was first taken
+       as what XP1 and XP2 return into N1 with each X output limited to IB / 2,
+       and the amended review gives each X output about IB. The range is kept
+       for another reason. In the biquad's normal operation N1 carries the
+       biquad's DC input, which the plan limits to the current at which gm2 has
+       lost 10 % (about 0.32 IB2, 70 nA at IB2 = 0.22 uA), plus the Z offsets,
+       well inside ±0.35 uA. Overload takes N1 to ±(IB1 + IB2) = ±0.66 uA and
+       N2 to ±0.44 uA, beyond the range, so the input-cell study reports Re Zin
+       out to ±0.75 uA and the biquad's overload bench will judge the recovery.
+       The amplifier's zin bench prints the least real part over zero and both
+       ends of the range, and re_zin_p and re_zin_n hold there on the
+       schematic (least 2364 ohm at ss_hot_low and +0.35 uA, ``signoff run signoff/zc_cdta.toml`` on commit ecc1861).
    * - DR17 ``y_node_bandwidth``
      - high
      - Y carries M3, M4 and every copy that goes to Z. With units of
@@ -264,9 +265,9 @@ CDTA, and filter applications" (Section 3).
        would give 3.1 to 3.6 MHz at the cost of a rin sigma of 0.81 kohm
        instead of 0.59 kohm (replica), which the samples at tt cannot afford today.
        To be settled with the copies in the amplifier step.
-     - Not written yet. Rows bw_p and bw_n after extraction, and a stage
-       with the 1 pF source and real copies in the cell study, run at the
-       hot corners.
+     - The gain bench runs with the 1 pF source and the real copies on Y at
+       every corner, and bw_n holds on the schematic at 3.494 MHz or more
+       (``signoff run signoff/zc_cdta.toml`` on commit ecc1861). The rows after extraction wait for release 3.
    * - DR18 ``z_offset_two_cells``
      - medium
      - The study's 28 nA sigma of DC current at the M3 copy is for one cell.
@@ -334,7 +335,8 @@ CDTA, and filter applications" (Section 3).
        M1 and M2 bring it to 42 to 58 degrees but take rin to 11.3 kohm
        (replica).
      - None. The stretch rows will print the miss.
-     - Not written yet. Stretch rows zin_phase_p and zin_phase_n.
+     - Stretch rows zin_phase_p and zin_phase_n run in every sign-off and miss
+       on the schematic, 64.03 and 64.26 degrees at ss_hot_low (``signoff run signoff/zc_cdta.toml`` on commit ecc1861).
    * - DR25 ``y_sink_ratio``
      - high
      - The probe's sizing ran I1 = 2 uA with I3 = 1 uA, against the old rule
@@ -346,7 +348,7 @@ CDTA, and filter applications" (Section 3).
        counted in the bias line, and a fold overdrive gets a line of its own.
      - The drawn amplifier runs I1 = 1.875 uA and I3 = 1 uA (0.53). The
        stretch row z_offset_sigma runs in every sign-off of
-       signoff/zc_cdta.toml (73.49 nA against 10 nA on commit 48ba01b, a
+       signoff/zc_cdta.toml (71.88 nA against 10 nA on commit ecc1861, a
        miss), and the budget table of the amplifier study gives the current
        of every branch at every corner.
    * - DR26 ``fold_pole_low_current``
@@ -359,11 +361,12 @@ CDTA, and filter applications" (Section 3).
        the M3 current at a counted cost. The P path's hand model includes the
        fold, and peaking and fold pole are chosen together.
      - Rows bw_p and bw_n take the least over the three DC inputs (least
-       3.484 and 3.490 MHz on the schematic, both at ss_hot_low), the
-       stretch rows peaking_p and peaking_n hold 3 dB (at most 2.920 and
-       2.952 dB), and the amplifier study gives each node's pole and the
-       hand model of both paths beside the simulated bandwidth. The rows
-       after extraction wait for the layout.
+       3.434 and 3.494 MHz on the schematic, both at ss_hot_low), the
+       stretch rows peaking_p and peaking_n judge 3 dB (2.988 dB met and
+       3.071 dB missed, both at ss_cold_low, on commit ecc1861), and the
+       amplifier study gives each node's pole and the hand model of both
+       paths beside the simulated bandwidth, within 1.3 % (commit b492c3b).
+       The rows after extraction wait for the layout.
    * - DR27 ``biquad_input_range``
      - medium
      - XP2 = IB2 tanh(dV / 2 n UT), so a DC input of 0.117 uA at
