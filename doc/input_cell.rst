@@ -53,27 +53,27 @@ The currents below are those of the study at tt and zero input
      - Use
    * - I1 source
      - 15 PMOS units of W = 4, L = 2
-     - 1.837
+     - 1.836
      - feeds X, gate on VBP
    * - M1
      - PMOS, W = 160 in 16 fingers, L = 0.5, own n-well on X
-     - 1.837
+     - 1.836
      - common-gate input
    * - M3 and its cascode
      - 11 NMOS units of W = 0.5, L = 2, cascodes W = 0.5, L = 0.5 on VCN
-     - 1.023
+     - 0.9858
      - diode at Y, low-voltage cascode mirror
    * - Y sink
-     - 7 NMOS units of W = 1, L = 16, cascodes W = 1, L = 1 on VCN
-     - 0.8134
+     - 7 NMOS units of W = 1, L = 16, cascodes W = 2, L = 1 on VCN
+     - 0.8507
      - returns part of I1, so that I3 = I1 - Y sink is 1 uA
    * - M4 and its cascode
      - 2 units as for M3 (M4_0, M4_1)
-     - 0.1863
+     - 0.1793
      - copy of M3 into W, k = 2/11
    * - M2
      - PMOS diode, W = 0.42, L = 0.5
-     - 0.8137
+     - 0.8068
      - sets W
    * - Ie sink
      - 5 NMOS units of W = 1, L = 16
@@ -89,7 +89,8 @@ sources and Y sinks of both cells can be placed as one common-centroid group
 and every unit draws its own mismatch in a Monte Carlo run. The nominal
 currents follow from a sink unit at 0.125 uA: I1 is 15 units (1.875 uA), the
 Y sink 7 (0.875 uA) and the Ie sink 5 (0.625 uA). At tt the Y sink runs
-7 % low and I1 2 % low, so M3 carries 1.023 uA.
+3 % low and I1 2 % low, so M3 carries 0.9858 uA, 14 nA under its nominal
+1 uA.
 
 The damping capacitors put 48 um2 of NMOS gate on W. They slow the W pole,
 so that the resonance of Zin with the 1 pF source of the gain bench is
@@ -99,10 +100,10 @@ The bias block (blocks/zc_cdta/input_bias.sch, ports VDD VSS IREF VBP VCN
 VCP) takes the 0.5 uA of IREF into an NMOS diode of four sink units, which
 is VBN for every sink. One sink unit pulls 0.125 uA from a PMOS diode unit
 of W = 4, L = 2, which is VBP. One more PMOS unit feeds MCT (W = 0.5, L = 4)
-stacked on MCB (W = 0.5, L = 8), which gives VCN. VCP, for the fold cascodes
+stacked on MCB (W = 0.5, L = 16), which gives VCN. VCP, for the fold cascodes
 of the amplifier, comes from one sink unit pulling from MPT (W = 0.5, L = 2)
 over MPB (W = 0.5, L = 4). With the bias block and one cell the testbench
-draws 3.527 uA from VDD at tt.
+draws 3.520 uA from VDD at tt.
 
 The plain common-gate version (blocks/zc_cdta/input_cell_cg.sch) has six Ie
 units and no M4, so W is a fixed bias and rin is about 1 / gm1.
@@ -149,8 +150,8 @@ study/input_cell.py, and its names appear in the misses table.
 A judged run is one ngspice run of the feedback cell, at a corner or in a
 mismatch sample, at zero or at either end of the -0.35 to +0.35 uA input
 range. The sigma in the top of the T window is the largest sigma of T over
-the study's four sample sets, 0.03801 in the committed run (fs_cold_low at
-zero input), which puts the top at 0.8480. Without samples the top cannot be
+the study's four sample sets, 0.04505 in the committed run (fs_cold_low at
+zero input), which puts the top at 0.8198. Without samples the top cannot be
 judged, and the study lists that as a miss. The plain common gate, the
 overload runs at -0.75 and +0.75 uA and the runs with more M4 units are not
 judged. The rin and re_zin rows of the amplifier are signed off by
@@ -165,47 +166,54 @@ The results of the committed run are:
    * - Limit
      - Result
    * - ``rin``
-     - met at every corner (at most 8.340 kohm, ff_cold_high), missed in 3 of
-       the 40 samples at tt (up to 11.23 kohm) and in 7 of the 40 at
-       fs_cold_low (up to 11.76 kohm, sample 5010)
+     - met at every corner (at most 8.259 kohm, ff_cold_high), missed in 5 of
+       the 40 samples at tt (up to 11.32 kohm) and in 5 of the 40 at
+       fs_cold_low (up to 11.43 kohm, sample 5005)
    * - ``t_window_bottom``
-     - missed at tt (0.6698 against 0.6805), ff_cold_high, ff_cold_high_rc_low
-       and fs_cold_low (0.6201 against 0.6609), and in 26 samples at tt and
-       34 at fs_cold_low, worst 0.5282 against 0.6788 (sample 5010 at
-       fs_cold_low)
+     - met at every corner (closest at tt, 0.6957 against 0.6730), missed in
+       16 samples at tt and 14 at fs_cold_low, worst 0.5520 against 0.6466
+       (sample 5022 at fs_cold_low)
    * - ``t_window_top``
-     - met, at most 0.8021 at +0.35 uA (sf_hot_high) against 0.8480, and at
-       most 0.8402 in the samples at ss_hot_low and +0.35 uA against 1
+     - missed at +0.35 uA at ss_hot_low, ss_hot_low_rc_high, sf_hot_high and
+       fs_hot_high, worst 0.8595 against 0.8198 (ss_hot_low), and met in the
+       samples at ss_hot_low and +0.35 uA, at most 0.9272 against 1
+       (sample 5009)
    * - ``re_zin``
-     - met in every judged run, at least 918.2 ohm (samples at ss_hot_low and
-       +0.35 uA)
+     - met in every judged run, at least 367.2 ohm (sample 5009 at ss_hot_low
+       and +0.35 uA)
    * - ``headroom``
-     - met, at least 0.1189 V against 0.1104 V (samples at fs_cold_low)
+     - met, at least 0.1181 V against 0.1104 V (sample 5022 at fs_cold_low)
    * - ``loss``
-     - met, at most 0.8065 % (samples at fs_cold_low)
+     - met, at most 0.7944 % (sample 5022 at fs_cold_low)
    * - ``eq6``
-     - missed in every run at zero input, 23.18 to 40.05 % over the corners
-       and up to 67.68 % in the samples
+     - missed in every run at zero input, 13.43 to 23.37 % over the corners
+       and up to 32.57 % in the samples (sample 5009 at fs_cold_low)
    * - ``dc_error_sigma``
-     - missed, 61.13 nA at tt and 73.84 nA at fs_cold_low
+     - missed, 62.54 nA at tt and 75.69 nA at fs_cold_low
 
-So the cell misses ``rin`` in samples, ``t_window_bottom``, ``eq6`` and
-``dc_error_sigma``, and each is on the pending list as a ``miss:input_cell``
-row. The misses of ``t_window_bottom`` and ``eq6`` have one cause. Eq. 6
-reads T too low on this cell, so the bottom of the T window, which is worked
-out with Eq. 6, is missed at corners where the .ac rin is well inside
-10 kohm (8.160 kohm at tt). Eq. 6 counts the gds of M3 as a load at Y,
-while the cascode above M3 hides most of it. M3 runs with only 85 to 150 mV
-across it (the M3 drain column), and at tt its gds is 4.8 % of its gm.
-Worked by hand from the tt operating point, Eq. 6 without gds3 gives
-T = 0.7013 and 8.931 kohm, 9.4 % above the .ac figure.
+So the cell misses ``rin`` and ``t_window_bottom`` in samples,
+``t_window_top`` at the hot corners, ``eq6`` and ``dc_error_sigma``, and each
+stands on the pending list as a ``miss:input_cell`` row. The miss of
+``t_window_top`` is new. The larger sigma of T at fs_cold_low has brought the
+top of the window down from 0.8480 (make study on commit ce53edb) to 0.8198,
+and T at +0.35 uA has risen on the hot corners.
+
+The misses of ``t_window_bottom`` and ``eq6`` have one cause. Eq. 6 reads T
+too low on this cell, so the bottom of the T window, which is worked out with
+Eq. 6, is missed in 20 samples where the .ac rin is inside 10 kohm (down to
+8.783 kohm, sample 5036 at tt). At the corners the rin from Eq. 6 stays under
+10 kohm (at most 9.369 kohm, ff_cold_high), so the bottom is met there. Eq. 6
+counts the gds of M3 as a load at Y, while the cascode above M3 hides most of
+it. M3 runs with only 121 to 200 mV across it (the M3 drain column). The
+ratio of gds to gm of M3 at tt and the hand calculation of Eq. 6 without
+gds3 were made on the earlier cell and have not been rerun for this one.
 
 The rin misses in the samples are real. The sigma of T over the samples at
-tt is 0.03366, more than twice the 0.01403 of the earlier cell (make study
+tt is 0.03940, more than twice the 0.01403 of the earlier cell (make study
 on commit ca8d2bd), whose M3 and M4 units had 16 um2 of gate against 1 um2
-now. The sigma of the DC error has also doubled (27.97 nA at tt before), and
-the I1 units have gone from 16 to 8 um2. We have not split either sigma by
-device yet.
+now. The sigma of the DC error has also more than doubled (27.97 nA at tt
+before), and the I1 units have gone from 16 to 8 um2. We have not split
+either sigma by device yet.
 
 DC input range
 --------------
@@ -219,13 +227,14 @@ take up to 0.75 uA, so the study also runs every corner at -0.75 and
 
 .. include:: study/input_cell_range.rst
 
-The real part stays positive at every corner out to +0.75 uA, but only just
-at ss_hot_low, where rin falls to 22.04 ohm and the least real part to
-18.76 ohm. At sf_hot_high and fs_hot_high the least real part at +0.75 uA is
-588.9 and 411.8 ohm. At -0.75 uA rin rises to 21.36 to 25.24 kohm. Note that
-Eq. 6 gives T = 0.8013 at ss_hot_low and +0.75 uA, which with rin near zero
-shows again how low Eq. 6 reads near T = 1. No sample was run out at
-+0.75 uA, so the overload case in mismatch is not known.
+At +0.75 uA the real part stays positive at every corner but ss_hot_low and
+ss_hot_low_rc_high, where rin falls to 0.1147 kohm and the least real part
+to -114.1 ohm. So under full overload the loop reaches unity at the slow hot
+corner. At sf_hot_high and fs_hot_high the least real part at +0.75 uA is
+617.9 and 589.4 ohm. At -0.75 uA rin rises to 21.32 to 25.26 kohm. Note that
+Eq. 6 gives T = 0.9330 at ss_hot_low and +0.75 uA, where the real part is
+already negative, which shows again how low Eq. 6 reads near T = 1. No sample
+was run out at +0.75 uA, so the overload case in mismatch is not known.
 
 Testbench and Eq. 6
 -------------------
@@ -278,10 +287,9 @@ limits: T rises with the input current, the DC error equals the M3 current
 less 1 uA by KCL at Y, and a second simulation with 0 V sources in series
 with every I1 and Y-sink unit reads the lost current within 10 % of
 ``loss_pct``. Stand-in networks worked out by hand check the least real
-part, the largest phase, rin and \|Zin\| at 2 MHz. One case fails and is
-listed under ``miss:input_cell:eq6``. It expects rin to be the plain
-common-gate rin times 1 - T within 15 %, and with T from Eq. 6 it gets
-9.768 kohm against the 8.160 kohm of the .ac run.
+part, the largest phase, rin and \|Zin\| at 2 MHz. One case expects rin to
+be the plain common-gate rin times 1 - T within 15 %, and it passes on this
+cell (9.001 kohm from Eq. 6's T against the 8.067 kohm of the .ac run at tt).
 
 Study
 -----
@@ -320,10 +328,11 @@ that the process may use, at most four, and ``make study JOBS=n`` sets the
 count.
 
 The tables and figures in this document were made by ``make study JOBS=4``
-on commit ce53edb (2026-12-24), which took 311 s and reported 168 misses in
-92 of the 196 judged runs and in both sample sets at zero input. The two
-corners with res and cap set give the same figures as ss_hot_low and
-ff_cold_high, because the cell has no resistor or MIM capacitor.
+on commit b492c3b (2026-12-24). It reported 138 misses, in 96 of the 196
+judged runs and in both sample sets at zero input. Its wall time was not
+recorded. The two corners with res and cap set give the same figures as
+ss_hot_low and ff_cold_high, because the cell has no resistor or MIM
+capacitor.
 
 .. include:: study/input_cell_misses.rst
 
@@ -333,11 +342,11 @@ ff_cold_high, because the cell has no resistor or MIM capacitor.
 
 .. include:: study/input_cell_bias.rst
 
-Over the corners T from Eq. 6 lies between 0.6201 (fs_cold_low) and 0.7534
-(ss_hot_low), rin between 5.722 and 8.340 kohm, and VDD - VX between 0.1342
-and 0.2844 V. The spread of T comes from g1 / g2, which goes from 1.686 at
-ff_cold_high to 1.984 at ss_hot_low. The supply current stays between 3.455
-and 3.568 uA.
+Over the corners T from Eq. 6 lies between 0.6565 (ff_cold_high) and 0.7796
+(ss_hot_low), rin between 5.607 and 8.259 kohm, and VDD - VX between 0.1335
+and 0.2835 V. The spread of T comes from g1 / g2, which goes from 1.679 at
+ff_cold_high to 1.979 at ss_hot_low. The supply current stays between 3.447
+and 3.561 uA.
 
 .. include:: study/input_cell_samples.rst
 
@@ -348,13 +357,13 @@ and 3.568 uA.
 .. include:: study/input_cell_cold.rst
 
 At fs_cold_low, the corner of the least headroom, four thermal voltages and
-30 mV ask 0.1104 V, and VDD - VX stays between 0.1189 and 0.1638 V over the
+30 mV ask 0.1104 V, and VDD - VX stays between 0.1181 and 0.1629 V over the
 40 samples.
 
 .. include:: study/input_cell_cg.rst
 
 The plain common gate reads 26.32 to 30.35 kohm, about 1 / gm1, and loses up
-to 1.512 % (fs_cold_low) because the I1 source sees the higher impedance.
+to 1.459 % (fs_cold_low) because the I1 source sees the higher impedance.
 
 Above the band
 --------------
@@ -367,20 +376,20 @@ Above the band
 
 .. figure:: study/zin_ff_cold_high.png
 
-   At ff_cold_high, the corner of the largest rin after tt.
+   At ff_cold_high, the corner of the largest rin.
 
 .. figure:: study/zin_ss_hot_low.png
 
    At ss_hot_low, the corner of the largest T.
 
 Above about 100 kHz the loop gives way and \|Zin\| rises towards 1 / gm1.
-The peak is now 40.28 to 51.58 kohm at 8.4 to 10 MHz, against 102.3 to
+The peak is now 40.30 to 51.60 kohm at 8.4 to 10 MHz, against 102.3 to
 178.4 kohm at 6 to 7 MHz before the resize (make study on commit ca8d2bd),
-and \|Zin\| at 2 MHz is 20.47
-to 30.39 kohm. The largest phase magnitude is 40.23 to 52.63 degrees, under
-the 60 degrees of the zin_phase stretch rows at every corner. Note that the
-peak lies at the 10 MHz end of the grid at ss_cold_low, sf_cold_low and
-fs_cold_low, so there the table gives a lower bound and not the peak.
+and \|Zin\| at 2 MHz is 20.51 to 30.43 kohm. The largest phase magnitude is
+40.37 to 52.89 degrees, under the 60 degrees of the zin_phase stretch rows at
+every corner. Note that the peak lies at the 10 MHz end of the grid at
+ss_cold_low and sf_cold_low, so there the table gives a lower bound and not
+the peak.
 
 Feedback fault
 --------------
@@ -396,7 +405,7 @@ or more at every corner, and the study fails if it does not:
 
 .. include:: study/input_cell_fault.rst
 
-With four units T is 1.068 to 1.299 and the real part at 10 Hz is negative at
-every corner, from -5629 to -12908 ohm, so every fault run misses
+With four units T is 1.152 to 1.355 and the real part at 10 Hz is negative at
+every corner, from -5830 to -13175 ohm, so every fault run misses
 ``re_zin``. Three units would not make a fault that is always caught,
-because T stays under one at eight of the 12 corners.
+because T stays under one at six of the 12 corners.

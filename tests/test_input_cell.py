@@ -45,7 +45,6 @@ def test_positive_input_current_raises_the_loop_gain(runs):
         assert runs[name, -INPUT_RANGE]["loop_gain"] < runs[name, 0.0]["loop_gain"] < runs[name, INPUT_RANGE]["loop_gain"]
 
 
-@pytest.mark.xfail(strict=True, reason="listed as miss:input_cell:eq6, T from Eq. 6 reads low on the resized cell")
 def test_feedback_lowers_rin_against_the_plain_common_gate(runs):
     # the plain common gate reads about 1 / gm1, and the loop divides it by 1 / (1 - T)
     plain = runs["tt", "cg"]["rin_kohm"]
