@@ -64,12 +64,12 @@ CDTA, and filter applications" (Section 3).
        the rin and real-part rows with the gds terms of Eq. 6. The input
        cell is sized in its own study over 12 corners and 40 samples before
        the amplifier is drawn.
-     - The input-cell study (``make study``, doc/input_cell.rst) gives T,
-       rin and Re Zin at all 12 corners and in 40 samples at tt. T spans
-       0.757 to 0.857 over the corners and 0.746 to 0.808 over the samples,
-       with rin at most 7.72 and 9.75 kohm. Rows rin_p, rin_n, re_zin_p and
-       re_zin_n with their Monte Carlo rows wait for the amplifier's input
-       impedance bench.
+     - The input-cell study of the resized cell gives T, rin and Re Zin at all
+       12 corners and in 40 samples at tt and at fs_cold_low. Over the corners
+       T spans 0.6565 to 0.7796 and rin 5.607 to 8.259 kohm (``make study JOBS=4`` on commit b492c3b), and
+       rows rin_p, rin_n, re_zin_p and re_zin_n with their Monte Carlo rows
+       hold on the amplifier's schematic. rin exceeds 10 kohm in 10 of the 80
+       samples, which is listed as ``miss:input_cell:rin``.
    * - DR3 ``i1_headroom``
      - high
      - With like devices the probe left the I1 source only 0.06 V at ss,
@@ -78,10 +78,10 @@ CDTA, and filter applications" (Section 3).
      - VDD - VX is sized as part of the input cell, with the I1 source in
        deep weak inversion. The signal lost into it is counted in the gain
        budget.
-     - The headroom column of the input-cell study: VDD - VX is at least
-       0.134 V over the 12 corners (fs_cold_low, where four thermal voltages
-       and 30 mV margin ask 0.110 V). The gain rows at ss_cold_low and
-       ff_hot_low wait for the amplifier.
+     - VDD - VX is 0.1335 to 0.2835 V over the corners and at least 0.1181 V
+       in the samples at fs_cold_low, against the 0.1104 V that four thermal
+       voltages and 30 mV ask there (``make study JOBS=4`` on commit b492c3b). The gain rows at ss_cold_low and
+       ff_hot_low hold on the amplifier's schematic.
    * - DR4 ``copy_drain_voltage``
      - medium
      - An uncascoded NMOS copy (L = 2 um) feeding the fold had its drain at
@@ -222,12 +222,10 @@ CDTA, and filter applications" (Section 3).
        it does not cancel between the two paths.
      - The Y sink is cascoded, and what remains is counted with the loss into
        the I1 source (under 1 % together).
-     - The loss column of the input-cell study, judged against the cell's own
-       limit of 1 %. At zero input it is met at every corner, but at -0.35 uA
-       it reaches 1.152 % at ff_cold_high and 1.592 % at fs_cold_low, and
-       10 of the 40 samples at fs_cold_low exceed 1 % at zero input (up to
-       1.717 %, ``make study`` on commit ca8d2bd). The misses are listed as
-       ``miss:input_cell:loss``. The gain rows wait for the amplifier.
+     - The Y sink is cascoded, and the loss column of the input-cell study
+       stays under the cell's own 1 % at every corner and sample, at most
+       0.7944 % (sample 5022 at fs_cold_low, ``make study JOBS=4`` on commit b492c3b). The gain rows hold on the
+       amplifier's schematic.
    * - DR16 ``dc_input_range``
      - not rated
      - A DC current i into P or N flows through both M1 and M3, so
@@ -318,16 +316,19 @@ CDTA, and filter applications" (Section 3).
        the 10 % asked of it by less than 1 % at the hot corners.
      - None. Eq. 6 is kept as the paper gives it. A form with the cascoded
        terms and the Ie sink would agree within about 2.5 % (replica).
-     - The Eq. 6 column of the study at every corner, and
-       tests/test_input_cell.py at four corners.
+     - The Eq. 6 column of the study at every corner and sample. On the
+       resized cell Eq. 6 reads 13.43 to 23.37 % above the .ac figure over the
+       corners and up to 32.57 % in samples (``make study JOBS=4`` on commit b492c3b), well past the 10 %, which
+       is listed as ``miss:input_cell:eq6``.
    * - DR23 ``headroom_mismatch_cold``
      - low
      - At fs_cold_low VDD - VX is 0.132 V with a sigma of 8 mV over mismatch
        in the replica (lowest 0.115 V, replica), a 2.7 sigma margin on the 0.110 V
        the cell asks. Neither CI nor the study's samples visit that corner.
      - None needed once measured.
-     - The study's 40 samples at fs_cold_low give VDD - VX of 0.116 to
-       0.157 V (sigma 7.3 mV), so no sample falls short of 0.110 V.
+     - The study's 40 samples at fs_cold_low give VDD - VX of at least
+       0.1181 V on the resized cell (``make study JOBS=4`` on commit b492c3b), so no sample falls short of
+       0.1104 V.
    * - DR24 ``zin_phase``
      - low
      - The largest phase magnitude of Zin is 61 to 71 degrees over the
