@@ -60,6 +60,21 @@ L = 2 um. With L = 1 um the fold pole was higher, but the P path's gain
 sigma over mismatch was near 4.5 % in our sizing runs, against about 3.6 %
 with L = 2 um, and the P path stays as fast as the N path.
 
+The Y sink returns 0.875 of the 1.875 uA of I1, so I3 is 0.53 of I1, just
+above the least ratio of one half. A larger I3 would lower the DC error at Z,
+which comes from the I1 sources against the Y sinks and from the copies, but
+each extra 0.1 uA of I3 costs about 0.4 uA across M3, the fold and the four
+output branches, and the budget leaves 0.7276 uA. The offset at Z is 71.88 nA
+sigma in 40 samples at tt (``signoff run signoff/zc_cdta.toml`` on commit
+ecc1861), against the 10 nA of the stretch row, and the biquad must live with
+it (DR13, DR18).
+
+Beyond the input range the loop gain keeps rising. At +0.75 uA, the far end
+of the biquad's overload, the real part of Zin turns negative at ss_hot_low
+(-114.1 ohm, ``make study JOBS=4`` on commit b492c3b), so an input driven that
+hard by a source of low impedance could ring. The biquad's overload bench
+(DR28) will judge what that does to recovery.
+
 The sizing runs were made with a scratch deck of the same circuit over the
 12 corners and 20 to 40 samples at tt, which is not in the repository, so
 their figures above were not rerun. Every other figure in this document
