@@ -63,8 +63,9 @@ with L = 2 um, and the P path stays as fast as the N path.
 The Y sink returns 0.875 of the 1.875 uA of I1, so I3 is 0.53 of I1, just
 above the least ratio of one half. A larger I3 would lower the DC error at Z,
 which comes from the I1 sources against the Y sinks and from the copies, but
-each extra 0.1 uA of I3 costs about 0.4 uA across M3, the fold and the four
-output branches, and the budget leaves 0.7276 uA. The offset at Z is 71.88 nA
+with I1 fixed, each extra 0.1 uA of I3 adds 0.1 uA to each of the fold, Z
+and ZC branches (the Z and ZC sources and sinks carry the same current), and
+the budget leaves 0.7276 uA. The offset at Z is 71.88 nA
 sigma in 40 samples at tt (``signoff run signoff/zc_cdta.toml`` on commit
 ecc1861), against the 10 nA of the stretch row, and the biquad must live with
 it (DR13, DR18).
