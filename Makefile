@@ -57,7 +57,7 @@ study: schematics $(FAULT)/input_cell_fb.spice
 study-amp: schematics
 	$(PYTHON) -m study.zc_cdta --out doc/study $(if $(JOBS),--jobs $(JOBS))
 
-# the bench decks are generated from the sweep and committed
+# the primitives' and the input cell's decks are generated and committed; zin, gain and zout are not
 bench:
 	$(PYTHON) -m hiblip.benches $(SWEEP) benches
 	$(PYTHON) -m study.input_cell --decks benches
@@ -66,8 +66,7 @@ bench:
 bench-speed:
 	$(PYTHON) -m hiblip.speed $(SWEEP) $(BUILD)/speed
 
-# pictures for doc/primitives.rst, committed
-# pictures of the sweep only, not of its kept cases
+# pictures of the sweep for doc/primitives.rst, committed, not of its kept cases
 docs:
 	$(PYTHON) -m hiblip.build $(SWEEP) $(BUILD)/docs
 	$(PYTHON) -m hiblip.pictures $(BUILD)/docs doc/pictures
