@@ -158,11 +158,11 @@ CDTA, and filter applications" (Section 3).
        core with nothing else in the run.
      - The three sign-off configurations run side by side, and one run of
        each bench is timed in the issue that adds it.
-     - Open until all three configurations run. The bench timings so far:
-       one ngspice run of each primitives bench at ff_hot_high on the
-       extracted netlists of commit 0b16d04 took 0.97 s (mirror), 0.51 s
-       (pair), 0.79 s (cascode) and 0.23 s (mim), and the whole
-       ``signoff run signoff/primitives.toml`` took 11 s in ``make test``.
+     - Open until all three configurations run. CI runs primitives and
+       zc_cdta side by side, and a clean clone of commit 716cf09 took 540 s
+       on two cores (pytest 299 s, the sign-off runs 61 and 223 s). One run
+       of each amplifier bench at tt took 8.8 s (zin), 6.8 s (gain) and
+       5.6 s (zout) in the amplifier study on commit b492c3b.
    * - DR11 ``fold_headroom``
      - high
      - A fold diode at gm/ID 8 to 12 and L of 1.5 to 4 um sits at 0.26 to

@@ -373,6 +373,12 @@ keep it open for the biquad. The N path's peaking sits 0.07 dB over its row at
 ss_cold_low, where the loop gain is highest. A fourth damping capacitor on W
 would trade bandwidth for it, which we have not run on this sizing.
 
+CI runs both configurations side by side after pytest and the layout check.
+A clean clone of commit 716cf09, run as ``bash .ci/run`` with an empty HOME on
+two cores (``taskset -c 0,1``), took 540 s in all, of which pytest took 299 s
+and the two sign-off runs 61 s (primitives) and 223 s (zc_cdta), well inside
+the 60 minutes allowed.
+
 The three faults of the specification are planted by patches in
 tests/cases/faults/. Each fails its row on the schematic at every one of the
 12 corners (same run):
