@@ -15,6 +15,8 @@ from typing import NamedTuple
 import numpy
 
 from hiblip.sim import SimulationError, header, run, with_header
+from study import input_cell
+from study.input_cell import rst_table
 
 ROOT = Path(__file__).resolve().parents[1]
 NETLISTS = ROOT / "build/netlists"
@@ -648,26 +650,12 @@ def timed_benches(corner):
 # tables
 
 def number(figure, digits=4):
-    """A figure to 4 significant digits, whole above 1000."""
+    """A figure as the input-cell study prints it, text passed through and nan as none."""
     if isinstance(figure, str):
         return figure
-    if not math.isfinite(figure):
-        return "none" if math.isnan(figure) else str(figure)
-    if abs(figure) >= 10 ** (digits - 1):
-        return f"{figure:.0f}"
-    text = f"{figure:#.{digits}g}"
-    if "e" in text:
-        return f"{figure:.{digits - 1}e}"
-    return text.rstrip(".")
-
-
-def rst_table(title, header_row, rows, note=""):
-    lines = [f".. list-table:: {title}", "   :header-rows: 1", ""]
-    for row in [header_row] + rows:
-        lines.append(f"   * - {row[0]}")
-        lines += [f"     - {cell}" for cell in row[1:]]
-    text = "\n".join(lines) + "\n"
-    return text + ("\n" + note + "\n" if note else "")
+    if math.isnan(figure):
+        return "none"
+    return input_cell.number(figure, digits)
 
 
 def rst_file(*parts):
