@@ -179,6 +179,15 @@ def corners():
     return table["corner"]
 
 
+def pick_corners(table, names):
+    """The corners of the table named in a comma-separated list, in the table's order."""
+    wanted = names.split(",")
+    unknown = set(wanted) - {corner["name"] for corner in table}
+    if unknown:
+        raise ValueError(f"unknown corner {', '.join(sorted(unknown))}")
+    return [corner for corner in table if corner["name"] in wanted]
+
+
 def netlists(version, patched=None):
     cell = patched or NETLISTS / f"{version}.spice"
     paths = [NETLISTS / "input_bias.spice", cell]
@@ -820,11 +829,10 @@ def main(argv=None):
 
     table = corners()
     if args.corners:
-        wanted = args.corners.split(",")
-        unknown = set(wanted) - {corner["name"] for corner in table}
-        if unknown:
-            parser.error(f"unknown corner {', '.join(sorted(unknown))}")
-        table = [corner for corner in table if corner["name"] in wanted]
+        try:
+            table = pick_corners(table, args.corners)
+        except ValueError as error:
+            parser.error(str(error))
     try:
         counts = [int(count) for count in args.m4_units.split(",") if count.strip()]
     except ValueError:

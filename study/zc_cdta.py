@@ -2,7 +2,6 @@
 
 import argparse
 import math
-import os
 import re
 import subprocess
 import sys
@@ -46,13 +45,11 @@ STATE_INPUT = {"zero": 0.0, "p_minus": -INPUT_RANGE, "p_plus": INPUT_RANGE, "n_m
 TRANSCONDUCTOR_UA = 2.0
 IB_UA = 0.5
 MARGIN_NEED_UA = 0.5
-HEADROOM_MARGIN_V = 0.03
 FOLD_GATE_NEED_V = 0.3
 FOLD_GATE_CORNER = "ss_cold_low"
 COPY_POLE_HZ = 5e6
 BANDWIDTH_TARGET_MHZ = 3.0
 SOURCE_C = 1e-12
-BOLTZMANN_OVER_CHARGE = 8.617333e-5
 
 # operating-point values read from every device, and from those on a signal node
 DC_PARAMETERS = ("id", "vds", "vdsat")
@@ -451,9 +448,7 @@ def model_bandwidth(model, path):
 
 # limits
 
-def headroom_need(temp):
-    """Four thermal voltages at the corner's temperature plus 30 mV, for an I1 source."""
-    return 4 * BOLTZMANN_OVER_CHARGE * (temp + 273.15) + HEADROOM_MARGIN_V
+headroom_need = input_cell.headroom_needed
 
 
 def margin(supply_ua, limit_ua):
@@ -611,14 +606,6 @@ def supply_limit(path=LIMITS):
     return float(rows[0]["max"])
 
 
-def worker_count(cores=None, cap=WORKER_CAP):
-    if cores is None:
-        cores = len(os.sched_getaffinity(0))
-    if cores < 1 or cap < 1:
-        raise ValueError(f"cannot run on {cores} cores with a cap of {cap}")
-    return min(cores, cap)
-
-
 def run_all(selected, workers):
     jobs = [(kind, corner) for corner in selected for kind in ("op", "gain")]
     results = {}
@@ -698,12 +685,11 @@ def main(argv=None):
         parser.error(f"--jobs must be 1 to {WORKER_CAP}")
     table = corners()
     if args.corners:
-        wanted = args.corners.split(",")
-        unknown = set(wanted) - {corner["name"] for corner in table}
-        if unknown:
-            parser.error(f"unknown corner {', '.join(sorted(unknown))}")
-        table = [corner for corner in table if corner["name"] in wanted]
-    workers = args.jobs or worker_count()
+        try:
+            table = input_cell.pick_corners(table, args.corners)
+        except ValueError as error:
+            parser.error(str(error))
+    workers = args.jobs or input_cell.worker_count(cap=WORKER_CAP)
     caption = f"python -m study.zc_cdta --out {args.out} at {commit()}"
     started = time.perf_counter()
     print(f"amplifier study: {len(table)} corners, {workers} workers")

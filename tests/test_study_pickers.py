@@ -264,3 +264,15 @@ def test_range_rows_refuse_a_missing_run():
     del runs["tt_plus750n"]
     with pytest.raises(StudyError, match="tt_plus750n"):
         input_cell.range_rows([CORNERS["tt"]], runs)
+
+
+@pytest.mark.parametrize("names,picked", [("tt,ss_cold_low", ["tt", "ss_cold_low"]),
+                                          ("ss_cold_low,tt", ["tt", "ss_cold_low"])])
+def test_corners_are_picked_in_the_table_order(names, picked):
+    assert [corner["name"] for corner in input_cell.pick_corners(input_cell.corners(), names)] == picked
+
+
+@pytest.mark.parametrize("names", ["nokit_corner", "tt,", ""])
+def test_unknown_or_empty_corner_names_are_refused(names):
+    with pytest.raises(ValueError, match="unknown corner"):
+        input_cell.pick_corners(input_cell.corners(), names)
