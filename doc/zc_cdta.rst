@@ -17,8 +17,9 @@ diode, the fold, whose PMOS copies source into Z and ZC. The bias currents of
 the two paths cancel at Z, and what is left is Ip - In, out of Z.
 
 Every mirror is a low-voltage cascode mirror. M3, M4 and every NMOS copy of
-M3 share one drain voltage near 0.1 V set by VCN, so the copies match M3 at
-every corner without the 0.5 V mismatch of drain voltages that an uncascoded
+M3 share one drain voltage of 0.12 to 0.2 V set by VCN (the M3 drain column
+of the input-cell study, ``make study JOBS=4`` on commit b492c3b), so the
+copies match M3 at every corner without the 0.55 V mismatch of drain voltages (DR11) that an uncascoded
 copy feeding the fold would see. The fold diode and its copies are cascoded
 from VCP in the same way. All biases come from the 0.5 uA at IREF through
 mirrors, so the supply current follows IREF and hardly moves with process.
@@ -184,7 +185,7 @@ instances with its own cascode device. The currents are nominal.
      - 0.125
    * - bias
      - VCN feed and stack
-     - 1 PMOS, W = 4, L = 2, into NMOS W = 0.5, L = 4 over W = 0.5, L = 8
+     - 1 PMOS, W = 4, L = 2, into NMOS W = 0.5, L = 4 over W = 0.5, L = 16
      - 0.125
    * - bias
      - VCP feed and stack
@@ -204,7 +205,7 @@ instances with its own cascode device. The currents are nominal.
      - 1.0
    * - each input cell
      - Y sink
-     - 7 NMOS, W = 1, L = 16, cascodes W = 1, L = 1
+     - 7 NMOS, W = 1, L = 16, cascodes W = 2, L = 1
      - 0.875
    * - each input cell
      - M4
