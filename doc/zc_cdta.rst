@@ -53,8 +53,10 @@ resonates with the source capacitance, and with a fast W node that resonance
 peaked by 5 to 10 dB in our sizing runs. Three
 NMOS capacitors of W = L = 4 um on W slow the W pole on purpose, which moves
 the resonance into the region where the loop has given up and damps it to
-under 3 dB at every corner. That costs bandwidth, and both paths still reach
-3.48 MHz at the worst corner before extraction.
+about 3 dB (at most 2.988 dB on the P path and 3.071 dB on the N path, both
+at ss_cold_low). That costs bandwidth, and both paths still reach 3.434 MHz
+at the worst corner before extraction (``signoff run signoff/zc_cdta.toml``
+on commit ecc1861).
 
 The fold runs at the M3 current and is built from PMOS units of W = 1,
 L = 2 um. With L = 1 um the fold pole was higher, but the P path's gain
