@@ -22,7 +22,7 @@ cells:
 
 # schematics of the ZC-CDTA, each written as a .subckt with the ports of its symbol
 PDK_ROOT ?= /opt/pdk
-SCHEMATICS := input_cell input_cell_cg input_bias zc_cdta
+SCHEMATICS := input_cell input_cell_cg input_bias transconductor zc_cdta
 
 # The kit's xschemrc opens a socket for bespice, which collides between parallel
 # jobs, so we clear its port. The amplifier finds the symbols of its cells beside it.
@@ -94,6 +94,11 @@ SIGNOFF_RUN = pids=""; for name in $(CONFIGS); do \
 
 signoff: cells schematics
 	@$(SIGNOFF_RUN)
+
+# the transconductor's gm against its pair, the own test of the swapped-output fault
+.PHONY: test-gm
+test-gm:
+	$(PYTHON) -m pytest -q tests/test_transconductor.py
 
 test: cells schematics
 	$(PYTHON) -m pytest -q tests

@@ -1,16 +1,16 @@
-ZC-CDTA Z output resistance and DC current out of Z, inputs open
+ZC-CDTA output resistance of Z, XP and XN and DC current out of Z, inputs open
 
 VDD vdd 0 {vdd}
 IREF vdd iref 0.5u
 IB vdd ib 0.5u
 VCM vcm 0 {vdd/2}
 
-* Z held at VCM with 1 V AC on it, so 1 / |i(vz)| reads Rout in ohm
-VZ z vcm dc 0 ac 1
+* each output held with 1 V AC on it in turn, so 1 / |i| reads Rout in ohm
+VZ z vcm dc 0 ac 0
 VZC zc vcm 0
 VX xbias 0 {vdd-0.2}
-VXP xp xbias 0
-VXN xn xbias 0
+VXP xp xbias dc 0 ac 0
+VXN xn xbias dc 0 ac 0
 
 XDUT vdd 0 p n z zc xp xn iref ib vcm zc_cdta
 
@@ -23,12 +23,21 @@ op
 let iz_na = 1e9 * i(vz)
 set offset = "$&iz_na"
 
-ac dec 10 100 10k
-let iz_mag = abs(i(vz))
-meas ac iz_1k find iz_mag at=1k
-let rout_mohm = 1 / iz_1k / 1e6
+* XP and XN are each printed under rout_x_mohm, so both are judged
+foreach output z xp xn
+  alter @v{$output}[acmag] = 1
+  destroy all
+  ac dec 10 100 10k
+  let current = abs(i(v{$output}))
+  meas ac current_1k find current at=1k
+  let rout_mohm = 1 / current_1k / 1e6
+  set rout_{$output} = "$&rout_mohm"
+  alter @v{$output}[acmag] = 0
+end
 
-echo "rout_z_mohm = $&rout_mohm"
+echo "rout_z_mohm = $rout_z"
+echo "rout_x_mohm = $rout_xp"
+echo "rout_x_mohm = $rout_xn"
 echo "iz_dc_na = $offset"
 .endc
 

@@ -57,7 +57,7 @@ def read_subckt(text):
     return name, ports, devices
 
 
-@pytest.mark.parametrize("cell", ["input_cell", "input_cell_cg", "input_bias"])
+@pytest.mark.parametrize("cell", ["input_cell", "input_cell_cg", "input_bias", "transconductor"])
 def test_schematic_matches_reference(cell, tmp_path):
     name, ports, devices = read_subckt(netlist(cell, tmp_path))
     ref_name, ref_ports, ref_devices = read_subckt((CASES / f"{cell}.spice").read_text())

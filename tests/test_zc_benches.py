@@ -15,16 +15,21 @@ NAMES = {
     "zin": ["rin_p_kohm", "re_p_min_ohm", "phase_p_max_deg", "rin_p_range_kohm",
             "rin_n_kohm", "re_n_min_ohm", "phase_n_max_deg", "rin_n_range_kohm"],
     "gain": ["gain_p", "gain_n", "copy_zc", "bw_p_mhz", "bw_n_mhz", "peak_p_db", "peak_n_db"],
-    "zout": ["rout_z_mohm", "iz_dc_na"],
+    "zout": ["rout_z_mohm", "rout_x_mohm", "iz_dc_na"],
+    "gm": ["gm_xp_us", "gm_xn_us", "gm_xp_low_us", "gm_xn_low_us", "tuning_ratio", "ixp_dc_na", "ixn_dc_na",
+           "linear_mv", "xp_span_ua", "xn_span_ua"],
+    "supply": ["idd_ua", "idd_low_ib_ua"],
 }
+# printed once for XP and once for XN
+REPEATED = {"rout_x_mohm": 2}
 
 
 def simulate(bench, stand_in, folder, deck=None):
     deck = deck if deck is not None else (BENCHES / f"{bench}.sp").read_text()
     head = header(netlists=[CASES / f"{stand_in}.spice"])
     figures = run(with_header(deck, head), folder, NAMES[bench])
-    assert all(len(values) == 1 for values in figures.values()), figures
-    return {name: values[0] for name, values in figures.items()}
+    assert all(len(values) == REPEATED.get(name, 1) for name, values in figures.items()), figures
+    return {name: values if name in REPEATED else values[0] for name, values in figures.items()}
 
 
 @pytest.fixture(scope="module")
@@ -331,7 +336,8 @@ def test_crossing_not_reached_fails(tmp_path, stand_in, port):
 
 @pytest.mark.parametrize("bench, stand_in", [("zin", "no_solution"), ("gain", "no_solution"),
                                              ("zin", "floating"), ("gain", "floating"),
-                                             ("zout", "floating")])
+                                             ("zout", "floating"), ("gm", "floating"),
+                                             ("supply", "floating")])
 def test_dc_point_that_fails_fails_the_run(tmp_path, bench, stand_in):
     with pytest.raises(SimulationError):
         simulate(bench, stand_in, tmp_path)
@@ -344,32 +350,106 @@ def test_missing_cell_fails(tmp_path, bench):
 
 
 ZOUT = {
-    # 20 Mohm || 5 pF, and 0.01 I(IREF) + 0.04 I(IB) + 10 nA/V V(VCM)
-    "zout_rc": (20 / math.sqrt(1 + (omega(1e3) * 20e6 * 5e-12) ** 2), 5 + 20 + 9),
-    "zout_sink": (4.7, -7),
+    # 20 Mohm || 5 pF, and 0.01 I(IREF) + 0.04 I(IB) + 10 nA/V V(VCM); XP then XN
+    "zout_rc": (20 / math.sqrt(1 + (omega(1e3) * 20e6 * 5e-12) ** 2), 5 + 20 + 9, [30, 12]),
+    "zout_sink": (4.7, -7, [2.5, 6]),
 }
 
 
 @pytest.mark.parametrize("stand_in", ZOUT)
 def test_zout_by_hand(results, stand_in):
-    rout, offset = ZOUT[stand_in]
+    rout, offset, rout_x = ZOUT[stand_in]
     figures = results("zout", stand_in)
     assert figures["rout_z_mohm"] == pytest.approx(rout, rel=1e-4)
     assert figures["iz_dc_na"] == pytest.approx(offset, rel=1e-4)
+    assert figures["rout_x_mohm"] == pytest.approx(rout_x, rel=1e-4)
+
+
+def sech2(x):
+    return 1 - math.tanh(x) ** 2
+
+
+def linear_edges(shift, scale):
+    """Inputs either side of VCM at which the slope of tanh((v - shift) / scale) is 0.9 of its slope at VCM."""
+    reach = scale * math.atanh(math.sqrt(1 - 0.9 * sech2(shift / scale)))
+    return shift - reach, shift + reach
+
+
+def gm_by_hand(xp, xn, top=0.5e-6, bottom=0.0625e-6):
+    """Figures of the gm bench for XP = a(IB) tanh((v - shift) / scale) + offset out of the pin, and
+    XN alike. Each output is (amplitude as a function of IB, shift, scale, offset)."""
+    figures = {}
+    ratios = []
+    for name, (amplitude, shift, scale, offset), sense in (("xp", xp, 1), ("xn", xn, -1)):
+        gm = [sense * amplitude(bias) / scale * sech2(shift / scale) for bias in (top, bottom)]
+        figures[f"gm_{name}_us"], figures[f"gm_{name}_low_us"] = gm[0] * 1e6, gm[1] * 1e6
+        right = gm[0] > 0 and gm[1] > 0
+        ratios.append(abs(gm[0] / gm[1]) * (1 if right else -1))
+        figures[f"i{name}_dc_na"] = (amplitude(top) * math.tanh(-shift / scale) + offset) * 1e9
+        ends = [amplitude(top) * math.tanh((v - shift) / scale) + offset for v in (0.2, -0.2)]
+        figures[f"{name}_span_ua"] = min(sense * ends[0], -sense * ends[1]) * 1e6
+        if name == "xp":
+            low, high = linear_edges(shift, scale)
+            figures["linear_mv"] = min(-low, high) * 1e3
+    figures["tuning_ratio"] = min(ratios)
+    return figures
+
+
+GM = {
+    "gm_tanh": gm_by_hand((lambda ib: ib, 5e-3, 50e-3, 3e-9), (lambda ib: -(0.8 * ib + 20e-9), 0, 30e-3, -2e-9)),
+    "gm_other": gm_by_hand((lambda ib: ib + 25e-9, -5e-3, 50e-3, 0), (lambda ib: -0.8 * ib, 0, 30e-3, 0)),
+    "gm_swapped": gm_by_hand((lambda ib: -ib, 0, 50e-3, 0), (lambda ib: -0.8 * ib, 0, 30e-3, 0)),
+    "gm_sign_low": gm_by_hand((lambda ib: ib - 0.1e-6, 0, 50e-3, 0), (lambda ib: -0.8 * ib, 0, 30e-3, 0)),
+}
+
+
+def test_gm_stand_ins_pick_each_side():
+    # the least ratio and the nearer edge of the linear range fall on different sides in two stand-ins
+    tanh, other = GM["gm_tanh"], GM["gm_other"]
+    assert tanh["tuning_ratio"] == pytest.approx(6) and other["tuning_ratio"] == pytest.approx(6)
+    assert tanh["gm_xn_us"] / tanh["gm_xn_low_us"] == pytest.approx(6)
+    assert other["gm_xp_us"] / other["gm_xp_low_us"] == pytest.approx(6)
+    assert -linear_edges(5e-3, 50e-3)[0] < linear_edges(5e-3, 50e-3)[1]
+    assert -linear_edges(-5e-3, 50e-3)[0] > linear_edges(-5e-3, 50e-3)[1]
+    assert GM["gm_swapped"]["tuning_ratio"] == pytest.approx(-8)
+    assert GM["gm_sign_low"]["tuning_ratio"] < 0
+
+
+@pytest.mark.parametrize("stand_in", GM)
+def test_gm_by_hand(results, stand_in):
+    figures = results("gm", stand_in)
+    expected = GM[stand_in]
+
+    # The slope comes from a ramp sampled every 1 mV, which puts the edge of the linear range
+    # within 0.6 % on these stand-ins. The rest come from AC and DC points.
+    tolerance = {"linear_mv": 1e-2}
+    misses = {name: (figures[name], value) for name, value in expected.items()
+              if figures[name] != pytest.approx(value, rel=tolerance.get(name, 1e-4), abs=1e-6)}
+    assert misses == {}
+
+
+def test_supply_by_hand(results):
+    # 1.8 uA in the resistor, IREF, IB and the 20 nA out of XP; XN's current returns through VX
+    figures = results("supply", "supply_known")
+    assert figures["idd_ua"] == pytest.approx(1.8 + 0.5 + 0.5 + 0.02, rel=1e-6)
+    assert figures["idd_low_ib_ua"] == pytest.approx(1.8 + 0.5 + 0.0625 + 0.02, rel=1e-6)
 
 
 DROPPED = [
     ("zin", 'echo "rin_{$port}_range_kohm = $&range_kohm"\n', "not printed: rin_p_range_kohm"),
     ("gain", 'echo "copy_zc = $copy_p"\n', "not printed: copy_zc"),
     ("zout", 'echo "iz_dc_na = $offset"\n', "not printed: iz_dc_na"),
+    ("gm", 'echo "tuning_ratio = $&tuning"\n', "not printed: tuning_ratio"),
+    ("supply", 'echo "idd_ua = $top"\n', "not printed: idd_ua"),
 ]
+STAND_INS = {"zin": "zin_rl", "gain": "gain_one_pole", "zout": "zout_rc", "gm": "gm_tanh", "supply": "supply_known"}
 
 
 @pytest.mark.parametrize("bench, line, message", DROPPED)
 def test_missing_figure_fails(tmp_path, bench, line, message):
     deck = (BENCHES / f"{bench}.sp").read_text()
     assert line in deck
-    stand_in = {"zin": "zin_rl", "gain": "gain_one_pole", "zout": "zout_rc"}[bench]
+    stand_in = STAND_INS[bench]
     with pytest.raises(SimulationError, match=message):
         simulate(bench, stand_in, tmp_path, deck.replace(line, ""))
 
@@ -378,6 +458,8 @@ GARBLED = [
     ("zin", "$&re_min", "$&re_min ohm", "re_p_min_ohm is not a number"),
     ("gain", "$&bandwidth_min", "$&bandwidth_min$&bandwidth_min", "bw_p_mhz is not a number"),
     ("zout", "$&rout_mohm", "$&rout_mohm Mohm", "rout_z_mohm is not a number"),
+    ("gm", "$&linear_mv", "$&linear_mv mV", "linear_mv is not a number"),
+    ("supply", "$&idd_ua\"", "$&idd_ua uA\"", "idd_ua is not a number"),
 ]
 
 
@@ -385,6 +467,6 @@ GARBLED = [
 def test_garbled_figure_fails(tmp_path, bench, old, new, message):
     deck = (BENCHES / f"{bench}.sp").read_text()
     assert old in deck
-    stand_in = {"zin": "zin_rl", "gain": "gain_one_pole", "zout": "zout_rc"}[bench]
+    stand_in = STAND_INS[bench]
     with pytest.raises(SimulationError, match=message):
         simulate(bench, stand_in, tmp_path, deck.replace(old, new))

@@ -21,6 +21,8 @@ SINK_CASCODE = (2, 1)
 FOLD = (1, 2)            # fold diode and its PMOS copies
 FOLD_CASCODE = (1, 0.5)
 DAMPING = (4, 4)         # NMOS capacitors on W
+TAIL = (2, 4)            # the IB diode and the transconductor's tail
+PAIR = (4, 1)            # transconductor pair, wide for weak inversion
 
 # units per device
 I1_UNITS = 15
@@ -30,6 +32,10 @@ SINK_UNITS = 7
 IE_UNITS = 5
 DAMPING_UNITS = 3
 FOLD_UNITS = 10
+TAIL_UNITS = 4
+PAIR_UNITS = 4
+LOAD_UNITS = 2
+OUTPUT_UNITS = 2
 
 
 class Sheet:
@@ -146,18 +152,40 @@ def input_bias():
     return sheet.text_out()
 
 
+def transconductor():
+    sheet = Sheet("ZC-CDTA transconductor, XP = gm (VZ - VCM) and XN = -gm (VZ - VCM), tail copied from IB")
+    sheet.units(f"IB diode, {TAIL_UNITS} units", "MIB", "nfet", TAIL_UNITS, "IB", "IB", "VSS", "VSS", TAIL)
+    sheet.units(f"tail, {TAIL_UNITS} units", "MT", "nfet", TAIL_UNITS, "T", "IB", "VSS", "VSS", TAIL)
+    sheet.units(f"pair, Z side, {PAIR_UNITS} units", "M5", "nfet", PAIR_UNITS, "D5", "Z", "T", "VSS", PAIR)
+    sheet.units(f"pair, VCM side, {PAIR_UNITS} units", "M6", "nfet", PAIR_UNITS, "D6", "VCM", "T", "VSS", PAIR)
+
+    # every PMOS copy has the units of its diode
+    for name, drain, gate in (("MD5", "D5", "D5"), ("MD6", "D6", "D6"), ("MXP", "XP", "D5"), ("MXN", "XN", "D6"),
+                              ("MK5", "K5", "D5"), ("MK6", "K6", "D6")):
+        sheet.units(f"{name}, {LOAD_UNITS} units", name, "pfet", LOAD_UNITS, drain, gate, "VDD", "VDD", SOURCE)
+
+    # XP sinks the VCM side's current and XN the Z side's
+    for name, drain, gate in (("MN5", "K5", "K5"), ("MN6", "K6", "K6"), ("MSP", "XP", "K6"), ("MSN", "XN", "K5")):
+        sheet.units(f"{name}, {OUTPUT_UNITS} units", name, "nfet", OUTPUT_UNITS, drain, gate, "VSS", "VSS", SINK)
+    sheet.ports(["Z", "VCM", "IB"], ["XP", "XN"], ["VDD", "VSS"])
+    return sheet.text_out()
+
+
 CELL_PINS = {"VDD": (0, -100), "VSS": (0, 100), "X": (-140, -40), "Y": (140, -40), "VBP": (-140, 0),
              "VBN": (-140, 20), "VCN": (-140, 40)}
 BIAS_PINS = {"VDD": (0, -100), "VSS": (0, 100), "IREF": (-140, -20), "VBP": (140, -20), "VCN": (140, 20),
              "VCP": (140, 60)}
+GM_PINS = {"VDD": (0, -100), "VSS": (0, 100), "Z": (-140, -40), "VCM": (-140, 0), "IB": (-140, 40),
+           "XP": (140, -20), "XN": (140, 20)}
 
 
 def zc_cdta():
-    sheet = Sheet("ZC-CDTA current differencing part, Iz = Ip - In out of Z and ZC")
+    sheet = Sheet("ZC-CDTA, Iz = Ip - In out of Z and ZC, XP and XN from the voltage at Z")
     y = sheet.next_row("bias and input cells")
     sheet.block("input_bias.sym", "XBIAS", 0, y, BIAS_PINS, {})
     sheet.block("input_cell.sym", "XCP", 600, y, CELL_PINS, {"X": "P", "Y": "YP", "VBN": "IREF"})
     sheet.block("input_cell.sym", "XCN", 1200, y, CELL_PINS, {"X": "N", "Y": "YN", "VBN": "IREF"})
+    sheet.block("transconductor.sym", "XGM", 1800, y, GM_PINS, {})
     sheet.row += 1
 
     # N path: copies of the N cell's M3 sink from Z and ZC
@@ -175,15 +203,15 @@ def zc_cdta():
                    FOLD, FOLD_CASCODE)
     sheet.cascoded(f"ZC source, {FOLD_UNITS} units", "MCP", "pfet", FOLD_UNITS, "ZC", "F", "VCP", "CP3", "VDD",
                    "VDD", FOLD, FOLD_CASCODE)
-    sheet.ports(["IREF", "IB", "VCM"], ["Z", "ZC", "XP", "XN"], ["VDD", "VSS", "P", "N"],
-                unconnected=["IB", "VCM", "XP", "XN"])
+    sheet.ports(["IREF", "IB", "VCM"], ["Z", "ZC", "XP", "XN"], ["VDD", "VSS", "P", "N"])
     return sheet.text_out()
 
 
 def main(argv):
     folder = Path(argv[0]) if argv else HERE
     for name, text in (("input_cell", input_cell()), ("input_cell_cg", input_cell(plain=True)),
-                       ("input_bias", input_bias()), ("zc_cdta", zc_cdta())):
+                       ("input_bias", input_bias()), ("transconductor", transconductor()),
+                       ("zc_cdta", zc_cdta())):
         (folder / f"{name}.sch").write_text(text)
 
 
