@@ -57,6 +57,16 @@ study: schematics $(FAULT)/input_cell_fb.spice
 study-amp: schematics
 	$(PYTHON) -m study.zc_cdta --out doc/study $(if $(JOBS),--jobs $(JOBS))
 
+# studies of the amplifier through signoff sim, outside CI: mismatch samples at tt, the full
+# corner grid and the crossing corners, each judged against the specification's rows
+.PHONY: mc corners crossings
+RUNS ?= 40
+mc: schematics
+	$(PYTHON) -m study.mc --runs $(RUNS) --seed $(SEED) --out $(BUILD)/mc_$(SEED) $(if $(JOBS),--jobs $(JOBS)) $(if $(RST),--rst $(RST))
+
+corners crossings: schematics
+	$(PYTHON) -m study.corners $@ $(if $(JOBS),--jobs $(JOBS))
+
 # the primitives' and the input cell's decks are generated and committed; zin, gain and zout are not
 bench:
 	$(PYTHON) -m hiblip.benches $(SWEEP) benches
