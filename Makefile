@@ -64,8 +64,11 @@ RUNS ?= 40
 mc: schematics
 	$(PYTHON) -m study.mc --runs $(RUNS) --seed $(SEED) --out $(BUILD)/mc_$(SEED) $(if $(JOBS),--jobs $(JOBS)) $(if $(RST),--rst $(RST))
 
-corners crossings: schematics
-	$(PYTHON) -m study.corners $@ $(if $(JOBS),--jobs $(JOBS))
+corners: schematics
+	$(PYTHON) -m study.corners grid $(if $(JOBS),--jobs $(JOBS))
+
+crossings: schematics
+	$(PYTHON) -m study.corners crossings $(if $(JOBS),--jobs $(JOBS))
 
 # the primitives' and the input cell's decks are generated and committed; zin, gain and zout are not
 bench:
