@@ -117,6 +117,8 @@ def rows(configuration):
                   bool(entry.get("at")))
         if row.minimum is None and row.maximum is None:
             raise RunError(f"row {name} has neither min nor max")
+        if row.minimum is not None and row.maximum is not None and row.minimum > row.maximum:
+            raise RunError(f"row {name}: min {row.minimum:g} is above max {row.maximum:g}")
         if row.statistic not in STATISTICS:
             raise RunError(f"row {name}: statistic {row.statistic!r} is not one this study computes")
         if not isinstance(row.samples, int) or row.samples < 0:
@@ -129,7 +131,8 @@ def rows(configuration):
 
 # run logs
 
-VALUE = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*(\S*)")
+# a vector printed from another plot carries its name (ac1.gain_p, const.x)
+VALUE = re.compile(r"\s*(?:(?:const|[a-z]+\d+)\.)?([A-Za-z_]\w*)\s*=\s*(\S*)")
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 FAILED_MEASURE = re.compile(r"\s*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!)", re.I)
 ERROR = re.compile(r"^\s*(?:(?:error|fatal)\b(?!\s*=)|error:)|simulation\(s\) aborted|timestep too small", re.I)

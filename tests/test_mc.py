@@ -44,7 +44,8 @@ def read(folder, seed=1, runs=3):
 
 def test_meas_and_echo_lines_are_read_in_lower_case():
     values = parse_log(case("logs.toml")["meas_and_echo"])
-    assert values == {"iz_1k": [3.108217e-09], "peak_db": [2.070526], "rout_z_mohm": [321.728], "iz_dc_na": [-14.4113]}
+    assert values == {"iz_1k": [3.108217e-09], "peak_db": [2.070526], "rout_z_mohm": [321.728], "iz_dc_na": [-14.4113],
+                      "gain_p": [0.999]}
 
 
 @pytest.mark.parametrize("name", ["empty", "nan"])
@@ -62,6 +63,14 @@ def test_failed_measure_reads_nan():
 def test_ngspice_error_fails_the_run(name):
     with pytest.raises(RunError, match="ngspice error"):
         parse_log(case("logs.toml")[name])
+
+
+@pytest.mark.xfail(strict=True, reason="to be listed as miss:study_runs:error_lines in signoff/pending")
+def test_undefined_parameter_fails_the_run():
+    # The reader knows error and fatal lines, aborted runs and a too small time step only. signoff
+    # voids a run on more messages than these, and the study must not read figures from such a run.
+    with pytest.raises(RunError):
+        parse_log(case("logs.toml")["undefined_parameter"])
 
 
 def test_sample_folders_are_read(samples):
@@ -139,7 +148,8 @@ def test_garbled_configuration_fails(tmp_path):
 
 @pytest.mark.parametrize("old, new, message", [("min = 0.001", 'min = "0.001"', "not a number"),
                                                 ('statistic = "sigma"', 'statistic = "sigmas"', "statistic"),
-                                                ('figure = "amp.gain"', 'figure = "gain"', "names no figure")])
+                                                ('figure = "amp.gain"', 'figure = "gain"', "names no figure"),
+                                                ("max = 1.05", "max = 0.9", "above max")])
 def test_garbled_row_fails(tmp_path, old, new, message):
     broken = tmp_path / "broken.toml"
     broken.write_text(CONFIG.read_text().replace(old, new))
