@@ -23,7 +23,7 @@ LIMITS = ROOT / "signoff/zc_cdta.limits.toml"
 BENCHES = ROOT / "benches"
 RUNS = ROOT / "build/study_amp"
 TOP = "zc_cdta"
-CELLS = ("input_bias", "input_cell", "zc_cdta")
+CELLS = ("input_bias", "input_cell", "transconductor", "zc_cdta")
 
 # DC inputs of the benches, as (P, N) in ampere
 INPUT_RANGE = 0.35e-6
@@ -39,14 +39,16 @@ PATH_STATES = {"p": ("zero", "p_minus", "p_plus"), "n": ("zero", "n_minus", "n_p
 STATE_INPUT = {"zero": 0.0, "p_minus": -INPUT_RANGE, "p_plus": INPUT_RANGE, "n_minus": -INPUT_RANGE,
                "n_plus": INPUT_RANGE}
 
+# Z held off VCM with P and N open, about the edge of the transconductor's linear range
+Z_STEP = 0.03
+Z_STATES = {"z_minus": -Z_STEP, "z_plus": Z_STEP}
+
 # limits of the study
-# The transconductor of the next step is counted at 2 uA (about 4 IB at IB = 0.5 uA) with its
-# IB input, which the VDD row already holds because the bench feeds IB from VDD.
-TRANSCONDUCTOR_UA = 2.0
-IB_UA = 0.5
 MARGIN_NEED_UA = 0.5
 FOLD_GATE_NEED_V = 0.3
 FOLD_GATE_CORNER = "ss_cold_low"
+HEADROOM_CORNER = "ss_cold_low"
+GM_MODEL_TOLERANCE = 0.03
 COPY_POLE_HZ = 5e6
 BANDWIDTH_TARGET_MHZ = 3.0
 SOURCE_C = 1e-12
@@ -61,6 +63,10 @@ TERMINALS = "dgsb"
 # bias nets that the cascode gates sit on, and the supplies
 CASCODE_GATES = ("vcn", "vcp")
 SUPPLIES = ("vdd", "vss")
+
+# transconductor rows under XGM
+GM_CELL = "xgm."
+PAIR = ("xm5", "xm6")
 
 # model grid, 200 points a decade from 1 kHz to 100 MHz
 GRID = numpy.logspace(3, 8, 1001)
@@ -188,9 +194,50 @@ def touches(device, nets):
     return any(net in nets for net in device.nets)
 
 
-def op_deck(devices):
-    """Operating points at every DC input of STATES, one op each, every figure echoed by name."""
+def in_cell(device, prefix=GM_CELL):
+    return device.name.startswith(prefix)
+
+
+def in_pair(device):
+    return re.match(rf"^{re.escape(GM_CELL)}({'|'.join(PAIR)})(_\d+)?$", device.name) is not None
+
+
+def parameters(device, nets):
+    """What the op deck prints of a device at a DC input: gm and gmbs also for the pair's hand gm."""
+    if touches(device, nets):
+        return DC_PARAMETERS + AC_PARAMETERS
+    if in_pair(device):
+        return DC_PARAMETERS + ("gm", "gmbs")
+    return DC_PARAMETERS
+
+
+# node figures of every state, as (name, ngspice expression)
+NODE_FIGURES = (("idd", "i(vdd)"), ("iz", "i(vz)"), ("izc", "i(vzc)"), ("ixp", "i(vxp)"), ("ixn", "i(vxn)"),
+                ("v.vdd", "v(vdd)"), ("v.t", "v(xdut.xgm.t)"))
+INPUT_FIGURES = (("v.p", "v(p)"), ("v.n", "v(n)"), ("v.f", "v(xdut.f)"))
+
+
+def op_states(devices):
+    """Each op of the deck as (state, P input, N input, Z - VCM, [(name, expression)])."""
     nets = model_nets(devices)
+    states = []
+    for state, (current_p, current_n) in STATES.items():
+        figures = list(NODE_FIGURES + INPUT_FIGURES)
+        figures += [(f"{device.name}.{parameter}", vector(device, parameter)) for device in devices
+                    for parameter in parameters(device, nets)]
+        states.append((state, current_p, current_n, 0.0, figures))
+
+    # Z off VCM moves only the transconductor's pair, so only XGM is read there
+    for state, step in Z_STATES.items():
+        figures = list(NODE_FIGURES)
+        figures += [(f"{device.name}.{parameter}", vector(device, parameter)) for device in devices
+                    if in_cell(device) for parameter in DC_PARAMETERS]
+        states.append((state, 0.0, 0.0, step, figures))
+    return states
+
+
+def op_deck(devices):
+    """Operating points at every DC input of STATES and Z_STATES, one op each, every figure echoed by name."""
     lines = [
         "ZC-CDTA amplifier study, operating points at every DC input",
         "VDD vdd 0 {vdd}",
@@ -210,29 +257,16 @@ def op_deck(devices):
         "* no transient fallback, so a DC point that op cannot solve fails the run",
         "optran 1 1 1 0 0 0",
     ]
-    for state, (current_p, current_n) in STATES.items():
-        lines += [f"alter iinp dc = {current_p:g}", f"alter iinn dc = {current_n:g}", "op",
-                  f'echo "{state}.idd = $&i(vdd)"', f'echo "{state}.iz = $&i(vz)"', f'echo "{state}.izc = $&i(vzc)"',
-                  f'echo "{state}.v.vdd = $&v(vdd)"', f'echo "{state}.v.p = $&v(p)"', f'echo "{state}.v.n = $&v(n)"',
-                  f'echo "{state}.v.f = $&v(xdut.f)"']
-        for device in devices:
-            parameters = DC_PARAMETERS + (AC_PARAMETERS if touches(device, nets) else ())
-            lines += [f'echo "{state}.{device.name}.{parameter} = $&{vector(device, parameter)}"'
-                      for parameter in parameters]
+    for state, current_p, current_n, step, figures in op_states(devices):
+        lines += [f"alter iinp dc = {current_p:g}", f"alter iinn dc = {current_n:g}", f"alter vz dc = {step:g}", "op"]
+        lines += [f'echo "{state}.{name} = $&{expression}"' for name, expression in figures]
         lines.append("destroy all")
     lines += [".endc", "", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def op_names(devices):
-    nets = model_nets(devices)
-    names = set()
-    for state in STATES:
-        names |= {f"{state}.{name}" for name in ("idd", "iz", "izc", "v.vdd", "v.p", "v.n", "v.f")}
-        for device in devices:
-            parameters = DC_PARAMETERS + (AC_PARAMETERS if touches(device, nets) else ())
-            names |= {f"{state}.{device.name}.{parameter}" for parameter in parameters}
-    return names
+    return {f"{state}.{name}" for state, _, _, _, figures in op_states(devices) for name, _ in figures}
 
 
 def single(figures):
@@ -252,7 +286,7 @@ def netlist_paths():
 
 
 def simulate(task):
-    """One run: ('op' or 'gain', corner) -> figures."""
+    """One run: ('op', 'gain' or 'gm', corner) -> figures."""
     kind, corner = task
     paths = netlist_paths()
     folder = RUNS / f"{corner['name']}_{kind}"
@@ -263,10 +297,15 @@ def simulate(task):
     if kind == "gain":
         deck = with_header((BENCHES / "gain.sp").read_text(), corner_header(corner, paths))
         return gain_figures(run(deck, folder, set(GAIN_NAMES), timeout=600))
+    if kind == "gm":
+        deck = with_header((BENCHES / "gm.sp").read_text(), corner_header(corner, paths))
+        return single(run(deck, folder, set(GM_NAMES), timeout=600))
     raise StudyError(f"unknown run kind {kind}")
 
 
 GAIN_NAMES = ("bandwidth_hz", "bw_p_mhz", "bw_n_mhz", "gain_p", "gain_n")
+GM_NAMES = ("gm_xp_us", "gm_xn_us", "gm_xp_low_us", "gm_xn_low_us", "tuning_ratio", "linear_mv", "xp_span_ua",
+            "xn_span_ua", "ixp_dc_na", "ixn_dc_na")
 
 
 def gain_figures(figures):
@@ -452,8 +491,8 @@ headroom_need = input_cell.headroom_needed
 
 
 def margin(supply_ua, limit_ua):
-    """Supply margin in uA with the transconductor counted, its IB input once."""
-    return limit_ua - (supply_ua + TRANSCONDUCTOR_UA - IB_UA)
+    """Supply margin in uA. The VDD current holds IREF, IB and the transconductor."""
+    return limit_ua - supply_ua
 
 
 def judge_budget(supply, limit_ua):
@@ -468,6 +507,53 @@ def judge_budget(supply, limit_ua):
 
 def copy_capacitance_limit(gm):
     return gm / (2 * math.pi * COPY_POLE_HZ)
+
+
+def finite_number(figure):
+    return isinstance(figure, (int, float)) and not isinstance(figure, bool) and math.isfinite(figure)
+
+
+def positive(*figures):
+    return all(finite_number(figure) and figure > 0 for figure in figures)
+
+
+def hand_gm(gm5, gmbs5, gm6, gmbs6):
+    """gm of the pair from its operating point, each figure summed over the units of a side.
+
+    With an ideal tail the source node follows Z by gm5 / (gs5 + gs6), gs = gm + gmbs, so the
+    difference of the drain currents is gm5 2 gs6 / (gs5 + gs6) times VZ - VCM."""
+    if not positive(gm5, gm6) or not all(finite_number(figure) and figure >= 0 for figure in (gmbs5, gmbs6)):
+        raise StudyError(f"no hand gm for gm {gm5!r}, {gm6!r} and gmbs {gmbs5!r}, {gmbs6!r}")
+    gs5, gs6 = gm5 + gmbs5, gm6 + gmbs6
+    return gm5 * 2 * gs6 / (gs5 + gs6)
+
+
+def thermal_voltage(temp):
+    return input_cell.BOLTZMANN_OVER_CHARGE * (temp + 273.15)
+
+
+def slope_factor(current, gm, temp):
+    """n of the weak-inversion law gm = ID / (n UT)."""
+    if not positive(current, gm):
+        raise StudyError(f"no slope factor for ID {current!r} and gm {gm!r}")
+    return current / (gm * thermal_voltage(temp))
+
+
+def gm_misses(ratios):
+    """Every (corner, output, hand / bench) whose ratio is more than 3 % off 1."""
+    ratios, _ = checked(ratios, lambda item: item[2])
+    return [f"hand gm over {output} bench gm {ratio:.4g} at {corner}, more than "
+            f"{GM_MODEL_TOLERANCE * 100:g} % off 1" for corner, output, ratio in ratios
+            if abs(ratio - 1) > GM_MODEL_TOLERANCE]
+
+
+def judge_tuning(tuning, minimum):
+    """The corner of the least tuning ratio, that ratio, and a miss when it is under the stretch row's min."""
+    worst = least(tuning, lambda name: tuning[name])
+    missed = []
+    if tuning[worst] < minimum:
+        missed.append(f"tuning ratio {tuning[worst]:.4g} at {worst}, under the stretch row's {minimum:g}")
+    return worst, tuning[worst], missed
 
 
 # pickers
@@ -518,6 +604,20 @@ def stacked_entries():
     return entries
 
 
+def transconductor_entries():
+    """The transconductor's rows that must stay saturated, XP and XN held at VDD - 0.2 V."""
+    return [Entry(f"XGM {label}", GM_CELL, name) for label, name in (
+        ("tail", "xmt"), ("M5", "xm5"), ("M6", "xm6"), ("XP source", "xmxp"), ("XN source", "xmxn"),
+        ("XP sink", "xmsp"), ("XN sink", "xmsn"), ("K5 feed", "xmk5"), ("K6 feed", "xmk6"))]
+
+
+TAIL_LABEL = "XGM V(T)"
+
+
+def transconductor_labels():
+    return [f"{entry.label} VDS - VDSAT" for entry in transconductor_entries()] + [TAIL_LABEL]
+
+
 class Headroom(NamedTuple):
     corner: str
     state: str
@@ -531,28 +631,85 @@ class Headroom(NamedTuple):
         return self.value - self.need
 
 
+def saturation(devices, op, name, state, entry):
+    """The least VDS - VDSAT over the units of one row."""
+    units = group(devices, entry.prefix, entry.name)
+    worst = least(units, lambda device: device_value(op, state, device, "vds") -
+                  device_value(op, state, device, "vdsat"))
+    slack = device_value(op, state, worst, "vds") - device_value(op, state, worst, "vdsat")
+    return Headroom(name, state, f"{entry.label} VDS - VDSAT", slack, 0.0)
+
+
+def transconductor_headroom(devices, op, name, state):
+    """The transconductor's stacked rows and its tail node V(T), which is reported and not judged."""
+    rows = [saturation(devices, op, name, state, entry) for entry in transconductor_entries()]
+    rows.append(Headroom(name, state, TAIL_LABEL, value(op, f"{state}.v.t"), math.nan))
+    return rows
+
+
 def headroom(devices, op, corner, state):
     """Every headroom entry of one corner and DC input: VDD - VX of both cells, the least
-    VDS - VDSAT of each stacked row, and the fold gate VDD - VSG(fold)."""
+    VDS - VDSAT of each stacked row, the fold gate VDD - VSG(fold) and the transconductor.
+    With Z off VCM only the transconductor is read."""
     name = corner["name"]
+    if state in Z_STATES:
+        return transconductor_headroom(devices, op, name, state)
     supply = value(op, f"{state}.v.vdd")
     rows = [Headroom(name, state, f"{path.upper()} VDD - VX", supply - value(op, f"{state}.v.{path}"),
                      headroom_need(corner["temp"])) for path in ("p", "n")]
-    for entry in stacked_entries():
-        units = group(devices, entry.prefix, entry.name)
-        worst = least(units, lambda device: device_value(op, state, device, "vds") -
-                      device_value(op, state, device, "vdsat"))
-        slack = device_value(op, state, worst, "vds") - device_value(op, state, worst, "vdsat")
-        rows.append(Headroom(name, state, f"{entry.label} VDS - VDSAT", slack, 0.0))
+    rows += [saturation(devices, op, name, state, entry) for entry in stacked_entries()]
     fold_gate = value(op, f"{state}.v.f")
     rows.append(Headroom(name, state, "VDD - VSG(fold)", fold_gate,
                          FOLD_GATE_NEED_V if name == FOLD_GATE_CORNER else math.nan))
-    return rows
+    return rows + transconductor_headroom(devices, op, name, state)
 
 
 def short(entries):
     """Headroom entries under their need; an entry without a need is not judged."""
     return [entry for entry in entries if not math.isnan(entry.need) and entry.value < entry.need]
+
+
+def headroom_summary(entries, labels):
+    """The entry of the least margin for each label, or of the least value where none is judged."""
+    summary = []
+    for label in labels:
+        found = [entry for entry in entries if entry.label == label]
+        judged = [entry for entry in found if not math.isnan(entry.need)]
+        if judged:
+            lowest = least(judged, lambda entry: entry.margin)
+            figures = [number(lowest.need), number(lowest.value), number(lowest.margin)]
+        else:
+            lowest = least(found, lambda entry: entry.value)
+            figures = ["none", number(lowest.value), "none"]
+        summary.append([label] + figures + [lowest.corner, state_label(lowest.state)])
+    return summary
+
+
+def headroom_grid(entries, table, states, labels):
+    """One row of values in mV for each corner and state, in the order of labels."""
+    found = {(entry.corner, entry.state, entry.label): entry.value for entry in entries}
+    grid = []
+    for corner in table:
+        for state in states:
+            key = [(corner["name"], state, label) for label in labels]
+            missing = [label for label in labels if (corner["name"], state, label) not in found]
+            if missing:
+                raise StudyError(f"no headroom {missing[0]} at {corner['name']}, {state}")
+            grid.append([corner["name"], state] + [number(1e3 * found[item]) for item in key])
+    return grid
+
+
+def planned_rows(entries, labels, states):
+    """Rows of label, need and the value at each state, from the entries of one corner."""
+    found = {(entry.state, entry.label): entry for entry in entries}
+    rows = []
+    for label in labels:
+        missing = [state for state in states if (state, label) not in found]
+        if missing:
+            raise StudyError(f"no headroom {label} at {missing[0]}")
+        need = found[states[0], label].need
+        rows.append([label, number(need)] + [number(found[state, label].value) for state in states])
+    return rows
 
 
 # currents
@@ -579,9 +736,50 @@ def branch_currents(devices, op, state="zero"):
              ("Z sink", row_current(op, state, group(devices, "", "xmzn"))),
              ("ZC sink", row_current(op, state, group(devices, "", "xmcn"))),
              ("out of Z", 1e6 * value(op, f"{state}.iz")),
-             ("out of ZC", 1e6 * value(op, f"{state}.izc")),
-             ("VDD", -1e6 * value(op, f"{state}.idd"))]
+             ("out of ZC", 1e6 * value(op, f"{state}.izc"))]
+    rows += transconductor_currents(devices, op, state)
+    rows.append(("VDD", -1e6 * value(op, f"{state}.idd")))
     return rows
+
+
+def transconductor_currents(devices, op, state="zero"):
+    """The transconductor's branches in uA and its total from VDD, the IB diode and every PMOS row."""
+    rows = [(f"XGM {label}", row_current(op, state, group(devices, GM_CELL, name))) for label, name in (
+        ("IB diode", "xmib"), ("tail", "xmt"), ("M5 side", "xm5"), ("M6 side", "xm6"), ("XP source", "xmxp"),
+        ("XP sink", "xmsp"), ("XN source", "xmxn"), ("XN sink", "xmsn"), ("K5 feed", "xmk5"),
+        ("K6 feed", "xmk6"))]
+    rows += [("out of XP", 1e6 * value(op, f"{state}.ixp")), ("out of XN", 1e6 * value(op, f"{state}.ixn"))]
+    supplied = [device for device in devices if in_cell(device) and device.net("s") == "vdd"]
+    if not supplied:
+        raise StudyError("no transconductor device on VDD")
+    total = row_current(op, state, group(devices, GM_CELL, "xmib")) + row_current(op, state, supplied)
+    rows.append(("XGM total from VDD", total))
+    return rows
+
+
+class Transconductance(NamedTuple):
+    hand_us: float
+    bench_xp_us: float
+    bench_xn_us: float
+    ratio_xp: float
+    ratio_xn: float
+    gm_over_id: float
+    slope: float
+
+
+def transconductance(devices, op, bench, corner, state="zero"):
+    """The pair's hand gm at the study's operating point beside the gm bench, with gm/ID and n of M5."""
+    sums = {(side, parameter): sum(device_value(op, state, device, parameter)
+                                   for device in group(devices, GM_CELL, side))
+            for side in PAIR for parameter in ("gm", "gmbs")}
+    hand = 1e6 * hand_gm(sums["xm5", "gm"], sums["xm5", "gmbs"], sums["xm6", "gm"], sums["xm6", "gmbs"])
+    bench_xp, bench_xn = value(bench, "gm_xp_us"), value(bench, "gm_xn_us")
+    if bench_xp == 0 or bench_xn == 0:
+        raise StudyError(f"gm bench reads zero at {corner['name']}")
+    current = 1e-6 * row_current(op, state, group(devices, GM_CELL, "xm5"))
+    gm = sums["xm5", "gm"]
+    slope = slope_factor(current, gm, corner["temp"])
+    return Transconductance(hand, bench_xp, bench_xn, hand / bench_xp, hand / bench_xn, gm / current, slope)
 
 
 # runs
@@ -597,17 +795,33 @@ def corners(path=LIMITS):
     return table["corner"]
 
 
+def spec_bound(name, key, path=LIMITS):
+    """The min or max of one row of the limits file."""
+    try:
+        with open(path, "rb") as handle:
+            table = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise StudyError(f"cannot read {path}: {error}") from None
+    rows = [spec for spec in table.get("spec", []) if spec.get("name") == name]
+    bound = rows[0].get(key) if len(rows) == 1 else None
+    if isinstance(bound, bool) or not isinstance(bound, (int, float)) or not math.isfinite(bound):
+        raise StudyError(f"{path}: no {name} row with a {key}")
+    return float(bound)
+
+
 def supply_limit(path=LIMITS):
-    with open(path, "rb") as handle:
-        table = tomllib.load(handle)
-    rows = [spec for spec in table.get("spec", []) if spec.get("name") == "supply_current"]
-    if len(rows) != 1 or "max" not in rows[0]:
-        raise StudyError(f"{path}: no supply_current row with a max")
-    return float(rows[0]["max"])
+    return spec_bound("supply_current", "max", path)
+
+
+def tuning_minimum(path=LIMITS):
+    return spec_bound("gm_tuning", "min", path)
+
+
+RUN_KINDS = ("op", "gain", "gm")
 
 
 def run_all(selected, workers):
-    jobs = [(kind, corner) for corner in selected for kind in ("op", "gain")]
+    jobs = [(kind, corner) for corner in selected for kind in RUN_KINDS]
     results = {}
     with ProcessPoolExecutor(max_workers=workers) as pool:
         for (kind, corner), result in zip(jobs, pool.map(simulate, jobs)):
@@ -619,6 +833,8 @@ BENCH_NAMES = {
     "zin": ("rin_p_kohm", "re_p_min_ohm", "rin_n_kohm", "re_n_min_ohm"),
     "gain": ("gain_p", "gain_n", "bw_p_mhz", "bw_n_mhz", "peak_p_db", "peak_n_db"),
     "zout": ("rout_z_mohm", "iz_dc_na"),
+    "gm": ("gm_xp_us", "gm_xn_us", "tuning_ratio", "linear_mv"),
+    "supply": ("idd_ua", "idd_low_ib_ua"),
 }
 
 
@@ -670,6 +886,9 @@ def state_label(state):
     """The DC input of a state with the input it drives, such as -0.35 uA into P."""
     if state == "zero":
         return "no DC input"
+    if state in Z_STATES:
+        step = Z_STATES[state]
+        return f"Z {abs(step) * 1e3:.0f} mV {'above' if step > 0 else 'below'} VCM"
     return f"{input_label(state)} uA into {state[0].upper()}"
 
 
@@ -695,13 +914,14 @@ def main(argv=None):
     print(f"amplifier study: {len(table)} corners, {workers} workers")
 
     try:
+        limit_ua, tuning_min = supply_limit(), tuning_minimum()
         results = run_all(table, workers)
         tt = next((corner for corner in table if corner["name"] == "tt"), None)
         timed = timed_benches(tt) if tt else []
         devices = flatten(read_netlists(netlist_paths()))
         out = Path(args.out)
         out.mkdir(parents=True, exist_ok=True)
-        misses = write_tables(out, table, devices, results, timed, caption, supply_limit())
+        misses = write_tables(out, table, devices, results, timed, caption, limit_ua, tuning_min)
     except (SimulationError, StudyError) as error:
         print(f"study failed: {error}", file=sys.stderr)
         return 2
@@ -712,59 +932,105 @@ def main(argv=None):
     return 1 if misses else 0
 
 
-def write_tables(out, table, devices, results, timed, caption, limit_ua):
+def write_tables(out, table, devices, results, timed, caption, limit_ua, tuning_min):
     misses = []
     names = [corner["name"] for corner in table]
     note = f"Made by {caption}."
 
     # currents and budget
-    currents = {name: branch_currents(devices, results[name, "op"]) for name in names}
-    labels = [label for label, _ in currents[names[0]]]
-    rows = [[label] + [number(dict(currents[name])[label]) for name in names] for label in labels]
-    supply = {name: dict(currents[name])["VDD"] for name in names}
-    budget = [[name, number(supply[name]), number(TRANSCONDUCTOR_UA - IB_UA),
-               number(supply[name] + TRANSCONDUCTOR_UA - IB_UA),
-               number(limit_ua), number(margin(supply[name], limit_ua))] for name in names]
+    currents = {name: dict(branch_currents(devices, results[name, "op"])) for name in names}
+    labels = [label for label, _ in branch_currents(devices, results[names[0], "op"])]
+    rows = [[label] + [number(currents[name][label]) for name in names] for label in labels]
+    supply = {name: currents[name]["VDD"] for name in names}
+    budget = [[name, number(supply[name]), number(currents[name]["XGM total from VDD"]), number(limit_ua),
+               number(margin(supply[name], limit_ua))] for name in names]
     worst, worst_margin, missed = judge_budget(supply, limit_ua)
     misses += missed
     (out / "zc_cdta_currents.rst").write_text(rst_file(
         rst_table("Branch currents in uA with P and N open", ["branch"] + names, rows,
-                  note + " IREF and IB are 0.5 uA each from VDD, and Z and ZC are held at VCM = VDD / 2. "
-                  "The VDD row includes both sources."),
-        rst_table("Supply budget in uA", ["corner", "VDD", "transconductor", "total", "limit", "margin"], budget,
-                  note + " The transconductor is counted at 2 uA with its IB input, of which the VDD column "
-                  "already holds the 0.5 uA of IB, so 1.5 uA is added." + f" The least margin is {number(worst_margin)} uA at {worst}, "
+                  note + " IREF and IB are 0.5 uA each from VDD, Z and ZC are held at VCM = VDD / 2, and XP "
+                  "and XN at VDD - 0.2 V. The VDD row holds both sources and the transconductor. XGM total "
+                  "from VDD is the IB diode and every PMOS row of XGM, and out of XP and XN is the current "
+                  "that leaves the pin."),
+        rst_table("Supply budget in uA", ["corner", "VDD", "of which XGM", "limit", "margin"], budget,
+                  note + " The margin is the limit of row supply_current less the simulated VDD current, "
+                  f"which holds the transconductor. The least margin is {number(worst_margin)} uA at {worst}, "
                   f"against the {number(MARGIN_NEED_UA)} uA asked.")))
 
     # headroom
+    states = list(STATES) + list(Z_STATES)
     entries = []
     for corner in table:
-        for state in STATES:
+        for state in states:
             entries += headroom(devices, results[corner["name"], "op"], corner, state)
     misses += [f"headroom {entry.label} {entry.value:.4g} V at {entry.corner}, {state_label(entry.state)}, "
                f"under {entry.need:.4g} V" for entry in short(entries)]
     entry_labels = list(dict.fromkeys(entry.label for entry in entries))
-    summary = []
-    for label in entry_labels:
-        judged = [entry for entry in entries if entry.label == label and not math.isnan(entry.need)]
-        if not judged:
-            continue
-        lowest = least(judged, lambda entry: entry.margin)
-        summary.append([label, number(lowest.need), number(lowest.value), number(lowest.margin), lowest.corner,
-                        state_label(lowest.state)])
-    grid = []
-    for corner in table:
-        for state in STATES:
-            here = [entry for entry in entries if entry.corner == corner["name"] and entry.state == state]
-            grid.append([corner["name"], state] + [number(1e3 * entry.value) for entry in here])
+    summary = headroom_summary(entries, entry_labels)
+    gm_labels = transconductor_labels()
+    cell_labels = [label for label in entry_labels if label not in gm_labels]
+    grid = headroom_grid(entries, table, STATES, cell_labels)
+    gm_grid = headroom_grid(entries, table, states, gm_labels)
+    z_states = ("zero",) + tuple(Z_STATES)
+    planned = [entry for entry in entries if entry.corner == HEADROOM_CORNER and entry.label in gm_labels
+               and entry.state in z_states]
+    if planned:
+        at_corner = rst_table(
+            f"Transconductor headroom in V at {HEADROOM_CORNER}", ["entry", "need (V)"] +
+            [state_label(state) for state in z_states], planned_rows(planned, gm_labels, z_states),
+            note + f" {HEADROOM_CORNER} is ss, -40 C and 1.62 V, with VCM = VDD / 2 as the benches hold it "
+            "and P and N open.")
+    else:
+        at_corner = f"{HEADROOM_CORNER} was not among the corners run, so its transconductor headroom is not given.\n"
+        print(f"no transconductor headroom at {HEADROOM_CORNER}: not among the corners run")
     (out / "zc_cdta_headroom.rst").write_text(rst_file(
         rst_table("Least headroom of every stacked branch", ["entry", "need (V)", "least (V)", "margin (V)", "corner",
                                                              "DC input"], summary,
                   note + " VDS - VDSAT is the least over the units of a row, with VDSAT from ngspice's "
                   "@m[vdsat] and both as ngspice reports them for the device type. The I1 source needs "
-                  "4 kT/q + 30 mV, and VDD - VSG(fold) is judged at ss_cold_low only."),
-        rst_table("Headroom in mV at every corner and DC input", ["corner", "DC input"] + entry_labels, grid,
-                  note + " The DC input names the driven input and its sign (p_minus is -0.35 uA into P).")))
+                  "4 kT/q + 30 mV, and VDD - VSG(fold) is judged at ss_cold_low only. The XGM rows are "
+                  "also read with Z 30 mV below and above VCM, and V(T), the tail node, is given unjudged."),
+        at_corner,
+        rst_table("Headroom in mV at every corner and DC input", ["corner", "DC input"] + cell_labels, grid,
+                  note + " The DC input names the driven input and its sign (p_minus is -0.35 uA into P)."),
+        rst_table("Transconductor headroom in mV at every corner and DC input", ["corner", "DC input"] + gm_labels,
+                  gm_grid, note + " z_minus and z_plus hold Z 30 mV below and above VCM with P and N open. "
+                  "XP and XN are held at VDD - 0.2 V.")))
+
+    # transconductor
+    gm_table = {corner["name"]: transconductance(devices, results[corner["name"], "op"],
+                                                 results[corner["name"], "gm"], corner) for corner in table}
+    ratios = [(name, output, getattr(gm_table[name], f"ratio_{output}")) for name in names for output in ("xp", "xn")]
+    misses += gm_misses(ratios)
+    low_ratio, high_ratio = least(ratios, lambda item: item[2]), greatest(ratios, lambda item: item[2])
+    tuning = {name: value(results[name, "gm"], "tuning_ratio") for name in names}
+    tuning_worst, tuning_least, missed = judge_tuning(tuning, tuning_min)
+    misses += missed
+    model_rows, range_rows = [], []
+    for name in names:
+        row, figures = gm_table[name], results[name, "gm"]
+        model_rows.append([name, number(row.hand_us), number(row.bench_xp_us), number(row.bench_xn_us),
+                           number(row.ratio_xp), number(row.ratio_xn), number(value(figures, "gm_xp_low_us")),
+                           number(value(figures, "gm_xn_low_us")), number(tuning[name])])
+        range_rows.append([name] + [number(value(figures, key)) for key in
+                                    ("linear_mv", "xp_span_ua", "xn_span_ua", "ixp_dc_na", "ixn_dc_na")] +
+                          [number(row.gm_over_id), number(row.slope)])
+    (out / "zc_cdta_transconductor.rst").write_text(rst_file(
+        rst_table("Hand gm of the pair against the gm bench", [
+            "corner", "hand gm (uS)", "gm XP (uS)", "gm XN (uS)", "hand / XP", "hand / XN",
+            "gm XP at 0.0625 uA (uS)", "gm XN at 0.0625 uA (uS)", "tuning ratio"], model_rows,
+            note + " The hand gm is gm5 2 gs6 / (gs5 + gs6), gs = gm + gmbs, each summed over the four units "
+            "of a side at the operating point of the study (IB = 0.5 uA, Z at VCM). The bench columns are "
+            f"gm.sp at IB = 0.5 uA unless marked. Hand over bench must lie within {GM_MODEL_TOLERANCE * 100:g} % of 1, "
+            f"and the tuning ratio must be at least {tuning_min:g} (stretch row gm_tuning). Hand over "
+            f"bench runs from {number(low_ratio[2])} ({low_ratio[0]}, {low_ratio[1].upper()}) to "
+            f"{number(high_ratio[2])} ({high_ratio[0]}, {high_ratio[1].upper()}), and the least tuning ratio is "
+            f"{number(tuning_least)} at {tuning_worst}."),
+        rst_table("Linear range, output span, offset and inversion of the pair", [
+            "corner", "linear range (mV)", "XP span (uA)", "XN span (uA)", "XP at VCM (nA)", "XN at VCM (nA)",
+            "gm/ID of M5 (1/V)", "n of M5"], range_rows,
+            note + " The first five columns are gm.sp at IB = 0.5 uA. gm/ID is that of the four units of M5 "
+            "at the study's operating point, and n = ID / (gm UT) with UT = kT/q at the corner's temperature.")))
 
     # poles and bandwidth
     node_rows, band_rows, copy_rows, ratios = [], [], [], []
@@ -838,7 +1104,11 @@ def write_tables(out, table, devices, results, timed, caption, limit_ua):
     print(f"least supply margin {worst_margin:.4f} uA at {worst}")
     for row in summary:
         print(f"least {row[0]}: {row[2]} V at {row[4]} {row[5]}")
+    for entry in planned:
+        print(f"{entry.corner} {state_label(entry.state)}: {entry.label} {entry.value:.4f} V")
     print(f"model over simulated bandwidth: {lowest[3]:.4f} to {highest[3]:.4f}")
+    print(f"hand over bench gm: {low_ratio[2]:.4f} ({low_ratio[0]} {low_ratio[1]}) to {high_ratio[2]:.4f} "
+          f"({high_ratio[0]} {high_ratio[1]}); least tuning ratio {tuning_least:.4g} at {tuning_worst}")
     return misses
 
 
