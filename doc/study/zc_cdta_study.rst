@@ -1,11 +1,13 @@
 Amplifier study of the ZC-CDTA
 ==============================
 
-The study runs the schematic netlist of the current differencing part (build/netlists/zc_cdta.spice)
-at the 12 corners of the specification. At each corner one ngspice deck takes an operating point
-with no DC input and with -0.35 and +0.35 uA into P and into N, and the gain bench of the sign-off
-(benches/gain.sp) runs unchanged beside it. IREF and IB are 0.5 uA from VDD, and Z and ZC are held at
-VCM = VDD / 2. The schematic carries no wiring, so the two rc corners repeat their base corners.
+The study runs the schematic netlist of the amplifier (build/netlists/zc_cdta.spice with its input
+cells, bias and transconductor XGM) at the 12 corners of the specification. At each corner one ngspice
+deck takes an operating point with no DC input and with -0.35 and +0.35 uA into P and into N, and two
+more with P and N open and Z held 30 mV below and above VCM, where only XGM is read. The gain and gm
+benches of the sign-off (benches/gain.sp and benches/gm.sp) run unchanged beside it. IREF and IB are
+0.5 uA from VDD, Z and ZC are held at VCM = VDD / 2, and XP and XN at VDD - 0.2 V as in the benches.
+The schematic carries no wiring, so the two rc corners repeat their base corners.
 
 Run it with ``make study-amp`` (``JOBS=n`` for at most 4 parallel ngspice runs). It writes the tables
 below and exits with 1 when anything misses its limit.
@@ -16,13 +18,17 @@ below and exits with 1 when anything misses its limit.
    * - file
      - contents
    * - zc_cdta_currents.rst
-     - branch currents at every corner and the supply budget with the transconductor counted
+     - branch currents at every corner, the transconductor's among them, and the supply budget
    * - zc_cdta_headroom.rst
-     - headroom of every stacked branch at every corner and DC input, with the least of each
+     - headroom of every stacked branch at every corner and DC input, with the least of each, and the
+       transconductor's at ss_cold_low with Z at VCM and 30 mV either side
    * - zc_cdta_poles.rst
      - node gm, capacitance and pole, the hand model against the gain bench, and the copy nodes at -0.35 uA
+   * - zc_cdta_transconductor.rst
+     - the hand gm of the pair against the gm bench, the tuning ratio, linear range, output span,
+       offset, and gm/ID and n of M5 at every corner
    * - zc_cdta_benches.rst
-     - one timed run of the zin, gain and zout benches at tt
+     - one timed run of the zin, gain, zout, gm and supply benches at tt
    * - zc_cdta_misses.rst
      - every entry short of its limit
 
@@ -34,18 +40,24 @@ Limits
 
    * - entry
      - limit
-   * - supply margin, 12 uA less the VDD current and 1.5 uA (the transconductor's 2 uA less its IB input, which the VDD current holds)
+   * - supply margin, 12 uA (row supply_current) less the simulated VDD current, which holds IREF, IB and the transconductor
      - 0.5 uA or more at every corner
    * - VDD - VX, the VSD of the I1 source
      - 4 kT/q + 30 mV at the corner's temperature
-   * - VDS - VDSAT of every other stacked device
+   * - VDS - VDSAT of every other stacked device, the transconductor's also with Z 30 mV off VCM
      - 0 V or more, least over the units of a row
+   * - V(T), the tail node of the transconductor
+     - reported, not judged
    * - VDD - VSG(fold), the voltage of F
      - 0.3 V or more at ss_cold_low
    * - capacitance of YP, YN and F at -0.35 uA
      - gm / (2 pi 5 MHz) or less
    * - bandwidth of each path from gain.sp
      - 3 MHz or more, the target before extraction
+   * - hand gm of the pair over gm_xp_us and over gm_xn_us from gm.sp
+     - within 3 % of 1 at every corner
+   * - tuning_ratio from gm.sp
+     - 4 or more (stretch row gm_tuning)
 
 VDSAT is ngspice's @m[vdsat] of the BSIM4 model. In weak inversion it sits near 2 kT/q, so a
 margin of a few mV means a device at the edge of saturation rather than one safely inside it.
@@ -71,11 +83,24 @@ drives the node and C the diagonal of the capacitance matrix. It leaves the midd
 about 10 % slow on the same diode node (46.2 against 51.3 MHz at tt), so it serves for ranking the
 nodes and the model serves for the bandwidth.
 
+Hand model of the transconductor
+--------------------------------
+
+The transconductor's gm is set beside a hand figure from the operating point of its pair at IB = 0.5 uA
+and Z at VCM. With an ideal tail the source node T follows Z by gm5 / (gs5 + gs6), where gs = gm + gmbs,
+so the difference of the drain currents is gm5 2 gs6 / (gs5 + gs6) times VZ - VCM. Each figure is
+summed over the four units of a side, and the PMOS and NMOS mirrors are taken to copy 1:1 to XP and XN.
+The model leaves out the tail's output conductance and the mirrors' errors, and those are what the
+ratio to the bench shows. tests/test_transconductor.py holds the same figure to 3 % at tt.
+
+gm/ID of M5 and the slope factor n = ID / (gm UT) show how deep the pair sits in weak inversion,
+where gm/ID approaches 1 / (n UT).
+
 Results
 -------
 
-The figures below come from ``make study-amp`` at commit b492c3b (wall time 95 s with 4 workers), which
-found no miss.
+The figures below come from ``make study-amp JOBS=2`` at commit 7b8cc64 (wall time 217 s with 2 workers),
+which found no miss.
 
 .. list-table::
    :header-rows: 1
@@ -84,7 +109,7 @@ found no miss.
      - value
      - where
    * - least supply margin
-     - 0.7276 uA
+     - 0.7347 uA (VDD 11.27 uA, of which XGM 1.993 uA)
      - sf_hot_high
    * - least VDD - VX
      - 0.1314 V against 0.1104 V
@@ -98,6 +123,15 @@ found no miss.
    * - VDD - VSG(fold)
      - 0.4891 V at least
      - ss_cold_low
+   * - least VDS - VDSAT in XGM
+     - 0.1257 V (XP and XN sources), 0.1449 V (tail)
+     - sf_hot_high and fs_cold_low, Z 30 mV off VCM
+   * - XGM at ss_cold_low, Z at VCM
+     - tail 0.1640 V, M5 and M6 0.2564 V, XP and XN sources 0.1503 V, V(T) 0.2129 V
+     - ss, -40 C, 1.62 V
+   * - XGM at ss_cold_low, Z 30 mV off VCM
+     - tail 0.1543 V, M5 0.2245 V, M6 0.2492 V, XP and XN sources 0.1450 V, V(T) 0.2033 to 0.2276 V
+     - ss, -40 C, 1.62 V
    * - least simulated bandwidth
      - 3.434 MHz (P), 3.494 MHz (N)
      - ss_hot_low, -0.35 uA
@@ -107,6 +141,31 @@ found no miss.
    * - least margin of a copy node to its 5 MHz pole
      - 37.47 fF (F carries 250.8 fF against 288.2 fF)
      - ss_hot_low, -0.35 uA
+   * - gm from gm.sp at IB = 0.5 uA
+     - 5.251 to 7.521 uS
+     - ss_hot_low to ff_cold_high
+   * - hand gm over gm.sp
+     - 1.012 to 1.026
+     - fs_hot_high (XN) to sf_cold_low (XP)
+   * - least tuning ratio
+     - 6.876
+     - ff_cold_high
+   * - linear range
+     - 21.69 to 30.33 mV
+     - ff_cold_high to ss_hot_low
+   * - XP and XN at VCM
+     - -12.28 to -20.60 nA
+     - ss_hot_low to ff_cold_high
+   * - n of M5
+     - 1.455 to 1.618
+     - hot to cold corners
+
+The hand gm reads 1.2 to 2.6 % above the bench at every corner, so it is a bias rather than scatter,
+and the cold corners sit closest to the 3 % limit. The rows under Z 30 mV off VCM stay well inside
+saturation, although 30 mV lies past the linear range at the cold corners and just inside it at the
+hot ones. XP and XN carry the same DC current at VCM, and the offset comes from the drain voltages of
+the copies. With XP held at VDD - 0.2 V its PMOS source carries 2.6 to 3.5 % less than its twin MK5,
+and its NMOS sink 2.3 to 4.9 % more than the K6 diode it copies.
 
 An earlier run on commit c4f216d found the Y sink a few mV out of saturation at three corners and the
 lower devices of the low-voltage cascodes within 7 to 9 mV of it. The Y-sink cascodes were widened from
