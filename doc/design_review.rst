@@ -212,10 +212,13 @@ CDTA, and filter applications" (Section 3).
        probe) draws 5.1 uA per cell, 14.7 uA in all.
      - IB runs from 0.0625 to 0.5 uA, the supply bench measures at the top
        of that range, and the budget is 10 uA with I1 = 1.5 uA per cell.
-     - The amplifier study's budget table gives the current of every branch at
-       every corner, with a least margin of 0.7276 uA to 12 uA at sf_hot_high
-       (commit b492c3b). Row supply_current waits for the supply bench, which
-       comes with the transconductor.
+     - The supply bench (benches/supply.sp) feeds IREF and IB from VDD at the
+       top of the IB range, and row supply_current reads at most 11.27 uA on
+       the schematic (sf_hot_high, sign-off run on commit 8a87eec), the same
+       over the full corner grid. The amplifier study's budget table gives
+       the current of every branch, the transconductor's among them, at every
+       corner, with a least margin of 0.7347 uA at sf_hot_high (commit
+       7b8cc64). The row waits for the extracted layout of release 3.
    * - DR15 ``y_sink_loss``
      - medium
      - The signal lost into the Y sink is gds(sink) / gm3, 0.9 to 2.7 %, and
@@ -298,8 +301,12 @@ CDTA, and filter applications" (Section 3).
      - No change of the cell yet. The amended review keeps the input range
        for normal operation (see DR16) and moves the overload case to the
        biquad's overload bench and to the Re Zin figures out to ±0.75 uA.
-     - Not written yet. The gm bench's output range in release 2 and the
-       input impedance bench at the ends of the range.
+     - The gm bench prints each X output's span at 0.2 V either side of VCM,
+       0.4564 to 0.4839 uA at IB = 0.5 uA over the full corner grid
+       (``make corners`` on commit bf0e1b5), so an X output can deliver about
+       IB as the amended review says. The input impedance bench holds the
+       real part at -0.35 and +0.35 uA at every corner, and the input-cell
+       study reports it out to ±0.75 uA. The overload case itself is DR28's.
    * - DR21 ``mim_cap_corners``
      - medium
      - A 16-unit capacitor of the biquad's array reads 5.000, 5.660 and

@@ -4,10 +4,9 @@ The ZC-CDTA
 The ZC-CDTA (Z-copy current differencing transconductance amplifier) takes
 two input currents at P and N and gives their difference Iz = Ip - In out of
 Z, with a copy of it out of ZC. A transconductor then turns the voltage that
-Iz builds on a load at Z into the currents XP and XN. This release draws the
-current differencing part, that is both input cells, the Z and ZC outputs and
-the bias generator, in blocks/zc_cdta/zc_cdta.sch. The transconductor comes
-next, so XP, XN, IB and VCM reach nothing inside the block yet.
+Iz builds on a load at Z into the currents XP and XN. The whole amplifier is
+drawn in blocks/zc_cdta/zc_cdta.sch: both input cells, the Z and ZC outputs,
+the bias generator and the transconductor (blocks/zc_cdta/transconductor.sch).
 
 Each input is one positive-feedback input cell (doc/input_cell.rst). A current
 into P raises the current of M3 in the P cell, and a current into N raises the
@@ -23,6 +22,12 @@ copies match M3 at every corner without the 0.55 V mismatch of drain voltages (D
 copy feeding the fold would see. The fold diode and its copies are cascoded
 from VCP in the same way. All biases come from the 0.5 uA at IREF through
 mirrors, so the supply current follows IREF and hardly moves with process.
+
+The transconductor is an NMOS pair with Z and VCM on its gates and its tail
+copied 1:1 from the current fed into IB. PMOS diodes load the two drains, and
+PMOS copies of them with NMOS mirrors form the two outputs, so that
+XP = I5 - I6 = +gm (VZ - VCM) and XN = I6 - I5 = -gm (VZ - VCM), each read as
+the current out of the pin.
 
 The schematics are written by blocks/zc_cdta/draw.py from its tables of unit
 devices (``python blocks/zc_cdta/draw.py``), and ``make schematics`` netlists
@@ -84,6 +89,75 @@ The sizing runs were made with a scratch deck of the same circuit over the
 their figures above were not rerun. Every other figure in this document
 names the run that made it.
 
+Transconductor
+--------------
+
+The pair runs in weak inversion so that gm follows IB over the whole 8:1
+range. Its four units of W = 4, L = 1 um a side carry IB / 2 at an inversion
+coefficient of a few percent, and at tt gm / ID of M5 is 25.7 /V (slope factor
+n = 1.50, ``make study-amp JOBS=2`` on commit 7b8cc64), which gives
+gm = 6.19 uS at IB = 0.5 uA. The biquad's 4.4 and
+2.2 uS then need IB of about 0.36 and 0.18 uA at tt, and 0.42 and 0.21 uA at
+85 C, where gm is lowest. The tail and the IB diode are four units each of
+W = 2, L = 4 um, wide enough to stay saturated on the 0.21 V that the pair
+leaves at ss_cold_low. The PMOS loads and their copies are two units each of
+the I1 source's W = 4, L = 2 um, and the NMOS output mirrors two units each
+of the W = 1, L = 16 um sink. The plan asked for PMOS loads of L = 0.5 um or
+less to keep the drains above the tail at the slow cold corner. With L = 2 um
+the drains sit at 0.50 V there, and M5 still keeps 0.2564 V beyond its
+saturation voltage, so we kept the longer devices, which give the outputs more
+resistance. The sizing runs that chose these units used a scratch deck that is
+not in the repository and were not rerun. The figures below are from the
+runs they name.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Over the 45 grid points
+   * - gm at IB = 0.5 uA (XP and XN)
+     - 5.247 to 7.526 uS
+   * - gm at IB = 0.0625 uA
+     - 0.7249 to 1.096 uS
+   * - tuning ratio, the lesser of XP and XN
+     - 6.868 to 7.238
+   * - linear range, the input at which gm has fallen 10 %
+     - 21.69 to 30.33 mV
+   * - output span at VZ - VCM = +-0.2 V, IB = 0.5 uA
+     - 0.4564 to 0.4839 uA
+   * - DC current out of XP and XN at VZ = VCM
+     - -20.60 to -12.25 nA
+   * - supply current with IB at 0.0625 uA
+     - 9.082 to 9.526 uA
+
+All come from the gm and supply benches in ``make corners JOBS=3`` on commit
+bf0e1b5. The output resistance of XP and XN is at least 26.47 Mohm
+(ff_hot_high, ``signoff run signoff/zc_cdta.toml`` on commit 8a87eec).
+
+The linear range is that of a weak-inversion pair, a little over 2 n kT/q, so
+the biquad's Z nodes must stay within about 20 mV of VCM for gm to hold. Both
+outputs carry the same DC current of -12 to -21 nA at VZ = VCM. It is
+systematic, because the XP and XN sources work at 0.2 V across them while the
+diodes and the K5 and K6 feeds see 0.5 to 1.2 V, and the NMOS sinks at XP and
+XN see more than their diodes. In the biquad it adds to the DC errors of the Z
+nodes (DR13, DR27), about 7 mV at Z2 with gm2 = 2.2 uS. No row of the
+amplifier holds it, and a cascoded output sink would halve it. We have not
+run that.
+
+The amplifier study (``make study-amp JOBS=2`` on commit 7b8cc64) checks the
+headroom at ss_cold_low, 1.62 V with VCM = VDD / 2, where the tail node sits
+at 0.2129 V. There the tail keeps 0.1640 V beyond its saturation voltage, M5
+and M6 keep 0.2564 V and the XP and XN sources 0.1503 V. With Z held 30 mV
+above or below VCM, about the edge of the linear range, these become 0.1543,
+0.2245 and 0.1450 V. The least of the transconductor anywhere is 0.1257 V,
+on the output sources at sf_hot_high with Z 30 mV off VCM. The same study
+sets a hand gm beside the gm bench at every corner, gm5 2 gs6 / (gs5 + gs6)
+from the operating point of the pair with gs = gm + gmbs. It reads 1.2 to
+2.6 % above the bench, which loses the rest in the mirrors, and
+tests/test_transconductor.py holds the same comparison at tt within 3 %.
+
+.. include:: study/zc_cdta_transconductor.rst
+
 Study
 -----
 
@@ -91,28 +165,34 @@ Study
 no DC input and with -0.35 and +0.35 uA into P and into N. It tabulates the
 current of every branch, the headroom of every stacked device and the gm and
 capacitance of X, W, Y and the fold node, and it sets a hand model of each
-path beside the bandwidth of the gain bench. The hand model is the nodal
+path beside the bandwidth of the gain bench. With the transconductor drawn,
+it also reads XGM's branches, headroom and gm. The hand model is the nodal
 matrix of X, W, Y (and F on the P path) built from the operating-point gm,
 gds and capacitances of every device, with nothing fitted, and it comes within
 1.3 % of the gain bench at every corner, path and DC input. doc/study/zc_cdta_study.rst
-describes the model and its limits, and the run on commit b492c3b found no
+describes the model and its limits, and the run on commit 7b8cc64 found no
 miss.
 
-The supply budget counts the transconductor of the next step at 2 uA with its
-IB input. The least margin to the 12 uA of the supply row is 0.7276 uA, at
-sf_hot_high.
+The supply budget below is the simulated current from VDD at every corner,
+with IREF and IB at 0.5 uA each fed from VDD, so it holds both sources and
+the transconductor. The transconductor draws 1.908 to 1.993 uA of it, close
+to the 4 IB of the plan. The least margin to the 12 uA of the supply row is
+0.7347 uA at sf_hot_high (``make study-amp JOBS=2`` on commit 7b8cc64),
+above the 0.5 uA that the plan asks. The supply bench reads the same
+11.27 uA there (``signoff run signoff/zc_cdta.toml`` on commit 8a87eec), and
+the full grid finds no higher current (11.27 uA at sf, 85 C, 1.98 V).
 
 .. include:: study/zc_cdta_currents.rst
 
 Every lower device of a low-voltage cascode keeps at least 45 mV beyond its
 saturation voltage, and the I1 source keeps 0.1314 V against the 0.1104 V it
-needs at fs_cold_low with +0.35 uA into the cell.
+needs at fs_cold_low with +0.35 uA into the cell (same run).
 
 .. include:: study/zc_cdta_headroom.rst
 
 The slowest node is the fold F at -0.35 uA, where it carries 0.65 uA. It holds
 250.8 fF against the 288.2 fF that a 5 MHz pole allows at ss_hot_low, so the
-fold runs at the M3 current with no overdrive.
+fold runs at the M3 current with no overdrive (same run).
 
 .. include:: study/zc_cdta_poles.rst
 
@@ -149,20 +229,20 @@ Ports
      - a copy of Iz
    * - XP, XN
      - current output
-     - near the input level
-     - transconductor outputs, not drawn yet
+     - VDD - 0.2 V in the benches, the level of an input it feeds
+     - XP = +gm (VZ - VCM), XN = -gm (VZ - VCM), out of the pin
    * - IREF
      - current input
      - 0.5 uA drawn from VDD into the pin
      - every fixed bias
    * - IB
      - current input
-     - 0.0625 to 0.5 uA
-     - transconductor tail, not drawn yet
+     - 0.0625 to 0.5 uA drawn from VDD into the pin
+     - transconductor tail, sets gm
    * - VCM
      - gate only
      - VDD / 2
-     - transconductor reference, not drawn yet
+     - transconductor reference
 
 Devices
 -------
@@ -241,13 +321,31 @@ instances with its own cascode device. The currents are nominal.
      - Z source, ZC source
      - 10 PMOS each, as the fold diode
      - 1.0 each
+   * - transconductor
+     - IB diode, tail
+     - 4 NMOS each, W = 2, L = 4
+     - IB each
+   * - transconductor
+     - pair M5 (gate Z), M6 (gate VCM)
+     - 4 NMOS each, W = 4, L = 1
+     - IB / 2 each
+   * - transconductor
+     - PMOS diodes MD5, MD6 and copies MXP, MXN, MK5, MK6
+     - 2 PMOS each, W = 4, L = 2
+     - IB / 2 each
+   * - transconductor
+     - NMOS diodes MN5, MN6 and sinks MSP (XP), MSN (XN)
+     - 2 NMOS each, W = 1, L = 16
+     - IB / 2 each
 
 Benches
 -------
 
-The three benches are plain ngspice decks that print one figure a line.
+The five benches are plain ngspice decks that print one figure a line.
 signoff/zc_cdta.toml runs them at the 12 corners of the specification and
-in 40 mismatch samples at tt.
+the first three also in 40 mismatch samples at tt. In every bench IREF and IB
+are 0.5 uA fed from VDD, Z and ZC are held at VCM = VDD / 2 and XP and XN at
+VDD - 0.2 V, unless the table says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -256,7 +354,7 @@ in 40 mismatch samples at tt.
      - Conditions
      - Figures
    * - benches/zin.sp
-     - 1 A AC into P, then into N, no source capacitance, Z and ZC at VCM,
+     - 1 A AC into P, then into N, no source capacitance,
        DC input -0.35, 0 and +0.35 uA
      - ``rin_p_kohm``, ``rin_n_kohm`` (1 kHz, zero input), ``re_p_min_ohm``,
        ``re_n_min_ohm`` (least real part from 10 Hz to 10 MHz over the three
@@ -268,26 +366,46 @@ in 40 mismatch samples at tt.
        (-Iz / In), ``copy_zc``, ``bw_p_mhz``, ``bw_n_mhz`` (least first
        -3 dB crossing relative to 1 kHz), ``peak_p_db``, ``peak_n_db``
    * - benches/zout.sp
-     - P and N open, Z at VCM
-     - ``rout_z_mohm`` (1 kHz), ``iz_dc_na``
+     - P and N open, 1 V AC on Z, then XP, then XN
+     - ``rout_z_mohm`` and ``rout_x_mohm`` (1 kHz, printed once for XP and
+       once for XN, so that both are judged), ``iz_dc_na``
+   * - benches/gm.sp
+     - P and N open, 1 V AC on Z against VCM, IB at 0.5 and then 0.0625 uA,
+       then a ramp of Z from VCM - 0.2 V to VCM + 0.2 V at 1 mV/us
+     - ``gm_xp_us``, ``gm_xn_us``, ``gm_xp_low_us``, ``gm_xn_low_us`` (real
+       part at 1 kHz, XN with its sign turned), ``tuning_ratio``,
+       ``ixp_dc_na``, ``ixn_dc_na``, ``linear_mv``, ``xp_span_ua``,
+       ``xn_span_ua``
+   * - benches/supply.sp
+     - P and N open, IB at 0.5 and then 0.0625 uA
+     - ``idd_ua``, ``idd_low_ib_ua`` (current from the VDD source, which
+       feeds IREF and IB)
 
 The gain bench reads Iz as the current out of Z, so a swapped sense reads -1
-and fails the gain rows. The measuring lines of each deck are tested on
-stand-in networks with hand-worked answers in tests/test_zc_benches.py. Each
-deck switches off ngspice's transient fallback for the operating point, so a
+and fails the gain rows. The tuning ratio is the lesser of gm at the top of
+the IB range over gm at the bottom, for XP and for XN, and it is made negative
+when either output turns the wrong way at either end, so a swapped output
+fails the gm_tuning row. The linear range is read from the slope of the ramp,
+because a DC sweep of the whole amplifier falls back to gmin stepping at
+every point. Such a sweep took 47 s in a trial deck at tt that is not in the
+repository, and the whole gm bench 7.5 s in the study's timed run (commit
+7b8cc64), where the two read the edges of the linear range within 0.2 %. The
+measuring lines of each deck are tested on stand-in networks with
+hand-worked answers in tests/test_zc_benches.py, and the gm bench once against
+the operating point of the pair in tests/test_transconductor.py. Each deck
+switches off ngspice's transient fallback for the operating point, so a
 corner whose DC point is found only through it fails instead of printing
 figures of a point that may not be a solution.
 
 Sign-off
 --------
 
-``signoff run signoff/zc_cdta.toml`` on commit ecc1861 ended in SIGNOFF OPEN.
-Every binding row that the schematic can carry is met on it at all 12 corners
-and, for the Monte Carlo rows, in all 40 samples. The rows stay open in
-signoff/pending because they are judged on the extracted layout, which comes
-with release 3, and the supply row waits for the transconductor, which draws
-from IB. ``make test`` runs this configuration beside the primitives', and
-CI fails when either fails.
+``signoff run signoff/zc_cdta.toml`` on commit 8a87eec ended in SIGNOFF OPEN
+after 96 s on eight cores. Every binding row is met on the schematic at all
+12 corners and, for the Monte Carlo rows, in all 40 samples. The binding rows
+stay open in signoff/pending because they are judged on the extracted
+layout, which comes with release 3. ``make test`` runs this configuration
+beside the primitives', and CI fails when either fails.
 
 .. list-table::
    :header-rows: 1
@@ -295,30 +413,39 @@ CI fails when either fails.
    * - Row
      - Limit
      - Schematic, worst of 12 corners
+     - Status
+   * - supply_current
+     - at most 12 uA
+     - 11.27 uA (sf_hot_high)
+     - met on the schematic, waits for the layout
    * - rin_p, rin_n
      - at most 10 kohm
-     - 8.259 kohm (ff_cold_high)
+     - 8.259 kohm (ff_cold_high_rc_low)
+     - met on the schematic, waits for the layout
    * - re_zin_p, re_zin_n
      - above 0
      - 2364 ohm (ss_hot_low, +0.35 uA)
+     - met on the schematic, waits for the layout
    * - re_zin_p_mc, re_zin_n_mc
      - above 0 in 40 samples
      - 2495 and 2625 ohm
+     - met on the schematic, waits for the layout
    * - gain_p
      - 0.95 to 1.05
      - 0.9942 (fs_cold_low) to 1.001
+     - met on the schematic, waits for the layout
    * - gain_n
      - 0.95 to 1.05
      - 0.9969 (fs_cold_low) to 1.001
+     - met on the schematic, waits for the layout
    * - rout_z
      - at least 2 Mohm
-     - 184.8 Mohm (ss_cold_low)
+     - 184.4 Mohm (ss_cold_low)
+     - met on the schematic, waits for the layout
    * - bw_p, bw_n
      - at least 2 MHz (3 MHz before extraction)
      - 3.434 and 3.494 MHz (ss_hot_low)
-   * - supply_current
-     - at most 12 uA
-     - not measured, no supply bench yet
+     - met on the schematic, waits for the layout
 
 The stretch rows of the same run:
 
@@ -329,6 +456,18 @@ The stretch rows of the same run:
      - Limit
      - Schematic
      - Status
+   * - gm_tuning
+     - at least 4
+     - 6.876 (ff_cold_high)
+     - met
+   * - rout_x
+     - at least 2 Mohm
+     - 26.47 Mohm (ff_hot_high)
+     - met
+   * - copy_zc
+     - 0.95 to 1.05
+     - 1.000
+     - met
    * - peaking_p
      - at most 3 dB
      - 2.988 dB (ss_cold_low)
@@ -337,34 +476,30 @@ The stretch rows of the same run:
      - at most 3 dB
      - 3.071 dB (ss_cold_low)
      - missed at one corner
-   * - copy_zc
-     - 0.95 to 1.05
-     - 1.000
-     - met
    * - zin_phase_p, zin_phase_n
      - at most 60 deg
      - 64.03 and 64.26 deg (ss_hot_low)
      - missed
    * - rin_p_range, rin_n_range
      - at most 10 kohm over the three DC inputs
-     - 13.64 kohm (ff_cold_high, at -0.35 uA)
+     - 13.63 kohm (ff_cold_high_rc_low, at -0.35 uA)
      - missed at every corner
    * - rin_p_mc, rin_n_mc
      - at most 10 kohm in 40 samples
-     - 11.57 and 12.85 kohm
+     - 11.57 and 12.84 kohm
      - missed
    * - gain_p_mc, gain_n_mc
      - 0.95 to 1.05 in 40 samples
-     - 0.9100 to 1.097 and 0.9318 to 1.062
+     - 0.9123 to 1.149 and 0.9330 to 1.074
      - missed
    * - z_offset_sigma
      - at most 10 nA
-     - 71.88 nA
+     - 79.73 nA
      - missed
-   * - gm_tuning, rout_x, area
-     - 
+   * - area
+     - at most 2500 um2
      - not measured
-     - no transconductor, no layout
+     - no layout yet
 
 At -0.35 uA the loop gain is lower, so rin rises to 10.7 to 13.6 kohm. The
 stretch row over the input range misses at every corner, and holding it would
@@ -376,15 +511,15 @@ keep it open for the biquad. The N path's peaking sits 0.07 dB over its row at
 ss_cold_low, where the loop gain is highest. A fourth damping capacitor on W
 would trade bandwidth for it, which we have not run on this sizing.
 
-CI runs both configurations side by side after pytest and the layout check.
-A clean clone of commit 716cf09, run as ``bash .ci/run`` with an empty HOME on
-two cores (``taskset -c 0,1``), took 540 s in all, of which pytest took 299 s
-and the two sign-off runs 61 s (primitives) and 223 s (zc_cdta), well inside
-the 60 minutes allowed.
+The gain and offset samples differ from those of the run before the
+transconductor (gain_p 0.9100 to 1.097 and 71.88 nA on commit ecc1861) while
+the input-impedance samples are the same. The transconductor's instance comes
+before the output mirrors in the netlist, so those mirrors now draw other
+numbers, and the same sizing gives another set of 40 samples. The 200 samples
+below show the spread of the design.
 
-The three faults of the specification are planted by patches in
-tests/cases/faults/. Each fails its row on the schematic at every one of the
-12 corners (same run):
+The four faults of the configuration are planted by patches in
+tests/cases/faults/, and the run caught all four.
 
 .. list-table::
    :header-rows: 1
@@ -395,10 +530,53 @@ tests/cases/faults/. Each fails its row on the schematic at every one of the
    * - feedback_over_unity_p
      - M4 of the P cell doubled to 4 units (a copy of the cell,
        input_cell_fb.sch)
-     - re_zin_p, from -14451 to -7958 ohm
+     - re_zin_p
    * - feedback_over_unity_n
      - the same on the N cell
-     - re_zin_n, from -14451 to -7958 ohm
+     - re_zin_n
    * - output_mirror_width
      - an eleventh unit in the Z source of the P path (10 % wider)
-     - gain_p, from 1.094 to 1.101
+     - gain_p
+   * - swapped_x_outputs
+     - XP and XN of the transconductor swapped at the amplifier's ports
+     - ``make test-gm`` (tests/test_transconductor.py), because only the
+       stretch row gm_tuning reads the sign and signoff judges no fault on
+       a stretch row
+
+Corners, crossings and mismatch outside CI
+------------------------------------------
+
+``make corners`` runs all five benches through ``signoff sim`` over the full
+grid that the specification allows (tt, ss, ff, sf and fs at -40, 27 and
+85 C and at 1.62, 1.8 and 1.98 V) and judges every figure against its row.
+On commit bf0e1b5 (``make corners JOBS=3``, 161 s) no binding row missed at
+any of the 45 points. Two binding worsts lie off the 12 corners of the
+configuration but well inside their rows: rin reaches 8.909 kohm at ff,
+27 C, 1.62 V, and the least real part of Zin is 2206 ohm at ss, 85 C, 1.98 V.
+The stretch misses are those of the sign-off run, now at more points.
+
+``make crossings`` runs the same benches at the crossing corners, slow and
+cold and fast and hot at low supply, each with the passives low and high, and
+the two rc corners opposite to those of the configuration. On commit bf0e1b5
+(``make crossings JOBS=3``, 25 s) no binding row missed, and every figure
+repeats that of the transistor corner, because the amplifier holds no resistor
+or MIM capacitor yet. Nothing had to be mended, so no corner was added to the
+configuration.
+
+``make mc RUNS=n SEED=s`` runs the benches of the sample rows at tt with n
+samples and prints each figure's mean, sigma and worst sample. With 200
+samples of seed 2 (``make mc RUNS=200 SEED=2 JOBS=3`` on commit bf0e1b5)
+no binding row missed. The least real part of Zin was 2134 ohm on P and
+2115 ohm on N, and the stretch rows missed as in CI. The gain left its band in 46 samples on P
+(sigma 0.03997, 0.9002 to 1.106) and in 34 on N (sigma 0.03597, 0.9075 to
+1.103), rin went over 10 kohm in 17 samples on P and 16 on N, and the Z
+offset was 72.29 nA sigma.
+
+The generated tables are in doc/study, under the titles "ZC-CDTA over the full
+corner grid", "ZC-CDTA at the crossing corners" and "ZC-CDTA mismatch
+samples".
+
+CI time
+-------
+
+CI_TIME_PLACEHOLDER

@@ -65,7 +65,7 @@ def test_ngspice_error_fails_the_run(name):
         parse_log(case("logs.toml")[name])
 
 
-@pytest.mark.xfail(strict=True, reason="to be listed as miss:study_runs:error_lines in signoff/pending")
+@pytest.mark.xfail(strict=True, reason="listed as miss:study_runs:error_lines in signoff/pending")
 def test_undefined_parameter_fails_the_run():
     # The reader knows error and fatal lines, aborted runs and a too small time step only. signoff
     # voids a run on more messages than these, and the study must not read figures from such a run.

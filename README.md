@@ -15,12 +15,13 @@ common-centroid MIM capacitor array (`mim_array`). `hiblip.check` reports MOS
 rows without dummies and devices without their guard ring. doc/primitives.rst
 shows how to call each generator and gives the sign-off figures.
 
-Release 2 draws the ZC-CDTA in xschem under blocks/zc_cdta/. Its current
-differencing part (both positive-feedback input cells, the Z and ZC outputs
-and the bias) is drawn and signed off on the schematic over the 12 corners and
-40 mismatch samples of the amplifier's specification; the transconductor comes
-next. doc/zc_cdta.rst describes the amplifier and doc/input_cell.rst its
-input cell with the cell's own study.
+Release 2 draws the ZC-CDTA in xschem under blocks/zc_cdta/: both
+positive-feedback input cells, the Z and ZC outputs, the bias and the
+transconductor. Every binding row of the amplifier's specification is met on
+the schematic over its 12 corners and 40 mismatch samples, and waits for the
+layout of release 3. doc/zc_cdta.rst describes the amplifier and says which
+rows are met, waiting or missed, and doc/input_cell.rst describes its input
+cell with the cell's own study.
 
 ## Commands
 
@@ -57,9 +58,13 @@ Other targets, which CI does not run:
 | target | what it does |
 |---|---|
 | `make schematics` | netlists the xschem schematics into build/netlists/ (`python blocks/zc_cdta/draw.py` writes the schematics from their unit tables) |
-| `make study-amp` | runs the amplifier study (branch currents, budget, headroom, poles and the hand model of the bandwidth) into doc/study/ |
+| `make study-amp` | runs the amplifier study (branch currents, budget, headroom, poles, the hand model of the bandwidth and the transconductor's gm) into doc/study/ |
+| `make corners` | runs every amplifier bench over the 45 corners the specification allows and writes doc/study/zc_cdta_grid.rst |
+| `make crossings` | runs them at the crossing corners (slow cold and fast hot against both rc corners) and writes doc/study/zc_cdta_crossings.rst |
+| `make mc RUNS=n SEED=s` | runs n mismatch samples of seed s of the benches with sample rows and prints each figure's mean, sigma and worst sample (`RST=path` writes the table) |
+| `make test-gm` | the transconductor's gm against its pair at tt, the own test of the swapped-output fault |
 | `make study` | runs the input-cell study and writes its tables and figures into doc/study/ (`JOBS=n` sets the workers, by default the cores this process may use, at most 4) |
-| `make bench` | writes the primitives' and the input cell's decks in benches/ from the sweep and the cell; the amplifier's decks (zin, gain, zout) are written by hand |
+| `make bench` | writes the primitives' and the input cell's decks in benches/ from the sweep and the cell; the amplifier's decks (zin, gain, zout, gm, supply) are written by hand |
 | `make docs` | renders every sweep cell to a PNG in doc/pictures/ |
 | `make sweep SEED=n COUNT=m` | scores random legal sizes of every generator by DRC and LVS |
 | `make bench-speed` | times the sweep against Magic's own device generator, the least of five runs of each |
@@ -87,8 +92,8 @@ the specification names is served here, so none is replaced.
 |---|---|
 | hiblip/ | the generators, the layout check, the bench writer, the random sweep, the speed benchmark and the picture renderer |
 | cells/sweep.toml | the fixed list of sizes that CI builds and signs off |
-| blocks/zc_cdta/ | xschem schematics and symbols of the ZC-CDTA, its input cell, the cell's plain common-gate version and the bias, and draw.py, which writes them |
-| study/ | Eqs. 6 and 7 as code, the input-cell study and the amplifier study |
+| blocks/zc_cdta/ | xschem schematics and symbols of the ZC-CDTA, its input cell, the cell's plain common-gate version, the bias and the transconductor, and draw.py, which writes them |
+| study/ | Eqs. 6 and 7 as code, the input-cell study, the amplifier study and the corner, crossing and mismatch runs |
 | benches/ | ngspice decks of the primitives, the input cell and the amplifier |
 | signoff/ | the sign-off configurations, copies of the locked limits and the pending list |
 | tests/ | pytest tests, tests/cases/ for own inputs (kept sweep sizes, layout-check cases, faults), tests/fixtures/ for files from elsewhere |
