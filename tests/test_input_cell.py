@@ -325,4 +325,8 @@ def test_fault_netlist_has_two_more_m4_units_than_the_cell(netlists, tmp_path):
     devices = lambda text: sorted(re.findall(r"^(X\w+) ", text, flags=re.M))
     assert sorted(set(devices(fault)) - set(devices(cell))) == ["XM4C_2", "XM4C_3", "XM4_2", "XM4_3"]
     assert set(devices(cell)) <= set(devices(fault))
+
+    # every device of the cell is in the fault with its nets and size, so the copy differs in M4 only
+    sized = lambda text: set(re.findall(r"^(X\w+ .*? L=\S+ W=\S+)", text, flags=re.M))
+    assert sized(cell) <= sized(fault)
     assert input_cell.subckt_name(build / "fault/input_cell_fb.spice") == "input_cell_fb"

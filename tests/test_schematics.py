@@ -104,5 +104,5 @@ def test_reference_currents_leave_one_microamp_for_m3():
 def test_damping_capacitors_hang_on_w():
     _, _, cell = read_subckt((CASES / "input_cell.spice").read_text())
     capacitors = {name: device for name, device in cell.items() if name.startswith("XMCW")}
-    assert len(capacitors) == 3
+    assert len(capacitors) == 4
     assert {device[1] for device in capacitors.values()} == {("VSS", "W", "VSS", "VSS")}

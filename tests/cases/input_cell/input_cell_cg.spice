@@ -62,4 +62,5 @@ XMIE_5 W VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=16
 XMCW_0 VSS W VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4
 XMCW_1 VSS W VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4
 XMCW_2 VSS W VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4
+XMCW_3 VSS W VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4
 .ends
