@@ -21,7 +21,7 @@ current ratios:
 with g = gm/ID, k the M4 to M3 ratio (2/11), I3 the M3 current and Ie the
 current that the Ie sink draws from W besides k I3. The cell was resized
 bandwidth first: M1 and M2 now have L = 0.5 um, so that the gate of M1 loads
-W far less than before, and three damping capacitors hold down the peak of
+W far less than before, and four damping capacitors hold down the peak of
 \|Zin\| above the band.
 
 Circuit
@@ -79,8 +79,8 @@ The currents below are those of the study at tt and zero input
      - 5 NMOS units of W = 1, L = 16
      - 0.6274
      - extra current in M2
-   * - damping capacitors MCW_0 to MCW_2
-     - 3 NMOS, W = 4, L = 4, gate on W, the rest on VSS
+   * - damping capacitors MCW_0 to MCW_3
+     - 4 NMOS, W = 4, L = 4, gate on W, the rest on VSS
      - 0
      - slow the W pole
 
@@ -92,7 +92,7 @@ Y sink 7 (0.875 uA) and the Ie sink 5 (0.625 uA). At tt the Y sink runs
 3 % low and I1 2 % low, so M3 carries 0.9858 uA, 14 nA under its nominal
 1 uA.
 
-The damping capacitors put 48 um2 of NMOS gate on W. They slow the W pole,
+The damping capacitors put 64 um2 of NMOS gate on W. They slow the W pole,
 so that the resonance of Zin with the 1 pF source of the gain bench is
 damped. The section Above the band gives the \|Zin\| peak that is left.
 
@@ -228,7 +228,7 @@ take up to 0.75 uA, so the study also runs every corner at -0.75 and
 .. include:: study/input_cell_range.rst
 
 At +0.75 uA the real part stays positive at every corner but ss_hot_low and
-ss_hot_low_rc_high, where rin falls to 0.1147 kohm and the least real part
+ss_hot_low_rc_high, where rin falls to 0.1149 kohm and the least real part
 to -114.1 ohm. So under full overload the loop reaches unity at the slow hot
 corner. At sf_hot_high and fs_hot_high the least real part at +0.75 uA is
 617.9 and 589.4 ohm. At -0.75 uA rin rises to 21.32 to 25.26 kohm. Note that
@@ -328,7 +328,7 @@ that the process may use, at most four, and ``make study JOBS=n`` sets the
 count.
 
 The tables and figures in this document were made by ``make study JOBS=4``
-on commit b492c3b (2026-12-24). It reported 138 misses, in 96 of the 196
+on commit e288f9a (2026-12-24). It reported 138 misses, in 96 of the 196
 judged runs and in both sample sets at zero input. Its wall time was not
 recorded. The two corners with res and cap set give the same figures as
 ss_hot_low and ff_cold_high, because the cell has no resistor or MIM
@@ -383,13 +383,12 @@ Above the band
    At ss_hot_low, the corner of the largest T.
 
 Above about 100 kHz the loop gives way and \|Zin\| rises towards 1 / gm1.
-The peak is now 40.30 to 51.60 kohm at 8.4 to 10 MHz, against 102.3 to
+The peak is now 37.20 to 47.09 kohm at 7.5 to 10 MHz, against 102.3 to
 178.4 kohm at 6 to 7 MHz before the resize (make study on commit ca8d2bd),
-and \|Zin\| at 2 MHz is 20.51 to 30.43 kohm. The largest phase magnitude is
-40.37 to 52.89 degrees, under the 60 degrees of the zin_phase stretch rows at
+and \|Zin\| at 2 MHz is 22.03 to 32.23 kohm. The largest phase magnitude is
+38.77 to 51.36 degrees, under the 60 degrees of the zin_phase stretch rows at
 every corner. Note that the peak lies at the 10 MHz end of the grid at
-ss_cold_low and sf_cold_low, so there the table gives a lower bound and not
-the peak.
+sf_cold_low, so there the table gives a lower bound and not the peak.
 
 Feedback fault
 --------------
@@ -405,7 +404,7 @@ or more at every corner, and the study fails if it does not:
 
 .. include:: study/input_cell_fault.rst
 
-With four units T is 1.152 to 1.355 and the real part at 10 Hz is negative at
-every corner, from -5830 to -13175 ohm, so every fault run misses
+With four units T is 1.155 to 1.357 and the real part at 10 Hz is negative at
+every corner, from -5905 to -13238 ohm, so every fault run misses
 ``re_zin``. Three units would not make a fault that is always caught,
 because T stays under one at six of the 12 corners.
