@@ -103,8 +103,9 @@ CDTA, and filter applications" (Section 3).
        aiming for a sigma of 2.5 % or less, which still leaves the worst of
        40 samples near 6 %.
      - Stretch rows gain_p_mc and gain_n_mc run in every sign-off. On the
-       schematic they miss, 0.9100 to 1.097 (P) and 0.9318 to 1.062 (N) over
-       40 samples (``signoff run signoff/zc_cdta.toml`` on commit ecc1861), because the units on Y and on the fold are small
+       schematic they miss, 0.9069 to 1.134 (P) and 0.8911 to 1.075 (N) over
+       40 samples (``signoff run signoff/zc_cdta.toml`` on commit e82cd07), and
+       in 200 samples the gain sigma is about 4 % on each path (``make mc``), because the units on Y and on the fold are small
        for bandwidth.
    * - DR6 ``feedback_fault_margin``
      - medium
@@ -188,7 +189,7 @@ CDTA, and filter applications" (Section 3).
        1 uA.
      - The fold node is sized for its pole at I3 - 0.35 uA, 250.8 fF against
        the 288.2 fF that 5 MHz allows at ss_hot_low (amplifier study, commit
-       b492c3b). Rows bw_p and bw_n hold on the schematic (least 3.434 MHz)
+       e288f9a). Rows bw_p and bw_n hold on the schematic (least 3.301 MHz)
        and wait for the extracted layout of release 3, and the stretch rows
        gain_p_mc and gain_n_mc run (DR5).
    * - DR13 ``z_dc_offset``
@@ -267,8 +268,8 @@ CDTA, and filter applications" (Section 3).
        instead of 0.59 kohm (replica), which the samples at tt cannot afford today.
        To be settled with the copies in the amplifier step.
      - The gain bench runs with the 1 pF source and the real copies on Y at
-       every corner, and bw_n holds on the schematic at 3.494 MHz or more
-       (``signoff run signoff/zc_cdta.toml`` on commit ecc1861). The rows after extraction wait for release 3.
+       every corner, and bw_n holds on the schematic at 3.374 MHz or more
+       (``signoff run signoff/zc_cdta.toml`` on commit e82cd07). The rows after extraction wait for release 3.
    * - DR18 ``z_offset_two_cells``
      - medium
      - The study's 28 nA sigma of DC current at the M3 copy is for one cell.
@@ -303,7 +304,7 @@ CDTA, and filter applications" (Section 3).
        biquad's overload bench and to the Re Zin figures out to ±0.75 uA.
      - The gm bench prints each X output's span at 0.2 V either side of VCM,
        0.4564 to 0.4839 uA at IB = 0.5 uA over the full corner grid
-       (``make corners`` on commit bf0e1b5), so an X output can deliver about
+       (``make corners`` on commit e82cd07), so an X output can deliver about
        IB as the amended review says. The input impedance bench holds the
        real part at -0.35 and +0.35 uA at every corner, and the input-cell
        study reports it out to ±0.75 uA. The overload case itself is DR28's.
@@ -344,7 +345,11 @@ CDTA, and filter applications" (Section 3).
        (replica).
      - None. The stretch rows will print the miss.
      - Stretch rows zin_phase_p and zin_phase_n run in every sign-off and miss
-       on the schematic, 64.03 and 64.26 degrees at ss_hot_low (``signoff run signoff/zc_cdta.toml`` on commit ecc1861).
+       on the schematic, 62.90 and 63.15 degrees at ss_hot_low (``signoff run signoff/zc_cdta.toml`` on commit e82cd07).
+       Four, five and six damping capacitors on W gave 62.90, 62.05 and
+       61.41 degrees on P at a cost of about 90 kHz of bandwidth each
+       (The ZC-CDTA, section Sizing for bandwidth), so the row stays listed as a
+       miss with four.
    * - DR25 ``y_sink_ratio``
      - high
      - The probe's sizing ran I1 = 2 uA with I3 = 1 uA, against the old rule
@@ -356,7 +361,7 @@ CDTA, and filter applications" (Section 3).
        counted in the bias line, and a fold overdrive gets a line of its own.
      - The drawn amplifier runs I1 = 1.875 uA and I3 = 1 uA (0.53). The
        stretch row z_offset_sigma runs in every sign-off of
-       signoff/zc_cdta.toml (71.88 nA against 10 nA on commit ecc1861, a
+       signoff/zc_cdta.toml (71.71 nA against 10 nA on commit e82cd07, a
        miss), and the budget table of the amplifier study gives the current
        of every branch at every corner.
    * - DR26 ``fold_pole_low_current``
@@ -369,11 +374,12 @@ CDTA, and filter applications" (Section 3).
        the M3 current at a counted cost. The P path's hand model includes the
        fold, and peaking and fold pole are chosen together.
      - Rows bw_p and bw_n take the least over the three DC inputs (least
-       3.434 and 3.494 MHz on the schematic, both at ss_hot_low), the
-       stretch rows peaking_p and peaking_n judge 3 dB (2.988 dB met and
-       3.071 dB missed, both at ss_cold_low, on commit ecc1861), and the
-       amplifier study gives each node's pole and the hand model of both
-       paths beside the simulated bandwidth, within 1.3 % (commit b492c3b).
+       3.301 and 3.374 MHz on the schematic, both at ss_hot_low), the
+       stretch rows peaking_p and peaking_n judge 3 dB (2.474 and 2.559 dB,
+       both met at ss_cold_low with four damping capacitors on W, on commit
+       e82cd07), and the amplifier study gives each node's pole and the hand
+       model of both paths beside the simulated bandwidth, within 1.6 %
+       (commit e288f9a).
        The rows after extraction wait for the layout.
    * - DR27 ``biquad_input_range``
      - medium

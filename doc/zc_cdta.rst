@@ -8,7 +8,7 @@ Iz builds on a load at Z into the currents XP and XN. The whole amplifier is
 drawn in blocks/zc_cdta/zc_cdta.sch: both input cells, the Z and ZC outputs,
 the bias generator and the transconductor (blocks/zc_cdta/transconductor.sch).
 
-Each input is one positive-feedback input cell (doc/input_cell.rst). A current
+Each input is one positive-feedback input cell (see "The input cell"). A current
 into P raises the current of M3 in the P cell, and a current into N raises the
 current of M3 in the N cell. The N cell's M3 current is copied by NMOS devices
 that sink from Z and ZC. The P cell's M3 current is copied once into a PMOS
@@ -55,13 +55,27 @@ same length (W = 0.42 um), so the difference of their gate voltages leaves
 the I1 source its headroom at every corner (the headroom table below). With
 the loop gain near 0.8, however, Zin turns inductive above the W pole and
 resonates with the source capacitance, and with a fast W node that resonance
-peaked by 5 to 10 dB in our sizing runs. Three
+peaked by 5 to 10 dB in our sizing runs. Four
 NMOS capacitors of W = L = 4 um on W slow the W pole on purpose, which moves
 the resonance into the region where the loop has given up and damps it to
-about 3 dB (at most 2.988 dB on the P path and 3.071 dB on the N path, both
-at ss_cold_low). That costs bandwidth, and both paths still reach 3.434 MHz
-at the worst corner before extraction (``signoff run signoff/zc_cdta.toml``
-on commit ecc1861).
+at most 2.474 dB on the P path and 2.559 dB on the N path, both at
+ss_cold_low. That costs bandwidth, and both paths still reach 3.301 MHz at
+the worst corner before extraction (``signoff run signoff/zc_cdta.toml`` on
+commit e82cd07).
+
+With three capacitors the N path peaked 3.071 dB at ss_cold_low, just over
+the 3 dB of its stretch row, and the paths reached 3.434 and 3.494 MHz
+(same command on commit 8a87eec). We tried three, four, five and six
+capacitors with ``signoff sim signoff/zc_cdta.toml gain zin`` at the 12
+corners. The least bandwidth of the P path fell from 3.434 to 3.301, 3.211
+and 3.148 MHz, the N path's peaking from 3.071 to 2.559, 2.182 and 1.907 dB,
+and the largest phase of Zin (stretch rows zin_phase_p and zin_phase_n, at
+most 60 degrees) from 64.03 to 62.90, 62.05 and 61.41 degrees on P, all at
+ss_hot_low. Four capacitors meet the peaking row and keep the most
+bandwidth. The phase row stays out of reach this way, because each
+capacitor buys less than a degree for about 90 kHz of bandwidth. Those
+trials ran in a scratch worktree and are not kept, except the four-capacitor
+case, which is the design.
 
 The fold runs at the M3 current and is built from PMOS units of W = 1,
 L = 2 um. With L = 1 um the fold pole was higher, but the P path's gain
@@ -73,14 +87,14 @@ above the least ratio of one half. A larger I3 would lower the DC error at Z,
 which comes from the I1 sources against the Y sinks and from the copies, but
 with I1 fixed, each extra 0.1 uA of I3 adds 0.1 uA to each of the fold, Z
 and ZC branches (the Z and ZC sources and sinks carry the same current), and
-the budget leaves 0.7276 uA. The offset at Z is 71.88 nA
+the budget leaves 0.7347 uA. The offset at Z is 71.71 nA
 sigma in 40 samples at tt (``signoff run signoff/zc_cdta.toml`` on commit
-ecc1861), against the 10 nA of the stretch row, and the biquad must live with
+e82cd07), against the 10 nA of the stretch row, and the biquad must live with
 it (DR13, DR18).
 
 Beyond the input range the loop gain keeps rising. At +0.75 uA, the far end
 of the biquad's overload, the real part of Zin turns negative at ss_hot_low
-(-114.1 ohm, ``make study JOBS=4`` on commit b492c3b), so an input driven that
+(-114.1 ohm, ``make study JOBS=4`` on commit e288f9a), so an input driven that
 hard by a source of low impedance could ring. The biquad's overload bench
 (DR28) will judge what that does to recovery.
 
@@ -95,7 +109,7 @@ Transconductor
 The pair runs in weak inversion so that gm follows IB over the whole 8:1
 range. Its four units of W = 4, L = 1 um a side carry IB / 2 at an inversion
 coefficient of a few percent, and at tt gm / ID of M5 is 25.7 /V (slope factor
-n = 1.50, ``make study-amp JOBS=2`` on commit 7b8cc64), which gives
+n = 1.50, ``make study-amp JOBS=2`` on commit e288f9a), which gives
 gm = 6.19 uS at IB = 0.5 uA. The biquad's 4.4 and
 2.2 uS then need IB of about 0.36 and 0.18 uA at tt, and 0.42 and 0.21 uA at
 85 C, where gm is lowest. The tail and the IB diode are four units each of
@@ -130,9 +144,10 @@ runs they name.
    * - supply current with IB at 0.0625 uA
      - 9.082 to 9.526 uA
 
-All come from the gm and supply benches in ``make corners JOBS=3`` on commit
-bf0e1b5. The output resistance of XP and XN is at least 26.47 Mohm
-(ff_hot_high, ``signoff run signoff/zc_cdta.toml`` on commit 8a87eec).
+All come from the gm and supply benches in ``make corners JOBS=4`` on commit
+e82cd07, and the run on commit bf0e1b5 with three damping capacitors gave
+the same figures. The output resistance of XP and XN is at least 26.47 Mohm
+(ff_hot_high, ``signoff run signoff/zc_cdta.toml`` on commit e82cd07).
 
 The linear range is that of a weak-inversion pair, a little over 2 n kT/q, so
 the biquad's Z nodes must stay within about 20 mV of VCM for gm to hold. Both
@@ -144,7 +159,7 @@ nodes (DR13, DR27), about 7 mV at Z2 with gm2 = 2.2 uS. No row of the
 amplifier holds it, and a cascoded output sink would halve it. We have not
 run that.
 
-The amplifier study (``make study-amp JOBS=2`` on commit 7b8cc64) checks the
+The amplifier study (``make study-amp JOBS=2`` on commit e288f9a) checks the
 headroom at ss_cold_low, 1.62 V with VCM = VDD / 2, where the tail node sits
 at 0.2129 V. There the tail keeps 0.1640 V beyond its saturation voltage, M5
 and M6 keep 0.2564 V and the XP and XN sources 0.1503 V. With Z held 30 mV
@@ -169,17 +184,17 @@ path beside the bandwidth of the gain bench. With the transconductor drawn,
 it also reads XGM's branches, headroom and gm. The hand model is the nodal
 matrix of X, W, Y (and F on the P path) built from the operating-point gm,
 gds and capacitances of every device, with nothing fitted, and it comes within
-1.3 % of the gain bench at every corner, path and DC input. doc/study/zc_cdta_study.rst
-describes the model and its limits, and the run on commit 7b8cc64 found no
+1.6 % of the gain bench at every corner, path and DC input. doc/study/zc_cdta_study.rst
+describes the model and its limits, and the run on commit e288f9a found no
 miss.
 
 The supply budget below is the simulated current from VDD at every corner,
 with IREF and IB at 0.5 uA each fed from VDD, so it holds both sources and
 the transconductor. The transconductor draws 1.908 to 1.993 uA of it, close
 to the 4 IB of the plan. The least margin to the 12 uA of the supply row is
-0.7347 uA at sf_hot_high (``make study-amp JOBS=2`` on commit 7b8cc64),
+0.7347 uA at sf_hot_high (``make study-amp JOBS=2`` on commit e288f9a),
 above the 0.5 uA that the plan asks. The supply bench reads the same
-11.27 uA there (``signoff run signoff/zc_cdta.toml`` on commit 8a87eec), and
+11.27 uA there (``signoff run signoff/zc_cdta.toml`` on commit e82cd07), and
 the full grid finds no higher current (11.27 uA at sf, 85 C, 1.98 V).
 
 .. include:: study/zc_cdta_currents.rst
@@ -388,8 +403,8 @@ when either output turns the wrong way at either end, so a swapped output
 fails the gm_tuning row. The linear range is read from the slope of the ramp,
 because a DC sweep of the whole amplifier falls back to gmin stepping at
 every point. Such a sweep took 47 s in a trial deck at tt that is not in the
-repository, and the whole gm bench 7.5 s in the study's timed run (commit
-7b8cc64), where the two read the edges of the linear range within 0.2 %. The
+repository, and the whole gm bench 7.0 s in the study's timed run (commit
+e288f9a), where the two read the edges of the linear range within 0.2 %. The
 measuring lines of each deck are tested on stand-in networks with
 hand-worked answers in tests/test_zc_benches.py, and the gm bench once against
 the operating point of the pair in tests/test_transconductor.py. Each deck
@@ -400,8 +415,8 @@ figures of a point that may not be a solution.
 Sign-off
 --------
 
-``signoff run signoff/zc_cdta.toml`` on commit 8a87eec ended in SIGNOFF OPEN
-after 96 s on eight cores. Every binding row is met on the schematic at all
+``signoff run signoff/zc_cdta.toml`` on commit e82cd07 ended in SIGNOFF OPEN
+after 119 s on six cores. Every binding row is met on the schematic at all
 12 corners and, for the Monte Carlo rows, in all 40 samples. The binding rows
 stay open in signoff/pending because they are judged on the extracted
 layout, which comes with release 3. ``make test`` runs this configuration
@@ -428,7 +443,7 @@ beside the primitives', and CI fails when either fails.
      - met on the schematic, waits for the layout
    * - re_zin_p_mc, re_zin_n_mc
      - above 0 in 40 samples
-     - 2495 and 2625 ohm
+     - 2495 and 2016 ohm
      - met on the schematic, waits for the layout
    * - gain_p
      - 0.95 to 1.05
@@ -444,7 +459,7 @@ beside the primitives', and CI fails when either fails.
      - met on the schematic, waits for the layout
    * - bw_p, bw_n
      - at least 2 MHz (3 MHz before extraction)
-     - 3.434 and 3.494 MHz (ss_hot_low)
+     - 3.301 and 3.374 MHz (ss_hot_low)
      - met on the schematic, waits for the layout
 
 The stretch rows of the same run:
@@ -468,33 +483,29 @@ The stretch rows of the same run:
      - 0.95 to 1.05
      - 1.000
      - met
-   * - peaking_p
+   * - peaking_p, peaking_n
      - at most 3 dB
-     - 2.988 dB (ss_cold_low)
+     - 2.474 and 2.559 dB (ss_cold_low)
      - met
-   * - peaking_n
-     - at most 3 dB
-     - 3.071 dB (ss_cold_low)
-     - missed at one corner
    * - zin_phase_p, zin_phase_n
      - at most 60 deg
-     - 64.03 and 64.26 deg (ss_hot_low)
-     - missed
+     - 62.90 and 63.15 deg (ss_hot_low)
+     - missed, three attempts above
    * - rin_p_range, rin_n_range
      - at most 10 kohm over the three DC inputs
      - 13.63 kohm (ff_cold_high_rc_low, at -0.35 uA)
      - missed at every corner
    * - rin_p_mc, rin_n_mc
      - at most 10 kohm in 40 samples
-     - 11.57 and 12.84 kohm
+     - 11.57 and 14.47 kohm
      - missed
    * - gain_p_mc, gain_n_mc
      - 0.95 to 1.05 in 40 samples
-     - 0.9123 to 1.149 and 0.9330 to 1.074
+     - 0.9069 to 1.134 and 0.8911 to 1.075
      - missed
    * - z_offset_sigma
      - at most 10 nA
-     - 79.73 nA
+     - 71.71 nA
      - missed
    * - area
      - at most 2500 um2
@@ -506,17 +517,17 @@ stretch row over the input range misses at every corner, and holding it would
 take T so high at +0.35 uA that the real part would no longer hold in every
 sample. The mismatch rows miss because the units on Y and on the fold are
 small for bandwidth. The offset at Z comes from the I1 sources against the Y
-sinks and from the copies, and DR13, DR18 and DR25 in doc/design_review.rst
-keep it open for the biquad. The N path's peaking sits 0.07 dB over its row at
-ss_cold_low, where the loop gain is highest. A fourth damping capacitor on W
-would trade bandwidth for it, which we have not run on this sizing.
+sinks and from the copies, and DR13, DR18 and DR25 of the design review findings
+keep it open for the biquad. The phase rows miss at ss_hot_low, and the
+sizing section gives the three damping trials that narrowed them.
 
-The gain and offset samples differ from those of the run before the
-transconductor (gain_p 0.9100 to 1.097 and 71.88 nA on commit ecc1861) while
-the input-impedance samples are the same. The transconductor's instance comes
-before the output mirrors in the netlist, so those mirrors now draw other
-numbers, and the same sizing gives another set of 40 samples. The 200 samples
-below show the spread of the design.
+The 40 samples draw other numbers each time a device is added ahead of
+others in the netlist. The transconductor and the fourth damping capacitor
+did so, and the same kind of sizing then gives another set of samples (before
+the transconductor, gain_p ran from 0.9100 to 1.097 and the offset was
+71.88 nA sigma on commit ecc1861). Sample 1 of this run, with rin_n at
+14.47 kohm and gain_n at 0.8911, is the N cell's worst. The 200 samples below
+show the spread of the design better than any one set of 40.
 
 The four faults of the configuration are planted by patches in
 tests/cases/faults/, and the run caught all four.
@@ -549,28 +560,36 @@ Corners, crossings and mismatch outside CI
 ``make corners`` runs all five benches through ``signoff sim`` over the full
 grid that the specification allows (tt, ss, ff, sf and fs at -40, 27 and
 85 C and at 1.62, 1.8 and 1.98 V) and judges every figure against its row.
-On commit bf0e1b5 (``make corners JOBS=3``, 161 s) no binding row missed at
-any of the 45 points. Two binding worsts lie off the 12 corners of the
-configuration but well inside their rows: rin reaches 8.909 kohm at ff,
-27 C, 1.62 V, and the least real part of Zin is 2206 ohm at ss, 85 C, 1.98 V.
-The stretch misses are those of the sign-off run, now at more points.
+On commit e82cd07 (``make corners JOBS=4``, 131 s, with only documents
+changed beside it) no binding row missed at any of the 45 points. Two
+binding worsts lie off the 12 corners of the configuration but well inside
+their rows: rin reaches 8.909 kohm at ff, 27 C, 1.62 V, and the least real
+part of Zin is 2206 ohm at ss, 85 C, 1.98 V. The stretch misses are those of
+the sign-off run. The phase of Zin misses at ss and 85 C at all three
+supplies (worst 63.21 degrees at 1.98 V), and rin over the input range at
+every point (worst 14.22 kohm at ff, 27 C, 1.62 V). Peaking holds at every
+point (at most 2.559 dB).
 
 ``make crossings`` runs the same benches at the crossing corners, slow and
 cold and fast and hot at low supply, each with the passives low and high, and
-the two rc corners opposite to those of the configuration. On commit bf0e1b5
-(``make crossings JOBS=3``, 25 s) no binding row missed, and every figure
+the two rc corners opposite to those of the configuration. On commit e82cd07
+(``make crossings JOBS=4``, 21 s, with only documents changed beside it) no
+binding row missed, and every figure
 repeats that of the transistor corner, because the amplifier holds no resistor
 or MIM capacitor yet. Nothing had to be mended, so no corner was added to the
 configuration.
 
 ``make mc RUNS=n SEED=s`` runs the benches of the sample rows at tt with n
 samples and prints each figure's mean, sigma and worst sample. With 200
-samples of seed 2 (``make mc RUNS=200 SEED=2 JOBS=3`` on commit bf0e1b5)
-no binding row missed. The least real part of Zin was 2134 ohm on P and
-2115 ohm on N, and the stretch rows missed as in CI. The gain left its band in 46 samples on P
-(sigma 0.03997, 0.9002 to 1.106) and in 34 on N (sigma 0.03597, 0.9075 to
-1.103), rin went over 10 kohm in 17 samples on P and 16 on N, and the Z
-offset was 72.29 nA sigma.
+samples of seed 2 (``make mc RUNS=200 SEED=2 JOBS=5`` on commit e82cd07,
+297 s, with only documents changed beside it) no binding row missed. The
+least real part of Zin was 2134 ohm on P and 1845 ohm on N, and the stretch
+rows missed as in CI. The gain left its band in 42 samples on P (sigma
+0.04028, 0.9046 to 1.118) and in 28 on N (sigma 0.03521, 0.9022 to 1.109),
+rin went over 10 kohm in 17 samples on P and 18 on N, and the Z offset was
+67.88 nA sigma. The bandwidth, which no sample row holds, fell to 2.981 MHz
+on P and 3.099 MHz on N in the worst samples at tt, under the 3 MHz kept
+for wiring but above the 2 MHz of the row.
 
 The generated tables are in doc/study, under the titles "ZC-CDTA over the full
 corner grid", "ZC-CDTA at the crossing corners" and "ZC-CDTA mismatch

@@ -99,8 +99,9 @@ where gm/ID approaches 1 / (n UT).
 Results
 -------
 
-The figures below come from ``make study-amp JOBS=2`` at commit 7b8cc64 (wall time 217 s with 2 workers),
-which found no miss.
+The figures below come from ``make study-amp JOBS=2`` at commit e288f9a (wall time 194 s with 2 workers),
+which found no miss. That commit added the fourth damping capacitor on W, and only the bandwidth and the
+hand model moved against the run on commit 7b8cc64 before it.
 
 .. list-table::
    :header-rows: 1
@@ -133,10 +134,10 @@ which found no miss.
      - tail 0.1543 V, M5 0.2245 V, M6 0.2492 V, XP and XN sources 0.1450 V, V(T) 0.2033 to 0.2276 V
      - ss, -40 C, 1.62 V
    * - least simulated bandwidth
-     - 3.434 MHz (P), 3.494 MHz (N)
+     - 3.301 MHz (P), 3.374 MHz (N)
      - ss_hot_low, -0.35 uA
    * - hand model over simulation
-     - 0.9872 to 1.001
+     - 0.9842 to 1.001
      - every corner, path and DC input
    * - least margin of a copy node to its 5 MHz pole
      - 37.47 fF (F carries 250.8 fF against 288.2 fF)
