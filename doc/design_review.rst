@@ -160,10 +160,12 @@ CDTA, and filter applications" (Section 3).
      - The three sign-off configurations run side by side, and one run of
        each bench is timed in the issue that adds it.
      - Open until all three configurations run. CI runs primitives and
-       zc_cdta side by side, and a clean clone of commit 716cf09 took 540 s
-       on two cores (pytest 299 s, the sign-off runs 61 and 223 s). One run
-       of each amplifier bench at tt took 8.8 s (zin), 6.8 s (gain) and
-       5.6 s (zout) in the amplifier study on commit b492c3b.
+       zc_cdta side by side, and a clean clone of commit 9fcec93, with the
+       transconductor and its gm and supply benches, took 731 s on two cores
+       (pytest 370 s, the sign-off runs 65 and 342 s). One run of each
+       amplifier bench at tt took 6.4 s (zin), 6.0 s (gain), 6.5 s (zout),
+       7.0 s (gm) and 6.3 s (supply) in the amplifier study on commit
+       e288f9a.
    * - DR11 ``fold_headroom``
      - high
      - A fold diode at gm/ID 8 to 12 and L of 1.5 to 4 um sits at 0.26 to

@@ -598,4 +598,10 @@ samples".
 CI time
 -------
 
-CI_TIME_PLACEHOLDER
+CI runs both configurations side by side after pytest and the layout check.
+A clean clone of commit 9fcec93, run as ``bash .ci/run`` with an empty HOME
+on two cores (``taskset -c 0,1``), took 731 s in all, of which pytest took
+370 s and the two sign-off runs 65 s (primitives) and 342 s (zc_cdta, whose
+fault copies alone took 114 s). Other studies ran on the remaining cores of
+the machine at the same time. That is about a fifth of the 60 minutes
+allowed. The run before the transconductor took 540 s on commit 716cf09.
