@@ -1,3 +1,4 @@
+import subprocess
 import sys
 from pathlib import Path
 
@@ -17,3 +18,12 @@ def built(tmp_path_factory):
     for cell in cells:
         cell.write(outdir)
     return outdir, cells
+
+
+@pytest.fixture(scope="session")
+def netlists(tmp_path_factory):
+    """The schematics netlisted by xschem, as make schematics writes them."""
+    folder = tmp_path_factory.mktemp("netlists")
+    command = ["make", "-s", "--no-print-directory", "schematics", f"BUILD={folder}"]
+    subprocess.run(command, cwd=ROOT, check=True)
+    return folder / "netlists"

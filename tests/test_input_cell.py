@@ -14,15 +14,6 @@ TYPICAL = CORNERS["tt"]
 
 
 @pytest.fixture(scope="module")
-def netlists(tmp_path_factory):
-    """The schematics netlisted by xschem, as make schematics writes them."""
-    folder = tmp_path_factory.mktemp("netlists")
-    command = ["make", "-s", "--no-print-directory", "schematics", f"BUILD={folder}"]
-    subprocess.run(command, cwd=ROOT, check=True)
-    return folder / "netlists"
-
-
-@pytest.fixture(scope="module")
 def runs(netlists, tmp_path_factory):
     """The testbench at tt and the two extreme corners, at zero and both ends of the DC input range,
     and the plain common gate at tt."""

@@ -1,5 +1,3 @@
-import subprocess
-
 import pytest
 
 from conftest import ROOT
@@ -7,14 +5,6 @@ from hiblip.sim import header, run, with_header
 
 UNITS = 4
 NFET = "msky130_fd_pr__nfet_01v8"
-
-
-@pytest.fixture(scope="module")
-def netlists(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("netlists")
-    command = ["make", "-s", "--no-print-directory", "schematics", f"BUILD={folder}"]
-    subprocess.run(command, cwd=ROOT, check=True)
-    return folder / "netlists"
 
 
 def pair_vectors(side, parameter):
