@@ -135,7 +135,10 @@ def rows(configuration):
 VALUE = re.compile(r"\s*(?:(?:const|[a-z]+\d+)\.)?([A-Za-z_]\w*)\s*=\s*(\S*)")
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 FAILED_MEASURE = re.compile(r"\s*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!)", re.I)
-ERROR = re.compile(r"^\s*(?:(?:error|fatal)\b(?!\s*=)|error:)|simulation\(s\) aborted|timestep too small", re.I)
+# ngspice reports a bad netlist or parameter without the word error, so those phrases count too
+ERROR = re.compile(r"^\s*(?:(?:error|fatal)\b(?!\s*=)|error:)|simulation\(s\) aborted|timestep too small"
+                   r"|undefined parameter|unknown (?:parameter|device|model|subcircuit)|could not find|can't find"
+                   r"|no such vector", re.I)
 
 
 def parse_log(text):

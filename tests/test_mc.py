@@ -65,12 +65,22 @@ def test_ngspice_error_fails_the_run(name):
         parse_log(case("logs.toml")[name])
 
 
-@pytest.mark.xfail(strict=True, reason="listed as miss:study_runs:error_lines in signoff/pending")
 def test_undefined_parameter_fails_the_run():
-    # The reader knows error and fatal lines, aborted runs and a too small time step only. signoff
-    # voids a run on more messages than these, and the study must not read figures from such a run.
+    # signoff voids a run on more messages than error lines, and the study must not read its figures
     with pytest.raises(RunError):
         parse_log(case("logs.toml")["undefined_parameter"])
+
+
+@pytest.mark.parametrize("line", ["Unknown parameter wx", "Could not find include file cells.spice",
+                                  "Error: no such vector i(vxp)", "Unknown subcircuit zc_cdta"])
+def test_netlist_complaints_fail_the_run(line):
+    with pytest.raises(RunError):
+        parse_log(f"{line}\ngain_p = 1.0\n")
+
+
+def test_figure_names_that_hold_the_phrases_are_read():
+    # only whole phrases count, so a figure such as unknown_count = 1 is still read
+    assert parse_log("unknown_count = 1\n") == {"unknown_count": [1.0]}
 
 
 def test_sample_folders_are_read(samples):
