@@ -184,7 +184,7 @@ path beside the bandwidth of the gain bench. With the transconductor drawn,
 it also reads XGM's branches, headroom and gm. The hand model is the nodal
 matrix of X, W, Y (and F on the P path) built from the operating-point gm,
 gds and capacitances of every device, with nothing fitted, and it comes within
-1.6 % of the gain bench at every corner, path and DC input. doc/study/zc_cdta_study.rst
+1.6 % of the gain bench at every corner, path and DC input. "Amplifier study of the ZC-CDTA"
 describes the model and its limits, and the run on commit e288f9a found no
 miss.
 
@@ -519,7 +519,9 @@ sample. The mismatch rows miss because the units on Y and on the fold are
 small for bandwidth. The offset at Z comes from the I1 sources against the Y
 sinks and from the copies, and DR13, DR18 and DR25 of the design review findings
 keep it open for the biquad. The phase rows miss at ss_hot_low, and the
-sizing section gives the three damping trials that narrowed them.
+sizing section gives the three damping trials that narrowed them. Each
+missed stretch row stands in signoff/pending as a ``miss:zc_cdta`` row with
+its best figure, so CI prints it.
 
 The 40 samples draw other numbers each time a device is added ahead of
 others in the netlist. The transconductor and the fourth damping capacitor
