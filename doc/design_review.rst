@@ -160,9 +160,9 @@ CDTA, and filter applications" (Section 3).
      - The three sign-off configurations run side by side, and one run of
        each bench is timed in the issue that adds it.
      - Open until all three configurations run. CI runs primitives and
-       zc_cdta side by side, and a clean clone of commit 9fcec93, with the
-       transconductor and its gm and supply benches, took 731 s on two cores
-       (pytest 370 s, the sign-off runs 65 and 342 s). One run of each
+       zc_cdta side by side, and a clean clone of commit 1c45015, with the
+       transconductor and its gm and supply benches, took 693 s on two cores
+       (pytest 374 s, the sign-off runs 68 and 297 s). One run of each
        amplifier bench at tt took 6.4 s (zin), 6.0 s (gain), 6.5 s (zout),
        7.0 s (gm) and 6.3 s (supply) in the amplifier study on commit
        e288f9a.

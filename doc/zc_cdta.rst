@@ -601,9 +601,8 @@ CI time
 -------
 
 CI runs both configurations side by side after pytest and the layout check.
-A clean clone of commit 9fcec93, run as ``bash .ci/run`` with an empty HOME
-on two cores (``taskset -c 0,1``), took 731 s in all, of which pytest took
-370 s and the two sign-off runs 65 s (primitives) and 342 s (zc_cdta, whose
-fault copies alone took 114 s). Other studies ran on the remaining cores of
-the machine at the same time. That is about a fifth of the 60 minutes
-allowed. The run before the transconductor took 540 s on commit 716cf09.
+A clean clone of commit 1c45015, run as ``bash .ci/run`` with an empty HOME
+on two cores (``taskset -c 0,1``), took 693 s in all, of which pytest took
+374 s and the two sign-off runs 68 s (primitives) and 297 s (zc_cdta). That
+is about a fifth of the 60 minutes allowed. The run before the
+transconductor took 540 s on commit 716cf09.
