@@ -428,6 +428,11 @@ def test_gm_by_hand(results, stand_in):
     assert misses == {}
 
 
+def test_linear_range_without_an_edge_fails(tmp_path):
+    with pytest.raises(SimulationError, match="linear_mv is not a number"):
+        simulate("gm", "gm_linear", tmp_path)
+
+
 def test_supply_by_hand(results):
     # 1.8 uA in the resistor, IREF, IB and the 20 nA out of XP; XN's current returns through VX
     figures = results("supply", "supply_known")
