@@ -70,20 +70,31 @@ class Sheet:
         self.wire(x + 20, y + 30, x + 20, y + 60)
         self.label(x + 20, y + 60, bottom, 1)
 
-    def units(self, caption, name, kind, count, drain, gate, source, body, size):
+    def stack(self, name, kind, x, y, drain, gate, source, body, size, parts=1):
+        """One unit of parts series devices on one gate. The part at the drain keeps the unit's
+        name, so a row's current and saturation are read from it; the parts below it are
+        NAME_s1, NAME_s2 and so on toward the source."""
+        for part in range(parts):
+            top = f"{name}_n{part}" if part else drain
+            bottom = f"{name}_n{part + 1}" if part < parts - 1 else source
+            self.mos(f"{name}_s{part}" if part else name, kind, x + part * PITCH_X, y, top, gate, bottom, body, size)
+
+    def units(self, caption, name, kind, count, drain, gate, source, body, size, parts=1):
         """One row of unit devices."""
         y = self.next_row(caption)
         for index in range(count):
-            self.mos(f"{name}_{index}" if count > 1 else name, kind, index * PITCH_X, y, drain, gate, source, body, size)
+            self.stack(f"{name}_{index}" if count > 1 else name, kind, index * parts * PITCH_X, y, drain, gate,
+                       source, body, size, parts)
 
-    def cascoded(self, caption, name, kind, count, drain, gate, cascode_gate, middle, source, body, size, cascode):
+    def cascoded(self, caption, name, kind, count, drain, gate, cascode_gate, middle, source, body, size, cascode,
+                 parts=1):
         """Unit devices, each under (NMOS) or over (PMOS) its own cascode device."""
         y = self.next_row(caption)
         for index in range(count):
             suffix = f"_{index}" if count > 1 else ""
-            x = index * PITCH_X
+            x = index * parts * PITCH_X
             self.mos(f"{name}C{suffix}", kind, x, y, drain, cascode_gate, middle, body, cascode)
-            self.mos(f"{name}{suffix}", kind, x, y + 150, middle, gate, source, body, size)
+            self.stack(f"{name}{suffix}", kind, x, y + 150, middle, gate, source, body, size, parts)
         self.row += 1
 
     def next_row(self, caption):
