@@ -922,6 +922,10 @@ def main(argv=None):
         out = Path(args.out)
         out.mkdir(parents=True, exist_ok=True)
         misses = write_tables(out, table, devices, results, timed, caption, limit_ua, tuning_min)
+
+        # imported here because study.offset imports this module
+        from study import offset
+        offset.budget(out, table, devices, results, workers, caption)
     except (SimulationError, StudyError) as error:
         print(f"study failed: {error}", file=sys.stderr)
         return 2
@@ -1113,4 +1117,6 @@ def write_tables(out, table, devices, results, timed, caption, limit_ua, tuning_
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    # Run the copy that study.offset imports, not this __main__ one, so that both raise one StudyError.
+    from study.zc_cdta import main as study_main
+    sys.exit(study_main())
