@@ -519,8 +519,9 @@ def budget(out, table, devices, results, workers, caption):
             "node that I1 (X) or the Y sinks (Y) drive, the lower of the two paths. The headroom is the least "
             f"VDS - VDSAT over both sides and every DC input at {amp.HEADROOM_CORNER}.")
     millivolts = biquad_point(total, ixp, ixn)
-    prediction = (f"The biquad's DC point follows as 3 sigma of V2 - VCM = (3 sqrt(2) sigma_Z + |IXP| + |IXN|) / "
-                  f"{BIQUAD_GM_US:g} uS, the Z offset of two amplifiers and both X currents into the biquad's gm. "
+    prediction = (f"The biquad's DC point follows as 3 sigma of V2 - VCM = (3 sqrt(2) sigma_Z + IXP + IXN) / "
+                  f"{BIQUAD_GM_US:g} uS, the Z offset of two amplifiers and the magnitudes of both X currents into "
+                  "the biquad's gm. "
                   f"With sigma_Z = {amp.number(total)} nA from the samples above and the worst X currents of the gm "
                   f"bench over the corners run, {amp.number(ixp)} nA ({ixp_corner}, ixp_dc_na) and "
                   f"{amp.number(ixn)} nA ({ixn_corner}, ixn_dc_na), it is {amp.number(millivolts)} mV, "
