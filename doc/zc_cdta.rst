@@ -516,12 +516,23 @@ At -0.35 uA the loop gain is lower, so rin rises to 10.7 to 13.6 kohm. The
 stretch row over the input range misses at every corner, and holding it would
 take T so high at +0.35 uA that the real part would no longer hold in every
 sample. The mismatch rows miss because the units on Y and on the fold are
-small for bandwidth. The offset at Z comes from the I1 sources against the Y
-sinks and from the copies, and DR13, DR18 and DR25 of the design review findings
+small for bandwidth. The offset at Z comes mostly from the M3 copies, as the
+budget below shows, and DR13, DR18 and DR25 of the design review findings
 keep it open for the biquad. The phase rows miss at ss_hot_low, and the
 sizing section gives the three damping trials that narrowed them. Each
 missed stretch row stands in signoff/pending as a ``miss:zc_cdta`` row with
 its best figure, so CI prints it.
+
+The offset budget of the amplifier study splits that sigma by matched
+group. The two M3 mirrors give about 44 nA each, the fold 28 nA, I1 of P
+against N 24 nA and the Y sinks 6 nA, and their root sum of squares of
+73.13 nA agrees with the 71.71 nA of the samples (``make study-amp JOBS=3``
+on commit 9f8a64c). The M3 units of W = 0.5, L = 2 um are the smallest and
+run at the highest gm/ID, so more M3 area would lower the offset first, at
+the cost of the Y pole. With this offset the biquad's DC point sits 78.51 mV
+from VCM at 3 sigma, well past the pair's 20 mV linear range.
+
+.. include:: study/zc_cdta_offset.rst
 
 The 40 samples draw other numbers each time a device is added ahead of
 others in the netlist. The transconductor and the fourth damping capacitor

@@ -27,6 +27,8 @@ below and exits with 1 when anything misses its limit.
    * - zc_cdta_transconductor.rst
      - the hand gm of the pair against the gm bench, the tuning ratio, linear range, output span,
        offset, and gm/ID and n of M5 at every corner
+   * - zc_cdta_offset.rst
+     - the offset budget of Z by matched group, by hand and in mismatch samples, and the biquad's DC point
    * - zc_cdta_benches.rst
      - one timed run of the zin, gain, zout, gm and supply benches at tt
    * - zc_cdta_misses.rst
@@ -95,6 +97,71 @@ ratio to the bench shows. tests/test_transconductor.py holds the same figure to 
 
 gm/ID of M5 and the slope factor n = ID / (gm UT) show how deep the pair sits in weak inversion,
 where gm/ID approaches 1 / (n UT).
+
+Offset budget
+-------------
+
+The DC current out of Z with P and N open is the copy of the P cell's M3 current through the fold less
+the copy of the N cell's M3 current. Five matched groups set its spread, each a pair of sides whose
+threshold difference turns into current at Z:
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - side A
+     - side B
+     - current
+   * - M3 of P into the fold
+     - xcp.xm3 (diode)
+     - xmfn (fold feed)
+     - M3
+   * - M3 of N into the Z sink
+     - xcn.xm3 (diode)
+     - xmzn
+     - M3
+   * - fold diode into the Z source
+     - xmf (diode)
+     - xmzp
+     - fold
+   * - I1 of P against N
+     - xcp.xmi1
+     - xcn.xmi1
+     - I1
+   * - Y sinks
+     - xcp.xmsy
+     - xcn.xmsy
+     - Y sink
+
+The table GROUPS in study/offset.py holds these rows, so new unit counts or sizes need no change of
+code. The hand sigma of a group is I (gm/ID) sqrt(sigma_A^2 + sigma_B^2), with I and gm/ID from the
+operating point at tt of the side whose current reaches Z, times the ratio of any mirror between that
+side and Z. sigma(Vth) of a part is read from the kit's continuous models when the study runs, as the
+NMOS constant of 3.356 mV um times its size factor over sqrt(W L), and the PMOS constant of 5.856 mV um
+over sqrt(W L) with no size factor. A side averages the thresholds of its units and of their series
+parts by area, and cascodes are left out because their thresholds hardly move the current.
+
+Each group is also simulated alone. The study writes a scratch copy of the netlist under build/ in
+which every subcircuit instance has its own copy and every device outside the group carries
+mult = 10^12. The kit reads mult only in its mismatch term, sigma / sqrt(l w mult), so the circuit is
+unchanged and only the group's thresholds move. An op of the zout bench's circuit then runs at tt_mm
+for seeds 1 to 40, one run and folder each, and the same seeds with every device varying give the Monte
+Carlo sigma of zout.iz_dc_na. tests/test_offset.py holds the hand sigma of a plain NMOS mirror to 25 %
+of 100 simulated copies, which it meets within 0.1 %.
+
+The study also predicts the biquad's DC point from these figures as
+3 sigma of V2 - VCM = (3 sqrt(2) sigma_Z + IXP + IXN) / 4.4 uS, with sigma_Z the Monte Carlo sigma
+and IXP and IXN the largest magnitudes of the zero-input currents of XP and XN from the gm bench over the corners run. It is set
+beside the pair's linear range of about 20 mV.
+
+On commit 9f8a64c (``make study-amp JOBS=3``) the hand sum is 73.13 nA against 71.71 nA in the samples,
+which is the sigma that the sign-off reads for z_offset_sigma. The two M3 mirrors give about 44 nA each,
+the fold 28 nA, I1 of P against N 24 nA and the Y sinks 6 nA. Each group alone agrees with its hand
+figure within the scatter of 40 samples (about 11 % on a sigma), the largest gap being M3 of P into the
+fold at 50.64 against 44.26 nA. The groups alone add up to 75.77 nA, a little above the total for the
+same reason. The 240 runs of the budget take 424 s with 3 workers. With sigma_Z = 71.71 nA and XP and XN
+at 20.60 nA each (ff_cold_high), the biquad's DC point is 3 sigma = 78.51 mV from VCM, well past the
+20 mV linear range.
 
 Results
 -------
