@@ -9,7 +9,10 @@ VCM vcm 0 {vdd/2}
 * transient ramps Z from 0.2 V below VCM to 0.2 V above it at 1 mV/us, slow beside every node.
 VZ z vcm dc 0 ac 1 pwl(0 -0.2 400u 0.2)
 VZC zc vcm 0
-VX xbias 0 {vdd-0.2}
+
+* XP and XN are held at the DC level of the open N input, as when they feed an N input. The
+* controlled source copies that level without loading N.
+EX xbias 0 n 0 1
 VXP xp xbias 0
 VXN xn xbias 0
 
@@ -20,17 +23,24 @@ XDUT vdd 0 p n z zc xp xn iref ib vcm zc_cdta
 * so we switch the fallback off and let such a run fail.
 optran 1 1 1 0 0 0
 
-* XP and XN read as the current out of the pin, so XP = +gm (VZ - VCM) and XN = -gm (VZ - VCM)
-foreach bias 0.5u 0.0625u
+* XP and XN read as the current out of the pin, so XP = +gm (VZ - VCM) and XN = -gm (VZ - VCM).
+* The lag is that of XP and of -XN behind VZ at 100 kHz, in degrees.
+foreach bias 0.5u 0.35u 0.0625u
   alter ib dc = $bias
   destroy all
-  ac dec 10 100 10k
+  ac dec 10 100 200k
   let gm_xp = real(i(vxp))
   let gm_xn = -real(i(vxn))
+  let lag_xp = -180 / pi * ph(i(vxp))
+  let lag_xn = -180 / pi * ph(-i(vxn))
   meas ac gm_xp_1k find gm_xp at=1k
   meas ac gm_xn_1k find gm_xn at=1k
+  meas ac lag_xp_100k find lag_xp at=100k
+  meas ac lag_xn_100k find lag_xn at=100k
   set gm_xp_{$bias} = "$&gm_xp_1k"
   set gm_xn_{$bias} = "$&gm_xn_1k"
+  set lag_xp_{$bias} = "$&lag_xp_100k"
+  set lag_xn_{$bias} = "$&lag_xn_100k"
 end
 
 * offset, output span and linear range at the top of the range
@@ -76,14 +86,22 @@ let ratio_xn = abs(gm_xn_top / gm_xn_bottom) * (2 * right_xn - 1)
 let tuning = (ratio_xp + ratio_xn - abs(ratio_xp - ratio_xn)) / 2
 let gm_xp_us = 1e6 * gm_xp_top
 let gm_xn_us = 1e6 * gm_xn_top
+let gm_xp_mid_us = 1e6 * $gm_xp_0.35u
+let gm_xn_mid_us = 1e6 * $gm_xn_0.35u
 let gm_xp_low_us = 1e6 * gm_xp_bottom
 let gm_xn_low_us = 1e6 * gm_xn_bottom
+let phase_xp_deg = $lag_xp_0.35u
+let phase_xn_deg = $lag_xn_0.35u
 
 echo "gm_xp_us = $&gm_xp_us"
 echo "gm_xn_us = $&gm_xn_us"
+echo "gm_xp_mid_us = $&gm_xp_mid_us"
+echo "gm_xn_mid_us = $&gm_xn_mid_us"
 echo "gm_xp_low_us = $&gm_xp_low_us"
 echo "gm_xn_low_us = $&gm_xn_low_us"
 echo "tuning_ratio = $&tuning"
+echo "phase_xp_deg = $&phase_xp_deg"
+echo "phase_xn_deg = $&phase_xn_deg"
 echo "ixp_dc_na = $ixp_dc"
 echo "ixn_dc_na = $ixn_dc"
 echo "linear_mv = $&linear_mv"

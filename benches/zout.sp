@@ -8,7 +8,9 @@ VCM vcm 0 {vdd/2}
 * each output held with 1 V AC on it in turn, so 1 / |i| reads Rout in ohm
 VZ z vcm dc 0 ac 0
 VZC zc vcm 0
-VX xbias 0 {vdd-0.2}
+* XP and XN sit at the DC level of the open N input, as in the gm bench, because their sources
+* work on what is left of VDD above it. The controlled source does not load N.
+EX xbias 0 n 0 1
 VXP xp xbias dc 0 ac 0
 VXN xn xbias dc 0 ac 0
 

@@ -1,5 +1,6 @@
 import cmath
 import math
+import tomllib
 
 import pytest
 
@@ -16,8 +17,8 @@ NAMES = {
             "rin_n_kohm", "re_n_min_ohm", "phase_n_max_deg", "rin_n_range_kohm"],
     "gain": ["gain_p", "gain_n", "copy_zc", "bw_p_mhz", "bw_n_mhz", "peak_p_db", "peak_n_db"],
     "zout": ["rout_z_mohm", "rout_x_mohm", "iz_dc_na"],
-    "gm": ["gm_xp_us", "gm_xn_us", "gm_xp_low_us", "gm_xn_low_us", "tuning_ratio", "ixp_dc_na", "ixn_dc_na",
-           "linear_mv", "xp_span_ua", "xn_span_ua"],
+    "gm": ["gm_xp_us", "gm_xn_us", "gm_xp_mid_us", "gm_xn_mid_us", "gm_xp_low_us", "gm_xn_low_us", "tuning_ratio",
+           "phase_xp_deg", "phase_xn_deg", "ixp_dc_na", "ixn_dc_na", "linear_mv", "xp_span_ua", "xn_span_ua"],
     "supply": ["idd_ua", "idd_low_ib_ua"],
 }
 # printed once for XP and once for XN
@@ -369,30 +370,62 @@ def sech2(x):
     return 1 - math.tanh(x) ** 2
 
 
-def linear_edges(shift, scale):
-    """Inputs either side of VCM at which the slope of tanh((v - shift) / scale) is 0.9 of its slope at VCM."""
-    reach = scale * math.atanh(math.sqrt(1 - 0.9 * sech2(shift / scale)))
+def linear_edges(shift, scale, reference=0.0):
+    """Inputs either side of VCM at which the slope of tanh((v - shift) / scale) is 0.9 of its slope at
+    the reference input, VCM unless a lag has moved it."""
+    reach = scale * math.atanh(math.sqrt(1 - 0.9 * sech2((reference - shift) / scale)))
     return shift - reach, shift + reach
+
+
+MID = 0.35e-6
+PHASE_HZ = 100e3
+
+
+def no_lag(bias):
+    return 0.0
 
 
 def gm_by_hand(xp, xn, top=0.5e-6, bottom=0.0625e-6):
     """Figures of the gm bench for XP = a(IB) tanh((v - shift) / scale) + offset out of the pin, and
-    XN alike. Each output is (amplitude as a function of IB, shift, scale, offset)."""
+    XN alike. Each output is (amplitude as a function of IB, shift, scale, offset), and may add the
+    time constant of a first-order lag as a function of IB. The offset is that at the N input's level,
+    where the bench holds both outputs."""
     figures = {}
     ratios = []
-    for name, (amplitude, shift, scale, offset), sense in (("xp", xp, 1), ("xn", xn, -1)):
-        gm = [sense * amplitude(bias) / scale * sech2(shift / scale) for bias in (top, bottom)]
+    for name, output, sense in (("xp", xp, 1), ("xn", xn, -1)):
+        amplitude, shift, scale, offset = output[:4]
+        lag = output[4] if len(output) > 4 else no_lag
+
+        def gain(bias, frequency):
+            slope = sense * amplitude(bias) / scale * sech2(shift / scale)
+            return slope / (1 + 1j * omega(frequency) * lag(bias))
+
+        gm = [gain(bias, 1e3).real for bias in (top, bottom)]
         figures[f"gm_{name}_us"], figures[f"gm_{name}_low_us"] = gm[0] * 1e6, gm[1] * 1e6
+        figures[f"gm_{name}_mid_us"] = gain(MID, 1e3).real * 1e6
+        figures[f"phase_{name}_deg"] = -math.degrees(cmath.phase(gain(MID, PHASE_HZ)))
         right = gm[0] > 0 and gm[1] > 0
         ratios.append(abs(gm[0] / gm[1]) * (1 if right else -1))
         figures[f"i{name}_dc_na"] = (amplitude(top) * math.tanh(-shift / scale) + offset) * 1e9
-        ends = [amplitude(top) * math.tanh((v - shift) / scale) + offset for v in (0.2, -0.2)]
+
+        # A lag delays the response to the 1 mV/us ramp by its time constant, which reads as an
+        # input that is lower by the time constant times 1 mV/us.
+        delay = lag(top) * 1e3
+        ends = [amplitude(top) * math.tanh((v - shift) / scale) + offset for v in (0.2 - delay, -0.2)]
         figures[f"{name}_span_ua"] = min(sense * ends[0], -sense * ends[1]) * 1e6
         if name == "xp":
-            low, high = linear_edges(shift, scale)
-            figures["linear_mv"] = min(-low, high) * 1e3
+            low, high = linear_edges(shift, scale, -delay)
+            figures["linear_mv"] = min(-low - delay, high + delay) * 1e3
     figures["tuning_ratio"] = min(ratios)
     return figures
+
+
+def lag_p(bias):
+    return 0.5e-6 * MID / bias
+
+
+def lag_n(bias):
+    return 0.2e-6
 
 
 GM = {
@@ -400,6 +433,9 @@ GM = {
     "gm_other": gm_by_hand((lambda ib: ib + 25e-9, -5e-3, 50e-3, 0), (lambda ib: -0.8 * ib, 0, 30e-3, 0)),
     "gm_swapped": gm_by_hand((lambda ib: -ib, 0, 50e-3, 0), (lambda ib: -0.8 * ib, 0, 30e-3, 0)),
     "gm_sign_low": gm_by_hand((lambda ib: ib - 0.1e-6, 0, 50e-3, 0), (lambda ib: -0.8 * ib, 0, 30e-3, 0)),
+    "gm_lag": gm_by_hand((lambda ib: ib, 0, 50e-3, 5.05e-9, lag_p), (lambda ib: -0.8 * ib, 0, 30e-3, -5.05e-9, lag_n)),
+    "gm_lag_swapped": gm_by_hand((lambda ib: -ib, 0, 50e-3, -5.05e-9, lag_p),
+                                 (lambda ib: -0.8 * ib, 0, 30e-3, 5.05e-9, lag_n)),
 }
 
 
@@ -421,11 +457,51 @@ def test_gm_by_hand(results, stand_in):
     expected = GM[stand_in]
 
     # The slope comes from a ramp sampled every 1 mV, which puts the edge of the linear range
-    # within 0.6 % on these stand-ins. The rest come from AC and DC points.
+    # within 0.6 % on these stand-ins. The rest come from AC and DC points, and a phase of an
+    # output that turns the wrong way may read as +180 or -180 degrees.
     tolerance = {"linear_mv": 1e-2}
-    misses = {name: (figures[name], value) for name, value in expected.items()
-              if figures[name] != pytest.approx(value, rel=tolerance.get(name, 1e-4), abs=1e-6)}
+
+    def same(name, found, value):
+        if name.startswith("phase"):
+            return (found - value + 180) % 360 - 180 == pytest.approx(0, abs=1e-3)
+        return found == pytest.approx(value, rel=tolerance.get(name, 1e-4), abs=1e-6)
+
+    misses = {name: (figures[name], value) for name, value in expected.items() if not same(name, figures[name], value)}
     assert misses == {}
+
+
+def test_lag_stand_ins_by_hand(results):
+    # atan of 2 pi 100 kHz times 0.5 us for XP and 0.2 us for XN; a swapped XP lags by 180 degrees less
+    lag_xp, lag_xn = math.degrees(math.atan(math.pi / 10)), math.degrees(math.atan(math.pi / 25))
+    assert (lag_xp, lag_xn) == (pytest.approx(17.44, abs=0.01), pytest.approx(7.162, abs=0.001))
+    figures, swapped = results("gm", "gm_lag"), results("gm", "gm_lag_swapped")
+    assert figures["phase_xp_deg"] == pytest.approx(lag_xp, rel=1e-4)
+    assert figures["phase_xn_deg"] == pytest.approx(lag_xn, rel=1e-4)
+    assert swapped["phase_xp_deg"] == pytest.approx(lag_xp - 180, rel=1e-4)
+    assert swapped["phase_xn_deg"] == pytest.approx(lag_xn, rel=1e-4)
+
+    # gm at IB = 0.35 uA and 1 kHz, where the lags take 1e-5 or less off the real part
+    assert figures["gm_xp_mid_us"] == pytest.approx(7.0, rel=1e-4)
+    assert figures["gm_xn_mid_us"] == pytest.approx(0.8 * 0.35 / 30e-3, rel=1e-4)
+    assert swapped["gm_xp_mid_us"] == pytest.approx(-7.0, rel=1e-4)
+    assert swapped["tuning_ratio"] < 0
+
+
+def test_x_offsets_just_past_their_limits(results):
+    """Both stand-ins carry 5.05 nA out of or into XP and XN at the N level, so each bound of both
+    rows is passed by 0.05 nA once. Held at VDD - 0.2 V = 1.6 V instead, they would read 2 nA less."""
+    with open(ROOT / "signoff/zc_cdta.limits.toml", "rb") as handle:
+        rows = {row["name"]: row for row in tomllib.load(handle)["spec"]}
+    seen = set()
+    for row_name, figure in (("x_offset_p", "ixp_dc_na"), ("x_offset_n", "ixn_dc_na")):
+        row = rows[row_name]
+        assert row["figure"] == f"gm.{figure}" and (row["min"], row["max"]) == (-5, 5)
+        for stand_in in ("gm_lag", "gm_lag_swapped"):
+            found = results("gm", stand_in)[figure]
+            assert abs(found) == pytest.approx(5.05, rel=1e-4)
+            assert not row["min"] <= found <= row["max"]
+            seen.add((row_name, "max" if found > 0 else "min"))
+    assert len(seen) == 4
 
 
 def test_linear_range_without_an_edge_fails(tmp_path):
@@ -445,6 +521,8 @@ DROPPED = [
     ("gain", 'echo "copy_zc = $copy_p"\n', "not printed: copy_zc"),
     ("zout", 'echo "iz_dc_na = $offset"\n', "not printed: iz_dc_na"),
     ("gm", 'echo "tuning_ratio = $&tuning"\n', "not printed: tuning_ratio"),
+    ("gm", 'echo "phase_xp_deg = $&phase_xp_deg"\n', "not printed: phase_xp_deg"),
+    ("gm", 'echo "gm_xn_mid_us = $&gm_xn_mid_us"\n', "not printed: gm_xn_mid_us"),
     ("supply", 'echo "idd_ua = $top"\n', "not printed: idd_ua"),
 ]
 STAND_INS = {"zin": "zin_rl", "gain": "gain_one_pole", "zout": "zout_rc", "gm": "gm_tanh", "supply": "supply_known"}
@@ -464,6 +542,8 @@ GARBLED = [
     ("gain", "$&bandwidth_min", "$&bandwidth_min$&bandwidth_min", "bw_p_mhz is not a number"),
     ("zout", "$&rout_mohm", "$&rout_mohm Mohm", "rout_z_mohm is not a number"),
     ("gm", "$&linear_mv", "$&linear_mv mV", "linear_mv is not a number"),
+    ("gm", "$&phase_xn_deg", "$&phase_xn_deg deg", "phase_xn_deg is not a number"),
+    ("gm", "$&gm_xp_mid_us", "$&gm_xp_mid_us uS", "gm_xp_mid_us is not a number"),
     ("supply", "$&idd_ua\"", "$&idd_ua uA\"", "idd_ua is not a number"),
 ]
 

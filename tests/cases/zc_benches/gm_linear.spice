@@ -2,6 +2,7 @@
 * 10 % and the linear range has no edge
 .subckt zc_cdta VDD VSS P N Z ZC XP XN IREF IB VCM
 RIB IB VSS 1meg
+RN N VDD 1meg
 RIREF IREF VSS 1meg
 GXP XP VSS Z VCM 10u
 GXN VSS XN Z VCM 10u
