@@ -607,8 +607,12 @@ def stacked_entries():
 def transconductor_entries():
     """The transconductor's rows that must stay saturated, XP and XN held at VDD - 0.2 V."""
     return [Entry(f"XGM {label}", GM_CELL, name) for label, name in (
-        ("tail", "xmt"), ("M5", "xm5"), ("M6", "xm6"), ("XP source", "xmxp"), ("XN source", "xmxn"),
-        ("XP sink", "xmsp"), ("XN sink", "xmsn"), ("K5 feed", "xmk5"), ("K6 feed", "xmk6"))]
+        ("tail", "xmt"), ("M5", "xm5"), ("M6", "xm6"), ("MD5", "xmd5"), ("MD5 cascode", "xmd5c"), ("MD6", "xmd6"),
+        ("MD6 cascode", "xmd6c"), ("XP source", "xmxp"), ("XN source", "xmxn"), ("XP sink", "xmsp"),
+        ("XP sink cascode", "xmspc"), ("XN sink", "xmsn"), ("XN sink cascode", "xmsnc"), ("K5 feed", "xmk5"),
+        ("K5 feed cascode", "xmk5c"), ("K6 feed", "xmk6"), ("K6 feed cascode", "xmk6c"), ("K5 diode", "xmn5"),
+        ("K5 diode cascode", "xmn5c"), ("K6 diode", "xmn6"), ("K6 diode cascode", "xmn6c"),
+        ("replica sink", "xmrs"))]
 
 
 TAIL_LABEL = "XGM V(T)"
@@ -747,7 +751,7 @@ def transconductor_currents(devices, op, state="zero"):
     rows = [(f"XGM {label}", row_current(op, state, group(devices, GM_CELL, name))) for label, name in (
         ("IB diode", "xmib"), ("tail", "xmt"), ("M5 side", "xm5"), ("M6 side", "xm6"), ("XP source", "xmxp"),
         ("XP sink", "xmsp"), ("XN source", "xmxn"), ("XN sink", "xmsn"), ("K5 feed", "xmk5"),
-        ("K6 feed", "xmk6"))]
+        ("K6 feed", "xmk6"), ("replica", "xmr"))]
     rows += [("out of XP", 1e6 * value(op, f"{state}.ixp")), ("out of XN", 1e6 * value(op, f"{state}.ixn"))]
     supplied = [device for device in devices if in_cell(device) and device.net("s") == "vdd"]
     if not supplied:

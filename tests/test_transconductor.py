@@ -34,7 +34,8 @@ def test_gm_of_the_bench_against_the_pair_at_its_operating_point(netlists, tmp_p
     # difference of the drain currents is gm5 2 gs6 / (gs5 + gs6) vz. The mirrors copy it 1:1.
     gs5, gs6 = point["m5_gm"] + point["m5_gmbs"], point["m6_gm"] + point["m6_gmbs"]
     hand = point["m5_gm"] * 2 * gs6 / (gs5 + gs6)
-    assert point["m5_id"] == pytest.approx(0.25e-6, rel=0.1)
+    # the tail copies IB = 0.5 uA at 5:4, so each side carries 0.3125 uA
+    assert point["m5_id"] == pytest.approx(0.3125e-6, rel=0.1)
     assert bench["gm_xp_us"][0] * 1e-6 == pytest.approx(hand, rel=0.03)
     assert bench["gm_xn_us"][0] * 1e-6 == pytest.approx(hand, rel=0.03)
 

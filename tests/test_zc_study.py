@@ -360,12 +360,17 @@ def test_tuning_refuses_missing_or_garbled_figures(tuning):
 # a transconductor of one unit a row, nets as the schematic names them below XGM
 NFET, PFET = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"
 ROWS = {"xmib": ("ib", "ib", "vss", NFET), "xmt": ("xgm.t", "ib", "vss", NFET), "xm5": ("xgm.d5", "z", "xgm.t", NFET),
-        "xm6": ("xgm.d6", "vcm", "xgm.t", NFET), "xmd5": ("xgm.d5", "xgm.d5", "vdd", PFET),
-        "xmd6": ("xgm.d6", "xgm.d6", "vdd", PFET), "xmxp": ("xp", "xgm.d5", "vdd", PFET),
-        "xmxn": ("xn", "xgm.d6", "vdd", PFET), "xmk5": ("xgm.k5", "xgm.d5", "vdd", PFET),
-        "xmk6": ("xgm.k6", "xgm.d6", "vdd", PFET), "xmn5": ("xgm.k5", "xgm.k5", "vss", NFET),
-        "xmn6": ("xgm.k6", "xgm.k6", "vss", NFET), "xmsp": ("xp", "xgm.k6", "vss", NFET),
-        "xmsn": ("xn", "xgm.k5", "vss", NFET)}
+        "xm6": ("xgm.d6", "vcm", "xgm.t", NFET), "xmd5": ("xgm.vl5", "xgm.d5", "vdd", PFET),
+        "xmd5c": ("xgm.d5", "xgm.vr", "xgm.vl5", PFET), "xmd6": ("xgm.vl6", "xgm.d6", "vdd", PFET),
+        "xmd6c": ("xgm.d6", "xgm.vr", "xgm.vl6", PFET), "xmxp": ("xp", "xgm.d5", "vdd", PFET),
+        "xmxn": ("xn", "xgm.d6", "vdd", PFET), "xmk5": ("xgm.kl5", "xgm.d5", "vdd", PFET),
+        "xmk5c": ("xgm.k5", "xgm.vr", "xgm.kl5", PFET), "xmk6": ("xgm.kl6", "xgm.d6", "vdd", PFET),
+        "xmk6c": ("xgm.k6", "xgm.vr", "xgm.kl6", PFET), "xmn5": ("xgm.ks5", "xgm.k5", "vss", NFET),
+        "xmn5c": ("xgm.k5", "vcn", "xgm.ks5", NFET), "xmn6": ("xgm.ks6", "xgm.k6", "vss", NFET),
+        "xmn6c": ("xgm.k6", "vcn", "xgm.ks6", NFET), "xmsp": ("xgm.xps", "xgm.k6", "vss", NFET),
+        "xmspc": ("xp", "vcn", "xgm.xps", NFET), "xmsn": ("xgm.xns", "xgm.k5", "vss", NFET),
+        "xmsnc": ("xn", "vcn", "xgm.xns", NFET), "xmr": ("xgm.vr", "xgm.vr", "vdd", PFET),
+        "xmrs": ("xgm.vr", "ib", "vss", NFET)}
 
 
 def transconductor_devices():
@@ -387,8 +392,9 @@ def transconductor_op(state="zero", slack=0.1):
 
 def test_transconductor_total_is_ib_and_every_pmos_row():
     rows = dict(study.transconductor_currents(transconductor_devices(), transconductor_op()))
-    # IB 0.5 uA and six PMOS rows of 0.25 uA; the NMOS rows return it to VSS
-    assert rows["XGM total from VDD"] == pytest.approx(2.0)
+    # IB 0.5 uA and seven PMOS rows of 0.25 uA on VDD, the replica's among them; the cascodes
+    # carry the same current again and are not counted
+    assert rows["XGM total from VDD"] == pytest.approx(2.25)
     assert rows["XGM tail"] == pytest.approx(0.5)
     assert rows["out of XP"] == pytest.approx(-0.01)
     assert rows["out of XN"] == pytest.approx(0.01)

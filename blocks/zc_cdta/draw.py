@@ -23,6 +23,12 @@ FOLD_CASCODE = (1, 0.5)
 DAMPING = (4, 4)         # NMOS capacitors on W
 TAIL = (2, 4)            # the IB diode and the transconductor's tail
 PAIR = (4, 1)            # transconductor pair, wide for weak inversion
+SINK_PART = (1, 4)       # SINK in SINK_PARTS series parts, for the transconductor
+SINK_PARTS = 4
+OUTPUT_CASCODE = (4, 1)
+LEVEL_CASCODE = (10, 0.5)  # one finger of M1
+REPLICA = (0.42, 0.5)    # M2, REPLICA_PARTS in series for the replica's lower current
+REPLICA_PARTS = 13
 
 # units per device
 I1_UNITS = 15
@@ -32,10 +38,11 @@ SINK_UNITS = 7
 IE_UNITS = 5
 DAMPING_UNITS = 4
 FOLD_UNITS = 10
-TAIL_UNITS = 4
+IB_UNITS = 4
+TAIL_UNITS = 5
 PAIR_UNITS = 4
 LOAD_UNITS = 2
-OUTPUT_UNITS = 2
+FEED_UNITS = 1
 
 
 class Sheet:
@@ -87,13 +94,13 @@ class Sheet:
                        source, body, size, parts)
 
     def cascoded(self, caption, name, kind, count, drain, gate, cascode_gate, middle, source, body, size, cascode,
-                 parts=1):
+                 parts=1, cascode_body=None):
         """Unit devices, each under (NMOS) or over (PMOS) its own cascode device."""
         y = self.next_row(caption)
         for index in range(count):
             suffix = f"_{index}" if count > 1 else ""
             x = index * parts * PITCH_X
-            self.mos(f"{name}C{suffix}", kind, x, y, drain, cascode_gate, middle, body, cascode)
+            self.mos(f"{name}C{suffix}", kind, x, y, drain, cascode_gate, middle, cascode_body or body, cascode)
             self.stack(f"{name}{suffix}", kind, x, y + 150, middle, gate, source, body, size, parts)
         self.row += 1
 
@@ -164,21 +171,34 @@ def input_bias():
 
 
 def transconductor():
-    sheet = Sheet("ZC-CDTA transconductor, XP = gm (VZ - VCM) and XN = -gm (VZ - VCM), tail copied from IB")
-    sheet.units(f"IB diode, {TAIL_UNITS} units", "MIB", "nfet", TAIL_UNITS, "IB", "IB", "VSS", "VSS", TAIL)
+    sheet = Sheet(f"ZC-CDTA transconductor, XP = gm (VZ - VCM) and XN = -gm (VZ - VCM), tail copied "
+                  f"{TAIL_UNITS}:{IB_UNITS} from IB")
+    sheet.units(f"IB diode, {IB_UNITS} units", "MIB", "nfet", IB_UNITS, "IB", "IB", "VSS", "VSS", TAIL)
     sheet.units(f"tail, {TAIL_UNITS} units", "MT", "nfet", TAIL_UNITS, "T", "IB", "VSS", "VSS", TAIL)
     sheet.units(f"pair, Z side, {PAIR_UNITS} units", "M5", "nfet", PAIR_UNITS, "D5", "Z", "T", "VSS", PAIR)
     sheet.units(f"pair, VCM side, {PAIR_UNITS} units", "M6", "nfet", PAIR_UNITS, "D6", "VCM", "T", "VSS", PAIR)
 
-    # every PMOS copy has the units of its diode
-    for name, drain, gate in (("MD5", "D5", "D5"), ("MD6", "D6", "D6"), ("MXP", "XP", "D5"), ("MXN", "XN", "D6"),
-                              ("MK5", "K5", "D5"), ("MK6", "K6", "D6")):
+    # The diodes and K feeds are cascoded from VR, which holds their drains at the level of an N
+    # input, so every PMOS unit works at the drain voltage of the XP and XN sources.
+    loads = (("MD5", "D5", "D5", "VL5", LOAD_UNITS), ("MD6", "D6", "D6", "VL6", LOAD_UNITS),
+             ("MK5", "K5", "D5", "KL5", FEED_UNITS), ("MK6", "K6", "D6", "KL6", FEED_UNITS))
+    for name, drain, gate, middle, units in loads:
+        sheet.cascoded(f"{name}, {units} units, cascode in its own well", name, "pfet", units, drain, gate, "VR",
+                       middle, "VDD", "VDD", SOURCE, LEVEL_CASCODE, cascode_body=middle)
+    for name, drain, gate in (("MXP", "XP", "D5"), ("MXN", "XN", "D6")):
         sheet.units(f"{name}, {LOAD_UNITS} units", name, "pfet", LOAD_UNITS, drain, gate, "VDD", "VDD", SOURCE)
 
-    # XP sinks the VCM side's current and XN the Z side's
-    for name, drain, gate in (("MN5", "K5", "K5"), ("MN6", "K6", "K6"), ("MSP", "XP", "K6"), ("MSN", "XN", "K5")):
-        sheet.units(f"{name}, {OUTPUT_UNITS} units", name, "nfet", OUTPUT_UNITS, drain, gate, "VSS", "VSS", SINK)
-    sheet.ports(["Z", "VCM", "IB"], ["XP", "XN"], ["VDD", "VSS"])
+    # XP sinks the VCM side's current and XN the Z side's, copied from K6 and K5 at half of it
+    sinks = (("MN5", "K5", "K5", "KS5", FEED_UNITS), ("MN6", "K6", "K6", "KS6", FEED_UNITS),
+             ("MSP", "XP", "K6", "XPS", LOAD_UNITS), ("MSN", "XN", "K5", "XNS", LOAD_UNITS))
+    for name, drain, gate, middle, units in sinks:
+        sheet.cascoded(f"{name}, {units} units, low-voltage cascode", name, "nfet", units, drain, gate, "VCN",
+                       middle, "VSS", "VSS", SINK_PART, OUTPUT_CASCODE, parts=SINK_PARTS)
+
+    # VR is one M2 drop below VDD, and a cascode run as M1 sits one M1 drop above it, at the N level
+    sheet.units("M2 replica", "MR", "pfet", 1, "VR", "VR", "VDD", "VDD", REPLICA, parts=REPLICA_PARTS)
+    sheet.units("replica sink, IB / 8", "MRS", "nfet", 1, "VR", "IB", "VSS", "VSS", TAIL, parts=2)
+    sheet.ports(["Z", "VCM", "IB", "VCN"], ["XP", "XN"], ["VDD", "VSS"])
     return sheet.text_out()
 
 
@@ -187,7 +207,7 @@ CELL_PINS = {"VDD": (0, -100), "VSS": (0, 100), "X": (-140, -40), "Y": (140, -40
 BIAS_PINS = {"VDD": (0, -100), "VSS": (0, 100), "IREF": (-140, -20), "VBP": (140, -20), "VCN": (140, 20),
              "VCP": (140, 60)}
 GM_PINS = {"VDD": (0, -100), "VSS": (0, 100), "Z": (-140, -40), "VCM": (-140, 0), "IB": (-140, 40),
-           "XP": (140, -20), "XN": (140, 20)}
+           "VCN": (-140, 60), "XP": (140, -20), "XN": (140, 20)}
 
 
 def zc_cdta():
