@@ -33,32 +33,32 @@ XMXP_0 XP D5 VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2
 XMXP_1 XP D5 VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2
 XMXN_0 XN D6 VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2
 XMXN_1 XN D6 VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2
-XMN5C K5 VCN KS5 VSS sky130_fd_pr__nfet_01v8 W=4 L=1
+XMN5C K5 VCN KS5 VSS sky130_fd_pr__nfet_01v8 W=16 L=1
 XMN5 KS5 K5 MN5_n1 VSS sky130_fd_pr__nfet_01v8 W=1 L=4
 XMN5_s1 MN5_n1 K5 MN5_n2 VSS sky130_fd_pr__nfet_01v8 W=1 L=4
 XMN5_s2 MN5_n2 K5 MN5_n3 VSS sky130_fd_pr__nfet_01v8 W=1 L=4
 XMN5_s3 MN5_n3 K5 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4
-XMN6C K6 VCN KS6 VSS sky130_fd_pr__nfet_01v8 W=4 L=1
+XMN6C K6 VCN KS6 VSS sky130_fd_pr__nfet_01v8 W=16 L=1
 XMN6 KS6 K6 MN6_n1 VSS sky130_fd_pr__nfet_01v8 W=1 L=4
 XMN6_s1 MN6_n1 K6 MN6_n2 VSS sky130_fd_pr__nfet_01v8 W=1 L=4
 XMN6_s2 MN6_n2 K6 MN6_n3 VSS sky130_fd_pr__nfet_01v8 W=1 L=4
 XMN6_s3 MN6_n3 K6 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4
-XMSPC_0 XP VCN XPS VSS sky130_fd_pr__nfet_01v8 W=4 L=1
+XMSPC_0 XP VCN XPS VSS sky130_fd_pr__nfet_01v8 W=16 L=1
 XMSP_0 XPS K6 MSP_0_n1 VSS sky130_fd_pr__nfet_01v8 W=1 L=4
 XMSP_0_s1 MSP_0_n1 K6 MSP_0_n2 VSS sky130_fd_pr__nfet_01v8 W=1 L=4
 XMSP_0_s2 MSP_0_n2 K6 MSP_0_n3 VSS sky130_fd_pr__nfet_01v8 W=1 L=4
 XMSP_0_s3 MSP_0_n3 K6 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4
-XMSPC_1 XP VCN XPS VSS sky130_fd_pr__nfet_01v8 W=4 L=1
+XMSPC_1 XP VCN XPS VSS sky130_fd_pr__nfet_01v8 W=16 L=1
 XMSP_1 XPS K6 MSP_1_n1 VSS sky130_fd_pr__nfet_01v8 W=1 L=4
 XMSP_1_s1 MSP_1_n1 K6 MSP_1_n2 VSS sky130_fd_pr__nfet_01v8 W=1 L=4
 XMSP_1_s2 MSP_1_n2 K6 MSP_1_n3 VSS sky130_fd_pr__nfet_01v8 W=1 L=4
 XMSP_1_s3 MSP_1_n3 K6 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4
-XMSNC_0 XN VCN XNS VSS sky130_fd_pr__nfet_01v8 W=4 L=1
+XMSNC_0 XN VCN XNS VSS sky130_fd_pr__nfet_01v8 W=16 L=1
 XMSN_0 XNS K5 MSN_0_n1 VSS sky130_fd_pr__nfet_01v8 W=1 L=4
 XMSN_0_s1 MSN_0_n1 K5 MSN_0_n2 VSS sky130_fd_pr__nfet_01v8 W=1 L=4
 XMSN_0_s2 MSN_0_n2 K5 MSN_0_n3 VSS sky130_fd_pr__nfet_01v8 W=1 L=4
 XMSN_0_s3 MSN_0_n3 K5 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4
-XMSNC_1 XN VCN XNS VSS sky130_fd_pr__nfet_01v8 W=4 L=1
+XMSNC_1 XN VCN XNS VSS sky130_fd_pr__nfet_01v8 W=16 L=1
 XMSN_1 XNS K5 MSN_1_n1 VSS sky130_fd_pr__nfet_01v8 W=1 L=4
 XMSN_1_s1 MSN_1_n1 K5 MSN_1_n2 VSS sky130_fd_pr__nfet_01v8 W=1 L=4
 XMSN_1_s2 MSN_1_n2 K5 MSN_1_n3 VSS sky130_fd_pr__nfet_01v8 W=1 L=4
