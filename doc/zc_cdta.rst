@@ -106,69 +106,252 @@ names the run that made it.
 Transconductor
 --------------
 
-The pair runs in weak inversion so that gm follows IB over the whole 8:1
-range. Its four units of W = 4, L = 1 um a side carry IB / 2 at an inversion
-coefficient of a few percent, and at tt gm / ID of M5 is 25.7 /V (slope factor
-n = 1.50, ``make study-amp JOBS=2`` on commit e288f9a), which gives
-gm = 6.19 uS at IB = 0.5 uA. The biquad's 4.4 and
-2.2 uS then need IB of about 0.36 and 0.18 uA at tt, and 0.42 and 0.21 uA at
-85 C, where gm is lowest. The tail and the IB diode are four units each of
-W = 2, L = 4 um, wide enough to stay saturated on the 0.21 V that the pair
-leaves at ss_cold_low. The PMOS loads and their copies are two units each of
-the I1 source's W = 4, L = 2 um, and the NMOS output mirrors two units each
-of the W = 1, L = 16 um sink. The plan asked for PMOS loads of L = 0.5 um or
-less to keep the drains above the tail at the slow cold corner. With L = 2 um
-the drains sit at 0.50 V there, and M5 still keeps 0.2564 V beyond its
-saturation voltage, so we kept the longer devices, which give the outputs more
-resistance. The sizing runs that chose these units used a scratch deck that is
-not in the repository and were not rerun. The figures below are from the
-runs they name.
+The transconductor turns VZ - VCM into XP = I5 - I6 and XN = I6 - I5, each
+read as the current out of the pin. Its NMOS pair, M5 with Z on its gate and
+M6 with VCM, runs in weak inversion so that gm follows IB over the whole 8:1
+range. Each side is four units of W = 4, L = 1 um. The tail MT is five units
+of W = 2, L = 4 um copied from the four units of the IB diode, so the pair
+carries 1.25 IB. We need that ratio at 85 C, where gm / ID of M5 falls to
+about 22 /V. With the tail copied 1:1, gm at IB = 0.35 uA was only 3.752 uS
+at ss_hot_low against the 4.4 uS that the biquad asks there (``signoff sim
+signoff/zc_cdta.toml gm --schematic`` on commit cb048ef, which holds the new
+bench and the old transconductor).
+
+PMOS diodes MD5 and MD6 load the two drains. MXP copies MD5 into XP and MXN
+copies MD6 into XN. The sinks come from the other side: MK6 copies MD6 into
+the NMOS diode MN6, and MSP copies MN6 out of XP, and likewise MK5, MN5 and
+MSN for XN. The K branches run at half current to save supply, so MK5, MK6,
+MN5 and MN6 have one unit where the diodes, sources and sinks have two. The
+PMOS unit is the I1 source, W = 4, L = 2 um. The NMOS unit is the W = 1,
+L = 16 um sink, drawn as four series parts of L = 4 um on one gate.
+
+An output carries no current at VZ = VCM only if every copy works at the drain
+voltage of its diode. XP and XN feed the N input of the next amplifier, which
+sits near VDD - 0.2 V, and a PMOS cascode does not fit in that headroom. So
+MXP and MXN keep their drains on the pins, and the diodes and K feeds are
+brought to the pins' level instead. Each of MD5, MD6, MK5 and MK6 works under
+a cascode of W = 10, L = 0.5 um, which is one finger of M1, in its own n-well
+tied to its source. The cascode gates sit on VR, one M2 drop below VDD. VR is
+made by a replica of M2 (13 series parts of W = 0.42, L = 0.5 um) that carries
+IB / 8 from a sink on the IB diode. A cascode then holds its source one M1
+drop above VR, which is how the input cell makes its own level,
+VX = VDD - VSG(M2) + VSG(M1). The current densities of the replica and the
+cascodes are close to those of M2 and M1 in the cell, so the level follows N
+over process and temperature. The replica draws nothing from P or N.
+
+On the NMOS side the diodes MN5 and MN6 and the sinks MSP and MSN are
+low-voltage cascodes on VCN, as the Y sink of the input cell is, so all four
+lower devices work at the same drain voltage of about 0.2 V. VCN is therefore
+a pin of the transconductor. The cascodes are W = 16, L = 1 um. With W = 4 um
+the lower devices kept only 24 mV beyond saturation at ss_cold_low with Z 30
+mV off VCM (``make study-amp JOBS=2`` on commit 180ea59), and the wider
+cascode lowers its VGS to leave them 63 mV there.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - Over the 45 grid points
-   * - gm at IB = 0.5 uA (XP and XN)
-     - 5.247 to 7.526 uS
-   * - gm at IB = 0.0625 uA
-     - 0.7249 to 1.096 uS
-   * - tuning ratio, the lesser of XP and XN
-     - 6.868 to 7.238
-   * - linear range, the input at which gm has fallen 10 %
-     - 21.69 to 30.33 mV
-   * - output span at VZ - VCM = +-0.2 V, IB = 0.5 uA
-     - 0.4564 to 0.4839 uA
-   * - DC current out of XP and XN at VZ = VCM
-     - -20.60 to -12.25 nA
-   * - supply current with IB at 0.0625 uA
-     - 9.082 to 9.526 uA
+   * - Pin
+     - Direction
+     - Use
+   * - VDD, VSS
+     - supply
+     - supply
+   * - Z, VCM
+     - gate only
+     - inputs of the pair
+   * - IB
+     - current input
+     - 0.0625 to 0.5 uA drawn from VDD into the pin, sets the tail and VR
+   * - VCN
+     - gate only
+     - gate of the NMOS cascodes, from the bias generator
+   * - XP, XN
+     - current output
+     - +gm (VZ - VCM) and -gm (VZ - VCM), out of the pin
 
-All come from the gm and supply benches in ``make corners JOBS=4`` on commit
-e82cd07, and the run on commit bf0e1b5 with three damping capacitors gave
-the same figures. The output resistance of XP and XN is at least 26.47 Mohm
-(ff_hot_high, ``signoff run signoff/zc_cdta.toml`` on commit e82cd07).
+The gm bench holds XP and XN at the DC voltage of the open N input, copied by
+a controlled source so that N is not loaded, because that is where an X output
+works when it drives an N input. The zout bench holds them there too. The
+table gives the bench's figures at every corner. The offsets are at
+IB = 0.5 uA and are held to 5 nA by the stretch rows x_offset_p and
+x_offset_n. gm is at 1 kHz, and the phase is the lag of XP and of -XN behind
+VZ at 100 kHz with IB = 0.35 uA, which is printed and not judged.
 
-The linear range is that of a weak-inversion pair, a little over 2 n kT/q, so
-the biquad's Z nodes must stay within about 20 mV of VCM for gm to hold. Both
-outputs carry the same DC current of -12 to -21 nA at VZ = VCM. It is
-systematic, because the XP and XN sources work at 0.2 V across them while the
-diodes and the K5 and K6 feeds see 0.5 to 1.2 V, and the NMOS sinks at XP and
-XN see more than their diodes. In the biquad it adds to the DC errors of the Z
-nodes (DR13, DR27), about 7 mV at Z2 with gm2 = 2.2 uS. No row of the
-amplifier holds it, and a cascoded output sink would halve it. We have not
-run that.
+.. list-table::
+   :header-rows: 1
 
-The amplifier study (``make study-amp JOBS=2`` on commit e288f9a) checks the
-headroom at ss_cold_low, 1.62 V with VCM = VDD / 2, where the tail node sits
-at 0.2129 V. There the tail keeps 0.1640 V beyond its saturation voltage, M5
-and M6 keep 0.2564 V and the XP and XN sources 0.1503 V. With Z held 30 mV
-above or below VCM, about the edge of the linear range, these become 0.1543,
-0.2245 and 0.1450 V. The least of the transconductor anywhere is 0.1257 V,
-on the output sources at sf_hot_high with Z 30 mV off VCM. The same study
-sets a hand gm beside the gm bench at every corner, gm5 2 gs6 / (gs5 + gs6)
-from the operating point of the pair with gs = gm + gmbs. It reads 1.2 to
-2.6 % above the bench, which loses the rest in the mirrors, and
+   * - Corner
+     - XP offset (nA)
+     - XN offset (nA)
+     - gm at 0.5 uA (uS)
+     - gm at 0.35 uA (uS)
+     - Tuning ratio
+     - Lag of XP (deg)
+     - Lag of -XN (deg)
+     - Linear range (mV)
+     - Supply (uA)
+   * - tt
+     - -0.1600
+     - -0.1600
+     - 7.711
+     - 5.505
+     - 7.222
+     - 5.045
+     - 5.073
+     - 26.34
+     - 11.22
+   * - ss_cold_low
+     - -0.2809
+     - -0.2809
+     - 8.886
+     - 6.379
+     - 7.048
+     - 4.655
+     - 4.687
+     - 22.39
+     - 10.93
+   * - ss_hot_low
+     - -0.09076
+     - -0.09076
+     - 6.570
+     - 4.679
+     - 7.293
+     - 5.620
+     - 5.654
+     - 30.65
+     - 11.21
+   * - ff_cold_high
+     - -0.5371
+     - -0.5371
+     - 9.294
+     - 6.694
+     - 6.945
+     - 4.423
+     - 4.447
+     - 22.15
+     - 11.17
+   * - ff_hot_high
+     - -0.1560
+     - -0.1560
+     - 6.830
+     - 4.871
+     - 7.243
+     - 5.378
+     - 5.405
+     - 30.19
+     - 11.39
+   * - ff_hot_low
+     - -0.1054
+     - -0.1054
+     - 6.636
+     - 4.728
+     - 7.268
+     - 5.448
+     - 5.479
+     - 30.52
+     - 11.24
+   * - sf_cold_low
+     - -0.2382
+     - -0.2382
+     - 8.976
+     - 6.446
+     - 7.029
+     - 4.520
+     - 4.548
+     - 22.58
+     - 10.98
+   * - fs_cold_low
+     - -0.6248
+     - -0.6248
+     - 8.885
+     - 6.391
+     - 6.973
+     - 4.652
+     - 4.686
+     - 22.06
+     - 10.89
+   * - sf_hot_high
+     - -0.1170
+     - -0.1170
+     - 6.834
+     - 4.873
+     - 7.263
+     - 5.398
+     - 5.425
+     - 30.28
+     - 11.40
+   * - fs_hot_high
+     - -0.1828
+     - -0.1828
+     - 6.759
+     - 4.820
+     - 7.227
+     - 5.523
+     - 5.552
+     - 30.22
+     - 11.36
+   * - ss_hot_low_rc_high
+     - -0.09076
+     - -0.09076
+     - 6.570
+     - 4.679
+     - 7.293
+     - 5.620
+     - 5.654
+     - 30.65
+     - 11.21
+   * - ff_cold_high_rc_low
+     - -0.5371
+     - -0.5371
+     - 9.294
+     - 6.694
+     - 6.945
+     - 4.423
+     - 4.447
+     - 22.15
+     - 11.17
+
+The figures come from ``signoff sim signoff/zc_cdta.toml gm --schematic`` and
+``signoff sim signoff/zc_cdta.toml supply --schematic`` on commit 97f781a.
+XN carries the same offset as XP and gm at 0.35 uA is the same on both
+outputs to four digits. The old transconductor gave -22.58 to -10.38 nA on
+the same bench (commit cb048ef). The least gm at 0.35 uA and 85 C is
+4.679 uS at ss_hot_low, and the least tuning ratio 6.945 at ff_cold_high.
+
+The offsets above are systematic. In 40 mismatch samples at tt the offset of
+XP spreads with a standard deviation of 17 nA and that of XN with 18.6 nA
+(``signoff sim signoff/zc_cdta.toml gm --schematic --corner tt --samples 40``
+on commit 97f781a), against 14.7 and 14.2 nA for the old transconductor on
+the same bench. The half-current K branches of one unit add to it, and in the
+biquad it remains part of the DC error of the Z nodes (DR13, DR27).
+
+The long NMOS mirrors put the K nodes, with their large gates, at the lowest
+poles, so the outputs lag VZ by 4.4 to 5.7 degrees at 100 kHz with
+IB = 0.35 uA. At IB = 0.0625 uA the lag grows to 16.7 to 20.7 degrees. The
+linear range is that of a weak-inversion pair, a little over 2 n kT/q, so the
+biquad's Z nodes must stay within about 20 mV of VCM for gm to hold.
+
+At IB = 0.5 uA the transconductor draws 2.046 to 2.125 uA from VDD, counting
+the IB diode and the replica, which takes 0.062 to 0.066 uA (``make study-amp
+JOBS=2`` on commit 97f781a). That leaves the whole amplifier at 11.40 uA at
+worst (sf_hot_high). The output resistance of XP and XN is at least
+11.77 Mohm at fs_cold_low, where the N level sits closest to VDD, and at most
+50.35 Mohm (``signoff sim signoff/zc_cdta.toml zout --schematic`` on commit
+97f781a).
+
+The same study checks the headroom of every stacked device at every corner,
+with XP and XN at VDD - 0.2 V and Z at VCM or 30 mV off it. At ss_cold_low
+with Z at VCM the tail keeps 0.158 V beyond its saturation voltage, M5 and M6
+0.2505 V, the PMOS diodes and K feeds 0.1291 V, the XP and XN sources
+0.1467 V, and the drain parts of the NMOS diodes and sinks 0.0917 and
+0.0950 V. At ss_hot_low these are 0.2309, 0.3605, 0.1943, 0.1265, 0.1216 and
+0.1254 V. At both corners every cascode keeps more than 0.29 V. With Z 30 mV
+off VCM the least is 0.0631 V at ss_cold_low, on the NMOS diode of the side
+that carries more current, and 0.0447 V anywhere (sf_cold_low). The lower
+parts of a series stack work in triode as parts of one long device and are
+not judged. The study also sets a hand gm beside the gm
+bench at every corner, gm5 2 gs6 / (gs5 + gs6) from the operating point of the
+pair with gs = gm + gmbs. It reads 0.7 to 1.4 % above the bench, and
 tests/test_transconductor.py holds the same comparison at tt within 3 %.
 
 .. include:: study/zc_cdta_transconductor.rst
