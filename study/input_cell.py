@@ -46,7 +46,7 @@ OVERLOAD_CURRENTS = (-OVERLOAD, OVERLOAD)
 M4_COUNTS = (3,)
 
 # units of the repeated devices in the schematics
-UNITS = {"xm3": 11, "xm4": 2, "xmi1": 15, "xmsy": 7, "xmsyc": 7, "xmie": 5, "xmcw": 4}
+UNITS = {"xm3": 11, "xm4": 2, "xmi1": 15, "xmsy": 7, "xmsyc": 7, "xmie": 5}
 # the plain common gate has a sixth Ie unit where M4 was
 PLAIN_UNITS = {"xmie": 6}
 

@@ -314,7 +314,7 @@ def test_fault_netlist_has_two_more_m4_units_than_the_cell(netlists, tmp_path):
     fault = (build / "fault/input_cell_fb.spice").read_text()
     cell = (netlists / "input_cell.spice").read_text()
     devices = lambda text: sorted(re.findall(r"^(X\w+) ", text, flags=re.M))
-    assert sorted(set(devices(fault)) - set(devices(cell))) == ["XM4C_2", "XM4C_3", "XM4_2", "XM4_3"]
+    assert sorted(set(devices(fault)) - set(devices(cell))) == ["XM4C_2", "XM4C_3", "XM4_2", "XM4_2_s1", "XM4_3", "XM4_3_s1"]
     assert set(devices(cell)) <= set(devices(fault))
 
     # every device of the cell is in the fault with its nets and size, so the copy differs in M4 only

@@ -101,8 +101,12 @@ def test_reference_currents_leave_one_microamp_for_m3():
     assert unit_count(cell, "XM4") / unit_count(cell, "XM3") == pytest.approx(2 / 11)
 
 
-def test_damping_capacitors_hang_on_w():
+
+def test_series_parts_chain_from_drain_to_source():
+    # a Y sink unit: the part at the drain keeps the unit's name, the others follow toward VSS
     _, _, cell = read_subckt((CASES / "input_cell.spice").read_text())
-    capacitors = {name: device for name, device in cell.items() if name.startswith("XMCW")}
-    assert len(capacitors) == 4
-    assert {device[1] for device in capacitors.values()} == {("VSS", "W", "VSS", "VSS")}
+    parts = [cell["XMSY_3"]] + [cell[f"XMSY_3_s{part}"] for part in (1, 2, 3)]
+    assert [device[1][0] for device in parts] == ["YS", "MSY_3_n1", "MSY_3_n2", "MSY_3_n3"]
+    assert [device[1][2] for device in parts] == ["MSY_3_n1", "MSY_3_n2", "MSY_3_n3", "VSS"]
+    assert {device[1][1] for device in parts} == {"VBN"}
+    assert sum(device[3] for device in parts) == pytest.approx(16)
