@@ -33,7 +33,8 @@ XSCHEM_NETLIST = xschem --rcfile $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc \
 
 schematics: $(SCHEMATICS:%=$(BUILD)/netlists/%.spice)
 
-$(BUILD)/netlists/%.spice: blocks/zc_cdta/%.sch blocks/zc_cdta/%.sym $(wildcard blocks/zc_cdta/*.sym)
+# a netlist holds the subcircuits of every cell it places, so it follows every schematic
+$(BUILD)/netlists/%.spice: blocks/zc_cdta/%.sch blocks/zc_cdta/%.sym $(wildcard blocks/zc_cdta/*.sch blocks/zc_cdta/*.sym)
 	@mkdir -p $(@D)
 	$(XSCHEM_NETLIST) -o $(@D) $<
 
