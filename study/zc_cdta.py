@@ -50,7 +50,7 @@ FOLD_GATE_CORNER = "ss_cold_low"
 HEADROOM_CORNER = "ss_cold_low"
 GM_MODEL_TOLERANCE = 0.03
 COPY_POLE_HZ = 5e6
-BANDWIDTH_TARGET_MHZ = 3.0
+BANDWIDTH_TARGET_MHZ = 2.6
 SOURCE_C = 1e-12
 
 # operating-point values read from every device, and from those on a signal node

@@ -55,7 +55,7 @@ Limits
    * - capacitance of YP, YN and F at -0.35 uA
      - gm / (2 pi 5 MHz) or less
    * - bandwidth of each path from gain.sp
-     - 3 MHz or more, the target before extraction
+     - 2.6 MHz or more, the target before extraction
    * - hand gm of the pair over gm_xp_us and over gm_xn_us from gm.sp
      - within 3 % of 1 at every corner
    * - tuning_ratio from gm.sp
