@@ -29,6 +29,14 @@ the difference of the pair's drain currents, and the sigma aim of DR5, the
 figure of DR8 and the run-time budget of DR10 changed with it. The rows below
 follow the amended review.
 
+Before the layout, probes measured the amplifier in its next uses: a biquad
+of two amplifiers over 40 mismatch samples, the bandwidth with capacitance
+added on every internal node, the area of the groups drawn by today's
+generators, and the Z offset split by group. The plan gained a section on DC
+accuracy, and one reviewer who had not worked on it took the requirements
+and the changed plan and gave DR30 to DR34, each fixed in the plan. DR33
+belongs to the biquad and DR34 to the layout.
+
 Eq. 6 below is the input resistance of the positive-feedback input cell in
 "Design of positive feedback driven current-mode amplifiers Z-Copy CDBA and
 CDTA, and filter applications" (Section 3).
@@ -414,3 +422,78 @@ CDTA, and filter applications" (Section 3).
      - The pole table of the amplifier study sums the capacitance on X from
        the operating point, the 1 pF source included, and sets the hand
        model's bandwidth beside the simulated one.
+   * - DR30 ``x_headroom``
+     - high
+     - Degenerating I1 to take its 24 nA to 10 nA adds about 80 mV, and a
+       PMOS cascode needs about 0.25 V at 85 C, where VDD - VX is about
+       0.2 V and I1 already uses 0.1 V. The PMOS sources of the X outputs,
+       which end at the N input level, have the same problem. At ss_hot_low
+       they would leave saturation, leak signal and raise the X current.
+     - I1 takes area at the same W / L (W = 8, L = 4 um units, 960 um2 for
+       both cells). Only the NMOS sinks of the X outputs are cascoded, and
+       the PMOS diodes and K feeds of the transconductor work under
+       cascodes held at a replica of the N input level.
+     - The amplifier study's headroom table at every corner (VDD - VX and
+       the transconductor's rows), the stretch rows x_offset_p and
+       x_offset_n (-0.659 to -0.094 nA), and the gain rows.
+   * - DR31 ``m3_offset_share``
+     - high
+     - The M3 groups (44 nA each) had to fall by about 3.7 for a 20 nA
+       total. Larger units cost 13.7 times the capacitance, I3 would have
+       to fall under the 0.35 uA of the input range, and degeneration by F
+       lowers the diode's pole by nearly F, because at gm / ID near 20 most
+       gate capacitance goes to bulk, with a drop that does not fit the
+       fold's 0.3 V.
+     - Each group's share was chosen from its pole and headroom. M3, M4
+       and their copies became two series parts of W = 0.5, L = 3.5 um
+       (gm / ID near 13), the fold W = 1.5, L = 4 um, and the damping
+       capacitors on W were dropped, because the slower Y nodes damp the
+       loop themselves. The aim is 25 nA sigma with 2.6 MHz before
+       extraction.
+     - The offset table of the amplifier study (hand sum beside the
+       simulation of each group), the stretch row z_offset_sigma, the
+       recorded sizing attempts in the amplifier document, and rows bw_p
+       and bw_n (after extraction in release 3).
+   * - DR32 ``x_phase_and_level``
+     - medium
+     - Cutting the transconductor's lag from 8.5 to 2 degrees moves its
+       mirror pole from 0.67 to 2.9 MHz, which about halves L and doubles
+       the X current from output conductance and the mirror sigma. The X
+       offset rows did not say at what voltage X is held, and only the N
+       input level shows the PMOS error.
+     - The mirrors stay long. The gm bench holds X at the DC voltage of the
+       open N input and prints the lag of XP and of -XN at 100 kHz with
+       IB = 0.35 uA. The biquad corrects Q with a measured gm or capacitor
+       ratio.
+     - Stretch rows x_offset_p and x_offset_n, the printed lines
+       phase_xp_deg and phase_xn_deg with their stand-in tests of a known
+       RC lag, and the biquad's q row (release 3).
+   * - DR33 ``biquad_dc_point``
+     - high
+     - At a 20 nA aim per amplifier, V2 - VCM has a sigma of 12.9 mV with
+       gm2 = 2.2 uS, so about 5 of 40 samples leave 20 mV. The DC range rule
+       (0.32 IB2 = 53 nA at IB2 = 0.167 uA) loses 31 nA to the X currents
+       and 28 nA to one sigma of the offsets.
+     - The biquad uses gm1 = gm2 = 4.4 uS with C1 = 4.95 pF and
+       C2 = 9.9 pF (same f0 and Q), which doubles IB2 and halves every DC
+       voltage error. The range rule subtracts the X currents and 3 sigma of
+       both offsets.
+     - The amplifier study prints the predicted 3 sigma of V2 - VCM from
+       the Z offset and the worst X currents beside the 20 mV linear range.
+       The biquad's f0_mc and q_mc rows and its DC-range bench are not
+       written yet (release 3).
+   * - DR34 ``series_units``
+     - high
+     - Netgen merges MOS devices only in parallel, so a sink drawn as one
+       L = 16 um device in the schematic and as four L = 4 um units in the
+       layout fails LVS on count and L, and the schematic's Monte Carlo
+       models one device instead of four. A one-row pattern string cannot
+       describe a two-dimensional group.
+     - Series units are drawn in the schematic too: every device longer
+       than 4 um is a stack of parts of at most 4 um on one gate. A group of
+       several rows gets a two-dimensional common-centroid pattern, one
+       string per row, read back by the layout check.
+     - The schematic side is drawn (tests/test_schematics.py checks a sink's
+       chain of parts). Signoff's LVS of the amplifier, the layout check's
+       cases for two-dimensional groups and the generator sweep come with
+       the layout (release 3).
