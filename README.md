@@ -19,7 +19,10 @@ Release 2 draws the ZC-CDTA in xschem under blocks/zc_cdta/: both
 positive-feedback input cells, the Z and ZC outputs, the bias and the
 transconductor. Every binding row of the amplifier's specification is met on
 the schematic over its 12 corners and 40 mismatch samples, and waits for the
-layout of release 3. doc/zc_cdta.rst describes the amplifier and says which
+layout of release 3. The first step of release 3 resized it for DC accuracy
+(a Z offset near 25 nA sigma and X zero-input currents under 1 nA), with
+every device longer than 4 um drawn as series parts, as the layout will draw
+it. doc/zc_cdta.rst describes the amplifier and says which
 rows are met, waiting or missed, and doc/input_cell.rst describes its input
 cell with the cell's own study.
 
@@ -58,7 +61,7 @@ Other targets, which CI does not run:
 | target | what it does |
 |---|---|
 | `make schematics` | netlists the xschem schematics into build/netlists/ (`python blocks/zc_cdta/draw.py` writes the schematics from their unit tables) |
-| `make study-amp` | runs the amplifier study (branch currents, budget, headroom, poles, the hand model of the bandwidth and the transconductor's gm) into doc/study/ |
+| `make study-amp` | runs the amplifier study (branch currents, budget, headroom, poles, the hand model of the bandwidth, the transconductor's gm and the Z offset budget by matched group, by hand and simulated) into doc/study/ |
 | `make corners` | runs every amplifier bench over the 45 corners the specification allows and writes doc/study/zc_cdta_grid.rst |
 | `make crossings` | runs them at the crossing corners (slow cold and fast hot against both rc corners) and writes doc/study/zc_cdta_crossings.rst |
 | `make mc RUNS=n SEED=s` | runs n mismatch samples of seed s of the benches with sample rows and prints each figure's mean, sigma and worst sample (`RST=path` writes the table) |
@@ -96,5 +99,5 @@ the specification names is served here, so none is replaced.
 | study/ | Eqs. 6 and 7 as code, the input-cell study, the amplifier study and the corner, crossing and mismatch runs |
 | benches/ | ngspice decks of the primitives, the input cell and the amplifier |
 | signoff/ | the sign-off configurations, copies of the locked limits and the pending list |
-| tests/ | pytest tests, tests/cases/ for own inputs (kept sweep sizes, layout-check cases, faults), tests/fixtures/ for files from elsewhere |
+| tests/ | pytest tests, tests/cases/ for own inputs (kept sweep sizes, layout-check cases, faults; `python tests/cases/faults/draw_faults.py` writes the schematic fault patches from draw.py), tests/fixtures/ for files from elsewhere |
 | doc/ | the primitives guide, its pictures, the amplifier, the input cell, their studies, and the design review table |
