@@ -14,11 +14,14 @@ PITCH_Y = 300
 
 # unit sizes in um
 SINK = (1, 16)           # every NMOS current sink and the IREF diode
-SOURCE = (4, 2)          # the I1 sources and the PMOS bias diodes
-MIRROR = (0.5, 2)        # M3, M4 and every NMOS copy of M3
+SINK_PARTS = 1
+SOURCE = (4, 2)          # the transconductor loads
+INPUT_SOURCE = (6, 3)        # the I1 sources and the PMOS bias diodes
+MIRROR = (0.5, 4)        # M3, M4 and every NMOS copy of M3
 MIRROR_CASCODE = (0.5, 0.5)
+MIRROR_PARTS = 1
 SINK_CASCODE = (2, 1)
-FOLD = (1, 2)            # fold diode and its PMOS copies
+FOLD = (1, 2)        # fold diode and its PMOS copies
 FOLD_CASCODE = (1, 0.5)
 DAMPING = (4, 4)         # NMOS capacitors on W
 TAIL = (2, 4)            # the IB diode and the transconductor's tail
@@ -126,20 +129,20 @@ def input_cell(plain=False):
     """The positive-feedback input cell, or its plain common-gate version with W held by the Ie sink."""
     sheet = Sheet("ZC-CDTA input cell, plain common gate with W held by the Ie sink" if plain else
                   "ZC-CDTA input cell, M1 gate driven from W by the M2-M4 feedback pair")
-    sheet.units(f"I1, {I1_UNITS} units", "MI1", "pfet", I1_UNITS, "X", "VBP", "VDD", "VDD", SOURCE)
+    sheet.units(f"I1, {I1_UNITS} units", "MI1", "pfet", I1_UNITS, "X", "VBP", "VDD", "VDD", INPUT_SOURCE)
     y = sheet.next_row("M1, own n-well on X, and M2")
     sheet.mos("M1", "pfet", 0, y, "Y", "W", "X", "X", (160, 0.5), fingers=16)
     sheet.mos("M2", "pfet", 400, y, "W", "W", "VDD", "VDD", (0.42, 0.5))
     sheet.cascoded(f"M3, {M3_UNITS} units, low-voltage cascode", "M3", "nfet", M3_UNITS, "Y", "Y", "VCN", "Y3",
-                   "VSS", "VSS", MIRROR, MIRROR_CASCODE)
+                   "VSS", "VSS", MIRROR, MIRROR_CASCODE, MIRROR_PARTS)
     sheet.cascoded(f"Y sink, {SINK_UNITS} units", "MSY", "nfet", SINK_UNITS, "Y", "VBN", "VCN", "YS", "VSS", "VSS",
-                   SINK, SINK_CASCODE)
+                   SINK, SINK_CASCODE, SINK_PARTS)
     if plain:
-        sheet.units(f"Ie, {IE_UNITS + 1} units", "MIE", "nfet", IE_UNITS + 1, "W", "VBN", "VSS", "VSS", SINK)
+        sheet.units(f"Ie, {IE_UNITS + 1} units", "MIE", "nfet", IE_UNITS + 1, "W", "VBN", "VSS", "VSS", SINK, SINK_PARTS)
     else:
         sheet.cascoded(f"M4, {M4_UNITS} units", "M4", "nfet", M4_UNITS, "W", "Y", "VCN", "Y4", "VSS", "VSS",
-                       MIRROR, MIRROR_CASCODE)
-        sheet.units(f"Ie, {IE_UNITS} units", "MIE", "nfet", IE_UNITS, "W", "VBN", "VSS", "VSS", SINK)
+                       MIRROR, MIRROR_CASCODE, MIRROR_PARTS)
+        sheet.units(f"Ie, {IE_UNITS} units", "MIE", "nfet", IE_UNITS, "W", "VBN", "VSS", "VSS", SINK, SINK_PARTS)
     sheet.units(f"damping capacitors on W, {DAMPING_UNITS} units", "MCW", "nfet", DAMPING_UNITS, "VSS", "W", "VSS",
                 "VSS", DAMPING)
     sheet.ports(["VBP", "VBN", "VCN"], [], ["VDD", "VSS", "X", "Y"])
@@ -148,14 +151,14 @@ def input_cell(plain=False):
 
 def input_bias():
     sheet = Sheet("ZC-CDTA bias, VBP, VCN and VCP from the reference at IREF")
-    sheet.units("reference diode, 4 units", "MNR", "nfet", 4, "IREF", "IREF", "VSS", "VSS", SINK)
-    sheet.units("VBP feed and diode", "MNP", "nfet", 1, "VBP", "IREF", "VSS", "VSS", SINK)
-    sheet.units("", "MPR", "pfet", 1, "VBP", "VBP", "VDD", "VDD", SOURCE)
-    sheet.units("VCN feed", "MPC", "pfet", 1, "VCN", "VBP", "VDD", "VDD", SOURCE)
+    sheet.units("reference diode, 4 units", "MNR", "nfet", 4, "IREF", "IREF", "VSS", "VSS", SINK, SINK_PARTS)
+    sheet.units("VBP feed and diode", "MNP", "nfet", 1, "VBP", "IREF", "VSS", "VSS", SINK, SINK_PARTS)
+    sheet.units("", "MPR", "pfet", 1, "VBP", "VBP", "VDD", "VDD", INPUT_SOURCE)
+    sheet.units("VCN feed", "MPC", "pfet", 1, "VCN", "VBP", "VDD", "VDD", INPUT_SOURCE)
     y = sheet.next_row("VCN stack")
     sheet.mos("MCT", "nfet", 0, y, "VCN", "VCN", "VCB", "VSS", (0.5, 4))
-    sheet.mos("MCB", "nfet", 400, y, "VCB", "VCN", "VSS", "VSS", (0.5, 16))
-    sheet.units("VCP feed", "MNC", "nfet", 1, "VCP", "IREF", "VSS", "VSS", SINK)
+    sheet.stack("MCB", "nfet", 400, y, "VCB", "VCN", "VSS", "VSS", (0.5, 16), parts=1)
+    sheet.units("VCP feed", "MNC", "nfet", 1, "VCP", "IREF", "VSS", "VSS", SINK, SINK_PARTS)
     y = sheet.next_row("VCP stack")
     sheet.mos("MPT", "pfet", 0, y, "VCP", "VCP", "VPB", "VDD", (0.5, 2))
     sheet.mos("MPB", "pfet", 400, y, "VPB", "VCP", "VDD", "VDD", (0.5, 4))
@@ -177,7 +180,7 @@ def transconductor():
 
     # XP sinks the VCM side's current and XN the Z side's
     for name, drain, gate in (("MN5", "K5", "K5"), ("MN6", "K6", "K6"), ("MSP", "XP", "K6"), ("MSN", "XN", "K5")):
-        sheet.units(f"{name}, {OUTPUT_UNITS} units", name, "nfet", OUTPUT_UNITS, drain, gate, "VSS", "VSS", SINK)
+        sheet.units(f"{name}, {OUTPUT_UNITS} units", name, "nfet", OUTPUT_UNITS, drain, gate, "VSS", "VSS", SINK, SINK_PARTS)
     sheet.ports(["Z", "VCM", "IB"], ["XP", "XN"], ["VDD", "VSS"])
     return sheet.text_out()
 
@@ -201,13 +204,13 @@ def zc_cdta():
 
     # N path: copies of the N cell's M3 sink from Z and ZC
     sheet.cascoded(f"Z sink, {M3_UNITS} units", "MZN", "nfet", M3_UNITS, "Z", "YN", "VCN", "ZN3", "VSS", "VSS",
-                   MIRROR, MIRROR_CASCODE)
+                   MIRROR, MIRROR_CASCODE, MIRROR_PARTS)
     sheet.cascoded(f"ZC sink, {M3_UNITS} units", "MCN", "nfet", M3_UNITS, "ZC", "YN", "VCN", "CN3", "VSS", "VSS",
-                   MIRROR, MIRROR_CASCODE)
+                   MIRROR, MIRROR_CASCODE, MIRROR_PARTS)
 
     # P path: the P cell's M3 current folded into a PMOS diode, copied out of Z and ZC
     sheet.cascoded(f"fold feed, {M3_UNITS} units", "MFN", "nfet", M3_UNITS, "F", "YP", "VCN", "FN3", "VSS", "VSS",
-                   MIRROR, MIRROR_CASCODE)
+                   MIRROR, MIRROR_CASCODE, MIRROR_PARTS)
     sheet.cascoded(f"fold diode, {FOLD_UNITS} units", "MF", "pfet", FOLD_UNITS, "F", "F", "VCP", "FS", "VDD", "VDD",
                    FOLD, FOLD_CASCODE)
     sheet.cascoded(f"Z source, {FOLD_UNITS} units", "MZP", "pfet", FOLD_UNITS, "Z", "F", "VCP", "ZP3", "VDD", "VDD",

@@ -7,8 +7,8 @@ E {}
 T {ZC-CDTA input cell, plain common gate with W held by the Ie sink} -160 -400 0 0 0.6 0.6 {}
 T {I1, 15 units} -160 -130 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MI1_0
-W=4
-L=2
+W=6
+L=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -28,8 +28,8 @@ C {devices/lab_pin.sym} 20 -60 0 1 {name=l3 sig_type=std_logic lab=VDD}
 N 20 30 20 60 {}
 C {devices/lab_pin.sym} 20 60 0 1 {name=l4 sig_type=std_logic lab=X}
 C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=MI1_1
-W=4
-L=2
+W=6
+L=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -49,8 +49,8 @@ C {devices/lab_pin.sym} 220 -60 0 1 {name=l7 sig_type=std_logic lab=VDD}
 N 220 30 220 60 {}
 C {devices/lab_pin.sym} 220 60 0 1 {name=l8 sig_type=std_logic lab=X}
 C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MI1_2
-W=4
-L=2
+W=6
+L=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -70,8 +70,8 @@ C {devices/lab_pin.sym} 420 -60 0 1 {name=l11 sig_type=std_logic lab=VDD}
 N 420 30 420 60 {}
 C {devices/lab_pin.sym} 420 60 0 1 {name=l12 sig_type=std_logic lab=X}
 C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MI1_3
-W=4
-L=2
+W=6
+L=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -91,8 +91,8 @@ C {devices/lab_pin.sym} 620 -60 0 1 {name=l15 sig_type=std_logic lab=VDD}
 N 620 30 620 60 {}
 C {devices/lab_pin.sym} 620 60 0 1 {name=l16 sig_type=std_logic lab=X}
 C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MI1_4
-W=4
-L=2
+W=6
+L=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -112,8 +112,8 @@ C {devices/lab_pin.sym} 820 -60 0 1 {name=l19 sig_type=std_logic lab=VDD}
 N 820 30 820 60 {}
 C {devices/lab_pin.sym} 820 60 0 1 {name=l20 sig_type=std_logic lab=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=MI1_5
-W=4
-L=2
+W=6
+L=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -133,8 +133,8 @@ C {devices/lab_pin.sym} 1020 -60 0 1 {name=l23 sig_type=std_logic lab=VDD}
 N 1020 30 1020 60 {}
 C {devices/lab_pin.sym} 1020 60 0 1 {name=l24 sig_type=std_logic lab=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MI1_6
-W=4
-L=2
+W=6
+L=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -154,8 +154,8 @@ C {devices/lab_pin.sym} 1220 -60 0 1 {name=l27 sig_type=std_logic lab=VDD}
 N 1220 30 1220 60 {}
 C {devices/lab_pin.sym} 1220 60 0 1 {name=l28 sig_type=std_logic lab=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=MI1_7
-W=4
-L=2
+W=6
+L=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -175,8 +175,8 @@ C {devices/lab_pin.sym} 1420 -60 0 1 {name=l31 sig_type=std_logic lab=VDD}
 N 1420 30 1420 60 {}
 C {devices/lab_pin.sym} 1420 60 0 1 {name=l32 sig_type=std_logic lab=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MI1_8
-W=4
-L=2
+W=6
+L=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -196,8 +196,8 @@ C {devices/lab_pin.sym} 1620 -60 0 1 {name=l35 sig_type=std_logic lab=VDD}
 N 1620 30 1620 60 {}
 C {devices/lab_pin.sym} 1620 60 0 1 {name=l36 sig_type=std_logic lab=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=MI1_9
-W=4
-L=2
+W=6
+L=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -217,8 +217,8 @@ C {devices/lab_pin.sym} 1820 -60 0 1 {name=l39 sig_type=std_logic lab=VDD}
 N 1820 30 1820 60 {}
 C {devices/lab_pin.sym} 1820 60 0 1 {name=l40 sig_type=std_logic lab=X}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=MI1_10
-W=4
-L=2
+W=6
+L=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -238,8 +238,8 @@ C {devices/lab_pin.sym} 2020 -60 0 1 {name=l43 sig_type=std_logic lab=VDD}
 N 2020 30 2020 60 {}
 C {devices/lab_pin.sym} 2020 60 0 1 {name=l44 sig_type=std_logic lab=X}
 C {sky130_fd_pr/pfet_01v8.sym} 2200 0 0 0 {name=MI1_11
-W=4
-L=2
+W=6
+L=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -259,8 +259,8 @@ C {devices/lab_pin.sym} 2220 -60 0 1 {name=l47 sig_type=std_logic lab=VDD}
 N 2220 30 2220 60 {}
 C {devices/lab_pin.sym} 2220 60 0 1 {name=l48 sig_type=std_logic lab=X}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 0 0 0 {name=MI1_12
-W=4
-L=2
+W=6
+L=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -280,8 +280,8 @@ C {devices/lab_pin.sym} 2420 -60 0 1 {name=l51 sig_type=std_logic lab=VDD}
 N 2420 30 2420 60 {}
 C {devices/lab_pin.sym} 2420 60 0 1 {name=l52 sig_type=std_logic lab=X}
 C {sky130_fd_pr/pfet_01v8.sym} 2600 0 0 0 {name=MI1_13
-W=4
-L=2
+W=6
+L=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -301,8 +301,8 @@ C {devices/lab_pin.sym} 2620 -60 0 1 {name=l55 sig_type=std_logic lab=VDD}
 N 2620 30 2620 60 {}
 C {devices/lab_pin.sym} 2620 60 0 1 {name=l56 sig_type=std_logic lab=X}
 C {sky130_fd_pr/pfet_01v8.sym} 2800 0 0 0 {name=MI1_14
-W=4
-L=2
+W=6
+L=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -388,7 +388,7 @@ N 20 630 20 660 {}
 C {devices/lab_pin.sym} 20 660 0 1 {name=l72 sig_type=std_logic lab=Y3}
 C {sky130_fd_pr/nfet_01v8.sym} 0 750 0 0 {name=M3_0
 W=0.5
-L=2
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -430,7 +430,7 @@ N 220 630 220 660 {}
 C {devices/lab_pin.sym} 220 660 0 1 {name=l80 sig_type=std_logic lab=Y3}
 C {sky130_fd_pr/nfet_01v8.sym} 200 750 0 0 {name=M3_1
 W=0.5
-L=2
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -472,7 +472,7 @@ N 420 630 420 660 {}
 C {devices/lab_pin.sym} 420 660 0 1 {name=l88 sig_type=std_logic lab=Y3}
 C {sky130_fd_pr/nfet_01v8.sym} 400 750 0 0 {name=M3_2
 W=0.5
-L=2
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -514,7 +514,7 @@ N 620 630 620 660 {}
 C {devices/lab_pin.sym} 620 660 0 1 {name=l96 sig_type=std_logic lab=Y3}
 C {sky130_fd_pr/nfet_01v8.sym} 600 750 0 0 {name=M3_3
 W=0.5
-L=2
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -556,7 +556,7 @@ N 820 630 820 660 {}
 C {devices/lab_pin.sym} 820 660 0 1 {name=l104 sig_type=std_logic lab=Y3}
 C {sky130_fd_pr/nfet_01v8.sym} 800 750 0 0 {name=M3_4
 W=0.5
-L=2
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -598,7 +598,7 @@ N 1020 630 1020 660 {}
 C {devices/lab_pin.sym} 1020 660 0 1 {name=l112 sig_type=std_logic lab=Y3}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 750 0 0 {name=M3_5
 W=0.5
-L=2
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -640,7 +640,7 @@ N 1220 630 1220 660 {}
 C {devices/lab_pin.sym} 1220 660 0 1 {name=l120 sig_type=std_logic lab=Y3}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 750 0 0 {name=M3_6
 W=0.5
-L=2
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -682,7 +682,7 @@ N 1420 630 1420 660 {}
 C {devices/lab_pin.sym} 1420 660 0 1 {name=l128 sig_type=std_logic lab=Y3}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 750 0 0 {name=M3_7
 W=0.5
-L=2
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -724,7 +724,7 @@ N 1620 630 1620 660 {}
 C {devices/lab_pin.sym} 1620 660 0 1 {name=l136 sig_type=std_logic lab=Y3}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 750 0 0 {name=M3_8
 W=0.5
-L=2
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -766,7 +766,7 @@ N 1820 630 1820 660 {}
 C {devices/lab_pin.sym} 1820 660 0 1 {name=l144 sig_type=std_logic lab=Y3}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 750 0 0 {name=M3_9
 W=0.5
-L=2
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -808,7 +808,7 @@ N 2020 630 2020 660 {}
 C {devices/lab_pin.sym} 2020 660 0 1 {name=l152 sig_type=std_logic lab=Y3}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 750 0 0 {name=M3_10
 W=0.5
-L=2
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
