@@ -1313,7 +1313,7 @@ N 820 2370 820 2340 {}
 C {devices/lab_pin.sym} 820 2340 0 1 {name=l247 sig_type=std_logic lab=W}
 N 820 2430 820 2460 {}
 C {devices/lab_pin.sym} 820 2460 0 1 {name=l248 sig_type=std_logic lab=VSS}
-T {damping capacitors on W, 4 units} -160 2570 0 0 0.4 0.4 {}
+T {damping capacitors on W, 3 units} -160 2570 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2700 0 0 {name=MCW_0
 W=4
 L=4
@@ -1377,27 +1377,6 @@ N 420 2670 420 2640 {}
 C {devices/lab_pin.sym} 420 2640 0 1 {name=l259 sig_type=std_logic lab=VSS}
 N 420 2730 420 2760 {}
 C {devices/lab_pin.sym} 420 2760 0 1 {name=l260 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 600 2700 0 0 {name=MCW_3
-W=4
-L=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 580 2700 0 0 {name=l261 sig_type=std_logic lab=W}
-N 620 2700 650 2700 {}
-C {devices/lab_pin.sym} 650 2700 0 1 {name=l262 sig_type=std_logic lab=VSS}
-N 620 2670 620 2640 {}
-C {devices/lab_pin.sym} 620 2640 0 1 {name=l263 sig_type=std_logic lab=VSS}
-N 620 2730 620 2760 {}
-C {devices/lab_pin.sym} 620 2760 0 1 {name=l264 sig_type=std_logic lab=VSS}
 C {devices/iopin.sym} -600 0 0 1 {name=p0 lab=VDD}
 C {devices/iopin.sym} -600 40 0 1 {name=p1 lab=VSS}
 C {devices/iopin.sym} -600 80 0 1 {name=p2 lab=X}

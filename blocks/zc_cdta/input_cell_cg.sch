@@ -1249,7 +1249,7 @@ N 1020 1770 1020 1740 {}
 C {devices/lab_pin.sym} 1020 1740 0 1 {name=l235 sig_type=std_logic lab=W}
 N 1020 1830 1020 1860 {}
 C {devices/lab_pin.sym} 1020 1860 0 1 {name=l236 sig_type=std_logic lab=VSS}
-T {damping capacitors on W, 4 units} -160 1970 0 0 0.4 0.4 {}
+T {damping capacitors on W, 3 units} -160 1970 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2100 0 0 {name=MCW_0
 W=4
 L=4
@@ -1313,27 +1313,6 @@ N 420 2070 420 2040 {}
 C {devices/lab_pin.sym} 420 2040 0 1 {name=l247 sig_type=std_logic lab=VSS}
 N 420 2130 420 2160 {}
 C {devices/lab_pin.sym} 420 2160 0 1 {name=l248 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 600 2100 0 0 {name=MCW_3
-W=4
-L=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 580 2100 0 0 {name=l249 sig_type=std_logic lab=W}
-N 620 2100 650 2100 {}
-C {devices/lab_pin.sym} 650 2100 0 1 {name=l250 sig_type=std_logic lab=VSS}
-N 620 2070 620 2040 {}
-C {devices/lab_pin.sym} 620 2040 0 1 {name=l251 sig_type=std_logic lab=VSS}
-N 620 2130 620 2160 {}
-C {devices/lab_pin.sym} 620 2160 0 1 {name=l252 sig_type=std_logic lab=VSS}
 C {devices/iopin.sym} -600 0 0 1 {name=p0 lab=VDD}
 C {devices/iopin.sym} -600 40 0 1 {name=p1 lab=VSS}
 C {devices/iopin.sym} -600 80 0 1 {name=p2 lab=X}
