@@ -1480,28 +1480,7 @@ N 1020 1770 1020 1740 {}
 C {devices/lab_pin.sym} 1020 1740 0 1 {name=l279 sig_type=std_logic lab=W}
 N 1020 1830 1020 1860 {}
 C {devices/lab_pin.sym} 1020 1860 0 1 {name=l280 sig_type=std_logic lab=VSS}
-T {damping capacitors on W, 1 units} -160 1970 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2100 0 0 {name=MCW
-W=4
-L=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} -20 2100 0 0 {name=l281 sig_type=std_logic lab=W}
-N 20 2100 50 2100 {}
-C {devices/lab_pin.sym} 50 2100 0 1 {name=l282 sig_type=std_logic lab=VSS}
-N 20 2070 20 2040 {}
-C {devices/lab_pin.sym} 20 2040 0 1 {name=l283 sig_type=std_logic lab=VSS}
-N 20 2130 20 2160 {}
-C {devices/lab_pin.sym} 20 2160 0 1 {name=l284 sig_type=std_logic lab=VSS}
+T {damping capacitors on W, 0 units} -160 1970 0 0 0.4 0.4 {}
 C {devices/iopin.sym} -600 0 0 1 {name=p0 lab=VDD}
 C {devices/iopin.sym} -600 40 0 1 {name=p1 lab=VSS}
 C {devices/iopin.sym} -600 80 0 1 {name=p2 lab=X}
