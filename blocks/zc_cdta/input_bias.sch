@@ -114,8 +114,8 @@ N 20 330 20 360 {}
 C {devices/lab_pin.sym} 20 360 0 1 {name=l20 sig_type=std_logic lab=VSS}
 T {} -160 470 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MPR
-W=6
-L=3
+W=8
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -136,8 +136,8 @@ N 20 630 20 660 {}
 C {devices/lab_pin.sym} 20 660 0 1 {name=l24 sig_type=std_logic lab=VBP}
 T {VCN feed} -160 770 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 900 0 0 {name=MPC
-W=6
-L=3
+W=8
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

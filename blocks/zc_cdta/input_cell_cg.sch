@@ -7,8 +7,8 @@ E {}
 T {ZC-CDTA input cell, plain common gate with W held by the Ie sink} -160 -400 0 0 0.6 0.6 {}
 T {I1, 15 units} -160 -130 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MI1_0
-W=6
-L=3
+W=8
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -28,8 +28,8 @@ C {devices/lab_pin.sym} 20 -60 0 1 {name=l3 sig_type=std_logic lab=VDD}
 N 20 30 20 60 {}
 C {devices/lab_pin.sym} 20 60 0 1 {name=l4 sig_type=std_logic lab=X}
 C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=MI1_1
-W=6
-L=3
+W=8
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -49,8 +49,8 @@ C {devices/lab_pin.sym} 220 -60 0 1 {name=l7 sig_type=std_logic lab=VDD}
 N 220 30 220 60 {}
 C {devices/lab_pin.sym} 220 60 0 1 {name=l8 sig_type=std_logic lab=X}
 C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MI1_2
-W=6
-L=3
+W=8
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -70,8 +70,8 @@ C {devices/lab_pin.sym} 420 -60 0 1 {name=l11 sig_type=std_logic lab=VDD}
 N 420 30 420 60 {}
 C {devices/lab_pin.sym} 420 60 0 1 {name=l12 sig_type=std_logic lab=X}
 C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MI1_3
-W=6
-L=3
+W=8
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -91,8 +91,8 @@ C {devices/lab_pin.sym} 620 -60 0 1 {name=l15 sig_type=std_logic lab=VDD}
 N 620 30 620 60 {}
 C {devices/lab_pin.sym} 620 60 0 1 {name=l16 sig_type=std_logic lab=X}
 C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MI1_4
-W=6
-L=3
+W=8
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -112,8 +112,8 @@ C {devices/lab_pin.sym} 820 -60 0 1 {name=l19 sig_type=std_logic lab=VDD}
 N 820 30 820 60 {}
 C {devices/lab_pin.sym} 820 60 0 1 {name=l20 sig_type=std_logic lab=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=MI1_5
-W=6
-L=3
+W=8
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -133,8 +133,8 @@ C {devices/lab_pin.sym} 1020 -60 0 1 {name=l23 sig_type=std_logic lab=VDD}
 N 1020 30 1020 60 {}
 C {devices/lab_pin.sym} 1020 60 0 1 {name=l24 sig_type=std_logic lab=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MI1_6
-W=6
-L=3
+W=8
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -154,8 +154,8 @@ C {devices/lab_pin.sym} 1220 -60 0 1 {name=l27 sig_type=std_logic lab=VDD}
 N 1220 30 1220 60 {}
 C {devices/lab_pin.sym} 1220 60 0 1 {name=l28 sig_type=std_logic lab=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=MI1_7
-W=6
-L=3
+W=8
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -175,8 +175,8 @@ C {devices/lab_pin.sym} 1420 -60 0 1 {name=l31 sig_type=std_logic lab=VDD}
 N 1420 30 1420 60 {}
 C {devices/lab_pin.sym} 1420 60 0 1 {name=l32 sig_type=std_logic lab=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MI1_8
-W=6
-L=3
+W=8
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -196,8 +196,8 @@ C {devices/lab_pin.sym} 1620 -60 0 1 {name=l35 sig_type=std_logic lab=VDD}
 N 1620 30 1620 60 {}
 C {devices/lab_pin.sym} 1620 60 0 1 {name=l36 sig_type=std_logic lab=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=MI1_9
-W=6
-L=3
+W=8
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -217,8 +217,8 @@ C {devices/lab_pin.sym} 1820 -60 0 1 {name=l39 sig_type=std_logic lab=VDD}
 N 1820 30 1820 60 {}
 C {devices/lab_pin.sym} 1820 60 0 1 {name=l40 sig_type=std_logic lab=X}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=MI1_10
-W=6
-L=3
+W=8
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -238,8 +238,8 @@ C {devices/lab_pin.sym} 2020 -60 0 1 {name=l43 sig_type=std_logic lab=VDD}
 N 2020 30 2020 60 {}
 C {devices/lab_pin.sym} 2020 60 0 1 {name=l44 sig_type=std_logic lab=X}
 C {sky130_fd_pr/pfet_01v8.sym} 2200 0 0 0 {name=MI1_11
-W=6
-L=3
+W=8
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -259,8 +259,8 @@ C {devices/lab_pin.sym} 2220 -60 0 1 {name=l47 sig_type=std_logic lab=VDD}
 N 2220 30 2220 60 {}
 C {devices/lab_pin.sym} 2220 60 0 1 {name=l48 sig_type=std_logic lab=X}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 0 0 0 {name=MI1_12
-W=6
-L=3
+W=8
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -280,8 +280,8 @@ C {devices/lab_pin.sym} 2420 -60 0 1 {name=l51 sig_type=std_logic lab=VDD}
 N 2420 30 2420 60 {}
 C {devices/lab_pin.sym} 2420 60 0 1 {name=l52 sig_type=std_logic lab=X}
 C {sky130_fd_pr/pfet_01v8.sym} 2600 0 0 0 {name=MI1_13
-W=6
-L=3
+W=8
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -301,8 +301,8 @@ C {devices/lab_pin.sym} 2620 -60 0 1 {name=l55 sig_type=std_logic lab=VDD}
 N 2620 30 2620 60 {}
 C {devices/lab_pin.sym} 2620 60 0 1 {name=l56 sig_type=std_logic lab=X}
 C {sky130_fd_pr/pfet_01v8.sym} 2800 0 0 0 {name=MI1_14
-W=6
-L=3
+W=8
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -388,7 +388,7 @@ N 20 630 20 660 {}
 C {devices/lab_pin.sym} 20 660 0 1 {name=l72 sig_type=std_logic lab=Y3}
 C {sky130_fd_pr/nfet_01v8.sym} 0 750 0 0 {name=M3_0
 W=0.5
-L=4
+L=3.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -409,7 +409,7 @@ N 20 780 20 810 {}
 C {devices/lab_pin.sym} 20 810 0 1 {name=l76 sig_type=std_logic lab=M3_0_n1}
 C {sky130_fd_pr/nfet_01v8.sym} 200 750 0 0 {name=M3_0_s1
 W=0.5
-L=4
+L=3.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -451,7 +451,7 @@ N 420 630 420 660 {}
 C {devices/lab_pin.sym} 420 660 0 1 {name=l84 sig_type=std_logic lab=Y3}
 C {sky130_fd_pr/nfet_01v8.sym} 400 750 0 0 {name=M3_1
 W=0.5
-L=4
+L=3.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -472,7 +472,7 @@ N 420 780 420 810 {}
 C {devices/lab_pin.sym} 420 810 0 1 {name=l88 sig_type=std_logic lab=M3_1_n1}
 C {sky130_fd_pr/nfet_01v8.sym} 600 750 0 0 {name=M3_1_s1
 W=0.5
-L=4
+L=3.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -514,7 +514,7 @@ N 820 630 820 660 {}
 C {devices/lab_pin.sym} 820 660 0 1 {name=l96 sig_type=std_logic lab=Y3}
 C {sky130_fd_pr/nfet_01v8.sym} 800 750 0 0 {name=M3_2
 W=0.5
-L=4
+L=3.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -535,7 +535,7 @@ N 820 780 820 810 {}
 C {devices/lab_pin.sym} 820 810 0 1 {name=l100 sig_type=std_logic lab=M3_2_n1}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 750 0 0 {name=M3_2_s1
 W=0.5
-L=4
+L=3.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -577,7 +577,7 @@ N 1220 630 1220 660 {}
 C {devices/lab_pin.sym} 1220 660 0 1 {name=l108 sig_type=std_logic lab=Y3}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 750 0 0 {name=M3_3
 W=0.5
-L=4
+L=3.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -598,7 +598,7 @@ N 1220 780 1220 810 {}
 C {devices/lab_pin.sym} 1220 810 0 1 {name=l112 sig_type=std_logic lab=M3_3_n1}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 750 0 0 {name=M3_3_s1
 W=0.5
-L=4
+L=3.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -640,7 +640,7 @@ N 1620 630 1620 660 {}
 C {devices/lab_pin.sym} 1620 660 0 1 {name=l120 sig_type=std_logic lab=Y3}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 750 0 0 {name=M3_4
 W=0.5
-L=4
+L=3.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -661,7 +661,7 @@ N 1620 780 1620 810 {}
 C {devices/lab_pin.sym} 1620 810 0 1 {name=l124 sig_type=std_logic lab=M3_4_n1}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 750 0 0 {name=M3_4_s1
 W=0.5
-L=4
+L=3.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -703,7 +703,7 @@ N 2020 630 2020 660 {}
 C {devices/lab_pin.sym} 2020 660 0 1 {name=l132 sig_type=std_logic lab=Y3}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 750 0 0 {name=M3_5
 W=0.5
-L=4
+L=3.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -724,7 +724,7 @@ N 2020 780 2020 810 {}
 C {devices/lab_pin.sym} 2020 810 0 1 {name=l136 sig_type=std_logic lab=M3_5_n1}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 750 0 0 {name=M3_5_s1
 W=0.5
-L=4
+L=3.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -766,7 +766,7 @@ N 2420 630 2420 660 {}
 C {devices/lab_pin.sym} 2420 660 0 1 {name=l144 sig_type=std_logic lab=Y3}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 750 0 0 {name=M3_6
 W=0.5
-L=4
+L=3.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -787,7 +787,7 @@ N 2420 780 2420 810 {}
 C {devices/lab_pin.sym} 2420 810 0 1 {name=l148 sig_type=std_logic lab=M3_6_n1}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 750 0 0 {name=M3_6_s1
 W=0.5
-L=4
+L=3.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -829,7 +829,7 @@ N 2820 630 2820 660 {}
 C {devices/lab_pin.sym} 2820 660 0 1 {name=l156 sig_type=std_logic lab=Y3}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 750 0 0 {name=M3_7
 W=0.5
-L=4
+L=3.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -850,7 +850,7 @@ N 2820 780 2820 810 {}
 C {devices/lab_pin.sym} 2820 810 0 1 {name=l160 sig_type=std_logic lab=M3_7_n1}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 750 0 0 {name=M3_7_s1
 W=0.5
-L=4
+L=3.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -892,7 +892,7 @@ N 3220 630 3220 660 {}
 C {devices/lab_pin.sym} 3220 660 0 1 {name=l168 sig_type=std_logic lab=Y3}
 C {sky130_fd_pr/nfet_01v8.sym} 3200 750 0 0 {name=M3_8
 W=0.5
-L=4
+L=3.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -913,7 +913,7 @@ N 3220 780 3220 810 {}
 C {devices/lab_pin.sym} 3220 810 0 1 {name=l172 sig_type=std_logic lab=M3_8_n1}
 C {sky130_fd_pr/nfet_01v8.sym} 3400 750 0 0 {name=M3_8_s1
 W=0.5
-L=4
+L=3.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -955,7 +955,7 @@ N 3620 630 3620 660 {}
 C {devices/lab_pin.sym} 3620 660 0 1 {name=l180 sig_type=std_logic lab=Y3}
 C {sky130_fd_pr/nfet_01v8.sym} 3600 750 0 0 {name=M3_9
 W=0.5
-L=4
+L=3.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -976,7 +976,7 @@ N 3620 780 3620 810 {}
 C {devices/lab_pin.sym} 3620 810 0 1 {name=l184 sig_type=std_logic lab=M3_9_n1}
 C {sky130_fd_pr/nfet_01v8.sym} 3800 750 0 0 {name=M3_9_s1
 W=0.5
-L=4
+L=3.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1018,7 +1018,7 @@ N 4020 630 4020 660 {}
 C {devices/lab_pin.sym} 4020 660 0 1 {name=l192 sig_type=std_logic lab=Y3}
 C {sky130_fd_pr/nfet_01v8.sym} 4000 750 0 0 {name=M3_10
 W=0.5
-L=4
+L=3.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1039,7 +1039,7 @@ N 4020 780 4020 810 {}
 C {devices/lab_pin.sym} 4020 810 0 1 {name=l196 sig_type=std_logic lab=M3_10_n1}
 C {sky130_fd_pr/nfet_01v8.sym} 4200 750 0 0 {name=M3_10_s1
 W=0.5
-L=4
+L=3.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
