@@ -13,15 +13,15 @@ PITCH_X = 200
 PITCH_Y = 300
 
 # unit sizes in um
-SINK = (1, 16)           # every NMOS current sink and the IREF diode
-SINK_PARTS = 1
+SINK = (1, 4)            # every NMOS current sink and the IREF diode, in series parts
+SINK_PARTS = 4
 SOURCE = (4, 2)          # the transconductor loads
 INPUT_SOURCE = (8, 4)        # the I1 sources and the PMOS bias diodes
 MIRROR = (0.5, 3.5)        # M3, M4 and every NMOS copy of M3
 MIRROR_CASCODE = (0.5, 0.5)
 MIRROR_PARTS = 2
 SINK_CASCODE = (2, 1)
-FOLD = (1, 4)        # fold diode and its PMOS copies
+FOLD = (1.5, 4)        # fold diode and its PMOS copies
 FOLD_CASCODE = (1, 0.5)
 DAMPING = (4, 4)         # NMOS capacitors on W
 TAIL = (2, 4)            # the IB diode and the transconductor's tail
@@ -157,7 +157,7 @@ def input_bias():
     sheet.units("VCN feed", "MPC", "pfet", 1, "VCN", "VBP", "VDD", "VDD", INPUT_SOURCE)
     y = sheet.next_row("VCN stack")
     sheet.mos("MCT", "nfet", 0, y, "VCN", "VCN", "VCB", "VSS", (0.5, 4))
-    sheet.stack("MCB", "nfet", 400, y, "VCB", "VCN", "VSS", "VSS", (0.5, 16), parts=1)
+    sheet.stack("MCB", "nfet", 400, y, "VCB", "VCN", "VSS", "VSS", (0.5, 4), parts=4)
     sheet.units("VCP feed", "MNC", "nfet", 1, "VCP", "IREF", "VSS", "VSS", SINK, SINK_PARTS)
     y = sheet.next_row("VCP stack")
     sheet.mos("MPT", "pfet", 0, y, "VCP", "VCP", "VPB", "VDD", (0.5, 2))

@@ -606,7 +606,7 @@ C {devices/lab_pin.sym} 220 2760 0 1 {name=l112 sig_type=std_logic lab=K6}
 T {MN5, 2 units} -160 2870 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 3000 0 0 {name=MN5_0
 W=1
-L=16
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -624,10 +624,10 @@ C {devices/lab_pin.sym} 50 3000 0 1 {name=l114 sig_type=std_logic lab=VSS}
 N 20 2970 20 2940 {}
 C {devices/lab_pin.sym} 20 2940 0 1 {name=l115 sig_type=std_logic lab=K5}
 N 20 3030 20 3060 {}
-C {devices/lab_pin.sym} 20 3060 0 1 {name=l116 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 3000 0 0 {name=MN5_1
+C {devices/lab_pin.sym} 20 3060 0 1 {name=l116 sig_type=std_logic lab=MN5_0_n1}
+C {sky130_fd_pr/nfet_01v8.sym} 200 3000 0 0 {name=MN5_0_s1
 W=1
-L=16
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -643,13 +643,139 @@ C {devices/lab_pin.sym} 180 3000 0 0 {name=l117 sig_type=std_logic lab=K5}
 N 220 3000 250 3000 {}
 C {devices/lab_pin.sym} 250 3000 0 1 {name=l118 sig_type=std_logic lab=VSS}
 N 220 2970 220 2940 {}
-C {devices/lab_pin.sym} 220 2940 0 1 {name=l119 sig_type=std_logic lab=K5}
+C {devices/lab_pin.sym} 220 2940 0 1 {name=l119 sig_type=std_logic lab=MN5_0_n1}
 N 220 3030 220 3060 {}
-C {devices/lab_pin.sym} 220 3060 0 1 {name=l120 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 220 3060 0 1 {name=l120 sig_type=std_logic lab=MN5_0_n2}
+C {sky130_fd_pr/nfet_01v8.sym} 400 3000 0 0 {name=MN5_0_s2
+W=1
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 380 3000 0 0 {name=l121 sig_type=std_logic lab=K5}
+N 420 3000 450 3000 {}
+C {devices/lab_pin.sym} 450 3000 0 1 {name=l122 sig_type=std_logic lab=VSS}
+N 420 2970 420 2940 {}
+C {devices/lab_pin.sym} 420 2940 0 1 {name=l123 sig_type=std_logic lab=MN5_0_n2}
+N 420 3030 420 3060 {}
+C {devices/lab_pin.sym} 420 3060 0 1 {name=l124 sig_type=std_logic lab=MN5_0_n3}
+C {sky130_fd_pr/nfet_01v8.sym} 600 3000 0 0 {name=MN5_0_s3
+W=1
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 580 3000 0 0 {name=l125 sig_type=std_logic lab=K5}
+N 620 3000 650 3000 {}
+C {devices/lab_pin.sym} 650 3000 0 1 {name=l126 sig_type=std_logic lab=VSS}
+N 620 2970 620 2940 {}
+C {devices/lab_pin.sym} 620 2940 0 1 {name=l127 sig_type=std_logic lab=MN5_0_n3}
+N 620 3030 620 3060 {}
+C {devices/lab_pin.sym} 620 3060 0 1 {name=l128 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 800 3000 0 0 {name=MN5_1
+W=1
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 780 3000 0 0 {name=l129 sig_type=std_logic lab=K5}
+N 820 3000 850 3000 {}
+C {devices/lab_pin.sym} 850 3000 0 1 {name=l130 sig_type=std_logic lab=VSS}
+N 820 2970 820 2940 {}
+C {devices/lab_pin.sym} 820 2940 0 1 {name=l131 sig_type=std_logic lab=K5}
+N 820 3030 820 3060 {}
+C {devices/lab_pin.sym} 820 3060 0 1 {name=l132 sig_type=std_logic lab=MN5_1_n1}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 3000 0 0 {name=MN5_1_s1
+W=1
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 980 3000 0 0 {name=l133 sig_type=std_logic lab=K5}
+N 1020 3000 1050 3000 {}
+C {devices/lab_pin.sym} 1050 3000 0 1 {name=l134 sig_type=std_logic lab=VSS}
+N 1020 2970 1020 2940 {}
+C {devices/lab_pin.sym} 1020 2940 0 1 {name=l135 sig_type=std_logic lab=MN5_1_n1}
+N 1020 3030 1020 3060 {}
+C {devices/lab_pin.sym} 1020 3060 0 1 {name=l136 sig_type=std_logic lab=MN5_1_n2}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 3000 0 0 {name=MN5_1_s2
+W=1
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1180 3000 0 0 {name=l137 sig_type=std_logic lab=K5}
+N 1220 3000 1250 3000 {}
+C {devices/lab_pin.sym} 1250 3000 0 1 {name=l138 sig_type=std_logic lab=VSS}
+N 1220 2970 1220 2940 {}
+C {devices/lab_pin.sym} 1220 2940 0 1 {name=l139 sig_type=std_logic lab=MN5_1_n2}
+N 1220 3030 1220 3060 {}
+C {devices/lab_pin.sym} 1220 3060 0 1 {name=l140 sig_type=std_logic lab=MN5_1_n3}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 3000 0 0 {name=MN5_1_s3
+W=1
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1380 3000 0 0 {name=l141 sig_type=std_logic lab=K5}
+N 1420 3000 1450 3000 {}
+C {devices/lab_pin.sym} 1450 3000 0 1 {name=l142 sig_type=std_logic lab=VSS}
+N 1420 2970 1420 2940 {}
+C {devices/lab_pin.sym} 1420 2940 0 1 {name=l143 sig_type=std_logic lab=MN5_1_n3}
+N 1420 3030 1420 3060 {}
+C {devices/lab_pin.sym} 1420 3060 0 1 {name=l144 sig_type=std_logic lab=VSS}
 T {MN6, 2 units} -160 3170 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 3300 0 0 {name=MN6_0
 W=1
-L=16
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -661,16 +787,16 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -20 3300 0 0 {name=l121 sig_type=std_logic lab=K6}
+C {devices/lab_pin.sym} -20 3300 0 0 {name=l145 sig_type=std_logic lab=K6}
 N 20 3300 50 3300 {}
-C {devices/lab_pin.sym} 50 3300 0 1 {name=l122 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 50 3300 0 1 {name=l146 sig_type=std_logic lab=VSS}
 N 20 3270 20 3240 {}
-C {devices/lab_pin.sym} 20 3240 0 1 {name=l123 sig_type=std_logic lab=K6}
+C {devices/lab_pin.sym} 20 3240 0 1 {name=l147 sig_type=std_logic lab=K6}
 N 20 3330 20 3360 {}
-C {devices/lab_pin.sym} 20 3360 0 1 {name=l124 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 3300 0 0 {name=MN6_1
+C {devices/lab_pin.sym} 20 3360 0 1 {name=l148 sig_type=std_logic lab=MN6_0_n1}
+C {sky130_fd_pr/nfet_01v8.sym} 200 3300 0 0 {name=MN6_0_s1
 W=1
-L=16
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -682,17 +808,143 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 180 3300 0 0 {name=l125 sig_type=std_logic lab=K6}
+C {devices/lab_pin.sym} 180 3300 0 0 {name=l149 sig_type=std_logic lab=K6}
 N 220 3300 250 3300 {}
-C {devices/lab_pin.sym} 250 3300 0 1 {name=l126 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 250 3300 0 1 {name=l150 sig_type=std_logic lab=VSS}
 N 220 3270 220 3240 {}
-C {devices/lab_pin.sym} 220 3240 0 1 {name=l127 sig_type=std_logic lab=K6}
+C {devices/lab_pin.sym} 220 3240 0 1 {name=l151 sig_type=std_logic lab=MN6_0_n1}
 N 220 3330 220 3360 {}
-C {devices/lab_pin.sym} 220 3360 0 1 {name=l128 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 220 3360 0 1 {name=l152 sig_type=std_logic lab=MN6_0_n2}
+C {sky130_fd_pr/nfet_01v8.sym} 400 3300 0 0 {name=MN6_0_s2
+W=1
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 380 3300 0 0 {name=l153 sig_type=std_logic lab=K6}
+N 420 3300 450 3300 {}
+C {devices/lab_pin.sym} 450 3300 0 1 {name=l154 sig_type=std_logic lab=VSS}
+N 420 3270 420 3240 {}
+C {devices/lab_pin.sym} 420 3240 0 1 {name=l155 sig_type=std_logic lab=MN6_0_n2}
+N 420 3330 420 3360 {}
+C {devices/lab_pin.sym} 420 3360 0 1 {name=l156 sig_type=std_logic lab=MN6_0_n3}
+C {sky130_fd_pr/nfet_01v8.sym} 600 3300 0 0 {name=MN6_0_s3
+W=1
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 580 3300 0 0 {name=l157 sig_type=std_logic lab=K6}
+N 620 3300 650 3300 {}
+C {devices/lab_pin.sym} 650 3300 0 1 {name=l158 sig_type=std_logic lab=VSS}
+N 620 3270 620 3240 {}
+C {devices/lab_pin.sym} 620 3240 0 1 {name=l159 sig_type=std_logic lab=MN6_0_n3}
+N 620 3330 620 3360 {}
+C {devices/lab_pin.sym} 620 3360 0 1 {name=l160 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 800 3300 0 0 {name=MN6_1
+W=1
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 780 3300 0 0 {name=l161 sig_type=std_logic lab=K6}
+N 820 3300 850 3300 {}
+C {devices/lab_pin.sym} 850 3300 0 1 {name=l162 sig_type=std_logic lab=VSS}
+N 820 3270 820 3240 {}
+C {devices/lab_pin.sym} 820 3240 0 1 {name=l163 sig_type=std_logic lab=K6}
+N 820 3330 820 3360 {}
+C {devices/lab_pin.sym} 820 3360 0 1 {name=l164 sig_type=std_logic lab=MN6_1_n1}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 3300 0 0 {name=MN6_1_s1
+W=1
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 980 3300 0 0 {name=l165 sig_type=std_logic lab=K6}
+N 1020 3300 1050 3300 {}
+C {devices/lab_pin.sym} 1050 3300 0 1 {name=l166 sig_type=std_logic lab=VSS}
+N 1020 3270 1020 3240 {}
+C {devices/lab_pin.sym} 1020 3240 0 1 {name=l167 sig_type=std_logic lab=MN6_1_n1}
+N 1020 3330 1020 3360 {}
+C {devices/lab_pin.sym} 1020 3360 0 1 {name=l168 sig_type=std_logic lab=MN6_1_n2}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 3300 0 0 {name=MN6_1_s2
+W=1
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1180 3300 0 0 {name=l169 sig_type=std_logic lab=K6}
+N 1220 3300 1250 3300 {}
+C {devices/lab_pin.sym} 1250 3300 0 1 {name=l170 sig_type=std_logic lab=VSS}
+N 1220 3270 1220 3240 {}
+C {devices/lab_pin.sym} 1220 3240 0 1 {name=l171 sig_type=std_logic lab=MN6_1_n2}
+N 1220 3330 1220 3360 {}
+C {devices/lab_pin.sym} 1220 3360 0 1 {name=l172 sig_type=std_logic lab=MN6_1_n3}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 3300 0 0 {name=MN6_1_s3
+W=1
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1380 3300 0 0 {name=l173 sig_type=std_logic lab=K6}
+N 1420 3300 1450 3300 {}
+C {devices/lab_pin.sym} 1450 3300 0 1 {name=l174 sig_type=std_logic lab=VSS}
+N 1420 3270 1420 3240 {}
+C {devices/lab_pin.sym} 1420 3240 0 1 {name=l175 sig_type=std_logic lab=MN6_1_n3}
+N 1420 3330 1420 3360 {}
+C {devices/lab_pin.sym} 1420 3360 0 1 {name=l176 sig_type=std_logic lab=VSS}
 T {MSP, 2 units} -160 3470 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 3600 0 0 {name=MSP_0
 W=1
-L=16
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -704,16 +956,16 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -20 3600 0 0 {name=l129 sig_type=std_logic lab=K6}
+C {devices/lab_pin.sym} -20 3600 0 0 {name=l177 sig_type=std_logic lab=K6}
 N 20 3600 50 3600 {}
-C {devices/lab_pin.sym} 50 3600 0 1 {name=l130 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 50 3600 0 1 {name=l178 sig_type=std_logic lab=VSS}
 N 20 3570 20 3540 {}
-C {devices/lab_pin.sym} 20 3540 0 1 {name=l131 sig_type=std_logic lab=XP}
+C {devices/lab_pin.sym} 20 3540 0 1 {name=l179 sig_type=std_logic lab=XP}
 N 20 3630 20 3660 {}
-C {devices/lab_pin.sym} 20 3660 0 1 {name=l132 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 3600 0 0 {name=MSP_1
+C {devices/lab_pin.sym} 20 3660 0 1 {name=l180 sig_type=std_logic lab=MSP_0_n1}
+C {sky130_fd_pr/nfet_01v8.sym} 200 3600 0 0 {name=MSP_0_s1
 W=1
-L=16
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -725,17 +977,143 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 180 3600 0 0 {name=l133 sig_type=std_logic lab=K6}
+C {devices/lab_pin.sym} 180 3600 0 0 {name=l181 sig_type=std_logic lab=K6}
 N 220 3600 250 3600 {}
-C {devices/lab_pin.sym} 250 3600 0 1 {name=l134 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 250 3600 0 1 {name=l182 sig_type=std_logic lab=VSS}
 N 220 3570 220 3540 {}
-C {devices/lab_pin.sym} 220 3540 0 1 {name=l135 sig_type=std_logic lab=XP}
+C {devices/lab_pin.sym} 220 3540 0 1 {name=l183 sig_type=std_logic lab=MSP_0_n1}
 N 220 3630 220 3660 {}
-C {devices/lab_pin.sym} 220 3660 0 1 {name=l136 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 220 3660 0 1 {name=l184 sig_type=std_logic lab=MSP_0_n2}
+C {sky130_fd_pr/nfet_01v8.sym} 400 3600 0 0 {name=MSP_0_s2
+W=1
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 380 3600 0 0 {name=l185 sig_type=std_logic lab=K6}
+N 420 3600 450 3600 {}
+C {devices/lab_pin.sym} 450 3600 0 1 {name=l186 sig_type=std_logic lab=VSS}
+N 420 3570 420 3540 {}
+C {devices/lab_pin.sym} 420 3540 0 1 {name=l187 sig_type=std_logic lab=MSP_0_n2}
+N 420 3630 420 3660 {}
+C {devices/lab_pin.sym} 420 3660 0 1 {name=l188 sig_type=std_logic lab=MSP_0_n3}
+C {sky130_fd_pr/nfet_01v8.sym} 600 3600 0 0 {name=MSP_0_s3
+W=1
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 580 3600 0 0 {name=l189 sig_type=std_logic lab=K6}
+N 620 3600 650 3600 {}
+C {devices/lab_pin.sym} 650 3600 0 1 {name=l190 sig_type=std_logic lab=VSS}
+N 620 3570 620 3540 {}
+C {devices/lab_pin.sym} 620 3540 0 1 {name=l191 sig_type=std_logic lab=MSP_0_n3}
+N 620 3630 620 3660 {}
+C {devices/lab_pin.sym} 620 3660 0 1 {name=l192 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 800 3600 0 0 {name=MSP_1
+W=1
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 780 3600 0 0 {name=l193 sig_type=std_logic lab=K6}
+N 820 3600 850 3600 {}
+C {devices/lab_pin.sym} 850 3600 0 1 {name=l194 sig_type=std_logic lab=VSS}
+N 820 3570 820 3540 {}
+C {devices/lab_pin.sym} 820 3540 0 1 {name=l195 sig_type=std_logic lab=XP}
+N 820 3630 820 3660 {}
+C {devices/lab_pin.sym} 820 3660 0 1 {name=l196 sig_type=std_logic lab=MSP_1_n1}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 3600 0 0 {name=MSP_1_s1
+W=1
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 980 3600 0 0 {name=l197 sig_type=std_logic lab=K6}
+N 1020 3600 1050 3600 {}
+C {devices/lab_pin.sym} 1050 3600 0 1 {name=l198 sig_type=std_logic lab=VSS}
+N 1020 3570 1020 3540 {}
+C {devices/lab_pin.sym} 1020 3540 0 1 {name=l199 sig_type=std_logic lab=MSP_1_n1}
+N 1020 3630 1020 3660 {}
+C {devices/lab_pin.sym} 1020 3660 0 1 {name=l200 sig_type=std_logic lab=MSP_1_n2}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 3600 0 0 {name=MSP_1_s2
+W=1
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1180 3600 0 0 {name=l201 sig_type=std_logic lab=K6}
+N 1220 3600 1250 3600 {}
+C {devices/lab_pin.sym} 1250 3600 0 1 {name=l202 sig_type=std_logic lab=VSS}
+N 1220 3570 1220 3540 {}
+C {devices/lab_pin.sym} 1220 3540 0 1 {name=l203 sig_type=std_logic lab=MSP_1_n2}
+N 1220 3630 1220 3660 {}
+C {devices/lab_pin.sym} 1220 3660 0 1 {name=l204 sig_type=std_logic lab=MSP_1_n3}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 3600 0 0 {name=MSP_1_s3
+W=1
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1380 3600 0 0 {name=l205 sig_type=std_logic lab=K6}
+N 1420 3600 1450 3600 {}
+C {devices/lab_pin.sym} 1450 3600 0 1 {name=l206 sig_type=std_logic lab=VSS}
+N 1420 3570 1420 3540 {}
+C {devices/lab_pin.sym} 1420 3540 0 1 {name=l207 sig_type=std_logic lab=MSP_1_n3}
+N 1420 3630 1420 3660 {}
+C {devices/lab_pin.sym} 1420 3660 0 1 {name=l208 sig_type=std_logic lab=VSS}
 T {MSN, 2 units} -160 3770 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 3900 0 0 {name=MSN_0
 W=1
-L=16
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -747,16 +1125,16 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -20 3900 0 0 {name=l137 sig_type=std_logic lab=K5}
+C {devices/lab_pin.sym} -20 3900 0 0 {name=l209 sig_type=std_logic lab=K5}
 N 20 3900 50 3900 {}
-C {devices/lab_pin.sym} 50 3900 0 1 {name=l138 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 50 3900 0 1 {name=l210 sig_type=std_logic lab=VSS}
 N 20 3870 20 3840 {}
-C {devices/lab_pin.sym} 20 3840 0 1 {name=l139 sig_type=std_logic lab=XN}
+C {devices/lab_pin.sym} 20 3840 0 1 {name=l211 sig_type=std_logic lab=XN}
 N 20 3930 20 3960 {}
-C {devices/lab_pin.sym} 20 3960 0 1 {name=l140 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 3900 0 0 {name=MSN_1
+C {devices/lab_pin.sym} 20 3960 0 1 {name=l212 sig_type=std_logic lab=MSN_0_n1}
+C {sky130_fd_pr/nfet_01v8.sym} 200 3900 0 0 {name=MSN_0_s1
 W=1
-L=16
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -768,13 +1146,139 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 180 3900 0 0 {name=l141 sig_type=std_logic lab=K5}
+C {devices/lab_pin.sym} 180 3900 0 0 {name=l213 sig_type=std_logic lab=K5}
 N 220 3900 250 3900 {}
-C {devices/lab_pin.sym} 250 3900 0 1 {name=l142 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 250 3900 0 1 {name=l214 sig_type=std_logic lab=VSS}
 N 220 3870 220 3840 {}
-C {devices/lab_pin.sym} 220 3840 0 1 {name=l143 sig_type=std_logic lab=XN}
+C {devices/lab_pin.sym} 220 3840 0 1 {name=l215 sig_type=std_logic lab=MSN_0_n1}
 N 220 3930 220 3960 {}
-C {devices/lab_pin.sym} 220 3960 0 1 {name=l144 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 220 3960 0 1 {name=l216 sig_type=std_logic lab=MSN_0_n2}
+C {sky130_fd_pr/nfet_01v8.sym} 400 3900 0 0 {name=MSN_0_s2
+W=1
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 380 3900 0 0 {name=l217 sig_type=std_logic lab=K5}
+N 420 3900 450 3900 {}
+C {devices/lab_pin.sym} 450 3900 0 1 {name=l218 sig_type=std_logic lab=VSS}
+N 420 3870 420 3840 {}
+C {devices/lab_pin.sym} 420 3840 0 1 {name=l219 sig_type=std_logic lab=MSN_0_n2}
+N 420 3930 420 3960 {}
+C {devices/lab_pin.sym} 420 3960 0 1 {name=l220 sig_type=std_logic lab=MSN_0_n3}
+C {sky130_fd_pr/nfet_01v8.sym} 600 3900 0 0 {name=MSN_0_s3
+W=1
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 580 3900 0 0 {name=l221 sig_type=std_logic lab=K5}
+N 620 3900 650 3900 {}
+C {devices/lab_pin.sym} 650 3900 0 1 {name=l222 sig_type=std_logic lab=VSS}
+N 620 3870 620 3840 {}
+C {devices/lab_pin.sym} 620 3840 0 1 {name=l223 sig_type=std_logic lab=MSN_0_n3}
+N 620 3930 620 3960 {}
+C {devices/lab_pin.sym} 620 3960 0 1 {name=l224 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 800 3900 0 0 {name=MSN_1
+W=1
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 780 3900 0 0 {name=l225 sig_type=std_logic lab=K5}
+N 820 3900 850 3900 {}
+C {devices/lab_pin.sym} 850 3900 0 1 {name=l226 sig_type=std_logic lab=VSS}
+N 820 3870 820 3840 {}
+C {devices/lab_pin.sym} 820 3840 0 1 {name=l227 sig_type=std_logic lab=XN}
+N 820 3930 820 3960 {}
+C {devices/lab_pin.sym} 820 3960 0 1 {name=l228 sig_type=std_logic lab=MSN_1_n1}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 3900 0 0 {name=MSN_1_s1
+W=1
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 980 3900 0 0 {name=l229 sig_type=std_logic lab=K5}
+N 1020 3900 1050 3900 {}
+C {devices/lab_pin.sym} 1050 3900 0 1 {name=l230 sig_type=std_logic lab=VSS}
+N 1020 3870 1020 3840 {}
+C {devices/lab_pin.sym} 1020 3840 0 1 {name=l231 sig_type=std_logic lab=MSN_1_n1}
+N 1020 3930 1020 3960 {}
+C {devices/lab_pin.sym} 1020 3960 0 1 {name=l232 sig_type=std_logic lab=MSN_1_n2}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 3900 0 0 {name=MSN_1_s2
+W=1
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1180 3900 0 0 {name=l233 sig_type=std_logic lab=K5}
+N 1220 3900 1250 3900 {}
+C {devices/lab_pin.sym} 1250 3900 0 1 {name=l234 sig_type=std_logic lab=VSS}
+N 1220 3870 1220 3840 {}
+C {devices/lab_pin.sym} 1220 3840 0 1 {name=l235 sig_type=std_logic lab=MSN_1_n2}
+N 1220 3930 1220 3960 {}
+C {devices/lab_pin.sym} 1220 3960 0 1 {name=l236 sig_type=std_logic lab=MSN_1_n3}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 3900 0 0 {name=MSN_1_s3
+W=1
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1380 3900 0 0 {name=l237 sig_type=std_logic lab=K5}
+N 1420 3900 1450 3900 {}
+C {devices/lab_pin.sym} 1450 3900 0 1 {name=l238 sig_type=std_logic lab=VSS}
+N 1420 3870 1420 3840 {}
+C {devices/lab_pin.sym} 1420 3840 0 1 {name=l239 sig_type=std_logic lab=MSN_1_n3}
+N 1420 3930 1420 3960 {}
+C {devices/lab_pin.sym} 1420 3960 0 1 {name=l240 sig_type=std_logic lab=VSS}
 C {devices/iopin.sym} -600 0 0 1 {name=p0 lab=VDD}
 C {devices/iopin.sym} -600 40 0 1 {name=p1 lab=VSS}
 C {devices/ipin.sym} -600 80 0 0 {name=p2 lab=Z}
