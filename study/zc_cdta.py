@@ -202,13 +202,22 @@ def in_pair(device):
     return re.match(rf"^{re.escape(GM_CELL)}({'|'.join(PAIR)})(_\d+)?$", device.name) is not None
 
 
-def parameters(device, nets):
-    """What the op deck prints of a device at a DC input: gm and gmbs also for the pair's hand gm."""
+def parameters(device, nets, stacked=frozenset()):
+    """What the op deck prints of a device at a DC input: gm and gmbs also for the pair's hand gm,
+    and gm, gds and gmbs for the series parts of the offset budget's stacks."""
     if touches(device, nets):
         return DC_PARAMETERS + AC_PARAMETERS
     if in_pair(device):
         return DC_PARAMETERS + ("gm", "gmbs")
+    if device.name in stacked:
+        return DC_PARAMETERS + ("gm", "gds", "gmbs")
     return DC_PARAMETERS
+
+
+def stacked_parts(devices):
+    # imported here because study.offset imports this module
+    from study import offset
+    return offset.grouped_stack_parts(devices)
 
 
 # node figures of every state, as (name, ngspice expression)
@@ -220,11 +229,12 @@ INPUT_FIGURES = (("v.p", "v(p)"), ("v.n", "v(n)"), ("v.f", "v(xdut.f)"))
 def op_states(devices):
     """Each op of the deck as (state, P input, N input, Z - VCM, [(name, expression)])."""
     nets = model_nets(devices)
+    stacked = stacked_parts(devices)
     states = []
     for state, (current_p, current_n) in STATES.items():
         figures = list(NODE_FIGURES + INPUT_FIGURES)
         figures += [(f"{device.name}.{parameter}", vector(device, parameter)) for device in devices
-                    for parameter in parameters(device, nets)]
+                    for parameter in parameters(device, nets, stacked)]
         states.append((state, current_p, current_n, 0.0, figures))
 
     # Z off VCM moves only the transconductor's pair, so only XGM is read there

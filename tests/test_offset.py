@@ -6,6 +6,7 @@ import pytest
 from conftest import ROOT
 from hiblip.sim import header, run, with_header
 from study import offset
+from study import zc_cdta as study
 from study.offset import Geometry, Group, Side
 from study.zc_cdta import Device, StudyError
 
@@ -69,6 +70,86 @@ def test_route_scales_the_contribution_by_the_mirror_ratio(thresholds):
     op |= {"zero.xf.id": -1e-6, "zero.xz.id": -1.5e-6}
     group = group._replace(route=((Side("", "xf"), Side("", "xz")),))
     assert offset.hand(group, devices, sizes, thresholds, op).sigma_na == pytest.approx(1.5 * 44.987, rel=1e-4)
+
+
+# series stacks
+
+US = 1e-6
+TOP, BOTTOM = (10 * US, 1 * US, 2 * US), (6 * US, 7 * US, 1 * US)
+
+
+def test_two_part_chain_worked_by_hand():
+    # (gm, gds, gmbs) = (10, 1, 2) uS over (6, 7, 1) uS. With v the inner node and g1, g2 the gates,
+    # I = gm1 g1 - G1 v (G1 = gm1 + gds1 + gmbs1 = 13 uS) and I = gm2 g2 + gds2 v, so
+    # I = (gm1 gds2 g1 + gm2 G1 g2) / (G1 + gds2): s1 = 70 / 20 = 3.5 uS, s2 = 78 / 20 = 3.9 uS,
+    # and both gates together give the chain's gm of 7.4 uS.
+    assert offset.chain_sensitivities([TOP, BOTTOM]) == pytest.approx([3.5 * US, 3.9 * US])
+
+
+def test_three_part_chain_worked_by_hand():
+    # (10, 2, 2) over (6, 7, 1) over (4, 14, 1) uS: v1 = (gm1 g1 - I) / G1 with G1 = 14, v2 = (I - gm3 g3) / gds3
+    # with gds3 = 14, and the middle part I = gm2 g2 + gds2 v1 - G2 v2 with G2 = 14, so
+    # I (1 + G2 / gds3 + gds2 / G1) = gm2 g2 + (G2 / gds3) gm3 g3 + (gds2 / G1) gm1 g1. The divisor is
+    # 1 + 1 + 0.5 = 2.5: s1 = 10 x 0.5 / 2.5 = 2, s2 = 6 / 2.5 = 2.4, s3 = 4 / 2.5 = 1.6, the chain's gm 6 uS.
+    found = offset.chain_sensitivities([(10 * US, 2 * US, 2 * US), (6 * US, 7 * US, 1 * US), (4 * US, 14 * US, 1 * US)])
+    assert found == pytest.approx([2.0 * US, 2.4 * US, 1.6 * US])
+    assert sum(found) == pytest.approx(6.0 * US)
+
+
+def test_single_device_is_its_own_gm():
+    assert offset.chain_sensitivities([(5 * US, 0.1 * US, 1 * US)]) == pytest.approx([5 * US])
+
+
+def test_unequal_parts_in_both_orders():
+    # (6, 7, 1) over (10, 1, 2) uS: G1 = 14, gds2 = 1, so s1 = 6 x 1 / 15 = 0.4 and s2 = 10 x 14 / 15 = 9.333 uS
+    assert offset.chain_sensitivities([TOP, BOTTOM]) == pytest.approx([3.5 * US, 3.9 * US])
+    assert offset.chain_sensitivities([BOTTOM, TOP]) == pytest.approx([0.4 * US, 140 / 15 * US])
+
+
+def stacked_mirror_case(units):
+    """xa against xb, each of units units of TOP over BOTTOM with W = 1, L = 4 um, 0.1 uA a unit."""
+    sizes, devices, op = {}, [], {}
+    for row in ("xa", "xb"):
+        for index in range(units):
+            unit = f"{row}_{index}"
+            for name, nets, figures in ((unit, ("d", "g", f"{unit}_n1", "vss"), TOP),
+                                        (f"{unit}_s1", (f"{unit}_n1", "g", "vss", "vss"), BOTTOM)):
+                sizes[name] = Geometry(NFET, 1, 4)
+                devices.append(Device(name, NFET, nets))
+                op |= {f"zero.{name}.{parameter}": figure for parameter, figure in zip(("gm", "gds", "gmbs"), figures)}
+                op[f"zero.{name}.id"] = 0.1e-6
+    group = Group("case", "case", (Side("", "xa"), Side("", "xb")), Side("", "xb"), (), ())
+    return group, devices, sizes, op
+
+
+def test_hand_contribution_of_a_stacked_mirror(thresholds):
+    # Each side's current moves by sqrt(2 (3.5^2 + 3.9^2)) uS times sigma of a part, and the copy adds both sides.
+    group, devices, sizes, op = stacked_mirror_case(2)
+    figures = offset.hand(group, devices, sizes, thresholds, op)
+    part = thresholds[NFET].sigma(1, 4)
+    assert figures.gm_over_id == pytest.approx(14.8 * US / 0.2e-6)
+    assert figures.sigma_na == pytest.approx(math.sqrt(2 * 2 * (3.5 ** 2 + 3.9 ** 2)) * US * part * 1e9)
+
+
+@pytest.mark.parametrize("key, figure", [("zero.xb_1_s1.gds", None), ("zero.xa_0_s1.gmbs", math.nan),
+                                         ("zero.xb_0_s1.gm", "0.1u")])
+def test_hand_refuses_a_missing_or_garbled_lower_part(thresholds, key, figure):
+    group, devices, sizes, op = stacked_mirror_case(2)
+    if figure is None:
+        del op[key]
+    else:
+        op[key] = figure
+    with pytest.raises(StudyError, match=key):
+        offset.hand(group, devices, sizes, thresholds, op)
+
+
+def test_op_deck_reads_every_part_of_a_grouped_stack():
+    devices = [Device("xcn.xmsy_0", NFET, ("xcn.ys", "vbn", "xcn.msy_0_n1", "vss")),
+               Device("xcn.xmsy_0_s1", NFET, ("xcn.msy_0_n1", "vbn", "vss", "vss")),
+               Device("xmcb_s1", NFET, ("mcb_n1", "vcn", "vss", "vss"))]
+    names = study.op_names(devices)
+    assert {"zero.xcn.xmsy_0.gds", "zero.xcn.xmsy_0_s1.gm", "zero.xcn.xmsy_0_s1.gmbs"} <= names
+    assert "zero.xmcb_s1.gm" not in names
 
 
 @pytest.mark.parametrize("contributions, expected", [
