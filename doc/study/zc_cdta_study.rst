@@ -138,8 +138,11 @@ code. The hand sigma of a group is I (gm/ID) sqrt(sigma_A^2 + sigma_B^2), with I
 operating point at tt of the side whose current reaches Z, times the ratio of any mirror between that
 side and Z. sigma(Vth) of a part is read from the kit's continuous models when the study runs, as the
 NMOS constant of 3.356 mV um times its size factor over sqrt(W L), and the PMOS constant of 5.856 mV um
-over sqrt(W L) with no size factor. A side averages the thresholds of its units and of their series
-parts by area, and cascodes are left out because their thresholds hardly move the current.
+over sqrt(W L) with no size factor. A side averages the thresholds of its units by area, and cascodes
+are left out because their thresholds hardly move the current. On a side of series stacks we solve the
+small-signal chain of each unit from every part's gm, gds and gmbs, with the top drain and the bottom
+source held, so gm/ID is that of the whole chain and each part weighs by its own sensitivity dI/dVth,
+which is lower in the triode parts near the source than in the top part.
 
 Each group is also simulated alone. The study writes a scratch copy of the netlist under build/ in
 which every subcircuit instance has its own copy and every device outside the group carries
