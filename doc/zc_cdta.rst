@@ -16,15 +16,16 @@ diode, the fold, whose PMOS copies source into Z and ZC. The bias currents of
 the two paths cancel at Z, and what is left is Ip - In, out of Z.
 
 Every mirror is a low-voltage cascode mirror. M3, M4 and every NMOS copy of
-M3 share one drain voltage of 0.12 to 0.2 V set by VCN (the M3 drain column
-of the input-cell study, ``make study JOBS=4`` on commit b492c3b), so the
-copies match M3 at every corner without the 0.55 V mismatch of drain voltages (DR11) that an uncascoded
-copy feeding the fold would see. The fold diode and its copies are cascoded
+M3 share one drain voltage set by VCN, which keeps their lower parts at least
+66.8 mV beyond saturation at every corner and DC input (``make study-amp
+JOBS=4`` on commit e3a4b72), so the copies match M3
+without the 0.55 V mismatch of drain voltages (DR11) that an uncascoded copy
+feeding the fold would see. The fold diode and its copies are cascoded
 from VCP in the same way. All biases come from the 0.5 uA at IREF through
 mirrors, so the supply current follows IREF and hardly moves with process.
 
 The transconductor is an NMOS pair with Z and VCM on its gates and its tail
-copied 1:1 from the current fed into IB. PMOS diodes load the two drains, and
+copied 5:4 from the current fed into IB. PMOS diodes load the two drains, and
 PMOS copies of them with NMOS mirrors form the two outputs, so that
 XP = I5 - I6 = +gm (VZ - VCM) and XN = I6 - I5 = -gm (VZ - VCM), each read as
 the current out of the pin.
@@ -33,7 +34,9 @@ The schematics are written by blocks/zc_cdta/draw.py from its tables of unit
 devices (``python blocks/zc_cdta/draw.py``), and ``make schematics`` netlists
 them with xschem. Every matched device is a row of separate units of one size,
 so every unit draws its own mismatch in a Monte Carlo run and a planted fault
-is one more unit.
+is one more unit. A unit longer than 4 um is drawn as series parts on one
+gate, because netgen merges devices only in parallel and the layout will
+draw it that way (DR34).
 
 Sizing for bandwidth
 --------------------
@@ -45,63 +48,199 @@ Three nodes set the bandwidth of a path: X with the 1 pF source, W inside the
 feedback loop, and Y, which carries M3, M4 and every copy of M3. The P path
 adds the fold node F, which carries the fold diode and its two copies.
 
-On Y the units of M3, M4 and the copies are small (W = 0.5, L = 2 um), so
-that the 11 units of M3, 2 of M4 and two copies of 11 units stay a small load
-for gm3 at the lowest current Y carries (the pole table below gives the
-capacitance).
 On W, M1 is wide and short (W = 160, L = 0.5 um), so it runs in weak
 inversion at 1.875 uA with a low VSG, and M2 is the narrowest device at the
 same length (W = 0.42 um), so the difference of their gate voltages leaves
 the I1 source its headroom at every corner (the headroom table below). With
-the loop gain near 0.8, however, Zin turns inductive above the W pole and
-resonates with the source capacitance, and with a fast W node that resonance
-peaked by 5 to 10 dB in our sizing runs. Four
-NMOS capacitors of W = L = 4 um on W slow the W pole on purpose, which moves
-the resonance into the region where the loop has given up and damps it to
-at most 2.474 dB on the P path and 2.559 dB on the N path, both at
-ss_cold_low. That costs bandwidth, and both paths still reach 3.301 MHz at
-the worst corner before extraction (``signoff run signoff/zc_cdta.toml`` on
+the loop gain near 0.8, Zin turns inductive above the W pole and resonates
+with the source capacitance. In release 2, with small units on Y (W = 0.5,
+L = 2 um) and F (W = 1, L = 2 um), that resonance peaked by 5 to 10 dB, and
+four NMOS capacitors of W = L = 4 um on W damped it to 2.559 dB at the cost
+of bandwidth (3.301 MHz at worst, ``signoff run signoff/zc_cdta.toml`` on
 commit e82cd07).
 
-With three capacitors the N path peaked 3.071 dB at ss_cold_low, just over
-the 3 dB of its stretch row, and the paths reached 3.434 and 3.494 MHz
-(same command on commit 8a87eec). We tried three, four, five and six
-capacitors with ``signoff sim signoff/zc_cdta.toml gain zin`` at the 12
-corners. The least bandwidth of the P path fell from 3.434 to 3.301, 3.211
-and 3.148 MHz, the N path's peaking from 3.071 to 2.559, 2.182 and 1.907 dB,
-and the largest phase of Zin (stretch rows zin_phase_p and zin_phase_n, at
-most 60 degrees) from 64.03 to 62.90, 62.05 and 61.41 degrees on P, all at
-ss_hot_low. Four capacitors meet the peaking row and keep the most
-bandwidth. The phase row stays out of reach this way, because each
-capacitor buys less than a degree for about 90 kHz of bandwidth. Those
-trials ran in a scratch worktree and are not kept, except the four-capacitor
-case, which is the design.
-
-The fold runs at the M3 current and is built from PMOS units of W = 1,
-L = 2 um. With L = 1 um the fold pole was higher, but the P path's gain
-sigma over mismatch was near 4.5 % in our sizing runs, against about 3.6 %
-with L = 2 um, and the P path stays as fast as the N path.
+The DC-accuracy sizing below made the units on Y and F four times larger in
+area, so the Y and F poles now sit at 3.1 to 5.3 MHz at ss_cold_low with
+no DC input (the offset table of the study) and damp the loop themselves. The damping capacitors are gone.
+Both paths peak at most 2.798 dB and reach 2.733 MHz (P) and 2.949 MHz (N)
+at the worst corner, ss_hot_low, above the 2.6 MHz that the plan keeps
+before extraction (``signoff run signoff/zc_cdta.toml`` on commit babdb57).
 
 The Y sink returns 0.875 of the 1.875 uA of I1, so I3 is 0.53 of I1, just
-above the least ratio of one half. A larger I3 would lower the DC error at Z,
-which comes from the I1 sources against the Y sinks and from the copies, but
-with I1 fixed, each extra 0.1 uA of I3 adds 0.1 uA to each of the fold, Z
-and ZC branches (the Z and ZC sources and sinks carry the same current), and
-the budget leaves 0.7347 uA. The offset at Z is 71.71 nA
-sigma in 40 samples at tt (``signoff run signoff/zc_cdta.toml`` on commit
-e82cd07), against the 10 nA of the stretch row, and the biquad must live with
-it (DR13, DR18).
+above the least ratio of one half. With I1 fixed, each extra 0.1 uA of I3
+adds 0.1 uA to each of the fold, Z and ZC branches, and a lower I3 would put
+the copy nodes at -0.35 uA under a third of their current at zero input.
 
 Beyond the input range the loop gain keeps rising. At +0.75 uA, the far end
 of the biquad's overload, the real part of Zin turns negative at ss_hot_low
-(-114.1 ohm, ``make study JOBS=4`` on commit e288f9a), so an input driven that
+(-93.56 ohm, ``make study JOBS=2`` on commit 06b9b22), so an input driven that
 hard by a source of low impedance could ring. The biquad's overload bench
 (DR28) will judge what that does to recovery.
 
-The sizing runs were made with a scratch deck of the same circuit over the
-12 corners and 20 to 40 samples at tt, which is not in the repository, so
-their figures above were not rerun. Every other figure in this document
-names the run that made it.
+DC accuracy
+-----------
+
+The biquad turns every DC current error at Z into a voltage on its
+capacitor, and its transconductors are linear over only about 20 mV. With
+gm2 = 4.4 uS the plan asks the amplifier for a Z offset of 25 nA sigma or
+less and X zero-input currents within 5 nA, which keeps 3 sigma of
+V2 - VCM near 25 mV. Release 2 gave 71.71 nA, so the amplifier was resized
+for it before the layout freezes its units.
+
+The offset at Z is the sum of five matched groups: M3 of each cell against
+the copy that carries its current to Z (the fold feed on P, the Z sink on
+N), the fold diode against the Z source, I1 of the P cell against I1 of the
+N cell, and the two Y sinks. The kit's mismatch model varies only the
+threshold, so each group adds I (gm/ID) sigma(dVth). In release 2 the two M3
+groups gave about 44 nA each, the fold 28 nA, I1 24 nA and the Y sinks 6 nA
+(``make study-amp JOBS=3`` on commit 9f8a64c). At a fixed bias current and a
+fixed pole, the current error of a mirror grows as the square root of its
+gm / ID, so the levers were more area at lower gm / ID where the node can
+afford the pole, and more area alone for I1, which sits on X beside the
+1 pF source and has no headroom for degeneration.
+
+The design takes these steps:
+
+* M3, M4 and every NMOS copy of M3 are two series parts of W = 0.5,
+  L = 3.5 um, 3.5 times the release 2 area at gm / ID near 13 instead of 20.
+* The fold diode and its copies are PMOS units of W = 1.5, L = 4 um.
+* I1 has its own unit of W = 8, L = 4 um, the W / L of release 2 at four
+  times the area. The VBP diode uses the same unit, so I1 copies it exactly.
+* Every sink of W = 1, L = 16 um is four series parts of L = 4 um, as the
+  layout will draw it (DR34), and the VCN and VCP stacks are longer
+  (W = 0.5 um, L = 32 and 8 um as parts of 4 um), which keeps the lower
+  devices of the low-voltage cascodes 66.8 mV or more beyond saturation.
+* The damping capacitors on W are dropped.
+
+We recorded each step as a commit on the way and ran the same three
+commands on each: ``signoff sim signoff/zc_cdta.toml gain zin supply
+--schematic`` for the 12 corners, and ``signoff sim signoff/zc_cdta.toml
+zout --corner tt --schematic`` and ``signoff sim signoff/zc_cdta.toml gain
+--corner tt --schematic`` for 40 samples. A set of 40 samples gives a sigma
+to about 11 %, and it draws other numbers whenever devices are added ahead
+of others in the netlist, so the hand sum of the study is the steadier guide.
+
+.. list-table:: Sizing attempts for the Z offset, least bandwidth and largest peaking over the 12 corners, sigmas over 40 samples at tt
+   :header-rows: 1
+
+   * - Commit
+     - Change
+     - bw_p / bw_n (MHz)
+     - Peaking (dB)
+     - Z offset sigma (nA)
+     - Gain sigma P / N (%)
+   * - 7217657
+     - release 2 as landed
+     - 3.301 / 3.374
+     - 2.559
+     - 71.7
+     - 5.01 / 3.85
+   * - e33fbfb
+     - 1: M3, M4 and copies L = 4 um, I1 W = 6, L = 3 um
+     - 2.993 / 2.861
+     - 2.411
+     - 46.8
+     - 3.21 / 2.03
+   * - 53b24b5
+     - 2: and the fold W = 1, L = 4 um, three damping capacitors
+     - 2.677 / 2.977
+     - 2.569
+     - 47.4
+     - 2.61 / 2.01
+   * - e4e02aa
+     - 3: M3 group L = 6 um in two parts, one damping capacitor
+     - 2.754 / 2.805
+     - 2.282
+     - 34.2
+     - 1.60 / 1.52
+   * - 3b7d742
+     - 4: no damping capacitor
+     - 3.130 / 3.195
+     - 3.508
+     - 34.9
+     - 1.82 / 1.68
+   * - 78c4f10
+     - 5: M3 group L = 7 um in two parts
+     - 2.918 / 2.897
+     - 2.723
+     - 32.7
+     - 1.70 / 1.45
+   * - aff335c
+     - 6: M3 group L = 8 um in two parts
+     - 2.710 / 2.600
+     - 1.996
+     - 31.1
+     - 1.63 / 1.31
+   * - 63eb524
+     - 7: attempt 5 with I1 W = 8, L = 4 um
+     - 2.921 / 2.892
+     - 2.835
+     - 30.8
+     - 1.70 / 1.44
+   * - 542262e
+     - 8: and the fold W = 1.5, L = 4 um, sinks in series parts
+     - 2.689 / 2.894
+     - 2.309
+     - 27.0
+     - 1.89 / 1.32
+   * - df4d43a
+     - 9: attempt 8 with the M3 group L = 8 um
+     - 2.482 / 2.608
+     - 1.536
+     - 25.6
+     - 1.82 / 1.19
+   * - babdb57
+     - the design: attempt 8 with VCN and VCP raised and the transconductor of this release
+     - 2.733 / 2.949
+     - 2.798
+     - 25.5
+     - 1.72 / 1.13
+
+Attempt 4 shows what one damping capacitor costs once Y is slow (0.38 MHz
+on P), and that without any the P path peaks 3.508 dB at sf_hot_high while
+the M3 group is at L = 6 um. From L = 7 um (attempt 5) the slower Y nodes
+damp the loop enough to meet the 3 dB row without capacitors. Attempts 6 and 9 push
+M3 to L = 8 um and reach 31.1 and 25.6 nA, but the N path falls to
+2.600 MHz and the P path to 2.482 MHz, so L = 7 um is kept. The design
+(attempt 8 with the higher VCN and VCP and the transconductor of this release)
+gives 25.53 nA sigma in the 40 samples of CI and 26.25 nA in 200 samples of
+seed 2 (``make mc RUNS=200 SEED=2`` on commit d624e93), at the 25 nA aim but
+well above the 10 nA of the stretch row z_offset_sigma, which stays missed.
+The gain sigma is 1.72 % on P and 1.13 % on N, inside the 2 % aim, and the
+Monte Carlo gain and rin rows now hold in every sample of CI.
+
+The offset budget of the amplifier study splits the sigma by group, by hand
+and by simulating each group alone, and sets its root sum beside the full
+Monte Carlo figure.
+
+By hand the five groups give 16.85 nA (M3 of P), 16.86 nA (M3 of N),
+15.54 nA (fold), 12.16 nA (I1) and 6.29 nA (Y sinks), a root sum of
+31.58 nA. Simulated one at a time over the same 40 seeds they give 17.71,
+15.95, 16.56, 11.11 and 5.89 nA (``make study-amp JOBS=4`` on commit
+e3a4b72), so every group agrees with its hand figure within 10 %, inside
+the scatter of a 40-sample sigma. The hand figure of a stacked group takes
+the composite gm of its series chain, 14.3 /V for M3 against 19.95 /V for
+the top part alone, which would read 22 % high. With every device varying
+the same seeds give 25.53 nA, less than the groups' own root sum of
+31.62 nA, because over only 40 seeds the draws of independent groups happen
+to correlate (M3 of P against the fold at -0.44). The 200 samples give
+26.25 nA. The design therefore sits at 26 nA in simulation and 32 nA by
+hand, against the 25 nA aim.
+
+.. include:: study/zc_cdta_offset.rst
+
+The total gate area grew from 1530 to 2556 um2, most of it in I1 (960 um2
+for both cells), against the 2500 um2 that the stretch row area allows the
+laid-out block. I1 at the release 2 area would give about 24 nA instead of
+12 nA in its group.
+
+The transconductor's X zero-input currents are the other half of the biquad's
+DC error. They are now -0.659 to -0.094 nA at every corner (next section),
+so the study predicts 3 sigma of V2 - VCM in the biquad from the Z offset
+alone: 24.92 mV with the 40-sample sigma and 0.659 nA on each X output
+(``make study-amp JOBS=4`` on commit e3a4b72), just past the 20 mV linear
+range. With the hand sum of 31.58 nA it would be 30.75 mV, so the biquad
+must still expect some samples outside the linear range (DR33).
 
 Transconductor
 --------------
@@ -362,35 +501,42 @@ Study
 ``make study-amp`` (study/zc_cdta.py) runs the schematic at the 12 corners with
 no DC input and with -0.35 and +0.35 uA into P and into N. It tabulates the
 current of every branch, the headroom of every stacked device and the gm and
-capacitance of X, W, Y and the fold node, and it sets a hand model of each
-path beside the bandwidth of the gain bench. With the transconductor drawn,
-it also reads XGM's branches, headroom and gm. The hand model is the nodal
-matrix of X, W, Y (and F on the P path) built from the operating-point gm,
-gds and capacitances of every device, with nothing fitted, and it comes within
-1.6 % of the gain bench at every corner, path and DC input. "Amplifier study of the ZC-CDTA"
-describes the model and its limits, and the run on commit e288f9a found no
-miss.
+capacitance of X, W, Y and the fold node, it sets a hand model of each
+path beside the bandwidth of the gain bench, and it reads XGM's branches,
+headroom and gm. The hand model is the nodal matrix of X, W, Y (and F on
+the P path) built from the operating-point gm, gds and capacitances of every
+device, with nothing fitted, and it reads 2.0 to 5.6 % above the gain bench
+at every corner, path and DC input. It also writes the offset budget of the
+section "DC accuracy". "Amplifier study of the ZC-CDTA" describes the model
+and its limits. Every figure in this section comes from ``make study-amp
+JOBS=4`` on commit e3a4b72.
 
 The supply budget below is the simulated current from VDD at every corner,
 with IREF and IB at 0.5 uA each fed from VDD, so it holds both sources and
-the transconductor. The transconductor draws 1.908 to 1.993 uA of it, close
-to the 4 IB of the plan. The least margin to the 12 uA of the supply row is
-0.7347 uA at sf_hot_high (``make study-amp JOBS=2`` on commit e288f9a),
-above the 0.5 uA that the plan asks. The supply bench reads the same
-11.27 uA there (``signoff run signoff/zc_cdta.toml`` on commit e82cd07), and
-the full grid finds no higher current (11.27 uA at sf, 85 C, 1.98 V).
+the transconductor. The transconductor draws 2.046 to 2.125 uA of it. The
+least margin to the 12 uA of the supply row is 0.6371 uA at sf_hot_high
+(11.36 uA), above the 0.5 uA that the plan asks and under the 11.5 uA that
+the DC-accuracy step allowed.
 
 .. include:: study/zc_cdta_currents.rst
 
-Every lower device of a low-voltage cascode keeps at least 45 mV beyond its
-saturation voltage, and the I1 source keeps 0.1314 V against the 0.1104 V it
-needs at fs_cold_low with +0.35 uA into the cell (same run).
+Every lower device of a low-voltage cascode keeps at least 66.8 mV beyond
+its saturation voltage in the input cells and outputs (fold feed at
+fs_cold_low with +0.35 uA into P), and at least 64.3 mV in the
+transconductor (K feed at fs_cold_low with Z 30 mV off VCM). The I1 source
+keeps 0.1308 V against the 0.1104 V it needs at fs_cold_low with +0.35 uA
+into the cell, and the fold gate keeps VDD - VSG(fold) at 0.4444 V or more
+at ss_cold_low.
 
 .. include:: study/zc_cdta_headroom.rst
 
-The slowest node is the fold F at -0.35 uA, where it carries 0.65 uA. It holds
-250.8 fF against the 288.2 fF that a 5 MHz pole allows at ss_hot_low, so the
-fold runs at the M3 current with no overdrive (same run).
+The copy nodes no longer meet the study's own rule of a 5 MHz pole at
+-0.35 uA, because the DC-accuracy sizing put four times the area on them.
+At ss_hot_low and -0.35 uA, F carries 729.5 fF against the 278.5 fF that
+the rule allows, YN 769.7 fF and YP 550.0 fF against 342.6 fF. The rule
+was a means to the bandwidth rows, which hold with the least bandwidth at
+2.733 MHz, so its misses are listed in signoff/pending
+(``miss:zc_study:copy_node_pole``) and left standing.
 
 .. include:: study/zc_cdta_poles.rst
 
@@ -446,7 +592,10 @@ Devices
 -------
 
 Sizes are in um. A unit is one instance, and a cascoded unit is a pair of
-instances with its own cascode device. The currents are nominal.
+instances with its own cascode device. A unit longer than 4 um is drawn as
+series parts of at most 4 um on one gate, as the layout will draw it. The
+part at the drain keeps the unit's name (MSY_3), and the parts below it are
+named MSY_3_s1 and so on toward the source. The currents are nominal.
 
 .. list-table::
    :header-rows: 1
@@ -457,23 +606,23 @@ instances with its own cascode device. The currents are nominal.
      - Current (uA)
    * - bias
      - reference diode at IREF
-     - 4 NMOS, W = 1, L = 16
+     - 4 NMOS, W = 1, L = 16 in 4 parts
      - 0.5
    * - bias
      - VBP feed and PMOS diode
-     - 1 NMOS, W = 1, L = 16, into 1 PMOS, W = 4, L = 2
+     - 1 NMOS, W = 1, L = 16 in 4 parts, into 1 PMOS, W = 8, L = 4
      - 0.125
    * - bias
      - VCN feed and stack
-     - 1 PMOS, W = 4, L = 2, into NMOS W = 0.5, L = 4 over W = 0.5, L = 16
+     - 1 PMOS, W = 8, L = 4, into NMOS W = 0.5, L = 4 over W = 0.5, L = 32 in 8 parts
      - 0.125
    * - bias
      - VCP feed and stack
-     - 1 NMOS, W = 1, L = 16, from PMOS W = 0.5, L = 2 over W = 0.5, L = 4
+     - 1 NMOS, W = 1, L = 16 in 4 parts, from PMOS W = 0.5, L = 2 over W = 0.5, L = 8 in 2 parts
      - 0.125
    * - each input cell
      - I1 source
-     - 15 PMOS, W = 4, L = 2
+     - 15 PMOS, W = 8, L = 4
      - 1.875
    * - each input cell
      - M1
@@ -481,11 +630,11 @@ instances with its own cascode device. The currents are nominal.
      - 1.875
    * - each input cell
      - M3
-     - 11 NMOS, W = 0.5, L = 2, cascodes W = 0.5, L = 0.5
+     - 11 NMOS, W = 0.5, L = 7 in 2 parts, cascodes W = 0.5, L = 0.5
      - 1.0
    * - each input cell
      - Y sink
-     - 7 NMOS, W = 1, L = 16, cascodes W = 2, L = 1
+     - 7 NMOS, W = 1, L = 16 in 4 parts, cascodes W = 2, L = 1
      - 0.875
    * - each input cell
      - M4
@@ -493,16 +642,12 @@ instances with its own cascode device. The currents are nominal.
      - 0.18
    * - each input cell
      - Ie sink
-     - 5 NMOS, W = 1, L = 16
+     - 5 NMOS, W = 1, L = 16 in 4 parts
      - 0.625
    * - each input cell
      - M2
      - PMOS diode, W = 0.42, L = 0.5
      - 0.81
-   * - each input cell
-     - damping capacitors on W
-     - 3 NMOS, W = 4, L = 4, gate on W
-     - 0
    * - N path
      - Z sink, ZC sink
      - 11 NMOS each, as M3
@@ -513,7 +658,7 @@ instances with its own cascode device. The currents are nominal.
      - 1.0
    * - P path
      - fold diode
-     - 10 PMOS, W = 1, L = 2, cascodes W = 1, L = 0.5
+     - 10 PMOS, W = 1.5, L = 4, cascodes W = 1, L = 0.5
      - 1.0
    * - P path
      - Z source, ZC source
@@ -521,20 +666,31 @@ instances with its own cascode device. The currents are nominal.
      - 1.0 each
    * - transconductor
      - IB diode, tail
-     - 4 NMOS each, W = 2, L = 4
-     - IB each
+     - 4 and 5 NMOS, W = 2, L = 4
+     - IB and 1.25 IB
    * - transconductor
      - pair M5 (gate Z), M6 (gate VCM)
      - 4 NMOS each, W = 4, L = 1
-     - IB / 2 each
+     - 0.625 IB each
    * - transconductor
-     - PMOS diodes MD5, MD6 and copies MXP, MXN, MK5, MK6
-     - 2 PMOS each, W = 4, L = 2
-     - IB / 2 each
+     - PMOS diodes MD5, MD6 and sources MXP, MXN
+     - 2 PMOS each, W = 4, L = 2, the diodes under cascodes W = 10, L = 0.5 on VR
+     - 0.625 IB each
+   * - transconductor
+     - K feeds MK5, MK6
+     - 1 PMOS each, W = 4, L = 2, under cascodes W = 10, L = 0.5 on VR
+     - 0.31 IB each
    * - transconductor
      - NMOS diodes MN5, MN6 and sinks MSP (XP), MSN (XN)
-     - 2 NMOS each, W = 1, L = 16
-     - IB / 2 each
+     - 1 and 2 NMOS, W = 1, L = 16 in 4 parts, cascodes W = 16, L = 1 on VCN
+     - 0.31 IB and 0.625 IB
+   * - transconductor
+     - replica of M2 (VR) and its sink
+     - PMOS W = 0.42, L = 6.5 in 13 parts, NMOS W = 2, L = 8 in 2 parts
+     - IB / 8
+
+The whole amplifier holds 2556 um2 of gate (computed from the netlist of
+commit babdb57), against 1534 um2 in release 2.
 
 Benches
 -------
@@ -542,8 +698,10 @@ Benches
 The five benches are plain ngspice decks that print one figure a line.
 signoff/zc_cdta.toml runs them at the 12 corners of the specification and
 the first three also in 40 mismatch samples at tt. In every bench IREF and IB
-are 0.5 uA fed from VDD, Z and ZC are held at VCM = VDD / 2 and XP and XN at
-VDD - 0.2 V, unless the table says otherwise.
+are 0.5 uA fed from VDD and Z and ZC are held at VCM = VDD / 2. XP and XN are
+held at VDD - 0.2 V in the zin, gain and supply benches, and at the DC
+voltage of the open N input in the zout and gm benches, where their own
+current is read.
 
 .. list-table::
    :header-rows: 1
@@ -568,11 +726,13 @@ VDD - 0.2 V, unless the table says otherwise.
      - ``rout_z_mohm`` and ``rout_x_mohm`` (1 kHz, printed once for XP and
        once for XN, so that both are judged), ``iz_dc_na``
    * - benches/gm.sp
-     - P and N open, 1 V AC on Z against VCM, IB at 0.5 and then 0.0625 uA,
+     - P and N open, 1 V AC on Z against VCM, IB at 0.5, 0.35 and 0.0625 uA,
        then a ramp of Z from VCM - 0.2 V to VCM + 0.2 V at 1 mV/us
-     - ``gm_xp_us``, ``gm_xn_us``, ``gm_xp_low_us``, ``gm_xn_low_us`` (real
-       part at 1 kHz, XN with its sign turned), ``tuning_ratio``,
-       ``ixp_dc_na``, ``ixn_dc_na``, ``linear_mv``, ``xp_span_ua``,
+     - ``gm_xp_us``, ``gm_xn_us``, ``gm_xp_mid_us``, ``gm_xn_mid_us``,
+       ``gm_xp_low_us``, ``gm_xn_low_us`` (real part at 1 kHz, XN with its
+       sign turned), ``tuning_ratio``, ``ixp_dc_na``, ``ixn_dc_na`` (at
+       IB = 0.5 uA), ``phase_xp_deg``, ``phase_xn_deg`` (lag of XP and of
+       -XN at 100 kHz with IB = 0.35 uA), ``linear_mv``, ``xp_span_ua``,
        ``xn_span_ua``
    * - benches/supply.sp
      - P and N open, IB at 0.5 and then 0.0625 uA
@@ -598,11 +758,11 @@ figures of a point that may not be a solution.
 Sign-off
 --------
 
-``signoff run signoff/zc_cdta.toml`` on commit e82cd07 ended in SIGNOFF OPEN
-after 119 s on six cores. Every binding row is met on the schematic at all
+``signoff run signoff/zc_cdta.toml`` on commit babdb57 ended in SIGNOFF OPEN
+after 129 s on eight cores. Every binding row is met on the schematic at all
 12 corners and, for the Monte Carlo rows, in all 40 samples. The binding rows
 stay open in signoff/pending because they are judged on the extracted
-layout, which comes with release 3. ``make test`` runs this configuration
+layout, which comes later in release 3. ``make test`` runs this configuration
 beside the primitives', and CI fails when either fails.
 
 .. list-table::
@@ -614,35 +774,35 @@ beside the primitives', and CI fails when either fails.
      - Status
    * - supply_current
      - at most 12 uA
-     - 11.27 uA (sf_hot_high)
+     - 11.36 uA (sf_hot_high)
      - met on the schematic, waits for the layout
    * - rin_p, rin_n
      - at most 10 kohm
-     - 8.259 kohm (ff_cold_high_rc_low)
+     - 7.994 kohm (ff_cold_high)
      - met on the schematic, waits for the layout
    * - re_zin_p, re_zin_n
      - above 0
-     - 2364 ohm (ss_hot_low, +0.35 uA)
+     - 2345 ohm (ss_hot_low, +0.35 uA)
      - met on the schematic, waits for the layout
    * - re_zin_p_mc, re_zin_n_mc
      - above 0 in 40 samples
-     - 2495 and 2016 ohm
+     - 3299 and 3573 ohm
      - met on the schematic, waits for the layout
    * - gain_p
      - 0.95 to 1.05
-     - 0.9942 (fs_cold_low) to 1.001
+     - 0.9960 (fs_cold_low) to 0.9998
      - met on the schematic, waits for the layout
    * - gain_n
      - 0.95 to 1.05
-     - 0.9969 (fs_cold_low) to 1.001
+     - 0.9969 (fs_cold_low) to 0.9999
      - met on the schematic, waits for the layout
    * - rout_z
      - at least 2 Mohm
-     - 184.4 Mohm (ss_cold_low)
+     - 647.7 Mohm (ss_cold_low)
      - met on the schematic, waits for the layout
    * - bw_p, bw_n
-     - at least 2 MHz (3 MHz before extraction)
-     - 3.301 and 3.374 MHz (ss_hot_low)
+     - at least 2 MHz (2.6 MHz before extraction)
+     - 2.733 and 2.949 MHz (ss_hot_low)
      - met on the schematic, waits for the layout
 
 The stretch rows of the same run:
@@ -656,11 +816,15 @@ The stretch rows of the same run:
      - Status
    * - gm_tuning
      - at least 4
-     - 6.876 (ff_cold_high)
+     - 6.942 (ff_cold_high)
      - met
    * - rout_x
      - at least 2 Mohm
-     - 26.47 Mohm (ff_hot_high)
+     - 11.58 Mohm (fs_cold_low)
+     - met
+   * - x_offset_p, x_offset_n
+     - -5 to 5 nA
+     - -0.659 to -0.094 nA
      - met
    * - copy_zc
      - 0.95 to 1.05
@@ -668,62 +832,41 @@ The stretch rows of the same run:
      - met
    * - peaking_p, peaking_n
      - at most 3 dB
-     - 2.474 and 2.559 dB (ss_cold_low)
+     - 2.674 and 2.798 dB (ss_hot_low)
+     - met
+   * - gain_p_mc, gain_n_mc
+     - 0.95 to 1.05 in 40 samples
+     - 0.9637 to 1.029 and 0.9778 to 1.022
+     - met
+   * - rin_p_mc, rin_n_mc
+     - at most 10 kohm in 40 samples
+     - 9.619 and 8.929 kohm
      - met
    * - zin_phase_p, zin_phase_n
      - at most 60 deg
-     - 62.90 and 63.15 deg (ss_hot_low)
-     - missed, three attempts above
+     - 70.46 and 68.41 deg (ss_hot_low)
+     - missed
    * - rin_p_range, rin_n_range
      - at most 10 kohm over the three DC inputs
-     - 13.63 kohm (ff_cold_high_rc_low, at -0.35 uA)
+     - 13.22 kohm (ff_cold_high, at -0.35 uA)
      - missed at every corner
-   * - rin_p_mc, rin_n_mc
-     - at most 10 kohm in 40 samples
-     - 11.57 and 14.47 kohm
-     - missed
-   * - gain_p_mc, gain_n_mc
-     - 0.95 to 1.05 in 40 samples
-     - 0.9069 to 1.134 and 0.8911 to 1.075
-     - missed
    * - z_offset_sigma
      - at most 10 nA
-     - 71.71 nA
-     - missed
+     - 25.53 nA
+     - missed, nine attempts in "DC accuracy"
    * - area
      - at most 2500 um2
      - not measured
      - no layout yet
 
-At -0.35 uA the loop gain is lower, so rin rises to 10.7 to 13.6 kohm. The
+At -0.35 uA the loop gain is lower, so rin rises to 10.5 to 13.2 kohm. The
 stretch row over the input range misses at every corner, and holding it would
 take T so high at +0.35 uA that the real part would no longer hold in every
-sample. The mismatch rows miss because the units on Y and on the fold are
-small for bandwidth. The offset at Z comes mostly from the M3 copies, as the
-budget below shows, and DR13, DR18 and DR25 of the design review findings
-keep it open for the biquad. The phase rows miss at ss_hot_low, and the
-sizing section gives the three damping trials that narrowed them. Each
-missed stretch row stands in signoff/pending as a ``miss:zc_cdta`` row with
-its best figure, so CI prints it.
-
-The offset budget of the amplifier study splits that sigma by matched
-group. The two M3 mirrors give about 44 nA each, the fold 28 nA, I1 of P
-against N 24 nA and the Y sinks 6 nA, and their root sum of squares of
-73.13 nA agrees with the 71.71 nA of the samples (``make study-amp JOBS=3``
-on commit 9f8a64c). The M3 units of W = 0.5, L = 2 um are the smallest and
-run at the highest gm/ID, so more M3 area would lower the offset first, at
-the cost of the Y pole. With this offset the biquad's DC point sits 78.51 mV
-from VCM at 3 sigma, well past the pair's 20 mV linear range.
-
-.. include:: study/zc_cdta_offset.rst
-
-The 40 samples draw other numbers each time a device is added ahead of
-others in the netlist. The transconductor and the fourth damping capacitor
-did so, and the same kind of sizing then gives another set of samples (before
-the transconductor, gain_p ran from 0.9100 to 1.097 and the offset was
-71.88 nA sigma on commit ecc1861). Sample 1 of this run, with rin_n at
-14.47 kohm and gain_n at 0.8911, is the N cell's worst. The 200 samples below
-show the spread of the design better than any one set of 40.
+sample. The phase of Zin rose from 62.90 degrees in release 2 to 70.46
+degrees, because the damping capacitors that held it there cost more
+bandwidth than the DC-accuracy sizing could give (section "Sizing for
+bandwidth"). Each missed stretch row stands in signoff/pending as a
+``miss:zc_cdta`` row with its best figure, so CI prints it.
 
 The four faults of the configuration are planted by patches in
 tests/cases/faults/, and the run caught all four.
@@ -756,36 +899,34 @@ Corners, crossings and mismatch outside CI
 ``make corners`` runs all five benches through ``signoff sim`` over the full
 grid that the specification allows (tt, ss, ff, sf and fs at -40, 27 and
 85 C and at 1.62, 1.8 and 1.98 V) and judges every figure against its row.
-On commit e82cd07 (``make corners JOBS=4``, 131 s, with only documents
-changed beside it) no binding row missed at any of the 45 points. Two
-binding worsts lie off the 12 corners of the configuration but well inside
-their rows: rin reaches 8.909 kohm at ff, 27 C, 1.62 V, and the least real
-part of Zin is 2206 ohm at ss, 85 C, 1.98 V. The stretch misses are those of
-the sign-off run. The phase of Zin misses at ss and 85 C at all three
-supplies (worst 63.21 degrees at 1.98 V), and rin over the input range at
-every point (worst 14.22 kohm at ff, 27 C, 1.62 V). Peaking holds at every
-point (at most 2.559 dB).
+On commit 3b77f44 (``make corners JOBS=3``, 291 s, with only documents
+changed beside it) no binding row missed at any of the 45 points. The least
+bandwidth off the 12 corners is 2.723 MHz on P at fs, 85 C, 1.62 V, still
+above the 2.6 MHz target, rin reaches 8.702 kohm at ff, 27 C, 1.62 V, and the
+least real part of Zin is 2203 ohm at ss, 85 C, 1.98 V. Peaking holds at every
+point (at most 2.848 dB at ss, 85 C, 1.98 V) and so do the X offsets (at most
+0.7375 nA). The phase of Zin misses at 39 of the 45 points on P (worst
+71.04 degrees at ss, 85 C, 1.98 V) and rin over the input range at every
+point (worst 13.87 kohm at ff, 27 C, 1.62 V).
 
 ``make crossings`` runs the same benches at the crossing corners, slow and
 cold and fast and hot at low supply, each with the passives low and high, and
-the two rc corners opposite to those of the configuration. On commit e82cd07
-(``make crossings JOBS=4``, 21 s, with only documents changed beside it) no
-binding row missed, and every figure
-repeats that of the transistor corner, because the amplifier holds no resistor
-or MIM capacitor yet. Nothing had to be mended, so no corner was added to the
-configuration.
+the two rc corners opposite to those of the configuration. On commit 3b77f44
+(``make crossings JOBS=3``, 40 s) no binding row missed, and every figure
+repeats that of the transistor corner, because the amplifier holds no
+resistor or MIM capacitor yet. No corner was added to the configuration.
 
 ``make mc RUNS=n SEED=s`` runs the benches of the sample rows at tt with n
 samples and prints each figure's mean, sigma and worst sample. With 200
-samples of seed 2 (``make mc RUNS=200 SEED=2 JOBS=5`` on commit e82cd07,
-297 s, with only documents changed beside it) no binding row missed. The
-least real part of Zin was 2134 ohm on P and 1845 ohm on N, and the stretch
-rows missed as in CI. The gain left its band in 42 samples on P (sigma
-0.04028, 0.9046 to 1.118) and in 28 on N (sigma 0.03521, 0.9022 to 1.109),
-rin went over 10 kohm in 17 samples on P and 18 on N, and the Z offset was
-67.88 nA sigma. The bandwidth, which no sample row holds, fell to 2.981 MHz
-on P and 3.099 MHz on N in the worst samples at tt, under the 3 MHz kept
-for wiring but above the 2 MHz of the row.
+samples of seed 2 (``make mc RUNS=200 SEED=2 JOBS=2`` on commit d624e93,
+1293 s) no binding row missed, and the least real part of Zin was 3363 ohm
+on P and 3380 ohm on N. The gain stayed in its band in every sample (sigma
+1.596 % on P, 0.9566 to 1.042, and 1.145 % on N, 0.9711 to 1.033), rin went
+over 10 kohm in one sample on P (10.13 kohm), and the Z offset was 26.25 nA
+sigma. The bandwidth, which no sample row holds, fell to 2.491 MHz on P and
+2.818 MHz on N in the worst samples at tt. The P path's worst sample is
+under the 2.6 MHz target, though well above the 2 MHz of the row, and the
+extracted layout must be judged with that in mind.
 
 The generated tables are in doc/study, under the titles "ZC-CDTA over the full
 corner grid", "ZC-CDTA at the crossing corners" and "ZC-CDTA mismatch
