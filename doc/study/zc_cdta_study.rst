@@ -157,21 +157,24 @@ The study also predicts the biquad's DC point from these figures as
 and IXP and IXN the largest magnitudes of the zero-input currents of XP and XN from the gm bench over the corners run. It is set
 beside the pair's linear range of about 20 mV.
 
-On commit 9f8a64c (``make study-amp JOBS=3``) the hand sum is 73.13 nA against 71.71 nA in the samples,
-which is the sigma that the sign-off reads for z_offset_sigma. The two M3 mirrors give about 44 nA each,
-the fold 28 nA, I1 of P against N 24 nA and the Y sinks 6 nA. Each group alone agrees with its hand
-figure within the scatter of 40 samples (about 11 % on a sigma), the largest gap being M3 of P into the
-fold at 50.64 against 44.26 nA. The groups alone add up to 75.77 nA, a little above the total for the
-same reason. The 240 runs of the budget take 424 s with 3 workers. With sigma_Z = 71.71 nA and XP and XN
-at 20.60 nA each (ff_cold_high), the biquad's DC point is 3 sigma = 78.51 mV from VCM, well past the
-20 mV linear range.
+On commit e3a4b72 (``make study-amp JOBS=4``) the hand sum is 31.58 nA against 25.53 nA in the samples
+with every device varying, which is the sigma that the sign-off reads for z_offset_sigma. By hand the
+two M3 mirrors give 16.85 and 16.86 nA, the fold 15.54 nA, I1 of P against N 12.16 nA and the Y sinks
+6.29 nA, and each group simulated alone agrees within 10 % (17.71, 15.95, 16.56, 11.11 and 5.89 nA).
+The groups alone add up to 31.62 nA. The all-varying run reads lower because over 40 seeds the draws of
+independent groups happen to correlate (M3 of P against the fold at -0.44), and summing the groups'
+deviations seed by seed gives 25.92 nA. Taking gm of the drain-side part alone instead of the chain's
+read the stacked groups 16 to 58 % high. The 240 runs of the budget take about 500 s with 4 workers.
+With sigma_Z = 25.53 nA and XP and XN at 0.659 nA each, the biquad's DC point is 3 sigma = 24.92 mV
+from VCM, just past the 20 mV linear range.
 
 Results
 -------
 
-The figures below come from ``make study-amp JOBS=2`` at commit e288f9a (wall time 194 s with 2 workers),
-which found no miss. That commit added the fourth damping capacitor on W, and only the bandwidth and the
-hand model moved against the run on commit 7b8cc64 before it.
+The figures below come from ``make study-amp JOBS=4`` at commit e3a4b72 (wall time 491 s with 4
+workers). The run lists 36 misses, every one of them a copy node over the capacitance that a 5 MHz
+pole allows at -0.35 uA. The DC-accuracy sizing chose those units for the Z offset, and the misses
+stand in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -180,65 +183,46 @@ hand model moved against the run on commit 7b8cc64 before it.
      - value
      - where
    * - least supply margin
-     - 0.7347 uA (VDD 11.27 uA, of which XGM 1.993 uA)
+     - 0.6371 uA (VDD 11.36 uA, of which XGM 2.125 uA)
      - sf_hot_high
    * - least VDD - VX
-     - 0.1314 V against 0.1104 V
+     - 0.1308 V against 0.1104 V
      - fs_cold_low, +0.35 uA
    * - least VDS - VDSAT of a lower device (fold feed, M4, M3, Z sink)
-     - 45 to 47 mV
+     - 66.8 to 69.1 mV
      - fs_cold_low, +0.35 uA
    * - least VDS - VDSAT of a cascode device
-     - 0.2031 V (Y sink cascode)
-     - sf_hot_high, -0.35 uA
+     - 0.1600 V (M4 cascode)
+     - sf_cold_low, -0.35 uA
    * - VDD - VSG(fold)
-     - 0.4891 V at least
+     - 0.4444 V at least
      - ss_cold_low
    * - least VDS - VDSAT in XGM
-     - 0.1257 V (XP and XN sources), 0.1449 V (tail)
-     - sf_hot_high and fs_cold_low, Z 30 mV off VCM
+     - 64.3 mV (K feeds), 0.1389 V (tail)
+     - fs_cold_low, Z 30 mV off VCM
    * - XGM at ss_cold_low, Z at VCM
-     - tail 0.1640 V, M5 and M6 0.2564 V, XP and XN sources 0.1503 V, V(T) 0.2129 V
-     - ss, -40 C, 1.62 V
-   * - XGM at ss_cold_low, Z 30 mV off VCM
-     - tail 0.1543 V, M5 0.2245 V, M6 0.2492 V, XP and XN sources 0.1450 V, V(T) 0.2033 to 0.2276 V
+     - tail 0.1580 V, M5 and M6 0.2505 V, PMOS diodes 0.1307 V, XP and XN sources 0.1467 V, K feeds
+       0.1291 V, NMOS diodes 0.1651 V, sinks 0.1685 V, V(T) 0.2069 V
      - ss, -40 C, 1.62 V
    * - least simulated bandwidth
-     - 3.301 MHz (P), 3.374 MHz (N)
+     - 2.733 MHz (P), 2.949 MHz (N)
      - ss_hot_low, -0.35 uA
    * - hand model over simulation
-     - 0.9842 to 1.001
+     - 1.020 to 1.056
      - every corner, path and DC input
-   * - least margin of a copy node to its 5 MHz pole
-     - 37.47 fF (F carries 250.8 fF against 288.2 fF)
-     - ss_hot_low, -0.35 uA
    * - gm from gm.sp at IB = 0.5 uA
-     - 5.251 to 7.521 uS
+     - 6.569 to 9.289 uS
      - ss_hot_low to ff_cold_high
    * - hand gm over gm.sp
-     - 1.012 to 1.026
-     - fs_hot_high (XN) to sf_cold_low (XP)
+     - 1.008 to 1.014
+     - ff_cold_high (XP) to sf_cold_low (XN)
    * - least tuning ratio
-     - 6.876
+     - 6.942
      - ff_cold_high
-   * - linear range
-     - 21.69 to 30.33 mV
-     - ff_cold_high to ss_hot_low
-   * - XP and XN at VCM
-     - -12.28 to -20.60 nA
-     - ss_hot_low to ff_cold_high
-   * - n of M5
-     - 1.455 to 1.618
-     - hot to cold corners
 
-The hand gm reads 1.2 to 2.6 % above the bench at every corner, so it is a bias rather than scatter,
-and the cold corners sit closest to the 3 % limit. The rows under Z 30 mV off VCM stay well inside
-saturation, although 30 mV lies past the linear range at the cold corners and just inside it at the
-hot ones. XP and XN carry the same DC current at VCM, and the offset comes from the drain voltages of
-the copies. With XP held at VDD - 0.2 V its PMOS source carries 2.6 to 3.5 % less than its twin MK5,
-and its NMOS sink 2.3 to 4.9 % more than the K6 diode it copies.
+The hand gm reads 0.8 to 1.4 % above the bench at every corner, a bias rather than scatter. The study
+holds XP and XN at VDD - 0.2 V, while the gm and zout benches hold them at the level of the open N
+input, so the transconductor's headroom here is read at another X level than its offsets. The hand
+model of the bandwidth reads 2.0 to 5.6 % high, against 1.6 % in release 2, and we have not traced
+which node the difference comes from.
 
-An earlier run on commit c4f216d found the Y sink a few mV out of saturation at three corners and the
-lower devices of the low-voltage cascodes within 7 to 9 mV of it. The Y-sink cascodes were widened from
-W = 1 to W = 2 um and the VCN stack's lower device lengthened from L = 8 to L = 16 um, which gave the
-figures above.
