@@ -153,27 +153,8 @@ class Line(NamedTuple):
 
 def read_cells_text(text, where="netlist"):
     """Every .subckt of a netlist as name -> (ports, [Line]), each line joined and kept whole."""
-    cells = {}
-    current = None
-    for line in amp.logical_lines(text):
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        head = words[0].lower()
-        if head == ".subckt":
-            current = words[1].lower()
-            cells[current] = ([word.lower() for word in words[2:]], [])
-        elif head == ".ends":
-            current = None
-        elif current is not None and head.startswith("x"):
-            first_parameter = next((index for index, word in enumerate(words) if "=" in word), len(words))
-            if first_parameter < 3:
-                raise amp.StudyError(f"{where}: cannot read instance line {line!r}")
-            nets = tuple(word.lower() for word in words[1:first_parameter - 1])
-            cells[current][1].append(Line(head, nets, words[first_parameter - 1].lower(), line))
-        elif current is not None:
-            raise amp.StudyError(f"{where}: unexpected line in {current}: {line!r}")
-    return cells
+    return {name: (ports, [Line(*entry) for entry in lines])
+            for name, (ports, lines) in amp.parse_subckts(text, where).items()}
 
 
 def read_cells(paths):

@@ -99,6 +99,31 @@ def logical_lines(text):
     return lines
 
 
+def parse_subckts(text, where="netlist"):
+    """Every .subckt of a netlist as name -> (ports, [(instance, nets, model, line)]), each line joined."""
+    subckts = {}
+    current = None
+    for line in logical_lines(text):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            current = words[1].lower()
+            subckts[current] = ([word.lower() for word in words[2:]], [])
+        elif head == ".ends":
+            current = None
+        elif current is not None and head.startswith("x"):
+            first_parameter = next((index for index, word in enumerate(words) if "=" in word), len(words))
+            if first_parameter < 3:
+                raise StudyError(f"{where}: cannot read instance line {line!r}")
+            nets = tuple(word.lower() for word in words[1:first_parameter - 1])
+            subckts[current][1].append((head, nets, words[first_parameter - 1].lower(), line))
+        elif current is not None:
+            raise StudyError(f"{where}: unexpected line in {current}: {line!r}")
+    return subckts
+
+
 def read_netlists(paths):
     """Every .subckt in the files as name -> (ports, [(instance, nets, model)])."""
     subckts = {}
@@ -106,25 +131,8 @@ def read_netlists(paths):
         path = Path(path)
         if not path.is_file():
             raise StudyError(f"netlist missing: {path} (run make schematics)")
-        current = None
-        for line in logical_lines(path.read_text()):
-            words = line.split()
-            if not words or words[0].startswith("*"):
-                continue
-            head = words[0].lower()
-            if head == ".subckt":
-                current = words[1].lower()
-                subckts[current] = ([word.lower() for word in words[2:]], [])
-            elif head == ".ends":
-                current = None
-            elif current is not None and head.startswith("x"):
-                words = [word.lower() for word in words]
-                first_parameter = next((index for index, word in enumerate(words) if "=" in word), len(words))
-                if first_parameter < 3:
-                    raise StudyError(f"{path}: cannot read instance line {line!r}")
-                subckts[current][1].append((head, words[1:first_parameter - 1], words[first_parameter - 1]))
-            elif current is not None:
-                raise StudyError(f"{path}: unexpected line in {current}: {line!r}")
+        for name, (ports, lines) in parse_subckts(path.read_text(), path).items():
+            subckts[name] = (ports, [(instance, list(nets), model) for instance, nets, model, _ in lines])
     return subckts
 
 
