@@ -131,18 +131,6 @@ def test_hand_contribution_of_a_stacked_mirror(thresholds):
     assert figures.sigma_na == pytest.approx(math.sqrt(2 * 2 * (3.5 ** 2 + 3.9 ** 2)) * US * part * 1e9)
 
 
-@pytest.mark.parametrize("key, figure", [("zero.xb_1_s1.gds", None), ("zero.xa_0_s1.gmbs", math.nan),
-                                         ("zero.xb_0_s1.gm", "0.1u")])
-def test_hand_refuses_a_missing_or_garbled_lower_part(thresholds, key, figure):
-    group, devices, sizes, op = stacked_mirror_case(2)
-    if figure is None:
-        del op[key]
-    else:
-        op[key] = figure
-    with pytest.raises(StudyError, match=key):
-        offset.hand(group, devices, sizes, thresholds, op)
-
-
 def test_op_deck_reads_every_part_of_a_grouped_stack():
     devices = [Device("xcn.xmsy_0", NFET, ("xcn.ys", "vbn", "xcn.msy_0_n1", "vss")),
                Device("xcn.xmsy_0_s1", NFET, ("xcn.msy_0_n1", "vbn", "vss", "vss")),
@@ -170,10 +158,18 @@ def test_root_sum_square_of_the_groups():
 
 # refusals
 
-@pytest.mark.parametrize("key, figure", [("zero.xb_3.gm", None), ("zero.xb_0.id", None),
-                                         ("zero.xb_2.gm", math.nan), ("zero.xb_1.id", "0.1u")])
-def test_hand_refuses_a_missing_or_garbled_operating_point(thresholds, key, figure):
-    group, devices, sizes, op = mirror_case(11, NFET, 0.5, 2, 1e-6, 20)
+REFUSALS = [("mirror", "zero.xb_3.gm", None), ("mirror", "zero.xb_0.id", None),
+            ("mirror", "zero.xb_2.gm", math.nan), ("mirror", "zero.xb_1.id", "0.1u"),
+            ("stack", "zero.xb_1_s1.gds", None), ("stack", "zero.xa_0_s1.gmbs", math.nan),
+            ("stack", "zero.xb_0_s1.gm", "0.1u")]
+
+
+@pytest.mark.parametrize("case, key, figure", REFUSALS)
+def test_hand_refuses_a_missing_or_garbled_operating_point(thresholds, case, key, figure):
+    if case == "mirror":
+        group, devices, sizes, op = mirror_case(11, NFET, 0.5, 2, 1e-6, 20)
+    else:
+        group, devices, sizes, op = stacked_mirror_case(2)
     if figure is None:
         del op[key]
     else:
