@@ -102,10 +102,12 @@ afford the pole, and more area alone for I1, which sits on X beside the
 The design takes these steps:
 
 * M3, M4 and every NMOS copy of M3 are two series parts of W = 0.5,
-  L = 3.5 um, 3.5 times the release 2 area at gm / ID near 13 instead of 20.
+  L = 3.5 um, 3.5 times the release 2 area at a gm / ID of the chain of 14.3
+  instead of 20.
 * The fold diode and its copies are PMOS units of W = 1.5, L = 4 um.
 * I1 has its own unit of W = 8, L = 4 um, the W / L of release 2 at four
-  times the area. The VBP diode uses the same unit, so I1 copies it exactly.
+  times the area. The VBP diode uses the same unit, so I1 copies a device of
+  its own size.
 * Every sink of W = 1, L = 16 um is four series parts of L = 4 um, as the
   layout will draw it (DR34), and the VCN and VCP stacks are longer
   (W = 0.5 um, L = 32 and 8 um as parts of 4 um), which keeps the lower
