@@ -19,10 +19,11 @@ current ratios:
     T = gm1 gm4 / (gm2 gm3), about (g1 / g2) k I1 / (k I3 + Ie)
 
 with g = gm/ID, k the M4 to M3 ratio (2/11), I3 the M3 current and Ie the
-current that the Ie sink draws from W besides k I3. The cell was resized
-bandwidth first: M1 and M2 now have L = 0.5 um, so that the gate of M1 loads
-W far less than before, and four damping capacitors hold down the peak of
-\|Zin\| above the band.
+current that the Ie sink draws from W besides k I3. M1 and M2 are short
+(L = 0.5 um), so the gate of M1 loads W lightly. The matched units on Y and
+in I1 are long and large for the amplifier's DC accuracy (The ZC-CDTA,
+section DC accuracy). The Y nodes they make are slow enough to damp the loop
+on their own, so the cell has no damping capacitors on W.
 
 Circuit
 -------
@@ -41,8 +42,8 @@ Circuit
    * - VBP, VBN, VCN
      - bias lines from the bias block (VBN is its IREF node)
 
-The currents below are those of the study at tt and zero input
-(input_cell_currents.rst, run named under Study).
+The currents below are those of the study at tt and zero input (run named
+under Study).
 
 .. list-table::
    :header-rows: 1
@@ -52,58 +53,55 @@ The currents below are those of the study at tt and zero input
      - Current at tt (uA)
      - Use
    * - I1 source
-     - 15 PMOS units of W = 4, L = 2
-     - 1.836
+     - 15 PMOS units of W = 8, L = 4
+     - 1.854
      - feeds X, gate on VBP
    * - M1
      - PMOS, W = 160 in 16 fingers, L = 0.5, own n-well on X
-     - 1.836
+     - 1.854
      - common-gate input
    * - M3 and its cascode
-     - 11 NMOS units of W = 0.5, L = 2, cascodes W = 0.5, L = 0.5 on VCN
-     - 0.9858
+     - 11 NMOS units of W = 0.5, L = 7 in two series parts of L = 3.5,
+       cascodes W = 0.5, L = 0.5 on VCN
+     - 0.9874
      - diode at Y, low-voltage cascode mirror
    * - Y sink
-     - 7 NMOS units of W = 1, L = 16, cascodes W = 2, L = 1 on VCN
-     - 0.8507
+     - 7 NMOS units of W = 1, L = 16 in four series parts of L = 4,
+       cascodes W = 2, L = 1 on VCN
+     - 0.8668
      - returns part of I1, so that I3 = I1 - Y sink is 1 uA
    * - M4 and its cascode
      - 2 units as for M3 (M4_0, M4_1)
-     - 0.1793
+     - 0.1795
      - copy of M3 into W, k = 2/11
    * - M2
      - PMOS diode, W = 0.42, L = 0.5
-     - 0.8068
+     - 0.8055
      - sets W
    * - Ie sink
-     - 5 NMOS units of W = 1, L = 16
-     - 0.6274
+     - 5 units as for the Y sink
+     - 0.6260
      - extra current in M2
-   * - damping capacitors MCW_0 to MCW_3
-     - 4 NMOS, W = 4, L = 4, gate on W, the rest on VSS
-     - 0
-     - slow the W pole
 
 Every matched device is drawn as separate units of one size, so that the I1
 sources and Y sinks of both cells can be placed as one common-centroid group
-and every unit draws its own mismatch in a Monte Carlo run. The nominal
-currents follow from a sink unit at 0.125 uA: I1 is 15 units (1.875 uA), the
-Y sink 7 (0.875 uA) and the Ie sink 5 (0.625 uA). At tt the Y sink runs
-3 % low and I1 2 % low, so M3 carries 0.9858 uA, 14 nA under its nominal
-1 uA.
-
-The damping capacitors put 64 um2 of NMOS gate on W. They slow the W pole,
-so that the resonance of Zin with the 1 pF source of the gain bench is
-damped. The section Above the band gives the \|Zin\| peak that is left.
+and every unit draws its own mismatch in a Monte Carlo run. The parts of a
+series unit share one gate. The drain-side part keeps the unit's name
+(MSY_3), and the parts below it are MSY_3_s1 to MSY_3_s3 toward the source.
+The nominal currents follow from a sink unit at 0.125 uA: I1 is 15 units
+(1.875 uA), the Y sink 7 (0.875 uA) and the Ie sink 5 (0.625 uA). At tt I1
+gives 1.854 uA and the Y sink takes 0.8668 uA, so M3 carries 0.9874 uA, and
+the DC error is -12.61 nA.
 
 The bias block (blocks/zc_cdta/input_bias.sch, ports VDD VSS IREF VBP VCN
 VCP) takes the 0.5 uA of IREF into an NMOS diode of four sink units, which
-is VBN for every sink. One sink unit pulls 0.125 uA from a PMOS diode unit
-of W = 4, L = 2, which is VBP. One more PMOS unit feeds MCT (W = 0.5, L = 4)
-stacked on MCB (W = 0.5, L = 16), which gives VCN. VCP, for the fold cascodes
-of the amplifier, comes from one sink unit pulling from MPT (W = 0.5, L = 2)
-over MPB (W = 0.5, L = 4). With the bias block and one cell the testbench
-draws 3.520 uA from VDD at tt.
+is VBN for every sink. One sink unit pulls 0.125 uA from a PMOS diode of the
+I1 unit (W = 8, L = 4), which is VBP, so I1 copies it unit for unit. One more such
+PMOS unit feeds MCT (W = 0.5, L = 4) stacked on MCB (W = 0.5, L = 32 in eight
+series parts of L = 4), which gives VCN. VCP, for the fold cascodes of the
+amplifier, comes from one sink unit pulling from MPT (W = 0.5, L = 2) over
+MPB (W = 0.5, L = 8 in two series parts). With the bias block and one cell
+the testbench draws 3.535 uA from VDD at tt.
 
 The plain common-gate version (blocks/zc_cdta/input_cell_cg.sch) has six Ie
 units and no M4, so W is a fixed bias and rin is about 1 / gm1.
@@ -150,15 +148,15 @@ study/input_cell.py, and its names appear in the misses table.
 A judged run is one ngspice run of the feedback cell, at a corner or in a
 mismatch sample, at zero or at either end of the -0.35 to +0.35 uA input
 range. The sigma in the top of the T window is the largest sigma of T over
-the study's four sample sets, 0.04505 in the committed run (fs_cold_low at
-zero input), which puts the top at 0.8198. Without samples the top cannot be
-judged, and the study lists that as a miss. The plain common gate, the
-overload runs at -0.75 and +0.75 uA and the runs with more M4 units are not
-judged. The rin and re_zin rows of the amplifier are signed off by
-``signoff run signoff/zc_cdta.toml``, so CI no longer judges the cell's
-limits over corners.
+the study's four sample sets, 0.02018 in the run named under Study
+(fs_cold_low at zero input), which puts the top at 0.9193. Without samples
+the top cannot be judged, and the study lists that as a miss. The plain
+common gate, the overload runs at -0.75 and +0.75 uA and the runs with more
+M4 units are not judged. The rin and re_zin rows of the amplifier are signed
+off by ``signoff run signoff/zc_cdta.toml``, so CI no longer judges the
+cell's limits over corners.
 
-The results of the committed run are:
+The results of that run are:
 
 .. list-table::
    :header-rows: 1
@@ -166,54 +164,53 @@ The results of the committed run are:
    * - Limit
      - Result
    * - ``rin``
-     - met at every corner (at most 8.259 kohm, ff_cold_high), missed in 5 of
-       the 40 samples at tt (up to 11.32 kohm) and in 5 of the 40 at
-       fs_cold_low (up to 11.43 kohm, sample 5005)
+     - met at every corner (at most 7.994 kohm, ff_cold_high) and in every
+       sample (at most 9.269 kohm, sample 5016 at tt)
    * - ``t_window_bottom``
-     - met at every corner (closest at tt, 0.6957 against 0.6730), missed in
-       16 samples at tt and 14 at fs_cold_low, worst 0.5520 against 0.6466
-       (sample 5022 at fs_cold_low)
+     - met at every corner (closest at tt, 0.7112 against 0.6674), missed in
+       sample 5016 at tt (0.6745 against 0.6804) and at fs_cold_low (0.6496
+       against 0.6506)
    * - ``t_window_top``
-     - missed at +0.35 uA at ss_hot_low, ss_hot_low_rc_high, sf_hot_high and
-       fs_hot_high, worst 0.8595 against 0.8198 (ss_hot_low), and met in the
-       samples at ss_hot_low and +0.35 uA, at most 0.9272 against 1
-       (sample 5009)
+     - met, at most 0.8798 against 0.9193 at the corners (ss_hot_low at
+       +0.35 uA) and 0.9135 against 1 in the samples (sample 5003 at
+       ss_hot_low and +0.35 uA)
    * - ``re_zin``
-     - met in every judged run, at least 367.2 ohm (sample 5009 at ss_hot_low
+     - met in every judged run, at least 1500 ohm (sample 5003 at ss_hot_low
        and +0.35 uA)
    * - ``headroom``
-     - met, at least 0.1181 V against 0.1104 V (sample 5022 at fs_cold_low)
+     - met at every corner (at least 0.1307 V, fs_cold_low at +0.35 uA),
+       missed in 2 of the 40 samples at fs_cold_low (0.1057 V in sample 5022
+       and 0.1078 V in sample 5025, against 0.1104 V)
    * - ``loss``
-     - met, at most 0.7944 % (sample 5022 at fs_cold_low)
+     - met, at most 0.7046 % (sample 5022 at fs_cold_low)
    * - ``eq6``
-     - missed in every run at zero input, 13.43 to 23.37 % over the corners
-       and up to 32.57 % in the samples (sample 5009 at fs_cold_low)
+     - missed in 63 runs at zero input: at 8 of the 12 corners (9.723 to
+       13.53 % over all 12), in 15 of the 40 samples at tt (up to 11.51 %)
+       and in all 40 at fs_cold_low (up to 14.08 %, sample 5014)
    * - ``dc_error_sigma``
-     - missed, 62.54 nA at tt and 75.69 nA at fs_cold_low
+     - missed, 44.75 nA at tt and 53.48 nA at fs_cold_low
 
-So the cell misses ``rin`` and ``t_window_bottom`` in samples,
-``t_window_top`` at the hot corners, ``eq6`` and ``dc_error_sigma``, and each
-stands on the pending list as a ``miss:input_cell`` row. The miss of
-``t_window_top`` is new. The larger sigma of T at fs_cold_low has brought the
-top of the window down from 0.8480 (make study on commit ce53edb) to 0.8198,
-and T at +0.35 uA has risen on the hot corners.
+So the cell misses ``eq6`` and ``dc_error_sigma``, and ``t_window_bottom``
+and ``headroom`` in a few samples. Each stands on the sign-off pending list
+as a ``miss:input_cell`` row. The larger units have brought the sigma of T
+over the samples at tt down to 0.01660, so rin now stays under 10 kohm in
+every sample and the top of the T window is met.
 
 The misses of ``t_window_bottom`` and ``eq6`` have one cause. Eq. 6 reads T
 too low on this cell, so the bottom of the T window, which is worked out with
-Eq. 6, is missed in 20 samples where the .ac rin is inside 10 kohm (down to
-8.783 kohm, sample 5036 at tt). At the corners the rin from Eq. 6 stays under
-10 kohm (at most 9.369 kohm, ff_cold_high), so the bottom is met there. Eq. 6
-counts the gds of M3 as a load at Y, while the cascode above M3 hides most of
-it. M3 runs with only 121 to 200 mV across it (the M3 drain column). The
-ratio of gds to gm of M3 at tt and the hand calculation of Eq. 6 without
-gds3 were made on the earlier cell and have not been rerun for this one.
+Eq. 6, is missed in sample 5016, where the .ac rin is 9.269 kohm at tt and
+9.013 kohm at fs_cold_low. At the corners the rin from Eq. 6 stays under
+10 kohm (at most 8.772 kohm, ff_cold_high), so the bottom is met there.
+Eq. 6 counts the gds of M3 as a load at Y, while the cascode above M3 hides
+most of it, and it leaves out the Ie sink (DR22 in "Design review findings").
+M3 runs with 191 to 288 mV at its drain (the M3 drain column). Note that the
+bench reads gm, gds and ID of M3 and M4 at the drain-side part of each unit
+only, so the gm/ID of M3 in the operating-point table is that of the upper
+part and not of the series pair.
 
-The rin misses in the samples are real. The sigma of T over the samples at
-tt is 0.03940, more than twice the 0.01403 of the earlier cell (make study
-on commit ca8d2bd), whose M3 and M4 units had 16 um2 of gate against 1 um2
-now. The sigma of the DC error has also more than doubled (27.97 nA at tt
-before), and the I1 units have gone from 16 to 8 um2. We have not split
-either sigma by device yet.
+The DC error is carried to Z by the M3 copies, so it adds to the amplifier's
+Z offset, which "The ZC-CDTA" (section DC accuracy) splits by group. We have
+not split the cell's own sigma by device.
 
 DC input range
 --------------
@@ -228,11 +225,11 @@ take up to 0.75 uA, so the study also runs every corner at -0.75 and
 .. include:: study/input_cell_range.rst
 
 At +0.75 uA the real part stays positive at every corner but ss_hot_low and
-ss_hot_low_rc_high, where rin falls to 0.1149 kohm and the least real part
-to -114.1 ohm. So under full overload the loop reaches unity at the slow hot
+ss_hot_low_rc_high, where rin falls to 0.09389 kohm and the least real part
+to -93.56 ohm. So under full overload the loop reaches unity at the slow hot
 corner. At sf_hot_high and fs_hot_high the least real part at +0.75 uA is
-617.9 and 589.4 ohm. At -0.75 uA rin rises to 21.32 to 25.26 kohm. Note that
-Eq. 6 gives T = 0.9330 at ss_hot_low and +0.75 uA, where the real part is
+638.3 and 621.6 ohm. At -0.75 uA rin rises to 20.93 to 23.98 kohm. Note that
+Eq. 6 gives T = 0.9581 at ss_hot_low and +0.75 uA, where the real part is
 already negative, which shows again how low Eq. 6 reads near T = 1. No sample
 was run out at +0.75 uA, so the overload case in mismatch is not known.
 
@@ -272,7 +269,7 @@ reads as Zin. It prints:
      - drain voltage of M3, and VCN less the gate voltage of M3
    * - ``op_m1_gm`` ... ``op_m4_id``
      - gm, gds and drain current of M1 to M4 at the operating point, summed
-       over units (11 for M3, 2 for M4)
+       over units (11 for M3, 2 for M4, drain-side parts only)
 
 study/eq6.py takes the operating-point lines and gives rin from Eq. 6 and
 the effective loop gain T = gm1 gm4 / ((gds4 + gm2 + gds2) (gds1 + gm3 +
@@ -288,8 +285,9 @@ less 1 uA by KCL at Y, and a second simulation with 0 V sources in series
 with every I1 and Y-sink unit reads the lost current within 10 % of
 ``loss_pct``. Stand-in networks worked out by hand check the least real
 part, the largest phase, rin and \|Zin\| at 2 MHz. One case expects rin to
-be the plain common-gate rin times 1 - T within 15 %, and it passes on this
-cell (9.001 kohm from Eq. 6's T against the 8.067 kohm of the .ac run at tt).
+be the plain common-gate rin times 1 - T within 15 %. At tt the study gives
+29.50 kohm for the plain common gate, T = 0.7112 and 7.910 kohm for the
+cell.
 
 Study
 -----
@@ -325,14 +323,14 @@ It writes the tables below into doc/study/, every run into
 doc/study/input_cell_runs.csv, and the figures. It prints every miss and
 exits with status 1 when there is one. It starts one worker for each core
 that the process may use, at most four, and ``make study JOBS=n`` sets the
-count.
+count. The sample tables name a sample by its seed and the misses table by
+its index, so seed 5016 is mc16 there.
 
-The tables and figures in this document were made by ``make study JOBS=4``
-on commit e288f9a (2026-12-24). It reported 138 misses, in 96 of the 196
-judged runs and in both sample sets at zero input. Its wall time was not
-recorded. The two corners with res and cap set give the same figures as
-ss_hot_low and ff_cold_high, because the cell has no resistor or MIM
-capacitor.
+The tables and figures in this document were made by ``make study JOBS=2``
+on commit 06b9b22. It reported 69 misses, in 64 of the 196 judged runs and
+in both sample sets at zero input. The two corners with res and cap set give
+the same figures as ss_hot_low and ff_cold_high, because the cell has no
+resistor or MIM capacitor.
 
 .. include:: study/input_cell_misses.rst
 
@@ -342,11 +340,11 @@ capacitor.
 
 .. include:: study/input_cell_bias.rst
 
-Over the corners T from Eq. 6 lies between 0.6565 (ff_cold_high) and 0.7796
-(ss_hot_low), rin between 5.607 and 8.259 kohm, and VDD - VX between 0.1335
-and 0.2835 V. The spread of T comes from g1 / g2, which goes from 1.679 at
-ff_cold_high to 1.979 at ss_hot_low. The supply current stays between 3.447
-and 3.561 uA.
+Over the corners T from Eq. 6 lies between 0.6725 (ff_cold_high) and 0.7965
+(ss_hot_low), rin between 5.533 and 7.994 kohm, and VDD - VX between 0.1327
+and 0.2822 V. The spread of T comes from g1 / g2, which goes from 1.677 at
+ff_cold_high to 1.977 at ss_hot_low. The supply current stays between 3.492
+and 3.557 uA.
 
 .. include:: study/input_cell_samples.rst
 
@@ -357,13 +355,15 @@ and 3.561 uA.
 .. include:: study/input_cell_cold.rst
 
 At fs_cold_low, the corner of the least headroom, four thermal voltages and
-30 mV ask 0.1104 V, and VDD - VX stays between 0.1181 and 0.1629 V over the
-40 samples.
+30 mV ask 0.1104 V. Over the 40 samples VDD - VX is 0.1057 to 0.1542 V, with
+a mean of 0.1302 V and a sigma of 11.62 mV, and samples 5022 and 5025 fall
+short. Most of that spread is the threshold mismatch of M2 itself, whose
+sigma is 12.8 mV by the kit's model for W = 0.42, L = 0.5 um.
 
 .. include:: study/input_cell_cg.rst
 
-The plain common gate reads 26.32 to 30.35 kohm, about 1 / gm1, and loses up
-to 1.459 % (fs_cold_low) because the I1 source sees the higher impedance.
+The plain common gate reads 26.15 to 30.33 kohm, about 1 / gm1, and loses up
+to 1.273 % (fs_cold_low) because the I1 source sees the higher impedance.
 
 Above the band
 --------------
@@ -382,13 +382,14 @@ Above the band
 
    At ss_hot_low, the corner of the largest T.
 
-Above about 100 kHz the loop gives way and \|Zin\| rises towards 1 / gm1.
-The peak is now 37.20 to 47.09 kohm at 7.5 to 10 MHz, against 102.3 to
-178.4 kohm at 6 to 7 MHz before the resize (make study on commit ca8d2bd),
-and \|Zin\| at 2 MHz is 22.03 to 32.23 kohm. The largest phase magnitude is
-38.77 to 51.36 degrees, under the 60 degrees of the zin_phase stretch rows at
-every corner. Note that the peak lies at the 10 MHz end of the grid at
-sf_cold_low, so there the table gives a lower bound and not the peak.
+Above a few hundred kilohertz the loop gives way and \|Zin\| rises. At
+2 MHz it is 17.34 to 24.84 kohm. The peak lies beyond the 10 MHz end of the
+grid at every corner, so the table gives a lower bound (77.09 to 112.7 kohm
+at 10 MHz, against 64.87 to 100.4 kohm for the plain common gate). The
+largest phase magnitude is 53.97 to 64.47 degrees, above the 60 degrees of
+the zin_phase stretch rows at ss_hot_low, ff_hot_high, sf_hot_high and
+fs_hot_high. Those rows are judged on the amplifier ("The ZC-CDTA", section
+Sign-off).
 
 Feedback fault
 --------------
@@ -404,7 +405,25 @@ or more at every corner, and the study fails if it does not:
 
 .. include:: study/input_cell_fault.rst
 
-With four units T is 1.155 to 1.357 and the real part at 10 Hz is negative at
-every corner, from -5905 to -13238 ohm, so every fault run misses
-``re_zin``. Three units would not make a fault that is always caught,
-because T stays under one at six of the 12 corners.
+With four units T is 1.185 to 1.391 and the real part at 10 Hz is negative at
+every corner, from -6176 to -13293 ohm, so every fault run misses
+``re_zin``. Three units would not make a usable fault, because T stays
+under one at every corner (0.8038 to 0.9471).
+
+Earlier sizings
+---------------
+
+The first cell had M3 and M4 units of 16 um2 of gate. In its study
+(``make study`` on commit ca8d2bd) the sigma of T over the samples at tt was
+0.01403, and \|Zin\| peaked at 102.3 to 178.4 kohm at 6 to 7 MHz.
+
+Release 2 resized the cell for bandwidth. M1 and M2 took their present
+sizes, I1 used units of W = 4, L = 2 um, M3 and M4 single units of W = 0.5,
+L = 2 um, every sink single devices of W = 1, L = 16 um, and the VCN and VCP
+stacks had lower devices of L = 16 and 4 um. Four NMOS damping capacitors
+(MCW_0 to MCW_3, W = L = 4 um) put 64 um2 of gate on W and held the \|Zin\|
+peak to 37.20 to 47.09 kohm at 7.5 to 10 MHz. Its study (``make study
+JOBS=4`` on commit e288f9a) gave a sigma of T at tt of 0.03940 and a DC
+error sigma of 62.54 nA at tt and 75.69 nA at fs_cold_low, and it missed
+``rin`` in 5 samples at tt and 5 at fs_cold_low, and the top of the T
+window at four hot corners at +0.35 uA.
