@@ -243,6 +243,10 @@ alone: 24.92 mV with the 40-sample sigma and 0.659 nA on each X output
 (``make study-amp JOBS=4`` on commit e3a4b72), just past the 20 mV linear
 range. With the hand sum of 31.58 nA it would be 30.75 mV, so the biquad
 must still expect some samples outside the linear range (DR33).
+The prediction counts only the systematic X currents. Their mismatch spread,
+17 and 18.6 nA sigma on XP and XN in 40 samples (section Transconductor), is
+of the same order as the Z offset and is not in it, so the biquad's own
+Monte Carlo run (release 3) is the figure to trust.
 
 Transconductor
 --------------
