@@ -942,8 +942,10 @@ CI time
 -------
 
 CI runs both configurations side by side after pytest and the layout check.
-A clean clone of commit 1c45015, run as ``bash .ci/run`` with an empty HOME
-on two cores (``taskset -c 0,1``), took 693 s in all, of which pytest took
-374 s and the two sign-off runs 68 s (primitives) and 297 s (zc_cdta). That
-is about a fifth of the 60 minutes allowed. The run before the
-transconductor took 540 s on commit 716cf09.
+A clean clone of commit 1bb6f15, run as ``bash .ci/run`` with an empty HOME
+on two cores (``taskset -c 0,1``), took 1030 s in all, of which pytest took
+440 s and the two sign-off runs 74 s (primitives) and 567 s (zc_cdta). That
+is under a third of the 60 minutes allowed. The same run took 693 s on
+commit 1c45015 of release 2, and the zc_cdta sign-off grew most, because its
+netlist now holds the series parts of every long device and the
+transconductor's cascodes and replica.
