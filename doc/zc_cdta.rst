@@ -946,6 +946,7 @@ A clean clone of commit 1bb6f15, run as ``bash .ci/run`` with an empty HOME
 on two cores (``taskset -c 0,1``), took 1030 s in all, of which pytest took
 440 s and the two sign-off runs 74 s (primitives) and 567 s (zc_cdta). That
 is under a third of the 60 minutes allowed. The same run took 693 s on
-commit 1c45015 of release 2, and the zc_cdta sign-off grew most, because its
+commit 1c45015 of release 2, where the zc_cdta sign-off took 297 s. Its
 netlist now holds the series parts of every long device and the
-transconductor's cascodes and replica.
+transconductor's cascodes and replica, which we expect to be most of the
+difference but have not timed apart.
