@@ -54,7 +54,8 @@ same length (W = 0.42 um), so the difference of their gate voltages leaves
 the I1 source its headroom at every corner (the headroom table below). With
 the loop gain near 0.8, Zin turns inductive above the W pole and resonates
 with the source capacitance. In release 2, with small units on Y (W = 0.5,
-L = 2 um) and F (W = 1, L = 2 um), that resonance peaked by 5 to 10 dB, and
+L = 2 um) and F (W = 1, L = 2 um), that resonance peaked by 5 to 10 dB in
+sizing runs of a scratch deck that is not in the repository, and
 four NMOS capacitors of W = L = 4 um on W damped it to 2.559 dB at the cost
 of bandwidth (3.301 MHz at worst, ``signoff run signoff/zc_cdta.toml`` on
 commit e82cd07).
