@@ -13,7 +13,7 @@ from pathlib import Path
 from typing import NamedTuple
 
 from hiblip.sim import SimulationError, header, run, with_header
-from study import eq6
+from study import eq6, zin_model
 
 ROOT = Path(__file__).resolve().parents[1]
 NETLISTS = ROOT / "build/netlists"
@@ -49,6 +49,9 @@ M4_COUNTS = (3,)
 UNITS = {"xm3": 11, "xm4": 2, "xmi1": 15, "xmsy": 7, "xmsyc": 7, "xmie": 5}
 # the plain common gate has a sixth Ie unit where M4 was
 PLAIN_UNITS = {"xmie": 6}
+
+# the line of a deck after which the study prints the operating point of every device
+MODEL_MARK = "* operating point of every device for the small-signal model"
 
 # workers of the study, at most this many whatever the machine offers
 WORKER_CAP = 4
@@ -145,8 +148,14 @@ def deck(version="input_cell", units=None, cell=None):
     # keep both past the op plot as variables
     lines += ["set g_i1_value = $&g_i1", "set g_sink_value = $&g_sink"]
 
+    # The study prints here every device's operating point for the small-signal model.
+    lines.append(MODEL_MARK)
+
+    # The grid runs on to 100 MHz so that it holds the |Zin| peak; the least real part and the
+    # largest phase are read up to 10 MHz. The grid point at 10 MHz lies a rounding step off
+    # 1e7, so the band ends at 10.001 MHz to keep it.
     lines += [
-        "ac dec 40 10 10meg",
+        "ac dec 40 10 100meg",
         "let zin = v(x)",
         "let zmag = abs(zin)",
         "meas ac rin_ohm find zmag at=1k",
@@ -155,15 +164,15 @@ def deck(version="input_cell", units=None, cell=None):
         "meas ac zin_2meg find zmag at=2meg",
         "let zin_2m = zin_2meg / 1000",
         'echo "zin_2mhz_kohm = $&zin_2m"',
-        "let re_min = vecmin(real(zin))",
-        'echo "re_min_ohm = $&re_min"',
+        "let re_zin = real(zin)",
+        "meas ac re_least min re_zin from=10 to=10.001meg",
+        'echo "re_min_ohm = $&re_least"',
         "let phase_deg = 180 / pi * abs(ph(zin))",
-        "let phase_max = vecmax(phase_deg)",
-        'echo "phase_max_deg = $&phase_max"',
+        "meas ac phase_most max phase_deg from=10 to=10.001meg",
+        'echo "phase_max_deg = $&phase_most"',
         "meas ac vy_1k find vm(y) at=1k",
         "let loss = 100 * ($g_i1_value * rin_ohm + $g_sink_value * vy_1k)",
         'echo "loss_pct = $&loss"',
-        "let re_zin = real(zin)",
         "let im_zin = imag(zin)",
         "wrdata zin.txt re_zin im_zin",
         ".endc",
@@ -198,8 +207,11 @@ def netlists(version, patched=None):
 
 
 def simulate(task):
-    """One run: (label, corner, idc, version, seed, patched) -> figures, operating point and Zin data."""
+    """One run: (label, corner, idc, version, seed, patched) -> figures, operating point and Zin data.
+    An amplifier run gives {port and DC input: figures} instead."""
     label, corner, idc, version, seed, patched = task
+    if version == "amplifier":
+        return simulate_amplifier(label, corner, seed)
     folder = RUNS / label
     process = corner["process"] + ("_mm" if seed is not None else "")
     head = header(process, corner["vdd"], corner["temp"], netlists(version, patched))
@@ -210,7 +222,10 @@ def simulate(task):
     if version == "input_cell":
         names.append("op_m4_id")
     units, cell = ({"xm4": netlist_units(patched, "xm4")}, subckt_name(patched)) if patched else (None, None)
-    figures = run(with_header(deck(version, units, cell), head), folder, names)
+    text = deck(version, units, cell)
+    devices = zin_model.bench(text, netlists(version, patched)).devices
+    text = with_model(text, devices)
+    figures = run(with_header(text, head), folder, names)
     result = {name: values[0] for name, values in figures.items()}
     log = (folder / "run.out").read_text()
     if version == "input_cell":
@@ -223,7 +238,144 @@ def simulate(task):
         result["eq6_agrees"] = passed
     result["zin"] = read_zin(folder / "zin.txt")
     result["zin_peak_mhz"], result["zin_peak_kohm"] = zin_peak(result["zin"])
+    result.update(model_figures(text, netlists(version, patched), log, result["zin"], "xdut.", version))
     return result
+
+
+# The amplifier's P and N cells: each port at zero and at either end of the input range, the
+# other port open at zero, as benches/zin.sp drives them
+AMPLIFIER_STATES = (("zero", 0.0, 0.0, ("p", "n")), ("p_minus", -INPUT_RANGE, 0.0, ("p",)),
+                    ("p_plus", INPUT_RANGE, 0.0, ("p",)), ("n_minus", 0.0, -INPUT_RANGE, ("n",)),
+                    ("n_plus", 0.0, INPUT_RANGE, ("n",)))
+AMPLIFIER_CELLS = ("input_bias", "input_cell", "transconductor", "zc_cdta")
+PORT_CELL = {"p": "xdut.xcp.", "n": "xdut.xcn."}
+
+
+def amplifier_states():
+    """(port, state, DC input of that port) of every Zin curve of the amplifier run."""
+    return [(port, state, current_p if port == "p" else current_n)
+            for state, current_p, current_n, ports in AMPLIFIER_STATES for port in ports]
+
+
+def amplifier_deck(devices=None):
+    """The amplifier with both ports open at DC, Zin of P and N at each state of AMPLIFIER_STATES,
+    and, with devices, the operating point of every device at each state."""
+    lines = [
+        "ZC-CDTA input impedance at P and N with the operating point of every device",
+        "* written by python -m study.input_cell for the small-signal model; the study adds the header",
+        "VDD vdd 0 {vdd}",
+        "IREF vdd iref 0.5u",
+        "IB vdd ib 0.5u",
+        "VCM vcm 0 {vdd/2}",
+        "VZ z vcm 0",
+        "VZC zc vcm 0",
+        "VX xbias 0 {vdd-0.2}",
+        "VXP xp xbias 0",
+        "VXN xn xbias 0",
+        "IINP 0 p dc 0 ac 0",
+        "IINN 0 n dc 0 ac 0",
+        "XDUT vdd 0 p n z zc xp xn iref ib vcm zc_cdta",
+        "",
+        ".control",
+        "* no transient fallback, so a DC point that op cannot solve fails the run",
+        "optran 1 1 1 0 0 0",
+        "op",
+    ]
+    if devices:
+        lines += zin_model.rsh_lines(devices)
+    for state, current_p, current_n, ports in AMPLIFIER_STATES:
+        lines += [f"alter iinp dc = {current_p:g}", f"alter iinn dc = {current_n:g}", "destroy all", "op"]
+        if devices:
+            lines += zin_model.op_lines(devices, state)
+        for port in ports:
+            lines += [f"alter @iin{port}[acmag] = 1", "destroy all", "ac dec 40 10 100meg",
+                      f"let re_zin = real(v({port}))", f"let im_zin = imag(v({port}))",
+                      f"wrdata zin_{port}_{state}.txt re_zin im_zin",
+                      f"let zmag = abs(v({port}))", "meas ac rin_ohm find zmag at=1k",
+                      f'echo "rin_{port}_{state}_ohm = $&rin_ohm"', f"alter @iin{port}[acmag] = 0"]
+    lines += [".endc", "", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def simulate_amplifier(label, corner, seed):
+    """One amplifier run: for each port and state the .ac Zin and the full model, closed form and
+    Eq. 7 (P) or Eq. 6 (N) from that state's operating point."""
+    folder = RUNS / label
+    paths = [NETLISTS / f"{cell}.spice" for cell in AMPLIFIER_CELLS]
+    missing = [str(path) for path in paths if not path.is_file()]
+    if missing:
+        raise SimulationError(f"netlist missing: {', '.join(missing)} (run make schematics)")
+    process = corner["process"] + ("_mm" if seed is not None else "")
+    head = header(process, corner["vdd"], corner["temp"], paths)
+    if seed is not None:
+        head += f".option seed={seed}\n"
+    devices = zin_model.bench(amplifier_deck(), paths).devices
+    text = amplifier_deck(devices)
+    names = [f"rin_{port}_{state}_ohm" for port, state, _ in amplifier_states()]
+    figures = run(with_header(text, head), folder, names, timeout=900)
+    log = (folder / "run.out").read_text()
+    results = {}
+    for port, state, current in amplifier_states():
+        zin = read_zin(folder / f"zin_{port}_{state}.txt")
+        result = model_figures(text, paths, log, zin, PORT_CELL[port], "input_cell", state, port)
+        result["rin_kohm"] = figures[f"rin_{port}_{state}_ohm"][0] / 1e3
+        result["zin"] = zin
+        result["port"], result["idc"], result["corner"] = port, current, corner["name"]
+        results[f"{port}_{current_name(current)}"] = result
+    return results
+
+
+def with_model(text, devices):
+    """The deck with the operating-point lines of every device and their sheet resistances at MODEL_MARK."""
+    if text.count(MODEL_MARK) != 1:
+        raise StudyError("the deck has no single place for the model's lines")
+    return text.replace(MODEL_MARK, "\n".join(zin_model.op_lines(devices) + zin_model.rsh_lines(devices)))
+
+
+def model_figures(text, paths, log, zin, prefix, version, state="", port="x"):
+    """The full model's Zin on the run's own grid against the .ac curve, the closed form, and
+    Eq. 6 (or Eq. 7) from the same operating point, as figures of the run."""
+    bench = zin_model.bench(text, paths)
+    op = zin_model.read_op(log, bench.devices, state)
+    rsh = zin_model.read_rsh(log, bench.devices)
+    parameters = zin_model.cell_parameters(bench.devices, op, rsh)
+    frequencies = [row[0] for row in zin]
+    ac = [complex(row[1], row[2]) for row in zin]
+    model = zin_model.network(bench, parameters).numeric().impedance(port, frequencies)
+    mine, theirs = zin_model.figures(frequencies, model), zin_model.figures(frequencies, ac)
+    comparison = zin_model.compare(frequencies, model, ac)
+    hand = zin_model.hand_rin(bench.devices, parameters, prefix)
+    result = {
+        "model_rin_kohm": mine.rin / 1e3, "model_rin_error_pct": 100 * comparison.rin_error,
+        "model_re_min_ohm": mine.re_min, "ac_re_min_ohm": theirs.re_min,
+        "model_peak_mhz": mine.peak_hz / 1e6, "ac_peak_mhz": theirs.peak_hz / 1e6,
+        "model_peak_error_pct": 100 * comparison.peak_error,
+        "model_magnitude_error_pct": 100 * comparison.magnitude_error,
+        "model_phase_error_deg": comparison.phase_error_deg,
+        "hand_rin_kohm": hand.rin / 1e3, "hand_t": hand.loop_gain,
+        "hand_error_pct": 100 * (hand.rin - theirs.rin) / theirs.rin,
+        "hand_model_error_pct": 100 * (hand.rin - mine.rin) / mine.rin,
+        "model_zin": [(frequency, value.real, value.imag) for frequency, value in zip(frequencies, model)],
+    }
+    if version == "input_cell":
+        paper = eq6.rin_eq6(paper_op(bench.devices, parameters, prefix))
+        result["paper_rin_kohm"] = paper / 1e3
+        result["paper_error_pct"] = 100 * (paper - theirs.rin) / theirs.rin
+    return result
+
+
+def paper_op(devices, parameters, prefix):
+    """gm and gds of M1 to M4 as the bench sums them for Eqs. 6 and 7: M3 and M4 over the
+    drain-side parts of their units."""
+    pattern = {"m1": r"xm1", "m2": r"xm2", "m3": r"xm3_\d+", "m4": r"xm4_\d+"}
+    op = {}
+    for device, expression in pattern.items():
+        found = [parameters[item.name] for item in devices
+                 if re.fullmatch(re.escape(prefix) + expression, item.name)]
+        if not found:
+            raise StudyError(f"no {device} under {prefix}")
+        op[device] = {key: sum(terms[key] for terms in found) for key in ("gm", "gds")}
+    return op
 
 
 def read_zin(path):
@@ -294,7 +446,7 @@ def figure(result, key):
     if key not in result:
         raise StudyError(f"run has no {key}")
     value = result[key]
-    if isinstance(value, bool) or not math.isfinite(value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
         raise StudyError(f"{key} is not a finite number: {value!r}")
     return value
 
@@ -463,6 +615,19 @@ def tasks(selected, samples, fault=None):
     return jobs
 
 
+def amplifier_tasks(selected, samples):
+    """The amplifier runs for the P and N cells: every corner, and the mismatch samples at tt."""
+    jobs = [(f"{corner['name']}_amp", corner, 0.0, "amplifier", None, None) for corner in selected]
+    if samples and any(corner["name"] == "tt" for corner in selected):
+        tt = next(corner for corner in selected if corner["name"] == "tt")
+        jobs += [(f"mc{sample:02d}_amp", tt, 0.0, "amplifier", SEED + sample, None) for sample in range(samples)]
+    return jobs
+
+
+def amplifier_label(label, port, idc):
+    return f"{label}_{port}_{current_name(idc)}"
+
+
 def count_label(name, count):
     return f"{name}_m4_{count}_units"
 
@@ -555,11 +720,60 @@ def worker_count(cores=None, cap=WORKER_CAP):
 
 
 def run_all(jobs, workers):
+    """Every job's figures by run label; an amplifier run stands as one label for each port and input."""
     results = {}
     with ProcessPoolExecutor(max_workers=workers) as pool:
         for job, result in zip(jobs, pool.map(simulate, jobs)):
-            results[job[0]] = result
+            if job[3] == "amplifier":
+                for part in result.values():
+                    results[amplifier_label(job[0], part["port"], part["idc"])] = part
+            else:
+                results[job[0]] = result
     return results
+
+
+# the small-signal model against the .ac runs
+
+MODEL_KEYS = ("model_rin_kohm", "model_rin_error_pct", "model_re_min_ohm", "ac_re_min_ohm", "model_peak_mhz",
+              "ac_peak_mhz", "model_peak_error_pct", "model_magnitude_error_pct", "model_phase_error_deg",
+              "hand_rin_kohm", "hand_t", "hand_error_pct", "hand_model_error_pct", "paper_rin_kohm",
+              "paper_error_pct")
+
+
+def judge_model(result):
+    """The model's limits that one run misses: rin within 10 % of the .ac figure, the least real
+    part of the same sign, and the |Zin| peak frequency within 10 %."""
+    missed = []
+    error = figure(result, "model_rin_error_pct")
+    if not abs(error) <= 100 * zin_model.RIN_LIMIT:
+        missed.append(Miss("model_rin", abs(error), "at most", 100 * zin_model.RIN_LIMIT, "%"))
+    mine, theirs = figure(result, "model_re_min_ohm"), figure(result, "ac_re_min_ohm")
+    if (mine > 0) != (theirs > 0):
+        missed.append(Miss("model_re_sign", mine, f"of the sign of the .ac figure, {theirs:.4g} ohm", math.nan))
+    if "model_peak_error_pct" not in result:
+        raise StudyError("run has no model_peak_error_pct")
+    peak = result["model_peak_error_pct"]
+    if isinstance(peak, bool) or not isinstance(peak, (int, float)):
+        raise StudyError(f"model_peak_error_pct is not a number: {peak!r}")
+    if math.isnan(peak):
+        missed.append(Miss("model_peak", math.nan, "not compared, a peak at an end of the grid", math.nan))
+    elif not abs(peak) <= 100 * zin_model.PEAK_LIMIT:
+        missed.append(Miss("model_peak", abs(peak), "at most", 100 * zin_model.PEAK_LIMIT, "%"))
+    return missed
+
+
+def model_labels(results):
+    return [label for label, result in results.items() if "model_rin_error_pct" in result]
+
+
+def model_misses(results):
+    return [(label, miss) for label in model_labels(results) for miss in judge_model(results[label])]
+
+
+def largest_error(results, labels, key):
+    """(label, error) of the run in labels with the largest |key|."""
+    label = zin_model.largest(labels, lambda item: figure(results[item], key))
+    return label, results[label][key]
 
 
 # tables
@@ -753,8 +967,11 @@ RANGE_HEADER = (["corner"] + [f"rin at {microamps(idc)} uA (kohm)" for idc in RA
                 [f"T at {microamps(OVERLOAD)} uA"])
 
 
-def miss_rows(misses, jobs):
+def miss_rows(misses, jobs, results=None):
     where = {job[0]: (job[1]["name"], job[2]) for job in jobs}
+    for label, result in (results or {}).items():
+        if "corner" in result:
+            where[label] = (result["corner"], result["idc"])
     rows = []
     for label, miss in misses:
         corner, idc = where.get(label, ("", None))
@@ -781,10 +998,13 @@ def zin_figure(name, results, labels, path):
 
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 5.6), sharex=True)
     for label, title in labels:
-        zin = results[label]["zin"]
-        frequency = [row[0] for row in zin]
-        top.loglog(frequency, [math.hypot(row[1], row[2]) / 1e3 for row in zin], label=title)
-        bottom.semilogx(frequency, [row[1] / 1e3 for row in zin], label=title)
+        for key, style, legend in (("zin", "-", f"{title}, .ac"), ("model_zin", "--", f"{title}, model")):
+            if key not in results[label]:
+                continue
+            zin = results[label][key]
+            frequency = [row[0] for row in zin]
+            line, = top.loglog(frequency, [math.hypot(row[1], row[2]) / 1e3 for row in zin], style, label=legend)
+            bottom.semilogx(frequency, [row[1] / 1e3 for row in zin], style, color=line.get_color(), label=legend)
     top.set_ylabel("|Zin| (kohm)")
     bottom.set_ylabel("Re Zin (kohm)")
     bottom.set_xlabel("frequency (Hz)")
@@ -820,6 +1040,8 @@ def main(argv=None):
     parser.add_argument("--m4-units", default=",".join(str(count) for count in M4_COUNTS),
                         help="M4 unit counts at which to read T, empty for none (needs --fault)")
     parser.add_argument("--decks", help="write the testbenches into this folder and stop")
+    parser.add_argument("--no-amplifier", dest="amplifier", action="store_false",
+                        help="leave out the amplifier runs of the P and N cells")
     args = parser.parse_args(argv)
 
     if args.decks:
@@ -843,7 +1065,9 @@ def main(argv=None):
     workers = args.jobs or worker_count()
     print(f"input cell study: {workers} workers")
     try:
-        jobs = tasks(table, args.samples, fault)
+        # the amplifier runs are the longest, so they start first
+        jobs = amplifier_tasks(table, args.samples) if args.amplifier else []
+        jobs += tasks(table, args.samples, fault)
         jobs += count_tasks(table, counts)
         results = run_all(jobs, workers)
     except (SimulationError, eq6.LogError, StudyError) as error:
@@ -881,8 +1105,10 @@ def main(argv=None):
             for value, count in zip(least, shown):
                 print(f"M4 at {count} units: least T over the corners {value:.4f}")
             weak = fault_short(table, results)
-        write_misses(out, misses, jobs)
-    except StudyError as error:
+        model_missed = model_misses(results)
+        write_misses(out, misses + model_missed, jobs, results)
+        summary = write_model_tables(out, table, args.samples, results)
+    except (StudyError, zin_model.NodalError) as error:
         print(f"study failed: {error}", file=sys.stderr)
         return 2
 
@@ -890,7 +1116,7 @@ def main(argv=None):
     with open(out / "input_cell_runs.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         keys = ["loop_gain", "loop_gain_floor", "rin_eq6_kohm", "eq6_difference_pct"] + list(FIGURES) + \
-            ["zin_peak_kohm", "zin_peak_mhz"] + list(OPERATING_POINT) + ["op_m4_id"]
+            ["zin_peak_kohm", "zin_peak_mhz"] + list(OPERATING_POINT) + ["op_m4_id"] + list(MODEL_KEYS)
         writer.writerow(["# generated by python -m study.input_cell; do not edit"])
         writer.writerow(["run"] + keys)
         for label, result in results.items():
@@ -920,7 +1146,11 @@ def main(argv=None):
     offset_sets = [name for name, _, idc, _ in sets if idc == 0]
     print(f"input cell: {len(misses)} misses, in {len(missed & judged)} of {len(judged)} runs and "
           f"{len(missed - judged)} of {len(offset_sets)} sample sets at zero input")
-    return 1 if misses or uncaught or weak else 0
+    for label, miss in model_missed:
+        print(f"miss: {label}: {miss.text()}")
+    for line in summary:
+        print(line)
+    return 1 if misses or model_missed or uncaught or weak else 0
 
 
 RUNS_NOTE = "Runs of python -m study.input_cell, one ngspice run a row."
@@ -979,14 +1209,112 @@ def write_tables(out, table, samples, sets, results, t_sigma):
         print(f"{COLD_CORNER}: VDD - VX {least:.4f} V at least, short of {need:.4f} V in {short} samples")
 
 
-def write_misses(out, misses, jobs):
+def model_row(label, result, paper=True):
+    row = [number(result["rin_kohm"]), f"{result['model_rin_error_pct']:+.3f}", f"{result['hand_error_pct']:+.3f}"]
+    if paper:
+        row.append(f"{result['paper_error_pct']:+.2f}" if "paper_error_pct" in result else "")
+    return row
+
+
+def peak_row(result):
+    peak = result["model_peak_error_pct"]
+    return [number(result["ac_re_min_ohm"]), number(result["model_re_min_ohm"]), number(result["ac_peak_mhz"]),
+            "not compared" if math.isnan(peak) else f"{peak:+.3f}", f"{result['model_magnitude_error_pct']:.3f}",
+            f"{result['model_phase_error_deg']:.3f}"]
+
+
+MODEL_CELL_HEADER = ["corner", "rin .ac (kohm)", "model (%)", "closed form (%)", "Eq. 6 (%)",
+                     "common gate rin .ac (kohm)", "model (%)", "closed form (%)"]
+MODEL_RANGE_HEADER = ["run", "DC input (uA)", "rin .ac (kohm)", "model (%)", "closed form (%)", "Eq. 6 (%)",
+                      "least Re .ac (ohm)", "least Re model (ohm)", "peak .ac (MHz)", "peak model (%)",
+                      "largest abs Zin error (%)", "largest phase error (deg)"]
+MODEL_AMP_HEADER = ["run", "cell", "DC input (uA)", "rin .ac (kohm)", "model (%)", "closed form (%)",
+                    "Eq. 7 (P) or 6 (N) (%)", "least Re .ac (ohm)", "least Re model (ohm)", "peak .ac (MHz)",
+                    "peak model (%)", "largest abs Zin error (%)", "largest phase error (deg)"]
+MODEL_NOTE = ("Runs of python -m study.input_cell. Each error is (figure - .ac figure) / .ac figure; the model is "
+              "the full small-signal model, the closed form its reduction by sympy, and Eqs. 6 and 7 those of the "
+              "paper from the same operating point. The peak is the largest abs Zin from 10 Hz to 100 MHz.")
+
+
+def model_sets(table, samples, results):
+    """The groups of model runs for the spread table, as (name, labels), each label present."""
+    names = [corner["name"] for corner in table]
+    sets = [("feedback cell, corners", [f"{name}_{current_name(idc)}" for name in names for idc in CURRENTS]),
+            ("plain common gate, corners", [f"{name}_cg" for name in names]),
+            ("feedback cell, overload and fault runs",
+             [label for label in results if label.endswith(("_fault", "_units")) or any(
+                 label.endswith(current_name(idc)) and not label.startswith("mc") for idc in OVERLOAD_CURRENTS)]),
+            ("feedback cell, samples", [label for label in results if label.startswith("mc") and "_amp_" not in label])]
+    for port, cell in (("p", "P"), ("n", "N")):
+        sets.append((f"{cell} cell in the amplifier, corners",
+                     [amplifier_label(f"{name}_amp", port, idc) for name in names for idc in CURRENTS]))
+        sets.append((f"{cell} cell in the amplifier, samples at tt",
+                     [amplifier_label(f"mc{sample:02d}_amp", port, idc) for sample in range(samples) for idc in CURRENTS]))
+    return [(name, [label for label in labels if label in results]) for name, labels in sets]
+
+
+def write_model_tables(out, table, samples, results):
+    """The model's tables, and the summary lines that the study prints."""
+    names = [corner["name"] for corner in table]
+    rows = [[name] + model_row(f"{name}_zero", results[f"{name}_zero"]) +
+            model_row(f"{name}_cg", results[f"{name}_cg"], paper=False) for name in names]
+    (out / "input_cell_model.rst").write_text(rst_file(rst_table(
+        "rin of the feedback cell and of the plain common gate at zero input: the .ac figure, and the error of "
+        "the small-signal model, its closed form and Eq. 6", MODEL_CELL_HEADER, rows, MODEL_NOTE)))
+    rows = []
+    for name in names:
+        for idc in CURRENTS:
+            label = f"{name}_{current_name(idc)}"
+            rows.append([label, microamps(idc)] + model_row(label, results[label]) + peak_row(results[label]))
+    (out / "input_cell_model_range.rst").write_text(rst_file(rst_table(
+        "The model of the feedback cell against its .ac runs over the judged DC input", MODEL_RANGE_HEADER, rows,
+        MODEL_NOTE)))
+    amplifier = [label for label in results if "_amp_" in label and not label.startswith("mc")]
+    if amplifier:
+        rows = [[label, results[label]["port"].upper(), microamps(results[label]["idc"])] +
+                model_row(label, results[label]) + peak_row(results[label]) for label in amplifier]
+        (out / "input_cell_model_amp.rst").write_text(rst_file(rst_table(
+            "The model of the P and N cells in the amplifier against its .ac runs", MODEL_AMP_HEADER, rows,
+            MODEL_NOTE + " The amplifier holds Z, ZC, XP and XN at their DC levels, as benches/zin.sp does.")))
+    rows = []
+    for name, labels in model_sets(table, samples, results):
+        if not labels:
+            continue
+        worst = {key: largest_error(results, labels, key) for key in (
+            "model_rin_error_pct", "hand_error_pct", "model_magnitude_error_pct")}
+        papers = [label for label in labels if "paper_error_pct" in results[label]]
+        peaks = [label for label in labels if not math.isnan(results[label]["model_peak_error_pct"])]
+        paper = largest_error(results, papers, "paper_error_pct") if papers else None
+        peak = largest_error(results, peaks, "model_peak_error_pct") if peaks else None
+        rows.append([name, str(len(labels)),
+                     f"{worst['model_rin_error_pct'][1]:+.3f} ({worst['model_rin_error_pct'][0]})",
+                     f"{worst['hand_error_pct'][1]:+.3f} ({worst['hand_error_pct'][0]})",
+                     f"{paper[1]:+.2f} ({paper[0]})" if paper else "",
+                     f"{peak[1]:+.3f} ({peak[0]})" if peak else "not compared",
+                     f"{worst['model_magnitude_error_pct'][1]:.3f}"])
+    (out / "input_cell_model_spread.rst").write_text(rst_file(rst_table(
+        "Largest errors against the .ac runs in each group of runs, with the run that gives each",
+        ["runs", "count", "model rin (%)", "closed form rin (%)", "Eq. 6 or 7 rin (%)", "model peak (%)",
+         "model abs Zin over the grid (%)"], rows, MODEL_NOTE)))
+
+    every = model_labels(results)
+    label, error = largest_error(results, every, "model_rin_error_pct")
+    hand_label, hand = largest_error(results, every, "hand_error_pct")
+    papers = [item for item in every if "paper_error_pct" in results[item]]
+    paper_label, paper = largest_error(results, papers, "paper_error_pct")
+    return [f"input cell model: largest rin error {abs(error):.3g} % in {len(every)} runs ({label})",
+            f"closed form: largest rin error {abs(hand):.3g} % in {len(every)} runs ({hand_label})",
+            f"Eqs. 6 and 7: largest rin error {abs(paper):.3g} % in {len(papers)} runs ({paper_label})"]
+
+
+def write_misses(out, misses, jobs, results=None):
     if not misses:
         text = rst_file("No run of the input cell misses a limit.\n")
     else:
         worst = [[limit, str(count), label, miss.describe()] for limit, count, label, miss in worst_misses(misses)]
         text = rst_file(
             rst_table("Limits that the input cell misses", ["limit", "runs", "worst run", "worst figure"], worst),
-            rst_table("Every miss of the input cell", MISS_HEADER, miss_rows(misses, jobs),
+            rst_table("Every miss of the input cell", MISS_HEADER, miss_rows(misses, jobs, results),
                       "Runs of python -m study.input_cell. A sample set stands for its runs as one line."))
     (out / "input_cell_misses.rst").write_text(text)
 

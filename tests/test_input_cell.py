@@ -43,6 +43,21 @@ def test_feedback_lowers_rin_against_the_plain_common_gate(runs):
     assert loop["rin_kohm"] == pytest.approx(plain * (1 - loop["loop_gain"]), rel=0.15)
 
 
+def test_the_model_against_the_ac_runs(runs):
+    # A second simulation: the full small-signal model against the .ac run of the same deck, and
+    # the closed form against both, at three corners and both ends of the input range. A stamp
+    # with a swapped sense or a capacitance off by a factor of 2 moves rin or the peak far more.
+    for key, result in runs.items():
+        assert abs(result["model_rin_error_pct"]) < 0.1, key
+        assert abs(result["model_peak_error_pct"]) < 1.0, key
+        assert result["model_magnitude_error_pct"] < 1.0, key
+        assert abs(result["hand_error_pct"]) < 3.0, key
+        assert (result["model_re_min_ohm"] > 0) == (result["ac_re_min_ohm"] > 0), key
+    # the plain common gate has no copy, so its closed form has no loop
+    assert runs["tt", "cg"]["hand_t"] == 0
+    assert "paper_error_pct" not in runs["tt", "cg"]
+
+
 def test_dc_error_is_the_m3_current_less_its_nominal(runs):
     # KCL at Y: M3 carries I1 less the Y sink, so the error must equal I(M3) - 1 uA
     result = runs["tt", 0.0]

@@ -34,7 +34,7 @@ Set up the clone and build every layout and netlist into build/:
 
 `make setup` makes a virtual environment in .venv that sees the system's
 `klayout` module (`--system-site-packages`) and installs HIBLIP into it with
-pytest and matplotlib. It takes its Python from PYTHON_EXE where that is set
+pytest, matplotlib, numpy and sympy. It takes its Python from PYTHON_EXE where that is set
 and from `python3` otherwise, and either must be able to import `klayout.db`.
 Every later `make` uses .venv/bin/python, so two clones never share an install.
 
@@ -66,7 +66,7 @@ Other targets, which CI does not run:
 | `make crossings` | runs them at the crossing corners (slow cold and fast hot against both rc corners) and writes doc/study/zc_cdta_crossings.rst |
 | `make mc RUNS=n SEED=s` | runs n mismatch samples of seed s of the benches with sample rows and prints each figure's mean, sigma and worst sample (`RST=path` writes the table) |
 | `make test-gm` | the transconductor's gm against its pair at tt, the own test of the swapped-output fault |
-| `make study` | runs the input-cell study and writes its tables and figures into doc/study/ (`JOBS=n` sets the workers, by default the cores this process may use, at most 4) |
+| `make study` | runs the input-cell study, with the small-signal model of the cell beside every .ac run of the cell and of the P and N cells in the amplifier, and writes its tables and figures into doc/study/ (`JOBS=n` sets the workers, by default the cores this process may use, at most 4) |
 | `make bench` | writes the primitives' and the input cell's decks in benches/ from the sweep and the cell; the amplifier's decks (zin, gain, zout, gm, supply) are written by hand |
 | `make docs` | renders every sweep cell to a PNG in doc/pictures/ |
 | `make sweep SEED=n COUNT=m` | scores random legal sizes of every generator by DRC and LVS |
@@ -80,6 +80,7 @@ Other targets, which CI does not run:
 | Python 3.11 with `klayout` (PYTHON_EXE, or `python3`) | the generators, in the clone's .venv |
 | xschem 3.4 with the kit's xschemrc | schematics and their netlists |
 | matplotlib | the study's figures (`make study` only) |
+| sympy and numpy | the input cell's small-signal model (study/nodal.py, study/zin_model.py): sympy writes the nodal matrix of a network and solves the reduced model into the closed form of rin; numpy solves the full netlist's matrix at each frequency |
 | ngspice 45 with the kit's sky130.lib.spice | benches and the tests' own simulations |
 | Magic 8.3, netgen, KLayout | called by `signoff` for DRC, LVS and extraction, and Magic by `make bench-speed` |
 | the sky130A kit under $PDK_ROOT | models, layers and rule decks |
@@ -96,7 +97,7 @@ the specification names is served here, so none is replaced.
 | hiblip/ | the generators, the layout check, the bench writer, the random sweep, the speed benchmark and the picture renderer |
 | cells/sweep.toml | the fixed list of sizes that CI builds and signs off |
 | blocks/zc_cdta/ | xschem schematics and symbols of the ZC-CDTA, its input cell, the cell's plain common-gate version, the bias and the transconductor, and draw.py, which writes them |
-| study/ | Eqs. 6 and 7 as code, the input-cell study, the amplifier study and the corner, crossing and mismatch runs |
+| study/ | Eqs. 6 and 7 as code, the small-signal nodal model of the input cell, the input-cell study, the amplifier study and the corner, crossing and mismatch runs |
 | benches/ | ngspice decks of the primitives, the input cell and the amplifier |
 | signoff/ | the sign-off configurations, copies of the locked limits and the pending list |
 | tests/ | pytest tests, tests/cases/ for own inputs (kept sweep sizes, layout-check cases, faults; `python tests/cases/faults/draw_faults.py` writes the schematic fault patches from draw.py), tests/fixtures/ for files from elsewhere |
