@@ -345,7 +345,11 @@ def model_figures(text, paths, log, zin, prefix, version, state="", port="x"):
     mine, theirs = zin_model.figures(frequencies, model), zin_model.figures(frequencies, ac)
     comparison = zin_model.compare(frequencies, model, ac)
     hand = zin_model.hand_rin(bench.devices, parameters, prefix)
+    # the same model with every drain and source resistance left out, to show what they weigh
+    bare = {name: dict(terms, rd=0.0, rs=0.0) for name, terms in parameters.items()}
+    bare_rin = abs(zin_model.network(bench, bare).numeric().impedance(port, [zin_model.RIN_HZ])[0])
     result = {
+        "model_bare_rin_kohm": bare_rin / 1e3, "model_bare_error_pct": 100 * (bare_rin - theirs.rin) / theirs.rin,
         "model_rin_kohm": mine.rin / 1e3, "model_rin_error_pct": 100 * comparison.rin_error,
         "model_re_min_ohm": mine.re_min, "ac_re_min_ohm": theirs.re_min,
         "model_peak_mhz": mine.peak_hz / 1e6, "ac_peak_mhz": theirs.peak_hz / 1e6,
@@ -734,7 +738,7 @@ def run_all(jobs, workers):
 
 # the small-signal model against the .ac runs
 
-MODEL_KEYS = ("model_rin_kohm", "model_rin_error_pct", "model_re_min_ohm", "ac_re_min_ohm", "model_peak_mhz",
+MODEL_KEYS = ("model_rin_kohm", "model_rin_error_pct", "model_bare_rin_kohm", "model_bare_error_pct", "model_re_min_ohm", "ac_re_min_ohm", "model_peak_mhz",
               "ac_peak_mhz", "model_peak_error_pct", "model_magnitude_error_pct", "model_phase_error_deg",
               "hand_rin_kohm", "hand_t", "hand_error_pct", "hand_model_error_pct", "paper_rin_kohm",
               "paper_error_pct")
@@ -1209,8 +1213,11 @@ def write_tables(out, table, samples, sets, results, t_sigma):
         print(f"{COLD_CORNER}: VDD - VX {least:.4f} V at least, short of {need:.4f} V in {short} samples")
 
 
-def model_row(label, result, paper=True):
-    row = [number(result["rin_kohm"]), f"{result['model_rin_error_pct']:+.3f}", f"{result['hand_error_pct']:+.3f}"]
+def model_row(label, result, paper=True, bare=False):
+    row = [number(result["rin_kohm"]), f"{result['model_rin_error_pct']:+.3f}"]
+    if bare:
+        row.append(f"{result['model_bare_error_pct']:+.2f}")
+    row.append(f"{result['hand_error_pct']:+.3f}")
     if paper:
         row.append(f"{result['paper_error_pct']:+.2f}" if "paper_error_pct" in result else "")
     return row
@@ -1223,7 +1230,7 @@ def peak_row(result):
             f"{result['model_phase_error_deg']:.3f}"]
 
 
-MODEL_CELL_HEADER = ["corner", "rin .ac (kohm)", "model (%)", "closed form (%)", "Eq. 6 (%)",
+MODEL_CELL_HEADER = ["corner", "rin .ac (kohm)", "model (%)", "model without rd, rs (%)", "closed form (%)", "Eq. 6 (%)",
                      "common gate rin .ac (kohm)", "model (%)", "closed form (%)"]
 MODEL_RANGE_HEADER = ["run", "DC input (uA)", "rin .ac (kohm)", "model (%)", "closed form (%)", "Eq. 6 (%)",
                       "least Re .ac (ohm)", "least Re model (ohm)", "peak .ac (MHz)", "peak model (%)",
@@ -1256,7 +1263,7 @@ def model_sets(table, samples, results):
 def write_model_tables(out, table, samples, results):
     """The model's tables, and the summary lines that the study prints."""
     names = [corner["name"] for corner in table]
-    rows = [[name] + model_row(f"{name}_zero", results[f"{name}_zero"]) +
+    rows = [[name] + model_row(f"{name}_zero", results[f"{name}_zero"], bare=True) +
             model_row(f"{name}_cg", results[f"{name}_cg"], paper=False) for name in names]
     (out / "input_cell_model.rst").write_text(rst_file(rst_table(
         "rin of the feedback cell and of the plain common gate at zero input: the .ac figure, and the error of "

@@ -53,6 +53,8 @@ def test_the_model_against_the_ac_runs(runs):
         assert result["model_magnitude_error_pct"] < 1.0, key
         assert abs(result["hand_error_pct"]) < 3.0, key
         assert (result["model_re_min_ohm"] > 0) == (result["ac_re_min_ohm"] > 0), key
+    # without the drain and source resistances (M2's above all) the model reads rin several % high
+    assert runs["tt", 0.0]["model_bare_error_pct"] > 2.0
     # the plain common gate has no copy, so its closed form has no loop
     assert runs["tt", "cg"]["hand_t"] == 0
     assert "paper_error_pct" not in runs["tt", "cg"]

@@ -393,3 +393,33 @@ def test_closed_form_by_hand():
 
 def test_miss_texts_of_the_model():
     assert Miss("model_rin", 12.0, "at most", 10.0, "%").text() == "model_rin 12 %, must be at most 10 %"
+
+
+# the amplifier run of the P and N cells
+
+def test_amplifier_deck_drives_each_port_at_each_state():
+    from study.input_cell import INPUT_RANGE, amplifier_deck, amplifier_states
+
+    states = amplifier_states()
+    assert [(port, state) for port, state, _ in states] == [
+        ("p", "zero"), ("n", "zero"), ("p", "p_minus"), ("p", "p_plus"), ("n", "n_minus"), ("n", "n_plus")]
+    assert [current for _, _, current in states] == [0.0, 0.0, -INPUT_RANGE, INPUT_RANGE, -INPUT_RANGE,
+                                                     INPUT_RANGE]
+    devices = [zin_model.Device("xdut.xcp.xm1", "sky130_fd_pr__pfet_01v8", ("a", "b", "c", "d"))]
+    text = amplifier_deck(devices)
+    for port, state, _ in states:
+        assert f"wrdata zin_{port}_{state}.txt re_zin im_zin" in text
+        assert f'echo "rin_{port}_{state}_ohm = $&rin_ohm"' in text
+    # the operating point is printed once a state, and the sheet resistance once
+    assert text.count('echo "op.p_plus.xdut.xcp.xm1.gm = ') == 1
+    assert text.count("showmod m.xdut.xcp.xm1.msky130_fd_pr__pfet_01v8 : rsh") == 1
+    assert "op." not in amplifier_deck()
+
+
+def test_amplifier_run_needs_its_netlists(tmp_path, monkeypatch):
+    from hiblip.sim import SimulationError
+    from study import input_cell
+
+    monkeypatch.setattr(input_cell, "NETLISTS", tmp_path)
+    with pytest.raises(SimulationError, match="netlist missing"):
+        input_cell.simulate_amplifier("none", input_cell.corners()[0], None)
