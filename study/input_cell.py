@@ -995,20 +995,31 @@ MISS_HEADER = ["run", "corner", "DC input (uA)", "limit", "value", "bound"]
 
 # figures
 
+# the band over which the figures draw the closed form's and Eq. 6's rin
+DC_BAND_HZ = (10.0, 100e3)
+
+
 def zin_figure(name, results, labels, path):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 5.6), sharex=True)
-    for label, title in labels:
+    for index, (label, title) in enumerate(labels):
+        color = f"C{index}"
         for key, style, legend in (("zin", "-", f"{title}, .ac"), ("model_zin", "--", f"{title}, model")):
             if key not in results[label]:
                 continue
             zin = results[label][key]
             frequency = [row[0] for row in zin]
-            line, = top.loglog(frequency, [math.hypot(row[1], row[2]) / 1e3 for row in zin], style, label=legend)
-            bottom.semilogx(frequency, [row[1] / 1e3 for row in zin], style, color=line.get_color(), label=legend)
+            top.loglog(frequency, [math.hypot(row[1], row[2]) / 1e3 for row in zin], style, color=color,
+                       label=legend)
+            bottom.semilogx(frequency, [row[1] / 1e3 for row in zin], style, color=color, label=legend)
+        # the closed form and Eq. 6 give rin only, so they are drawn as lines over the low band
+        for key, style, legend in (("hand_rin_kohm", ":", f"{title}, closed form (rin)"),
+                                   ("rin_eq6_kohm", "-.", f"{title}, Eq. 6 (rin)")):
+            if key in results[label]:
+                top.loglog(DC_BAND_HZ, [figure(results[label], key)] * 2, style, color=color, label=legend)
     top.set_ylabel("|Zin| (kohm)")
     bottom.set_ylabel("Re Zin (kohm)")
     bottom.set_xlabel("frequency (Hz)")
