@@ -337,7 +337,11 @@ CDTA, and filter applications" (Section 3).
      - The Eq. 6 column of the study at every corner and sample. On the
        resized cell Eq. 6 reads 13.43 to 23.37 % above the .ac figure over the
        corners and up to 32.57 % in samples (``make study JOBS=4`` on commit b492c3b), well past the 10 %, which
-       is listed as ``miss:input_cell:eq6``.
+       is listed as ``miss:input_cell:eq6``. Since release 3 step 1 the
+       study also runs the cell's own small-signal model (study/zin_model.py)
+       and its closed form, Eq. 6 with the cascodes, the sinks and M2's
+       drain and source resistances put in, beside every .ac run ("The input
+       cell", section Small-signal model).
    * - DR23 ``headroom_mismatch_cold``
      - low
      - At fs_cold_low VDD - VX is 0.132 V with a sigma of 8 mV over mismatch

@@ -206,7 +206,8 @@ most of it, and it leaves out the Ie sink (DR22 in "Design review findings").
 M3 runs with 191 to 288 mV at its drain (the M3 drain column). Note that the
 bench reads gm, gds and ID of M3 and M4 at the drain-side part of each unit
 only, so the gm/ID of M3 in the operating-point table is that of the upper
-part and not of the series pair.
+part and not of the series pair. The section Small-signal model below
+gives the cell's own model and a closed form that put these parts in.
 
 The DC error is carried to Z by the M3 copies, so it adds to the amplifier's
 Z offset, which "The ZC-CDTA" (section DC accuracy) splits by group. We have
@@ -248,7 +249,8 @@ reads as Zin. It prints:
    * - ``rin_kohm``
      - \|Zin\| at 1 kHz
    * - ``re_min_ohm``
-     - least real part of Zin from 10 Hz to 10 MHz
+     - least real part of Zin from 10 Hz to 10 MHz (the .ac grid runs on to
+       100 MHz, 40 points a decade, so that it holds the \|Zin\| peak)
    * - ``phase_max_deg``
      - largest phase magnitude of Zin over the same band
    * - ``zin_2mhz_kohm``
@@ -326,9 +328,12 @@ that the process may use, at most four, and ``make study JOBS=n`` sets the
 count. The sample tables name a sample by its seed and the misses table by
 its index, so seed 5016 is mc16 there.
 
-The tables and figures in this document were made by ``make study JOBS=2``
-on commit 06b9b22. It reported 69 misses, in 64 of the 196 judged runs and
-in both sample sets at zero input. The two corners with res and cap set give
+The tables and figures in this document were made by ``make study JOBS=6``
+on commit 5cbdead. It reported 69 misses, in 64 of the 196 judged runs and
+in both sample sets at zero input, and no miss of the small-signal model.
+The tables of the sections before "Small-signal model" came out the same as
+in the previous run (``make study JOBS=2`` on commit 06b9b22); the table
+above the band changed, because the .ac grid now runs to 100 MHz. The two corners with res and cap set give
 the same figures as ss_hot_low and ff_cold_high, because the cell has no
 resistor or MIM capacitor.
 
@@ -365,6 +370,104 @@ sigma is 12.8 mV by the kit's model for W = 0.42, L = 0.5 um.
 The plain common gate reads 26.15 to 30.33 kohm, about 1 / gm1, and loses up
 to 1.273 % (fs_cold_low) because the I1 source sees the higher impedance.
 
+Small-signal model
+------------------
+
+study/zin_model.py builds the cell's own small-signal model from the
+bench's netlist and the operating point of every device, and study/nodal.py
+solves it by nodal analysis. Nothing is fitted. After the op of each run the
+bench prints, for every MOS device of the bench (the cell and its bias
+block, or the whole amplifier), gm, gds, gmbs, the junction conductances gbd
+and gbs, the 16 entries of the BSIM4 charge matrix (cgg to cbb), the overlap
+capacitances, the junction capacitances capbd and capbs, nrd and nrs, and
+the sheet resistance rsh of its model card (``showmod``). Each device is
+stamped as its intrinsic part between inner drain and source nodes, with the
+drain and source resistances rsh nrd and rsh nrs out to its nets. Voltage
+sources are AC shorts and current sources are open. sympy writes the nodal
+matrix Y(s) = G + s C of any network of these elements; for the full bench
+it is solved at each point of the .ac run's own grid with numpy, after each
+device's inner nodes have been folded into it, and for the reduced model
+below sympy solves it exactly. The nodal matrix is written with sympy
+directly rather than through lcapy's modified nodal analysis: each device's
+charge matrix gives transcapacitances between four nodes, one controlled
+element an entry, and the study solves every run at each point of its grid,
+which the matrix from sympy with numpy does without a netlist in between.
+lcapy was not tried. The body resistance network of the kit's
+models (50 ohm) is left out, which shows only above 1 GHz.
+
+The drain and source resistances matter. The kit's PMOS card sets rsh to
+361 nf / W + 1489 ohm, 2349 ohm at W = 0.42 um, and our netlists give nrd =
+nrs = 0.29 / W, so M2 has 1.62 kohm on each side. That lowers the
+conductance of the M2 diode below gm2 + gds2 as ngspice reports them, by the
+factor that g2 below gives, and through 1 / (1 - T) it moves rin by several
+%: the model without any drain or source resistance reads 8.267 kohm at
+tt, 4.514 % above the .ac figure of 7.910 kohm, and 4.401 to 6.533 % above
+it over the corners at zero input (the column "model without rd, rs"
+below).
+
+The reduced model keeps one lumped device for each part of each matched
+group (the units of a part summed), and only the resistances of M2. sympy
+solves each group alone into its figure at the hand model's nodes: g3, the
+conductance into Y of M3 with its cascode; gm4e and g4o, the current that
+the M4 copy with its cascode draws from W per volt on Y and on W; gsy and
+ge, the output conductances of the cascoded Y sink and of the Ie sink; and
+g2 = (gm2 + gds2) / (1 + (gm2 + gds2 + gmbs2) rs2 + gds2 rd2) for the M2
+diode. With gX the I1 source's gds, gY = g3 + gsy and gW = g2 + ge + g4o,
+sympy's solution of the three nodes X, W and Y is the closed form
+
+    rin = (gY + gds1) (1 - T) / (gY (gm1 + gds1) + gX (gY + gds1) (1 - T)),
+    T = gm1 gm4e / (gW (gY + gds1)),
+
+which is Eq. 6 with the I1 source, the Y sink, the Ie sink, the cascodes
+and the resistances of M2 put in. The plain common gate is the same form
+with gm4e = g4o = 0. tests/test_nodal.py checks that sympy's solution of the
+three nodes equals this form, and that the form over the groups' own
+solutions equals sympy's exact solution of the whole reduced network (every
+lumped part at once) at rational values, for the cell's part counts and for
+single parts. The form gives T = 0.7326 at tt where Eq. 6 gives 0.7112;
+over the corners it gives 0.6959 to 0.8180 against 0.6725 to 0.7965.
+
+The study runs the model beside every .ac run it makes: the feedback cell at
+every corner at zero, -0.35 and +0.35 uA and in overload, the plain common
+gate, the feedback fault and the M4 count runs, the 160 mismatch runs of the
+cell, and the P and N cells in the amplifier (both inputs of the bench of
+benches/zin.sp, each at zero, -0.35 and +0.35 uA) at every corner and in 40
+samples at tt (seeds 5000 to 5039, drawn on the whole amplifier). For the P
+cell the paper's Eq. 7 stands beside it and for the N cell Eq. 6; with our
+names both are the same expression of M1 to M4. Each run is judged: rin at
+1 kHz within 10 % of the .ac figure (the aim is 3 %), the least real part
+from 10 Hz to 10 MHz of the same sign, and the frequency of the \|Zin\|
+peak within 10 %, both read alike on the run's grid (a parabola through the
+three points around the largest \|Zin\| in log f and log \|Zin\|; a peak
+at an end of the grid is a miss, not compared). ``make study JOBS=6`` on
+commit 5cbdead printed:
+
+    input cell model: largest rin error 0.0233 % in 568 runs (ss_hot_low_plus750n)
+
+with no run outside any of the three limits, so no model run is listed as a
+miss. The closed form is within 0.40 % of the .ac rin in every judged run
+(mc07 at ss_hot_low and +0.35 uA) and within 0.02 % for the plain common
+gate. Near T = 1 its error grows as 1 / (1 - T): it reads 204 % off at
+ss_hot_low and +0.75 uA, where the .ac rin is 94 ohm, and 924 % off for Eq.
+6 there. Eq. 6 reads 9.723 to 13.53 % above the .ac rin at zero input over
+the corners and up to 35.81 % at +0.35 uA (ss_hot_low), and Eq. 7 up to
+22.59 % in the P cell's samples.
+
+.. include:: study/input_cell_model.rst
+
+.. include:: study/input_cell_model_spread.rst
+
+.. include:: study/input_cell_model_range.rst
+
+.. include:: study/input_cell_model_amp.rst
+
+Eq. 6 reads high for three reasons that the closed form names. It takes gm
+and gds of M3 and M4 from the drain-side part of each series unit, it counts
+the bare gds of M3 as a load at Y where the cascode hides most of it, and it
+has neither the M2 resistances, the I1 source nor the Ie sink. The bottom of
+the T window and the ``eq6`` limit above are still worked out with Eq. 6, as
+the cell's limits ask.
+
 Above the band
 --------------
 
@@ -383,9 +486,11 @@ Above the band
    At ss_hot_low, the corner of the largest T.
 
 Above a few hundred kilohertz the loop gives way and \|Zin\| rises. At
-2 MHz it is 17.34 to 24.84 kohm. The peak lies beyond the 10 MHz end of the
-grid at every corner, so the table gives a lower bound (77.09 to 112.7 kohm
-at 10 MHz, against 64.87 to 100.4 kohm for the plain common gate). The
+2 MHz it is 17.34 to 24.84 kohm. Since the grid reaches 100 MHz the peak is
+inside it at every corner: 77.97 to 113.0 kohm at 10.59 to 11.89 MHz, against
+67.39 to 103.8 kohm at 11.22 to 13.34 MHz for the plain common gate (grid
+points, 40 a decade; the figures draw the small-signal model's curves dashed
+beside the .ac curves). The
 largest phase magnitude is 53.97 to 64.47 degrees, above the 60 degrees of
 the zin_phase stretch rows at ss_hot_low, ff_hot_high, sf_hot_high and
 fs_hot_high. Those rows are judged on the amplifier ("The ZC-CDTA", section
