@@ -257,24 +257,31 @@ def amplifier_states():
             for state, current_p, current_n, ports in AMPLIFIER_STATES for port in ports]
 
 
+# the amplifier's supplies and bias as its benches set them, both inputs open at DC, and Z, ZC
+# and the X outputs held; the input sources' DC and AC values are altered in the control lines
+AMPLIFIER_SOURCES = (
+    "VDD vdd 0 {vdd}",
+    "IREF vdd iref 0.5u",
+    "IB vdd ib 0.5u",
+    "VCM vcm 0 {vdd/2}",
+    "VZ z vcm 0",
+    "VZC zc vcm 0",
+    "VX xbias 0 {vdd-0.2}",
+    "VXP xp xbias 0",
+    "VXN xn xbias 0",
+    "IINP 0 p dc 0 ac 0",
+    "IINN 0 n dc 0 ac 0",
+    "XDUT vdd 0 p n z zc xp xn iref ib vcm zc_cdta",
+)
+
+
 def amplifier_deck(devices=None):
     """The amplifier with both ports open at DC, Zin of P and N at each state of AMPLIFIER_STATES,
     and, with devices, the operating point of every device at each state."""
     lines = [
         "ZC-CDTA input impedance at P and N with the operating point of every device",
         "* written by python -m study.input_cell for the small-signal model; the study adds the header",
-        "VDD vdd 0 {vdd}",
-        "IREF vdd iref 0.5u",
-        "IB vdd ib 0.5u",
-        "VCM vcm 0 {vdd/2}",
-        "VZ z vcm 0",
-        "VZC zc vcm 0",
-        "VX xbias 0 {vdd-0.2}",
-        "VXP xp xbias 0",
-        "VXN xn xbias 0",
-        "IINP 0 p dc 0 ac 0",
-        "IINN 0 n dc 0 ac 0",
-        "XDUT vdd 0 p n z zc xp xn iref ib vcm zc_cdta",
+        *AMPLIFIER_SOURCES,
         "",
         ".control",
         "* no transient fallback, so a DC point that op cannot solve fails the run",

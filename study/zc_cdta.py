@@ -14,7 +14,7 @@ from typing import NamedTuple
 import numpy
 
 from hiblip.sim import SimulationError, header, run, with_header
-from study import input_cell
+from study import input_cell, netlist
 from study.input_cell import rst_table
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -78,85 +78,27 @@ class StudyError(RuntimeError):
     """A run, figure or input that the study needs and does not have."""
 
 
-class Device(NamedTuple):
-    name: str
-    model: str
-    nets: tuple
-
-    def net(self, terminal):
-        return self.nets[TERMINALS.index(terminal)]
+Device = netlist.Device
 
 
 # netlists
 
-def logical_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
-
-
 def parse_subckts(text, where="netlist"):
     """Every .subckt of a netlist as name -> (ports, [(instance, nets, model, line)]), each line joined."""
-    subckts = {}
-    current = None
-    for line in logical_lines(text):
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        head = words[0].lower()
-        if head == ".subckt":
-            current = words[1].lower()
-            subckts[current] = ([word.lower() for word in words[2:]], [])
-        elif head == ".ends":
-            current = None
-        elif current is not None and head.startswith("x"):
-            first_parameter = next((index for index, word in enumerate(words) if "=" in word), len(words))
-            if first_parameter < 3:
-                raise StudyError(f"{where}: cannot read instance line {line!r}")
-            nets = tuple(word.lower() for word in words[1:first_parameter - 1])
-            subckts[current][1].append((head, nets, words[first_parameter - 1].lower(), line))
-        elif current is not None:
-            raise StudyError(f"{where}: unexpected line in {current}: {line!r}")
-    return subckts
+    return netlist.parse_subckts(text, where, StudyError)
 
 
 def read_netlists(paths):
     """Every .subckt in the files as name -> (ports, [(instance, nets, model)])."""
-    subckts = {}
-    for path in paths:
-        path = Path(path)
-        if not path.is_file():
-            raise StudyError(f"netlist missing: {path} (run make schematics)")
-        for name, (ports, lines) in parse_subckts(path.read_text(), path).items():
-            subckts[name] = (ports, [(instance, list(nets), model) for instance, nets, model, _ in lines])
-    return subckts
+    return netlist.read_netlists(paths, StudyError, " (run make schematics)")
 
 
 def flatten(subckts, top=TOP):
     """Every MOS device under top, with nets named as ngspice names them below the instance."""
     if top not in subckts:
         raise StudyError(f"no subcircuit {top}")
-    devices = []
-
-    def walk(cell, prefix, mapping):
-        for instance, nets, model in subckts[cell][1]:
-            local = tuple(mapping.get(net, prefix + net) for net in nets)
-            if model in subckts:
-                ports = subckts[model][0]
-                if len(ports) != len(local):
-                    raise StudyError(f"{prefix}{instance}: {len(local)} nets for {len(ports)} ports of {model}")
-                walk(model, f"{prefix}{instance}.", dict(zip(ports, local)))
-            elif model.startswith("sky130_fd_pr__") and len(local) == 4:
-                devices.append(Device(prefix + instance, model, local))
-            else:
-                raise StudyError(f"{prefix}{instance}: unknown model {model} or {len(local)} terminals")
-
     ports = subckts[top][0]
-    walk(top, "", {port: port for port in ports})
+    devices = netlist.expand(subckts, top, "", {port: port for port in ports}, StudyError)
     if not devices:
         raise StudyError(f"no devices under {top}")
     return devices
@@ -258,18 +200,7 @@ def op_deck(devices):
     """Operating points at every DC input of STATES and Z_STATES, one op each, every figure echoed by name."""
     lines = [
         "ZC-CDTA amplifier study, operating points at every DC input",
-        "VDD vdd 0 {vdd}",
-        "IREF vdd iref 0.5u",
-        "IB vdd ib 0.5u",
-        "VCM vcm 0 {vdd/2}",
-        "VZ z vcm 0",
-        "VZC zc vcm 0",
-        "VX xbias 0 {vdd-0.2}",
-        "VXP xp xbias 0",
-        "VXN xn xbias 0",
-        "IINP 0 p dc 0",
-        "IINN 0 n dc 0",
-        "XDUT vdd 0 p n z zc xp xn iref ib vcm zc_cdta",
+        *input_cell.AMPLIFIER_SOURCES,
         "",
         ".control",
         "* no transient fallback, so a DC point that op cannot solve fails the run",

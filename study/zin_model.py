@@ -20,7 +20,7 @@ from typing import NamedTuple
 import numpy
 import sympy
 
-from study import nodal
+from study import netlist, nodal
 from study.nodal import NodalError, Network
 
 # frequencies of the comparison
@@ -37,10 +37,7 @@ RSH_MARK = re.compile(r"^rsh\.(\S+):$")
 RSH_LINE = re.compile(r"^rsh\s+(\S+)$")
 
 
-class Device(NamedTuple):
-    name: str  # path below the top, as ngspice names it: xdut.xm1
-    model: str
-    nets: tuple  # d, g, s, b
+Device = netlist.Device
 
 
 class Bench(NamedTuple):
@@ -51,47 +48,9 @@ class Bench(NamedTuple):
 
 # netlists
 
-def logical_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
-
-
-def instance(words, where):
-    first_parameter = next((index for index, word in enumerate(words) if "=" in word), len(words))
-    if first_parameter < 3:
-        raise NodalError(f"{where}: cannot read instance line {' '.join(words)!r}")
-    return [word.lower() for word in words[1:first_parameter - 1]], words[first_parameter - 1].lower()
-
-
 def subcircuits(paths):
     """Every .subckt of the files as name -> (ports, [(instance, nets, model)])."""
-    cells = {}
-    for path in paths:
-        path = Path(path)
-        if not path.is_file():
-            raise NodalError(f"netlist missing: {path}")
-        current = None
-        for line in logical_lines(path.read_text()):
-            words = line.split()
-            if not words or words[0].startswith("*"):
-                continue
-            head = words[0].lower()
-            if head == ".subckt":
-                current = words[1].lower()
-                cells[current] = ([word.lower() for word in words[2:] if "=" not in word], [])
-            elif head == ".ends":
-                current = None
-            elif current is not None and head.startswith("x"):
-                nets, model = instance(words, path)
-                cells[current][1].append((head, nets, model))
-            elif current is not None and not head.startswith("."):
-                raise NodalError(f"{path}: unexpected line in {current}: {line!r}")
-    return cells
+    return netlist.read_netlists(paths, NodalError)
 
 
 def bench(deck_text, paths):
@@ -106,21 +65,7 @@ def bench(deck_text, paths):
         return net
 
     devices = []
-
-    def walk(cell, prefix, mapping):
-        for name, nets, model in cells[cell][1]:
-            local = tuple(mapping.get(net, prefix + net) for net in nets)
-            if model in cells:
-                ports = cells[model][0]
-                if len(ports) != len(local):
-                    raise NodalError(f"{prefix}{name}: {len(local)} nets for {len(ports)} ports of {model}")
-                walk(model, f"{prefix}{name}.", dict(zip(ports, local)))
-            elif model.startswith("sky130_fd_pr__") and ("fet" in model) and len(local) == 4:
-                devices.append(Device(prefix + name, model, local))
-            else:
-                raise NodalError(f"{prefix}{name}: unknown model {model} or {len(local)} terminals")
-
-    lines = logical_lines(deck_text)[1:]
+    lines = netlist.logical_lines(deck_text)[1:]
     control = False
     for line in lines:
         words = line.split()
@@ -145,17 +90,20 @@ def bench(deck_text, paths):
         elif head.startswith("i"):
             continue
         elif head.startswith("x"):
-            nets, model = instance(words + ["end="], "deck") if "=" not in line else instance(words, "deck")
+            nets, model = netlist.instance(words if "=" in line else words + ["end="], "deck", NodalError)
             if model not in cells:
                 raise NodalError(f"deck places {model}, which no netlist holds")
             ports = cells[model][0]
             if len(ports) != len(nets):
                 raise NodalError(f"{head}: {len(nets)} nets for {len(ports)} ports of {model}")
-            walk(model, f"{head}.", {port: net for port, net in zip(ports, nets)})
+            devices += netlist.expand(cells, model, f"{head}.", dict(zip(ports, nets)), NodalError)
         else:
             raise NodalError(f"cannot read deck line {line!r}")
     if not devices:
         raise NodalError("no MOS device in the bench")
+    others = [device.name for device in devices if "fet" not in device.model]
+    if others:
+        raise NodalError(f"the model has no element for {', '.join(others)}, which are not MOS devices")
     nets = {net for device in devices for net in device.nets} | set(parent)
     grounds = {net for net in nets if find(net) == nodal.GROUND} | {nodal.GROUND}
     merged = {net: find(net) for net in nets if net not in grounds and find(net) != net}

@@ -251,6 +251,9 @@ def test_bench_refuses_an_unknown_cell_or_line(tmp_path):
         zin_model.bench(DECK.replace("IIN", "RIN"), [path])
     with pytest.raises(NodalError, match="netlist missing"):
         zin_model.bench(DECK, [tmp_path / "none.spice"])
+    path.write_text(CELL.replace("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nokit_diode"))
+    with pytest.raises(NodalError, match="not MOS devices"):
+        zin_model.bench(DECK, [path])
 
 
 # figures and comparison
