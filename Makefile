@@ -18,7 +18,7 @@ setup:
 	$(VENV)/bin/python -c 'import klayout.db, pytest'
 
 cells:
-	$(PYTHON) -m hiblip.build $(SWEEP) $(CASES) $(BUILD)
+	$(PYTHON) -m hiblip_flow.build $(SWEEP) $(CASES) $(BUILD)
 
 # schematics of the ZC-CDTA, each written as a .subckt with the ports of its symbol
 PDK_ROOT ?= /opt/pdk
@@ -73,23 +73,23 @@ crossings: schematics
 
 # the primitives' and the input cell's decks are generated and committed; zin, gain and zout are not
 bench:
-	$(PYTHON) -m hiblip.benches $(SWEEP) benches
+	$(PYTHON) -m hiblip_flow.benches $(SWEEP) benches
 	$(PYTHON) -m study.input_cell --decks benches
 
 # a benchmark only, nothing gates on its times
 bench-speed:
-	$(PYTHON) -m hiblip.speed $(SWEEP) $(BUILD)/speed
+	$(PYTHON) -m hiblip_flow.speed $(SWEEP) $(BUILD)/speed
 
 # pictures of the sweep for doc/primitives.rst, committed, not of its kept cases
 docs:
-	$(PYTHON) -m hiblip.build $(SWEEP) $(BUILD)/docs
-	$(PYTHON) -m hiblip.pictures $(BUILD)/docs doc/pictures
+	$(PYTHON) -m hiblip_flow.build $(SWEEP) $(BUILD)/docs
+	$(PYTHON) -m hiblip_flow.pictures $(BUILD)/docs doc/pictures
 
 # a score of random legal sizes, not a gate, so CI does not run it
 SEED ?= 1
 COUNT ?= 5
 sweep:
-	$(PYTHON) -m hiblip.sweep --seed $(SEED) --count $(COUNT) --out $(BUILD)/sweep_$(SEED)
+	$(PYTHON) -m hiblip_flow.sweep --seed $(SEED) --count $(COUNT) --out $(BUILD)/sweep_$(SEED)
 
 # only the cells of the sweep and its cases, not what an earlier build left
 layout-check: cells

@@ -149,6 +149,11 @@ n-tap ring in an n-well, which fills the opening when the ring stands alone
 and follows the ring as a loop at least 0.84 um wide when it guards another
 cell, so that an NMOS circuit inside stays out of the well.
 
+The loop itself is drawn by hiblip.rings, which every generator calls for its
+own ring. The ring as a cell of its own, alone or around another generator's
+cell, comes from hiblip.ringed, which sits above the generators and is the
+only module of the package that imports them.
+
 The implant of the ring reaches 0.125 um past the tap on both sides, so the
 opening must be at least 0.63 um wide and high to keep the 0.38 um implant
 spacing across it (psdm.1 and nsdm.1 in the kit's KLayout deck). A smaller
@@ -171,7 +176,7 @@ built and checked by hand with
 
 .. code-block:: sh
 
-   python -m hiblip.build tests/cases/rings/sweep.toml build/rings
+   python -m hiblip_flow.build tests/cases/rings/sweep.toml build/rings
    signoff run signoff/rings.toml --only drc
 
 On the tree of commit c525838 (2026-12-24) this gave SIGNOFF PARTIAL with DRC
@@ -386,7 +391,7 @@ the 2 um minimum of the kit. Release 1 also missed it with three capacitors
 in one row of 5 um units (0.96 %, now 0.22 %). What is left grows with the
 pitch in a single row, where a bus end weighs most, and stays under 0.25 %
 in these runs. Sixteen arrays drawn at random by the MIM drawer of
-``hiblip.sweep`` from seed 11 (units from 2.4 to 19.5 um, one to six rows,
+``hiblip_flow.sweep`` from seed 11 (units from 2.4 to 19.5 um, one to six rows,
 two or three capacitors) passed DRC and LVS and gave at most 0.13 % on commit
 feaea18, the worst being a single row of 4.75 um units in ``AAABBAAA``. The matching has a price in area and absolute value. A 2 um
 unit now carries 2.0 fF of wiring in two rows and 3.2 fF in one row, which
@@ -440,7 +445,7 @@ devices in their own well). The MIM array adds its unit side and assignment
 checks. A device that the kit does not have and a kit other than sky130A are
 refused as well.
 
-``python -m hiblip.build SWEEP OUTDIR`` generates every cell of a sweep before
+``python -m hiblip_flow.build SWEEP OUTDIR`` generates every cell of a sweep before
 it writes any file. A bad entry stops it with one line that names the file,
 the entry by generator and index within that generator, the parameter and the
 rule, and an exit code of 1:

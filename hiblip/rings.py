@@ -6,7 +6,6 @@ from hiblip import tech
 from hiblip.cell import Generated
 from hiblip.draw import Drawing, cut_column, cut_row
 from hiblip.errors import ParameterError
-from hiblip.sizes import check_parameters
 
 LICON = tech.rule("licon.1")
 MCON = tech.rule("ct.1")
@@ -180,42 +179,6 @@ def fitted(size_nm):
     """The smallest opening on a 10 nm step that holds size_nm with the clearance."""
     step = 2 * tech.GRID
     return -(-(size_nm + 2 * CLEARANCE) // step) * step / 1000
-
-
-def resolve(around):
-    """A generated cell, or a table naming one generator and its parameters as in the sweep."""
-    if around is None or hasattr(around, "drawing"):
-        return around
-    if not isinstance(around, dict) or len(around) != 1:
-        raise ParameterError("around", f"a generated cell or a table of one generator expected, got {around!r}")
-    from hiblip.cascode import cascode
-    from hiblip.mirror import mirror
-    from hiblip.pair import diff_pair
-
-    generators = {"mirror": mirror, "diff_pair": diff_pair, "cascode": cascode}
-    (kind, parameters), = around.items()
-    if kind not in generators:
-        raise ParameterError("around", f"one of {', '.join(generators)} expected, got {kind!r}")
-    if not isinstance(parameters, dict):
-        raise ParameterError("around", f"a table of {kind} parameters expected, got {parameters!r}")
-    check_parameters(generators[kind], parameters)
-    return generators[kind](**parameters)
-
-
-def ptap_ring(width=None, height=None, ring=DEFAULT_WIDTH / 1000, around=None):
-    """A p-tap ring with an opening of width x height um, alone or around a generated cell."""
-    return standalone("ptap", width, height, ring, resolve(around), False)
-
-
-def nwell_ring(width=None, height=None, ring=DEFAULT_WIDTH / 1000, around=None, filled=None):
-    """An n-tap ring in an n-well with an opening of width x height um.
-
-    The well fills the opening when the ring stands alone and follows the ring as a loop
-    around another cell, unless filled says otherwise."""
-    around = resolve(around)
-    if filled is None:
-        filled = around is None
-    return standalone("nwell", width, height, ring, around, filled)
 
 
 def fmt(value):

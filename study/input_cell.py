@@ -12,7 +12,7 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 from typing import NamedTuple
 
-from hiblip.sim import SimulationError, header, run, with_header
+from hiblip_flow.sim import SimulationError, header, run, with_header
 from study import eq6, zin_model
 
 ROOT = Path(__file__).resolve().parents[1]

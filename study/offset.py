@@ -10,7 +10,7 @@ from typing import NamedTuple
 
 import numpy
 
-from hiblip.sim import MODELS, SimulationError, header, run, with_header
+from hiblip_flow.sim import MODELS, SimulationError, header, run, with_header
 from study import zc_cdta as amp
 from study.input_cell import rst_table
 

@@ -13,7 +13,7 @@ from typing import NamedTuple
 
 import numpy
 
-from hiblip.sim import SimulationError, header, run, with_header
+from hiblip_flow.sim import SimulationError, header, run, with_header
 from study import input_cell, netlist
 from study.input_cell import rst_table
 

@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT))
 @pytest.fixture(scope="session")
 def built(tmp_path_factory):
     """The whole sweep, built once into a folder of its own."""
-    from hiblip.build import generate
+    from hiblip_flow.build import generate
 
     outdir = tmp_path_factory.mktemp("build")
     cells = [cell for _, cell in generate(ROOT / "cells/sweep.toml")]

@@ -3,8 +3,8 @@ import pytest
 from conftest import ROOT
 from hiblip import mirror, ptap_ring
 from hiblip.pair import diff_pair
-from hiblip.benches import cascode_block, decks, mirror_block, pair_block, pair_deck, pair_reference, reference
-from hiblip.sim import SimulationError, header, parse, run, with_header
+from hiblip_flow.benches import cascode_block, decks, mirror_block, pair_block, pair_deck, pair_reference, reference
+from hiblip_flow.sim import SimulationError, header, parse, run, with_header
 
 
 def test_committed_decks_are_current(built):
@@ -45,7 +45,7 @@ def test_parse_rejects_missing_and_garbled_figures():
 
 def simulate(cells, outdir, folder, offset, names):
     netlists = [outdir / "spice" / f"{cell.name}.spice" for cell in cells]
-    from hiblip.benches import mirror_deck
+    from hiblip_flow.benches import mirror_deck
 
     deck = with_header(mirror_deck(cells, offset=offset), header(netlists=netlists))
     return run(deck, folder, names)

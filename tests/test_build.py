@@ -4,7 +4,7 @@ import sys
 import pytest
 
 from conftest import ROOT
-from hiblip.build import main as build_main
+from hiblip_flow.build import main as build_main
 
 MIRROR = '[[mirror]]\ndevice = "nfet_01v8"\nratio = [1, 1]\nw = 1\nl = 0.5\nfingers = 4\n'
 
@@ -71,7 +71,7 @@ def test_missing_sweep(tmp_path):
 def test_command_prints_one_line_and_fails(tmp_path):
     sweep = tmp_path / "sweep.toml"
     sweep.write_text(MIRROR.replace("w = 1", "w = nan"))
-    result = subprocess.run([sys.executable, "-m", "hiblip.build", str(sweep), str(tmp_path / "out")], cwd=ROOT,
+    result = subprocess.run([sys.executable, "-m", "hiblip_flow.build", str(sweep), str(tmp_path / "out")], cwd=ROOT,
                             capture_output=True, text=True, timeout=120)
     assert result.returncode != 0
     assert result.stdout == ""

@@ -5,7 +5,7 @@ import subprocess
 import pytest
 
 from conftest import ROOT
-from hiblip.sim import SimulationError, header, run, with_header
+from hiblip_flow.sim import SimulationError, header, run, with_header
 from study import input_cell
 from study.input_cell import INPUT_RANGE, UNITS, corners, deck, judge, simulate
 

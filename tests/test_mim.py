@@ -6,9 +6,9 @@ import pytest
 
 from conftest import ROOT
 from hiblip import ParameterError, tech
-from hiblip.benches import mim_block, mim_deck
+from hiblip_flow.benches import mim_block, mim_deck
 from hiblip.mim import mim_array
-from hiblip.sim import MODELS, SimulationError, header, run, with_header
+from hiblip_flow.sim import MODELS, SimulationError, header, run, with_header
 
 ABBA = dict(unit=5, rows=2, columns=4, assignment=["ABBA", "ABBA"])
 

@@ -420,7 +420,7 @@ def test_amplifier_deck_drives_each_port_at_each_state():
 
 
 def test_amplifier_run_needs_its_netlists(tmp_path, monkeypatch):
-    from hiblip.sim import SimulationError
+    from hiblip_flow.sim import SimulationError
     from study import input_cell
 
     monkeypatch.setattr(input_cell, "NETLISTS", tmp_path)

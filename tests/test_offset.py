@@ -4,7 +4,7 @@ import statistics
 import pytest
 
 from conftest import ROOT
-from hiblip.sim import header, run, with_header
+from hiblip_flow.sim import header, run, with_header
 from study import offset
 from study import zc_cdta as study
 from study.offset import Geometry, Group, Side

@@ -8,7 +8,8 @@ import klayout.lay as klay
 import pytest
 
 from conftest import ROOT
-from hiblip import pictures, tech
+from hiblip import tech
+from hiblip_flow import pictures
 
 MIM_LAYERS = {"met3": (70, 20), "capm": (89, 44), "via3": (70, 44), "met4": (71, 20), "via4": (71, 44),
               "met5": (72, 20)}
@@ -35,7 +36,7 @@ def list_cells(build, *names):
 
 
 def run_pictures(build, outdir):
-    return subprocess.run([sys.executable, "-m", "hiblip.pictures", str(build), str(outdir)], cwd=ROOT,
+    return subprocess.run([sys.executable, "-m", "hiblip_flow.pictures", str(build), str(outdir)], cwd=ROOT,
                           capture_output=True, text=True, timeout=120)
 
 
@@ -55,7 +56,7 @@ def test_cell_renders(tmp_path):
     # 3 % margin on every side of the 10 um by 5 um box
     assert png_size(png) == (480, round(480 * 5.6 / 10.6))
     texts = pictures.read_text(png)
-    assert texts["Software"].startswith("hiblip.pictures")
+    assert texts["Software"].startswith("hiblip_flow.pictures")
     assert "gds/probe.gds" in texts["Comment"] and "do not edit" in texts["Comment"]
     assert not pictures.blank(klay.PixelBuffer.from_png_data(png))
 

@@ -4,7 +4,7 @@ import pytest
 
 from conftest import ROOT
 from hiblip import mirror, nwell_ring, ptap_ring
-from hiblip.build import main as build_main
+from hiblip_flow.build import main as build_main
 from hiblip.rings import fitted
 
 from test_parameters import raises

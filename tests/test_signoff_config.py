@@ -1,7 +1,7 @@
 import tomllib
 
 from conftest import ROOT
-from hiblip.build import generate
+from hiblip_flow.build import generate
 
 CASES = sorted((ROOT / "tests/cases/sweep").glob("*.toml"))
 

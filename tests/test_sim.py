@@ -1,6 +1,6 @@
 import pytest
 
-from hiblip.sim import SimulationError, parse, run
+from hiblip_flow.sim import SimulationError, parse, run
 
 NAMES = ["ratio_err_pct", "rout_mohm"]
 

@@ -4,7 +4,7 @@ import sys
 import pytest
 
 from conftest import ROOT
-from hiblip.speed import SpeedError, benchmark, magic_devices, report, spread
+from hiblip_flow.speed import SpeedError, benchmark, magic_devices, report, spread
 
 # two cells, so a real Magic run stays near a second
 SMALL_SWEEP = """\
@@ -153,7 +153,7 @@ def test_magic_without_gds_fails(tmp_path):
 
 
 def run_speed(*args):
-    return subprocess.run([sys.executable, "-m", "hiblip.speed", *map(str, args)], cwd=ROOT,
+    return subprocess.run([sys.executable, "-m", "hiblip_flow.speed", *map(str, args)], cwd=ROOT,
                           capture_output=True, text=True, timeout=60)
 
 

@@ -5,9 +5,10 @@ from types import SimpleNamespace
 import pytest
 
 from conftest import ROOT
-from hiblip import sweep, tech
-from hiblip.sweep import ScoreError
-from hiblip.build import GENERATORS, load
+from hiblip import tech
+from hiblip_flow import sweep
+from hiblip_flow.sweep import ScoreError
+from hiblip_flow.build import GENERATORS, load
 from hiblip.errors import ParameterError
 
 CASES = Path(__file__).resolve().parent / "cases/sweep"
@@ -152,14 +153,14 @@ def test_failing_size_becomes_a_case(tmp_path, monkeypatch):
 
 
 def test_fixed_cases_are_read_back(tmp_path):
-    from hiblip.sweep import read_cases
+    from hiblip_flow.sweep import read_cases
 
     draws = read_cases(ROOT / "tests/cases/sweep")
     assert len(draws) >= 17 and all(draw.cell is not None for _, draw in draws)
 
 
 def test_garbled_or_missing_cases_fail(tmp_path):
-    from hiblip.sweep import read_cases
+    from hiblip_flow.sweep import read_cases
 
     with pytest.raises(ScoreError):
         read_cases(tmp_path)

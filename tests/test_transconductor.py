@@ -1,7 +1,7 @@
 import pytest
 
 from conftest import ROOT
-from hiblip.sim import header, run, with_header
+from hiblip_flow.sim import header, run, with_header
 
 UNITS = 4
 NFET = "msky130_fd_pr__nfet_01v8"

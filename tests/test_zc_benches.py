@@ -5,7 +5,7 @@ import tomllib
 import pytest
 
 from conftest import ROOT
-from hiblip.sim import SimulationError, header, run, with_header
+from hiblip_flow.sim import SimulationError, header, run, with_header
 
 BENCHES = ROOT / "benches"
 CASES = ROOT / "tests/cases/zc_benches"

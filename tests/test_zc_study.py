@@ -4,7 +4,7 @@ import numpy
 import pytest
 
 from conftest import ROOT
-from hiblip.sim import header, run, with_header
+from hiblip_flow.sim import header, run, with_header
 from study import zc_cdta as study
 from study.zc_cdta import Model, StudyError
 

@@ -1,4 +1,4 @@
-"""Random-size sweep scored by DRC and LVS: python -m hiblip.sweep --seed N --count M --out build/sweep_N"""
+"""Random-size sweep scored by DRC and LVS: python -m hiblip_flow.sweep --seed N --count M --out build/sweep_N"""
 
 import argparse
 import json
@@ -11,9 +11,9 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from hiblip import tech
-from hiblip.build import GENERATORS
 from hiblip.errors import ParameterError
 from hiblip.rings import fitted
+from hiblip_flow.build import GENERATORS
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases/sweep"
@@ -202,7 +202,7 @@ def sweep_entry(generator, parameters):
 
 
 def write_sweep(path, draws, seed):
-    text = f"# Random sizes of seed {seed}, written by python -m hiblip.sweep\n"
+    text = f"# Random sizes of seed {seed}, written by python -m hiblip_flow.sweep\n"
     for draw in draws:
         text += "\n" + sweep_entry(draw.generator, draw.parameters)
     Path(path).write_text(text)
@@ -349,7 +349,7 @@ def run(seed, count, out):
         raise ScoreError("a count of at least 1 is needed")
     out = Path(out)
     for generator in sorted(set(DRAWERS) - set(GENERATORS)):
-        print(f"note: {generator} is not in hiblip.build.GENERATORS, so it is not drawn")
+        print(f"note: {generator} is not in hiblip_flow.build.GENERATORS, so it is not drawn")
 
     # draws
     draws = choose(seed, count)
@@ -418,7 +418,7 @@ def read_cases(folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m hiblip.sweep")
+    parser = argparse.ArgumentParser(prog="python -m hiblip_flow.sweep")
     parser.add_argument("--seed", type=int, required=True)
     parser.add_argument("--count", type=int, required=True, help="sizes a generator")
     parser.add_argument("--out", help="folder of the sweep, default build/sweep_SEED")

@@ -1,4 +1,4 @@
-"""Time the sweep against Magic's own device generator: python -m hiblip.speed cells/sweep.toml build/speed"""
+"""Time the sweep against Magic's own device generator: python -m hiblip_flow.speed cells/sweep.toml build/speed"""
 
 import argparse
 import math
@@ -12,8 +12,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-from hiblip.build import generate, load
 from hiblip.errors import ParameterError
+from hiblip_flow.build import generate, load
 
 MAGIC_DEVICES = ("nfet_01v8", "pfet_01v8")
 RUNS = 5
@@ -232,7 +232,7 @@ def report(sweep, times):
 
 
 def main(argv):
-    parser = argparse.ArgumentParser(prog="python -m hiblip.speed")
+    parser = argparse.ArgumentParser(prog="python -m hiblip_flow.speed")
     parser.add_argument("sweep")
     parser.add_argument("outdir")
     parser.add_argument("--runs", type=int, default=RUNS, help=f"runs of each side (default {RUNS})")

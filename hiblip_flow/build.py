@@ -1,4 +1,4 @@
-"""Build every cell of one or more sweep files: python -m hiblip.build cells/sweep.toml build"""
+"""Build every cell of one or more sweep files: python -m hiblip_flow.build cells/sweep.toml build"""
 
 import sys
 import tomllib
@@ -9,7 +9,7 @@ from hiblip.errors import ParameterError
 from hiblip.mim import mim_array
 from hiblip.mirror import mirror
 from hiblip.pair import diff_pair
-from hiblip.rings import nwell_ring, ptap_ring
+from hiblip.ringed import nwell_ring, ptap_ring
 from hiblip.sizes import check_parameters
 
 GENERATORS = {"mirror": mirror, "diff_pair": diff_pair, "cascode": cascode, "ptap_ring": ptap_ring, "nwell_ring": nwell_ring,
@@ -64,7 +64,7 @@ def read(sweep):
 
 def main(argv):
     if len(argv) < 2:
-        raise SystemExit("usage: python -m hiblip.build SWEEP [SWEEP ...] OUTDIR")
+        raise SystemExit("usage: python -m hiblip_flow.build SWEEP [SWEEP ...] OUTDIR")
     *sweeps, outdir = argv
     cells = []
     seen = {}

@@ -94,7 +94,8 @@ the specification names is served here, so none is replaced.
 
 | path | contents |
 |---|---|
-| hiblip/ | the generators, the layout check, the bench writer, the random sweep, the speed benchmark and the picture renderer |
+| hiblip/ | the generators, each writing its cell's SPICE subcircuit, the guard-ring wrapper around a generated cell (ringed.py), and the layout check; it imports nothing from the flow |
+| hiblip_flow/ | the flow around them: the sweep builder, the bench writer, the ngspice runner, the random sweep, the speed benchmark and the picture renderer |
 | cells/sweep.toml | the fixed list of sizes that CI builds and signs off |
 | blocks/zc_cdta/ | xschem schematics and symbols of the ZC-CDTA, its input cell, the cell's plain common-gate version, the bias and the transconductor, and draw.py, which writes them |
 | study/ | Eqs. 6 and 7 as code, the small-signal nodal model of the input cell, the input-cell study, the amplifier study and the corner, crossing and mismatch runs |
