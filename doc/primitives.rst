@@ -407,7 +407,11 @@ cannot see. A row whose outermost gate is not a full dummy gets a "missing
 dummy" line naming the row and the end. A full dummy has the L and W of its
 neighbour, crosses the whole diffusion, carries no other gate on its poly and
 has its gate, source and drain on the row's source net, which the check traces
-through licon, li1, mcon, met1, via and met2. A gate that no closed ring of
+through licon, li1, mcon, met1, via and met2. A row whose end terminal is a
+drain (a device with an odd gate count at the end of its row) names that end
+in its description (``"ends": ["S", "D"]``), and the dummy there must then
+have its gate, source and drain on one net, the drain's, which leaves it
+shorted like every other dummy. A gate that no closed ring of
 its type encloses gets a "missing guard ring" line. An NMOS gate needs a
 closed p-tap ring outside n-well, and a PMOS gate a closed n-tap ring in
 n-well. A row description that does not match the layout in rows or gates is

@@ -52,6 +52,9 @@ def read_description(path):
                              f"got {row['device']!r}")
         if not isinstance(row["order"], str) or not ORDER.fullmatch(row["order"]):
             raise CheckError(path, f"row {index}: order must be letters A-Z and d, got {row['order']!r}")
+        ends = row.get("ends", ["S", "S"])
+        if not isinstance(ends, list) or len(ends) != 2 or not all(isinstance(end, str) and end for end in ends):
+            raise CheckError(path, f"row {index}: ends must name the net of the left and the right dummy, got {ends!r}")
     for index, ring in enumerate(rows["rings"]):
         if not isinstance(ring, dict) or ring.get("kind") not in RING_KINDS:
             raise CheckError(path, f"ring {index}: kind must be one of {', '.join(RING_KINDS)}")
@@ -162,9 +165,11 @@ class Cell:
 
     def run(self):
         self.cross_check()
+        described = self.description["rows"]
         for index, row in enumerate(self.rows):
-            for side in ("left", "right"):
-                problem = self.dummy_problem(row, side)
+            ends = described[index].get("ends", ["S", "S"]) if len(described) == len(self.rows) else ["S", "S"]
+            for side, end in zip(("left", "right"), ends):
+                problem = self.dummy_problem(row, side, end == "S")
                 if problem:
                     self.report(f"row {index}: missing dummy at the {side} end ({problem})")
         self.guard_rings()
@@ -186,8 +191,12 @@ class Cell:
             if kinds != {tech.DEVICES[entry["device"]]["type"]}:
                 self.report(f"row {index}: description mismatch: {entry['device']} described")
 
-    def dummy_problem(self, row, side):
-        """Why the end gate of a row is no full dummy, or None if it is one."""
+    def dummy_problem(self, row, side, on_source=True):
+        """Why the end gate of a row is no full dummy, or None if it is one.
+
+        A dummy that the description puts on another net than the source (the drain of a device
+        with an odd gate count at a row's end) must still have its gate, source and drain on
+        one net, which leaves it shorted and inert."""
         if len(row.gates) < 2:
             return "the row has fewer than two gates"
         end, neighbour = (row.gates[0], row.gates[1]) if side == "left" else (row.gates[-1], row.gates[-2])
@@ -218,6 +227,8 @@ class Cell:
         terminals = {self.nets.of("sd", terminal) for terminal in left + right}
         if net is None or terminals != {net}:
             return "its gate, source and drain are not on one net"
+        if not on_source:
+            return None
         if net in {self.nets.of("poly", inner) for inner in row.gates[1:-1]}:
             return "it is tied to a gate net"
         counts = {}

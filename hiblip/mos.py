@@ -73,10 +73,21 @@ def gate_order(slots):
 def draw_core(drawing, kind, w, l, slots):
     """Diffusion, gates, dummies and terminal contacts up to mcon, with the diffusion
     from y = 0 to w and the first terminal at x = 0."""
+    return draw_row(drawing, kind, w, l, terminal_kinds(slots), gate_order(slots))
+
+
+def draw_row(drawing, kind, w, l, kinds, order):
+    """A row of len(kinds) terminals, each "S" or a tuple naming its net, and the gates between
+    them, one letter each in order (d for the dummy at either end)."""
+    if len(order) != len(kinds) - 1 or order[0] != "d" or order[-1] != "d":
+        raise ValueError(f"a row of {len(kinds)} terminals needs {len(kinds) - 1} gates with a dummy at each end, "
+                         f"got {''.join(order)}")
+    # a dummy is tied through its head to the terminal inside it, so the one outside must match
+    if kinds[0] != kinds[1] or kinds[-1] != kinds[-2]:
+        raise ValueError(f"each end terminal must be on the net of the terminal inside its dummy, got {kinds}")
     pitch = l + TERMINAL
-    kinds = terminal_kinds(slots)
     xs = [index * pitch for index in range(len(kinds))]
-    row = Row(pitch=pitch, w=w, terminals=xs, kinds=kinds, order=gate_order(slots))
+    row = Row(pitch=pitch, w=w, terminals=xs, kinds=list(kinds), order=list(order))
     implant = "nsdm" if kind == "n" else "psdm"
 
     # diffusion and implant

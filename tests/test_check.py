@@ -149,6 +149,16 @@ def test_dummies_on_the_drain_of_a_row_with_drains_outside(tmp_path):
     assert all("not tied to the source net" in finding for finding in findings)
 
 
+def test_dummy_on_a_declared_drain_end_passes(tmp_path):
+    assert check(cases.drain_end(tmp_path)) == []
+
+
+def test_dummy_on_a_declared_drain_end_must_still_be_shorted(tmp_path):
+    findings = check(cases.drain_end(tmp_path, floating=True))
+    assert len(findings) == 1, findings
+    assert "right end" in findings[0] and "not on one net" in findings[0]
+
+
 @pytest.fixture(scope="module")
 def switched_off(tmp_path_factory):
     """A copy of hiblip/ with one rule taken out by its patch, made once per rule."""
@@ -227,6 +237,10 @@ GARBLED = {
     "no order": json.dumps({"cell": "x", "generator": "mirror", "rings": [], "rows": [{"device": "nfet_01v8"}]}),
     "unknown device": json.dumps({"cell": "x", "generator": "mirror", "rings": [],
                                   "rows": [{"device": "nokit_nfet", "order": "dAAd"}]}),
+    "ends not a pair": json.dumps({"cell": "x", "generator": "mirror", "rings": [],
+                                   "rows": [{"device": "nfet_01v8", "order": "dAAd", "ends": ["S"]}]}),
+    "empty end": json.dumps({"cell": "x", "generator": "mirror", "rings": [],
+                             "rows": [{"device": "nfet_01v8", "order": "dAAd", "ends": ["S", ""]}]}),
     "unknown ring": json.dumps({"cell": "x", "generator": "mirror", "rows": [], "rings": [{"kind": "deep"}]}),
 }
 

@@ -114,3 +114,13 @@ def test_generator_writes_nothing_until_asked(tmp_path, monkeypatch):
     nwell_ring(2, 3)
     mirror("nfet_01v8", [1, 1], 1, 0.5, 2)
     assert list(tmp_path.iterdir()) == []
+
+
+def test_row_refuses_terminals_that_its_dummies_cannot_tie():
+    from hiblip.draw import Drawing
+    from hiblip.mos import draw_row
+
+    with pytest.raises(ValueError, match="end terminal"):
+        draw_row(Drawing("x"), "n", 1000, 500, ["S", ("D", 0), "S", "S"], ["d", "A", "d"])
+    with pytest.raises(ValueError, match="dummy at each end"):
+        draw_row(Drawing("y"), "n", 1000, 500, ["S", "S", ("D", 0), ("D", 0)], ["A", "A", "d"])

@@ -8,7 +8,7 @@ import klayout.db as kdb
 
 from hiblip import mirror, nwell_ring, ptap_ring, tech
 from hiblip.draw import Drawing
-from hiblip.mos import COLUMN, GATE_CUT, HEAD_POLY, SOURCE_STRAP, draw_core
+from hiblip.mos import COLUMN, GATE_CUT, HEAD_POLY, SOURCE_STRAP, draw_core, draw_row
 from hiblip.rings import CLEARANCE, draw_ring
 
 NMOS = dict(device="nfet_01v8", ratio=[1, 1], w=1, l=0.5, fingers=2)
@@ -380,6 +380,35 @@ def drains_outside(folder):
     rows = {"generator": "case", "rows": [{"device": "nfet_01v8", "order": "".join(row.order)}],
             "rings": [{"kind": "ptap"}]}
     return write(drawing, rows, folder, "drains_outside")
+
+
+def drain_end(folder, floating=False):
+    """One NMOS gate between a source and a drain, so that the right dummy ends on the drain
+    and is tied to it, labelled S and D on met1; floating takes the contact off that dummy's
+    head, so that its gate floats."""
+    drawing = Drawing("drain_end")
+    w, l = 1000, 500
+    row = draw_row(drawing, "n", w, l, ["S", "S", ("D", 0), ("D", 0)], ["d", "A", "d"])
+    xs = row.terminals
+    for index in (0, 1):
+        drawing.box("met1", xs[index] - COLUMN // 2, SOURCE_STRAP[0], xs[index] + COLUMN // 2, row.mcons[index][1])
+    drawing.box("met1", xs[0] - COLUMN // 2, SOURCE_STRAP[0], xs[1] + COLUMN // 2, SOURCE_STRAP[1])
+    top = w + 400
+    for index in (2, 3):
+        drawing.box("met1", xs[index] - COLUMN // 2, row.mcons[index][0], xs[index] + COLUMN // 2, top + 300)
+    drawing.box("met1", xs[2] - COLUMN // 2, top, xs[3] + COLUMN // 2, top + 300)
+    drawing.label("met1", "S", xs[0], (SOURCE_STRAP[0] + SOURCE_STRAP[1]) // 2)
+    drawing.label("met1", "D", xs[2], top + 150)
+
+    core = drawing.bbox()
+    draw_ring(drawing, "ptap", (core.left - CLEARANCE, core.bottom - CLEARANCE,
+                                core.right + CLEARANCE, core.top + CLEARANCE))
+    drawing.merge()
+    rows = {"generator": "case", "rows": [{"device": "nfet_01v8", "order": "".join(row.order), "ends": ["S", "D"]}],
+            "rings": [{"kind": "ptap"}]}
+    if floating:
+        rows = drop_dummy(drawing, rows, 0, "right", "floating")
+    return write(drawing, rows, folder, "drain_end_floating" if floating else "drain_end")
 
 
 def turned(folder, rotation):
