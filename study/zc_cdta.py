@@ -13,8 +13,9 @@ from typing import NamedTuple
 
 import numpy
 
+from hiblip import netlist
 from hiblip_flow.sim import SimulationError, header, run, with_header
-from study import input_cell, netlist
+from study import input_cell
 from study.input_cell import rst_table
 
 ROOT = Path(__file__).resolve().parents[1]

@@ -20,7 +20,8 @@ from typing import NamedTuple
 import numpy
 import sympy
 
-from study import netlist, nodal
+from hiblip import netlist
+from study import nodal
 from study.nodal import NodalError, Network
 
 # frequencies of the comparison

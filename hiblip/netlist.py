@@ -1,5 +1,5 @@
-"""The MOS devices of SPICE subcircuit netlists, flattened with the net names that ngspice gives
-below each instance, for the study's models of the amplifier and of the input cell."""
+"""Reading SPICE subcircuit netlists: instances with their sizes, and the MOS devices below a
+cell flattened with the net names that ngspice gives them."""
 
 from pathlib import Path
 from typing import NamedTuple
@@ -56,6 +56,21 @@ def parse_subckts(text, where, error):
         elif current is not None:
             raise error(f"{where}: unexpected line in {current}: {line!r}")
     return subckts
+
+
+def parameters(line, error=ValueError):
+    """The name=value words of an instance line as numbers where they are plain numbers, such as
+    W=0.5 L=3.5 nf=1; quoted expressions are kept as text."""
+    values = {}
+    for word in line.split():
+        if "=" not in word:
+            continue
+        key, _, value = word.partition("=")
+        try:
+            values[key.lower()] = float(value)
+        except ValueError:
+            values[key.lower()] = value
+    return values
 
 
 def read_netlists(paths, error, hint=""):
