@@ -58,6 +58,7 @@ def read_description(path):
     for index, ring in enumerate(rows["rings"]):
         if not isinstance(ring, dict) or ring.get("kind") not in RING_KINDS:
             raise CheckError(path, f"ring {index}: kind must be one of {', '.join(RING_KINDS)}")
+    read_ties(path, rows)
     return rows
 
 
@@ -141,6 +142,7 @@ class Cell:
         self.name = top.name
         self.dbu = layout.dbu
         self.layers = flat_layers(layout, top)
+        self.labels = read_labels(layout, top)
         self.findings = []
 
         layers = self.layers
@@ -173,6 +175,8 @@ class Cell:
                 if problem:
                     self.report(f"row {index}: missing dummy at the {side} end ({problem})")
         self.guard_rings()
+        for rule in TIE_RULES:
+            rule(self)
         return self.findings
 
     def cross_check(self):
@@ -318,6 +322,109 @@ def main(argv):
         else:
             print(f"{name}: clean")
     return status
+
+
+# Rings and rows tied to named nets. A ring may declare the label of the net it is tied to
+# ("tied"), and a row may give each device's source label beside its drain label ("sources"),
+# for devices that keep their own sources and drains.
+
+LABEL_LAYERS = {"li_label": "li", "met1_label": "met1", "met2_label": "met2"}
+TAPS = {"ptap": "p-tap", "nwell": "n-tap"}
+
+
+def read_ties(path, rows):
+    for index, ring in enumerate(rows["rings"]):
+        if "tied" not in ring:
+            continue
+        if not isinstance(ring["tied"], str) or not ring["tied"]:
+            raise CheckError(path, f"ring {index}: tied must name a net, got {ring['tied']!r}")
+        for key in ("inner", "outer"):
+            box = ring.get(key)
+            if not isinstance(box, list) or len(box) != 4 or not all(type(value) is int for value in box):
+                raise CheckError(path, f"ring {index}: a tied ring needs its {key} box as four whole numbers")
+    for index, row in enumerate(rows["rows"]):
+        if "sources" not in row:
+            continue
+        sources = row["sources"]
+        letters = set(row["order"]) - {"d"}
+        if (not isinstance(sources, dict) or not sources
+                or not all(letter in letters and isinstance(net, str) and net for letter, net in sources.items())):
+            raise CheckError(path, f"row {index}: sources must name the source net of devices in the row, "
+                             f"got {sources!r}")
+
+
+def read_labels(layout, top):
+    """Every text on a label layer as (text, metal, point) in the top cell's coordinates."""
+    labels = []
+    for name, metal in LABEL_LAYERS.items():
+        index = layout.find_layer(*tech.LAYERS[name])
+        if index is None:
+            continue
+        shapes = top.begin_shapes_rec(index)
+        while not shapes.at_end():
+            if shapes.shape().is_text():
+                text = shapes.shape().text.transformed(shapes.trans())
+                labels.append((text.string, metal, kdb.Point(text.x, text.y)))
+            shapes.next()
+    return labels
+
+
+def label_nets(cell):
+    """The nets under each label text."""
+    nets = {}
+    for text, metal, point in cell.labels:
+        net = cell.nets.extractor.probe_net(cell.nets.regions[metal], point)
+        if net is not None:
+            nets.setdefault(text, set()).add(net.cluster_id)
+    return nets
+
+
+def ring_ties(cell):
+    """A ring that declares the net it is tied to must be on the net of that label."""
+    nets = None
+    for index, ring in enumerate(cell.description["rings"]):
+        name = ring.get("tied")
+        if name is None:
+            continue
+        nets = label_nets(cell) if nets is None else nets
+        if name not in nets:
+            cell.report(f"ring {index}: no label {name} on metal for the net that the ring is tied to")
+            continue
+        band = kdb.Region(kdb.Box(*ring["outer"])) - kdb.Region(kdb.Box(*ring["inner"]))
+        pieces = list((cell.layers["tap"] & band).merged().each())
+        if not pieces:
+            cell.report(f"ring {index}: no tap between its inner and outer box")
+            continue
+        if not {cell.nets.of("tap", piece) for piece in pieces} <= nets[name]:
+            cell.report(f"ring {index}: the {TAPS[ring['kind']]} ring is not on {name}, the net it is tied to")
+
+
+def own_islands(cell):
+    """Devices with sources of their own must not meet in one diffusion island, so no island
+    may touch the source or drain net of two devices."""
+    described = cell.description["rows"]
+    if len(described) != len(cell.rows) or not any("sources" in entry for entry in described):
+        return
+    owners = {}
+    for entry in described:
+        for letter, source in entry.get("sources", {}).items():
+            owners[source] = letter
+            if letter in entry.get("devices", {}):
+                owners[entry["devices"][letter]] = letter
+    nets = label_nets(cell)
+    missing = sorted(set(owners) - set(nets))
+    if missing:
+        cell.report(f"no label {', '.join(missing)} on metal for the devices' own sources and drains")
+    for index, row in enumerate(cell.rows):
+        terminals = {cell.nets.of("sd", terminal) for terminal in row.terminals}
+        touched = sorted(label for label in owners if nets.get(label, set()) & terminals)
+        devices = sorted({owners[label] for label in touched})
+        if len(devices) > 1:
+            cell.report(f"row {index}: devices {' and '.join(devices)} meet in one diffusion island "
+                        f"({', '.join(touched)})")
+
+
+TIE_RULES = (ring_ties, own_islands)
 
 
 if __name__ == "__main__":

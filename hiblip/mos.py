@@ -239,3 +239,92 @@ def route_split_gate(drawing, row, gate_order, drain_order):
     for device, centre in drain_centres.items():
         row.drain_straps[device] = (left, strap_at(centre)[0], right, strap_at(centre)[1])
         drawing.box("met2", *row.drain_straps[device])
+
+
+@dataclass
+class Routes:
+    """Straps of routed rows: the gate, a drain strap per device, and a source strap per device
+    (met2) or one for all (met1, under the key None)."""
+
+    gate: tuple
+    drains: dict = field(default_factory=dict)
+    sources: dict = field(default_factory=dict)
+
+
+@dataclass
+class Island:
+    """One drawn row of a single device, placed dx along the cell's row."""
+
+    row: Row
+    dx: int
+    device: int
+
+    def xs(self):
+        return [self.dx + x for x in self.row.terminals]
+
+
+def route_islands(drawing, islands, devices, own_sources=True):
+    """Rows of single devices under one gate strap on met2 (G), each row's gates joined by its
+    own poly bar; drains up to a met2 strap per device above the gate strap; sources down to one
+    met1 strap, or with own_sources to a met2 strap per device below the rows.
+
+    Every strap spans the whole row, and every drain or source column runs across all straps
+    of its kind, so that each device sees the same wire, crossings and via count."""
+    w = islands[0].row.w
+    terminals = [x for island in islands for x in island.xs()]
+    left, right = terminals[0] - COLUMN // 2, terminals[-1] + COLUMN // 2
+    drain_centres = [w + GATE_CUT + STRAP_PITCH * (device + 1) for device in range(devices)]
+    drain_top = drain_centres[-1] + STRAP // 2
+    source_centres = [DRAIN_BELOW - STRAP_PITCH * device for device in range(devices)]
+    source_bottom = source_centres[-1] - STRAP // 2 if own_sources else SOURCE_STRAP[0]
+
+    cut_low, cut_high = w + GATE_CUT - LICON // 2, w + GATE_CUT + LICON // 2
+    strap_low, strap_high = strap_at(w + GATE_CUT)
+    npc = tech.rule("licon.15")
+    sources = []
+    for island in islands:
+        xs, kinds = island.xs(), island.row.kinds
+        last = len(xs) - 1
+
+        # source and drain columns
+        for index, (x, terminal) in enumerate(zip(xs, kinds)):
+            bottom, top = island.row.mcons[index]
+            if terminal == "S":
+                column(drawing, x, source_bottom, top)
+                sources.append(x)
+                if own_sources:
+                    via(drawing, x, source_centres[island.device])
+            else:
+                column(drawing, x, bottom, drain_top)
+                via(drawing, x, drain_centres[island.device])
+
+        # gate bar over the island, contacted at every inner source position
+        gate_x = [x for index, x in enumerate(xs) if kinds[index] == "S" and 0 < index < last]
+        bar_left = gate_x[0] - LICON // 2 - tech.rule("licon.8")
+        bar_right = gate_x[-1] + LICON // 2 + tech.rule("licon.8")
+        drawing.box("poly", min(bar_left, xs[1] + HALF), w + BAR_LOW, max(bar_right, xs[last - 1] - HALF),
+                    w + BAR_HIGH)
+        drawing.box("npc", gate_x[0] - LICON // 2 - npc, cut_low - npc, gate_x[-1] + LICON // 2 + npc,
+                    cut_high + npc)
+        drawing.box("li", gate_x[0] - LICON // 2, cut_low - tech.rule("li.5"),
+                    gate_x[-1] + LICON // 2, cut_high + tech.rule("li.5"))
+        for x in gate_x:
+            drawing.box("licon", x - LICON // 2, cut_low, x + LICON // 2, cut_high)
+            drawing.box("mcon", x - MCON // 2, cut_low, x + MCON // 2, cut_high)
+            column(drawing, x, strap_low, strap_high)
+            via(drawing, x, w + GATE_CUT)
+
+    # straps
+    routes = Routes(gate=(left, strap_low, right, strap_high))
+    drawing.box("met2", *routes.gate)
+    for device, centre in enumerate(drain_centres):
+        routes.drains[device] = (left, strap_at(centre)[0], right, strap_at(centre)[1])
+        drawing.box("met2", *routes.drains[device])
+    if own_sources:
+        for device, centre in enumerate(source_centres):
+            routes.sources[device] = (left, strap_at(centre)[0], right, strap_at(centre)[1])
+            drawing.box("met2", *routes.sources[device])
+    else:
+        routes.sources[None] = (sources[0] - COLUMN // 2, SOURCE_STRAP[0], sources[-1] + COLUMN // 2, SOURCE_STRAP[1])
+        drawing.box("met1", *routes.sources[None])
+    return routes

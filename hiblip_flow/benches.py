@@ -87,6 +87,9 @@ def mirror_deck(cells, offset=0.0, title="mirror ratio at 1 uA per unit device, 
         if cell is chosen:
             control.append(f'echo "ratio_dev_pct = $&m{index}_dev1"')
         index += 1
+    for lines, measures in matched_blocks(cells):
+        netlist += lines + [""]
+        control += measures
     control += [".endc", "", ".end"]
     return "\n".join(netlist + control) + "\n"
 
@@ -248,6 +251,81 @@ def mim_deck(cells):
         control += measures
     control += [".endc", "", ".end"]
     return "\n".join(netlist + control) + "\n"
+
+
+# Single devices and copies share the mirror bench and its 1 % row. Each is biased at 1 uA a
+# finger from a diode of the kit's own device with the drains held at the diode voltage, so
+# that every device sees the same gate, source and drain voltages.
+
+def diode(prefix, cell, size, fingers):
+    rows = cell.rows
+    nmos = rows["device"] == "nfet_01v8"
+    rail = "0" if nmos else "vdd"
+    gate = f"{prefix}_g"
+    current = fingers * UNIT_CURRENT
+    lines = [f"X{prefix}_ref {gate} {gate} {rail} {rail} sky130_fd_pr__{rows['device']} {size}",
+             f"I{prefix}_ref vdd {gate} {current:g}" if nmos else f"I{prefix}_ref {gate} 0 {current:g}",
+             f"E{prefix}_hold {prefix}_h 0 {gate} 0 1"]
+    return lines, rail, current
+
+
+def sensed(name, held, node, nmos):
+    """A 0 V source from the held node to a drain, which reads the current in the sense that it flows."""
+    return f"V{name} {held} {node} 0" if nmos else f"V{name} {node} {held} 0"
+
+
+# The kit device that the drawn one is judged against carries m = fingers. At ss and ff the
+# kit's model gives a device of nf fingers another current than as many separate fingers
+# (4.4 % for W = 2 um and nf = 7 at ss_cold_low), so the nf form, which the schematics use
+# for M1, is only printed beside it as nf_dev_pct.
+def device_block(index, cell):
+    """The drawn device against one kit device of the same W, L and finger count."""
+    rows = cell.rows
+    nmos = rows["device"] == "nfet_01v8"
+    prefix = f"u{index}"
+    w, l, fingers = rows["w_um"], rows["l_um"], rows["fingers"]
+    lines, rail, current = diode(prefix, cell, f"W={w:g} L={l:g} m={fingers}", fingers)
+    nodes = {"D": f"{prefix}_d", "G": f"{prefix}_g", "S": rail, "B": rail, "RING": "vdd" if nmos else "0"}
+    lines = [f"* {cell.name}", f"X{prefix} {' '.join(nodes[port] for port in cell.ports)} {cell.name}"] + lines
+    lines += [sensed(f"{prefix}_d", f"{prefix}_h", nodes["D"], nmos),
+              f"X{prefix}_nf {prefix}_n {prefix}_g {rail} {rail} sky130_fd_pr__{rows['device']} "
+              f"W={round(w * fingers, 6):g} L={l:g} nf={fingers}",
+              sensed(f"{prefix}_n", f"{prefix}_h", f"{prefix}_n", nmos)]
+    control = [f"let {prefix}_dev = 100 * (i(V{prefix}_d) / {current:g} - 1)",
+               f"let {prefix}_err = abs({prefix}_dev)",
+               f"let {prefix}_nf = 100 * (i(V{prefix}_d) / i(V{prefix}_n) - 1)",
+               f'echo "ratio_err_pct = $&{prefix}_err"',
+               f'echo "dev_pct_{prefix} = $&{prefix}_dev"',
+               f'echo "nf_dev_pct_{prefix} = $&{prefix}_nf"']
+    return lines, control
+
+
+def copies_block(index, cell):
+    """Every copy against the first, each current over its finger count."""
+    rows = cell.rows
+    nmos = rows["device"] == "nfet_01v8"
+    fingers = rows["fingers"]
+    prefix = f"k{index}"
+    lines, rail, _ = diode(prefix, cell, f"W={rows['w_um']:g} L={rows['l_um']:g}", 1)
+    nodes = {"G": f"{prefix}_g", "B": rail, "RING": "vdd" if nmos else "0"}
+    for copy in range(len(fingers)):
+        nodes[f"D{copy}"] = f"{prefix}_d{copy}"
+        nodes[f"S{copy}"] = rail
+    lines = [f"* {cell.name}", f"X{prefix} {' '.join(nodes[port] for port in cell.ports)} {cell.name}"] + lines
+    lines += [sensed(f"{prefix}_d{copy}", f"{prefix}_h", nodes[f"D{copy}"], nmos) for copy in range(len(fingers))]
+    control = []
+    for copy in range(1, len(fingers)):
+        control.append(f"let {prefix}_r{copy} = i(V{prefix}_d{copy}) / i(V{prefix}_d0) * {fingers[0]} / {fingers[copy]}")
+        control.append(f"let {prefix}_dev{copy} = 100 * ({prefix}_r{copy} - 1)")
+        control.append(f"let {prefix}_err{copy} = abs({prefix}_dev{copy})")
+        control.append(f'echo "ratio_err_pct = $&{prefix}_err{copy}"')
+        control.append(f'echo "dev_pct_{prefix}_d{copy} = $&{prefix}_dev{copy}"')
+    return lines, control
+
+
+def matched_blocks(cells):
+    blocks = [device_block(index, cell) for index, cell in enumerate(of_generator(cells, "device"))]
+    return blocks + [copies_block(index, cell) for index, cell in enumerate(of_generator(cells, "copies"))]
 
 
 def decks(cells):

@@ -5,6 +5,8 @@ import tomllib
 from pathlib import Path
 
 from hiblip.cascode import cascode
+from hiblip.copies import copies
+from hiblip.device import device
 from hiblip.errors import ParameterError
 from hiblip.mim import mim_array
 from hiblip.mirror import mirror
@@ -13,7 +15,8 @@ from hiblip.ringed import nwell_ring, ptap_ring
 from hiblip.sizes import check_parameters
 
 GENERATORS = {"mirror": mirror, "diff_pair": diff_pair, "cascode": cascode, "ptap_ring": ptap_ring, "nwell_ring": nwell_ring,
-              "mim_array": mim_array}
+              "mim_array": mim_array,
+              "device": device, "copies": copies}
 
 
 def load(path):

@@ -139,6 +139,23 @@ DRAWERS = {"mirror": draw_mirror, "diff_pair": draw_pair, "cascode": draw_cascod
            "nwell_ring": draw_nwell_ring, "mim_array": draw_mim_array}
 
 
+# single devices and copies, with up to twice the mirror's fingers because their rows hold whole gates
+MOST_COPIES = 4
+
+
+def draw_device(rng):
+    return {"device": rng.choice(DEVICES), "w": length(rng, *MOS_W), "l": length(rng, *MOS_L),
+            "fingers": rng.randint(1, 2 * MOST_FINGERS), "body": rng.choice(("B", "S"))}
+
+
+def draw_copies(rng):
+    fingers = [rng.randint(1, 2 * MOST_FINGERS) for _ in range(rng.randint(2, MOST_COPIES))]
+    return {"device": rng.choice(DEVICES), "w": length(rng, *MOS_W), "l": length(rng, *MOS_L), "fingers": fingers}
+
+
+DRAWERS.update(device=draw_device, copies=draw_copies)
+
+
 def choose(seed, count, generators=None):
     """count accepted sizes of every generator; each generator has its own random stream."""
     generators = GENERATORS if generators is None else generators

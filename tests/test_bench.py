@@ -189,3 +189,64 @@ def test_cascode_rout_against_gm_and_gds(built, tmp_path):
                   ["rout_mohm", "by_hand_mohm"])
     assert figures["rout_mohm"][0] > 100
     assert figures["rout_mohm"][0] == pytest.approx(figures["by_hand_mohm"][0], rel=0.25)
+
+
+# single devices and copies in the mirror bench
+
+def generated(cells, generator, name=None):
+    return next(cell for cell in cells if cell.rows.get("generator") == generator and name in (None, cell.name))
+
+
+def test_matched_blocks_print_one_error_for_each_device_and_copy(built):
+    from hiblip_flow.benches import matched_blocks
+
+    _, cells = built
+    text = "\n".join(line for _, control in matched_blocks(cells) for line in control)
+    devices = len([cell for cell in cells if cell.rows.get("generator") == "device"])
+    copies = sum(len(cell.rows["fingers"]) - 1 for cell in cells if cell.rows.get("generator") == "copies")
+    assert text.count('"ratio_err_pct =') == devices + copies
+    assert text.count('"nf_dev_pct_u') == devices
+    assert "m=" not in "\n".join(cell.spice for cell in cells).lower()
+
+
+# Currents of 0.99 % and 1.01 % of one device's own current, drawn from its drain by an
+# ideal source, must read on either side of the 1 % row, and with the opposite sign when
+# the other copy carries them.
+@pytest.mark.parametrize("planted", [0.99, 1.01])
+@pytest.mark.parametrize("copy", [0, 1])
+def test_copies_bench_reads_a_planted_current(built, tmp_path, planted, copy):
+    from hiblip_flow.benches import copies_block
+
+    outdir, cells = built
+    cell = generated(cells, "copies", "copies_n_w0p5_l0p5_f11_2")
+    lines, control = copies_block(0, cell)
+    extra = planted / 100 * cell.rows["fingers"][copy] * 1e-6
+    lines.append(f"Ik0_planted k0_d{copy} 0 {extra:g}")
+    head = header(netlists=[outdir / "spice" / f"{cell.name}.spice"])
+    figures = run(small_deck("copies with a planted current", head, lines, ["op"] + control),
+                  tmp_path / f"{planted}_{copy}", ["ratio_err_pct", "dev_pct_k0_d1"])
+    dev = figures["dev_pct_k0_d1"][0]
+    expected = planted if copy == 1 else 100 * (1 / (1 + planted / 100) - 1)
+    assert dev == pytest.approx(expected, abs=1e-4)
+    assert figures["ratio_err_pct"][0] == pytest.approx(abs(dev))
+    assert (figures["ratio_err_pct"][0] > 1) == (copy == 1 and planted > 1)
+
+
+@pytest.mark.parametrize("planted", [0.99, 1.01])
+@pytest.mark.parametrize("name", ["device_p_w10_l0p5_f16_body_s", "device_n_w2_l1_f7"])
+def test_device_bench_reads_a_planted_current(built, tmp_path, planted, name):
+    from hiblip_flow.benches import device_block
+
+    outdir, cells = built
+    cell = generated(cells, "device", name)
+    lines, control = device_block(0, cell)
+    extra = planted / 100 * cell.rows["fingers"] * 1e-6
+    nmos = cell.rows["device"] == "nfet_01v8"
+    lines.append(f"Iu0_planted u0_d 0 {extra:g}" if nmos else f"Iu0_planted vdd u0_d {extra:g}")
+    head = header(netlists=[outdir / "spice" / f"{cell.name}.spice"])
+    figures = run(small_deck("device with a planted current", head, lines, ["op"] + control),
+                  tmp_path / f"{name}_{planted}", ["ratio_err_pct", "dev_pct_u0", "nf_dev_pct_u0"])
+    assert figures["dev_pct_u0"][0] == pytest.approx(planted, abs=1e-4)
+    assert figures["ratio_err_pct"][0] == pytest.approx(planted, abs=1e-4)
+    # at tt the kit's nf form and the separate fingers agree
+    assert figures["nf_dev_pct_u0"][0] == pytest.approx(planted, abs=1e-3)

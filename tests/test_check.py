@@ -311,3 +311,82 @@ def test_command_reports_findings_and_errors(tmp_path):
     assert "GDS not found" in result.stderr
 
     assert run_check().returncode == 2
+
+
+# rings tied to a named net, and devices with sources of their own
+
+TIES = {
+    "untied PMOS ring": (cases.untied_ring, "ring 0: the n-tap ring is not on S, the net it is tied to", "ring_tie"),
+    "untied NMOS ring": (lambda folder: cases.untied_ring(folder, cases.NMOS_DEVICE),
+                         "ring 0: the p-tap ring is not on S, the net it is tied to", "ring_tie"),
+    "shared NMOS island": (cases.shared_island, "row 0: devices A and B meet in one diffusion island (D0, D1, S0, S1)",
+                           "own_islands"),
+    "shared PMOS island, sources swapped": (lambda folder: cases.shared_island(folder, cases.PMOS, swapped=True),
+                                            "row 0: devices A and B meet in one diffusion island", "own_islands"),
+}
+
+
+@pytest.mark.parametrize("case", TIES)
+def test_tie_rule_catches_its_case(tmp_path, case):
+    build, reason, _ = TIES[case]
+    findings = check(build(tmp_path))
+    assert len(findings) == 1 and reason in findings[0], findings
+
+
+@pytest.mark.parametrize("case", TIES)
+def test_tie_case_escapes_once_its_rule_is_off(tmp_path, switched_off, case):
+    build, _, patch = TIES[case]
+    path = build(tmp_path)
+    result = subprocess.run([sys.executable, "-m", "hiblip.check", str(path)], cwd=switched_off(patch),
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0 and result.stdout == f"{path.stem}: clean\n", result.stdout + result.stderr
+
+
+@pytest.mark.parametrize("parameters", [cases.PMOS_DEVICE, cases.NMOS_DEVICE, dict(cases.PMOS_DEVICE, body="B")])
+def test_tied_devices_pass(tmp_path, parameters):
+    from hiblip.device import device
+
+    cell = device(**parameters)
+    assert check(cases.write(cell.drawing, cell.rows, tmp_path, cell.name)) == []
+
+
+@pytest.mark.parametrize("fingers,kind", [((1, 1), "nfet_01v8"), ((11, 2, 11, 11), "pfet_01v8"), ((3, 1, 2), "nfet_01v8")])
+def test_copies_in_islands_of_their_own_pass(tmp_path, fingers, kind):
+    assert check(cases.clean_copies(tmp_path, fingers, kind)) == []
+
+
+def test_tied_ring_without_its_label(tmp_path):
+    findings = check(cases.tied_ring_unlabelled(tmp_path))
+    assert len(findings) == 1 and "ring 0: no label X on metal" in findings[0], findings
+
+
+def test_copies_without_a_source_label(tmp_path):
+    path = cases.clean_copies(tmp_path)
+    rows = json.loads(path.with_suffix(".rows.json").read_text())
+    rows["rows"][1]["sources"] = {"B": "S7"}
+    path.with_suffix(".rows.json").write_text(json.dumps(rows))
+    findings = check(path)
+    assert len(findings) == 1 and "no label S7 on metal" in findings[0], findings
+
+
+TIES_GARBLED = {
+    "tied not a name": {"tied": 5},
+    "tied empty": {"tied": ""},
+    "tied without its boxes": {"tied": "S", "inner": None},
+    "tied with a box of three": {"tied": "S", "outer": [0, 0, 1]},
+    "sources not a table": {"sources": ["S0"]},
+    "sources empty": {"sources": {}},
+    "sources of a letter not in the row": {"sources": {"C": "S0"}},
+    "sources naming no net": {"sources": {"A": ""}},
+}
+
+
+@pytest.mark.parametrize("change", TIES_GARBLED.values(), ids=TIES_GARBLED)
+def test_garbled_ties(tmp_path, change):
+    path = cases.clean_copies(tmp_path)
+    rows = json.loads(path.with_suffix(".rows.json").read_text())
+    target = rows["rings"][0] if "tied" in change else rows["rows"][0]
+    target.update(change)
+    path.with_suffix(".rows.json").write_text(json.dumps(rows))
+    with pytest.raises(CheckError):
+        check(path)

@@ -7,6 +7,8 @@ from pathlib import Path
 import klayout.db as kdb
 
 from hiblip import mirror, nwell_ring, ptap_ring, tech
+from hiblip.copies import copies
+from hiblip.device import device
 from hiblip.draw import Drawing
 from hiblip.mos import COLUMN, GATE_CUT, HEAD_POLY, SOURCE_STRAP, draw_core, draw_row
 from hiblip.rings import CLEARANCE, draw_ring
@@ -422,3 +424,45 @@ def turned(folder, rotation):
     cell.layout.write(str(folder / f"{name}.gds"))
     (folder / f"{name}.rows.json").write_text(json.dumps(dict(cell.rows, cell=name), indent=1) + "\n")
     return folder / f"{name}.gds"
+
+
+# rings tied to a named net, and devices that keep their own sources
+
+PMOS_DEVICE = dict(device="pfet_01v8", w=1, l=0.5, fingers=3, body="S")
+NMOS_DEVICE = dict(PMOS_DEVICE, device="nfet_01v8")
+
+
+def untied_ring(folder, parameters=PMOS_DEVICE):
+    """A device whose ring is tied to its source, with the met1 link from the source strap to
+    the ring cut just inside the ring, so that the ring and its well are left on a net of their own."""
+    cell = device(**parameters)
+    inner = cell.rows["rings"][0]["inner"]
+    y0, y1 = SOURCE_STRAP
+    cut = kdb.Box(inner[0], y0 - tech.GRID, inner[0] + 200, y1 + tech.GRID)
+    replace(cell.drawing, "met1", shapes(cell.drawing, "met1") - kdb.Region(cut))
+    return write(cell.drawing, cell.rows, folder, f"{cell.name}_untied")
+
+
+def tied_ring_unlabelled(folder, parameters=PMOS_DEVICE):
+    """A clean device whose description ties the ring to a net that no label names."""
+    cell = device(**parameters)
+    rings = [dict(cell.rows["rings"][0], tied="X")]
+    return write(cell.drawing, dict(cell.rows, rings=rings), folder, f"{cell.name}_unlabelled")
+
+
+def clean_copies(folder, fingers=(1, 1), kind="nfet_01v8"):
+    cell = copies(kind, 1, 0.5, list(fingers))
+    return write(cell.drawing, cell.rows, folder, f"{cell.name}_clean")
+
+
+def shared_island(folder, parameters=NMOS, swapped=False):
+    """A mirror described as two devices with sources of their own: both devices sit in one
+    island around shared source terminals, labelled S0 and S1 on the one source strap."""
+    cell = mirror(**parameters)
+    source = next(shape for shape in cell.cell.shapes(cell.drawing.layer("met1_label")).each()
+                  if shape.text_string == "S").text
+    for name in ("S0", "S1"):
+        cell.drawing.label("met1", name, source.x, source.y)
+    sources = {"A": "S1", "B": "S0"} if swapped else {"A": "S0", "B": "S1"}
+    rows = dict(cell.rows, rows=[dict(cell.rows["rows"][0], sources=sources)])
+    return write(cell.drawing, rows, folder, f"{cell.name}_shared{'_swapped' if swapped else ''}")
