@@ -398,6 +398,229 @@ unit now carries 2.0 fF of wiring in two rows and 3.2 fF in one row, which
 adds to every capacitor in proportion, and the three-capacitor array of 5 um
 units grew from 2007 to 3906 um2.
 
+Single device
+-------------
+
+.. code-block:: python
+
+   from hiblip.device import device
+
+   m1 = device("pfet_01v8", w=10, l=0.5, fingers=16, body="S")
+   sink = device("nfet_01v8", w=2, l=1, fingers=7)
+
+``device`` draws one transistor of ``fingers`` gates of W x L in one row
+inside its guard ring, with W given per finger. Sources and drains alternate
+from a source at the left, and a dummy closes each end. No finger is ever
+split, so every W from the kit's 0.42 um up can be drawn and any finger count
+is legal. An even count has a source at both ends. An odd count ends on a
+drain at the right, and the dummy there has its gate, source and drain on D.
+The row description declares that end (``"ends": ["S", "D"]``), and the
+layout check then asks that the dummy be shorted on the drain. The second
+example gives ``dAAAAAAAd`` with its right dummy on D.
+
+The gates share one poly bar above the row, contacted at every inner source
+and strapped on met2 (G), as in the mirror. The drains run up to a met2 strap
+above the gate strap (D), and the sources down to a met1 strap below the row
+(S), which stops at the last source column, short of a drain end.
+
+The ring is a p-tap ring for NMOS and an n-tap ring in n-well for PMOS. With
+``body="B"``, the default, the ring is a port of its own. With ``body="S"``
+the source strap runs on met1 to the left side of the ring, where the row
+always starts on a source, so the ring and, for PMOS, the whole n-well are on
+the source, and the cell has no B port. This is how M1 of the input cell is
+drawn, in its own well tied to X. For NMOS the ring is the substrate tie, so
+``body="S"`` suits a source on VSS only, as in the NMOS mirror.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Use
+   * - D
+     - drain, on met2
+   * - G
+     - gate, on met2
+   * - S
+     - source, on met1, and with ``body="S"`` the ring and well too
+   * - B
+     - ring and bulk, on met1 (only with ``body="B"``)
+
+The cell is named from its parameters, with ``_body_s`` added for a ring on
+the source, for example ``device_p_w10_l0p5_f16_body_s``. Its subcircuit has
+one instance a finger, each of W and L as drawn, with the bulk on B or S. The
+generator refuses a finger count that is not a whole number of at least 1, a
+``body`` other than ``"B"`` and ``"S"``, and the sizes, rings and kits that
+every generator refuses. The row description names the ring's net under
+``"tied"``, and the layout check holds the ring to it.
+
+The sweep draws the four single devices of the input cell: M1 (pfet_01v8,
+16 fingers of 10 um at L = 0.5 um, ring and well on the source), the I1
+source MI1 (15 fingers of 8 um at L = 4 um), the diode M2 (one finger of
+0.42 um at L = 0.5 um) and the Y sink MSYC (nfet_01v8, 7 fingers of 2 um at
+L = 1 um).
+
+A drawn device has nothing to match but the kit's device, so benches/mirror.sp
+compares the two. A kit instance of the same W, L and finger count (``m``
+set to the finger count) is fed 1 uA a finger as a diode, and the drawn
+device gets its gate voltage on its gate and on its drain, with the source and
+bulk on the rail. The bench prints ``ratio_err_pct``, the magnitude of the
+drawn current over the diode's less one, which the 1 % mirror_ratio row
+judges, and the signed ``dev_pct_uN``. Beside them it prints
+``nf_dev_pct_uN`` against one kit device of the total W with ``nf`` set to
+the finger count, the form the schematic gives M1. At tt the two forms agree
+to 0.0002 %, but at ss and ff the kit's model gives the ``nf`` form another
+current than the same number of separate fingers, which is what the layout
+holds. A test plants 0.99 % and 1.01 % of the device's current on the drain
+and reads them back on either side of the row.
+
+``signoff run signoff/primitives.toml`` on commit f1159b1 ended in SIGNOFF
+PASS, with DRC, LVS and extraction passing for all 48 cells. It notes the ten
+kit devices of the benches' references as devices in no layout. The signed
+errors of the extracted devices, and the ``nf`` comparison beside them:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area (um2)
+     - dev_pct at tt / ss_cold_low / ff_hot_high
+     - nf_dev_pct at tt / ss_cold_low / ff_hot_high
+   * - device_p_w10_l0p5_f16_body_s (M1)
+     - 229.9
+     - -1e-6 / -1e-6 / 8e-6 %
+     - 9e-5 / -0.678 / 0.489 %
+   * - device_p_w8_l4_f15 (MI1)
+     - 887.2
+     - 1.5e-5 / 1.6e-5 / 2.8e-4 %
+     - 1.2e-4 / -0.383 / 0.289 %
+   * - device_p_w0p42_l0p5_f1 (M2)
+     - 20.3
+     - 2.1e-4 / 2.3e-4 / 2.6e-4 %
+     - the same, one finger
+   * - device_n_w2_l1_f7 (MSYC)
+     - 79.1
+     - 1.7e-5 / 1.9e-5 / 1.4e-4 %
+     - 7e-5 / -4.36 / 3.62 %
+
+So the schematic's M1, one kit device of nf = 16, carries 0.68 % more current
+at ss_cold_low than the 16 fingers drawn here at the same bias. The input
+cell's other devices are already drawn finger by finger in the schematic.
+
+Cascode copies
+--------------
+
+.. code-block:: python
+
+   from hiblip.copies import copies
+
+   cell = copies("nfet_01v8", w=0.5, l=0.5, fingers=[11, 2])
+
+``copies`` draws devices of one size on one gate, each with a source and a
+drain of its own, such as the low-voltage cascodes M3C and M4C of the input
+cell, whose sources are the middle nodes of their own cascodes. Device k has
+``fingers[k]`` gates, drain Dk and source Sk. Devices on different sources
+cannot share a diffusion terminal, so each is drawn in islands of its own, and
+each island is a short row of that device with a dummy at both ends. The
+islands stand 0.27 um apart (the diffusion spacing) along one row under one
+implant. An island of an odd count ends on a drain, declared in its row
+description as for the single device.
+
+The islands are spread so that the copies share one centroid where the counts
+allow it. One device sits whole in the middle of the row, the odd count with
+the fewest gates, or with no odd count the device with the fewest gates. Every
+other device is halved into two islands that lie at equal distances on
+either side, with the odd counts nearest the middle. An odd count cannot be
+halved, so its extra gate goes to the right for the first such device, to the
+left for the next and so on, which keeps both sides equally long and leaves
+the devices further out exactly centred. Islands left of the middle are drawn
+mirrored, so that a drain end faces outward on both sides. For the input
+cell this gives ``dBd dAAAAAAAAAAAd dBd``, and for the four copies of the
+amplifier
+
+.. code-block:: text
+
+   dBd dDDDDDDd dCCCCCd dAAAAAAAAAAAd dCCCCCCd dDDDDDd dBd
+
+where A and B share the middle exactly and C and D lie 0.985 um to the right
+and 1.179 um to the left of it. The row description records each device's
+offset from the middle as ``centroids_um``.
+We keep each device in at most two islands, because every island costs two
+dummies and a diffusion gap (2.1 um of row at L = 0.5 um, against 0.79 um a
+gate), and each further split of a device would add that again.
+
+Each island has its own poly bar, contacted at its inner sources and joined
+to one met2 gate strap across the row (G). The drains run up to a met2 strap
+for each device above the gate strap (D0, D1, and so on), and the sources
+down to a met2 strap for each device below the row (S0, S1, and so on). Every
+strap spans the whole row, and every drain column crosses all drain straps
+and every source column all source straps, so each device sees the same wire,
+crossings and via count per finger. The ring is a port of its own (B), a
+p-tap ring for NMOS and an n-tap ring in n-well for PMOS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Use
+   * - D0 to Dn
+     - drain of each device, on met2
+   * - S0 to Sn
+     - source of each device, on met2
+   * - G
+     - common gate, on met2
+   * - B
+     - ring and bulk, on met1
+
+The subcircuit lists one instance a finger, device by device. The generator
+refuses a ``fingers`` list with fewer than two or more than 26 entries (one
+letter a device in the row description) or with an entry that is not a whole
+number of at least 1, and the sizes, rings and kits that every generator
+refuses.
+
+Islands of different lengths hold their gates at different distances from
+the end of the diffusion, which changes the stress a gate sees. The dummies
+keep every gate at least a gate pitch from the end, but a gate in an island
+of one still sits closer to both ends than the middle gates of an island of
+eleven. The kit's model would take the distances as SA and SB, which Magic
+does not write into the extracted netlist, so neither LVS nor the bench can
+see this. It is the price of keeping the sources apart in one row.
+
+benches/mirror.sp holds each copies cell with its gate on a kit diode of one
+finger fed 1 uA, every source and the ring on the rail, and every drain held
+at the gate voltage and read through a 0 V source. For every device but the
+first it prints ``ratio_err_pct``, the magnitude of the current ratio to the
+first device over their finger ratio less one, which the 1 % mirror_ratio row
+judges, and the signed ``dev_pct_kN_dK``. A test plants 0.99 % and 1.01 % of
+a device's current on one drain and on the other, and reads them back with
+both signs.
+
+In the same sign-off run the extracted copies keep their finger ratio to
+0.0002 % at every corner. At 1 uA a finger these small devices run in weak
+inversion and match poorly, which matters less for a cascode than for the
+mirror below it. The sigma comes from the 40 mismatch samples at tt that the
+run takes for the stretch row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area (um2)
+     - Largest ratio_err_pct over the corners
+     - Sigma of dev_pct, 40 samples at tt
+   * - copies_n_w0p5_l0p5_f11_2 (M3C, M4C)
+     - 99.8
+     - 0.00019 %
+     - 15.0 % (D1)
+   * - copies_n_w0p5_l0p5_f11_2_11_11
+     - 321.5
+     - 0.00019 %
+     - 19.6, 10.7 and 12.4 % (D1, D2, D3)
+
+Twelve sizes of each of the two generators, drawn by the drawers of
+``hiblip_flow.sweep`` from seeds 7 and 23 (W from 0.47 to 4.9 um, L from 0.16
+to 7.0 um, one to eight fingers a device, two to four copies, both bodies),
+passed DRC and LVS on the tree of commit 808f569.
+
 Layout check
 ------------
 
@@ -429,6 +652,18 @@ The faults missing_guard_ring and missing_dummy of the sign-off configuration
 plant a pair without its ring and a cascode whose upper row has lost its
 dummies, rebuild the sweep and expect ``make layout-check`` to print those
 words.
+
+Two more rules follow named nets, which the check finds from the labels on
+li1, met1 and met2. A ring that the description ties to a net (``"tied":
+"S"``) must have its tap on the net of that label, which catches a single
+device on its source whose met1 link from the source strap to the ring is
+cut. A row may give each device's source label beside its drain label
+(``"sources": {"B": "S1"}``), as the copies do, and then no diffusion island
+may touch the source or drain nets of two devices, which catches two copies
+drawn in one island around a shared source. A label that the description
+names and the layout lacks is a finding too. The patches ring_tie and
+own_islands in tests/cases/rules_off switch these rules off in a copy, and
+the tests show that their cases then pass as clean.
 
 Bad parameters
 --------------
@@ -711,6 +946,10 @@ Both were mended, and the 17 failing sizes are kept in tests/cases/sweep/.
 them, so every sign-off run judges them again by DRC and LVS. On commit
 0b16d04, ``make sweep SEED=7 COUNT=5`` and ``make sweep SEED=23 COUNT=5`` each
 scored 30 of 30 clean.
+
+Single devices are drawn with one to eight fingers and either body, and
+copies with two to four devices of one to eight fingers each, since their
+rows hold whole gates.
 
 Speed against Magic's generator
 -------------------------------
