@@ -86,6 +86,10 @@ def mos_size(kind, entry):
             return entry["w"], entry["l"], 2 * entry.get("fingers", 1)
         if kind == "cascode":
             return entry["w_lower"], entry["l_lower"], entry.get("fingers_lower", 1)
+        if kind == "device":
+            return entry["w"], entry["l"], entry.get("fingers", 1)
+        if kind == "copies":
+            return entry["w"], entry["l"], sum(entry["fingers"])
     except (KeyError, TypeError, ValueError, AttributeError) as error:
         raise SpeedError(f"{kind} entry {entry!r} gives no device size ({error!r})")
     return None
