@@ -52,6 +52,27 @@ def find_ports(generated):
     return found
 
 
+def strap_end(port, side):
+    """The end of a port's strap on one side, and the band of y over which the strap covers a
+    via pad's width there: (x, low, high) in nm."""
+    far = 10 ** 9
+    line = port.shape & kdb.Region(kdb.Box(-far, port.at.y - 1, far, port.at.y + 1))
+    runs = [piece.bbox() for piece in line.each() if piece.bbox().left <= port.at.x <= piece.bbox().right]
+    if not runs:
+        raise AssemblyError(f"{port.name}: no metal along the label")
+    run = runs[0]
+    end = run.left if side == "left" else run.right
+    probe = (end, end + PAD) if side == "left" else (end - PAD, end)
+    reach = 5000
+    column = kdb.Region(kdb.Box(probe[0], port.at.y - reach, probe[1], port.at.y + reach))
+    open_parts = [piece.bbox() for piece in (column - port.shape).each()]
+    if any(box.bottom <= port.at.y <= box.top for box in open_parts):
+        raise AssemblyError(f"{port.name}: the strap is narrower than a via pad at its {side} end")
+    low = max([box.top for box in open_parts if box.top <= port.at.y], default=port.at.y - reach)
+    high = min([box.bottom for box in open_parts if box.bottom >= port.at.y], default=port.at.y + reach)
+    return end, low, high
+
+
 class Group(NamedTuple):
     key: str
     generated: object
@@ -157,29 +178,25 @@ class Block:
         ring, and drop a via there; returns the point of the via. A strap runs along the row
         it serves, so its extension is the one horizontal piece of met2 that a block draws."""
         self.claim(net, port)
-        strap = port.shape.bbox()
-        band = [piece.bbox() for piece in port.shape.each()
-                if piece.bbox().bottom <= port.at.y <= piece.bbox().top]
-        low = min(box.bottom for box in band)
-        high = max(box.top for box in band)
+        end, low, high = strap_end(port, side)
+        need = PAD_HEIGHT if port.layer == "met1" else WIRE
+        if high - low < need:
+            raise AssemblyError(f"{net}: the strap of {port.name} is {(high - low) / 1000:g} um high at its end, "
+                                f"under the {need / 1000:g} um a wire needs")
         y = (low + high) // 2
         y -= y % tech.GRID
-        if side == "left":
-            if x >= strap.left:
-                raise AssemblyError(f"{net}: x {x / 1000:g} um is not left of the strap")
-            box = kdb.Box(x - PAD // 2, y - WIRE // 2, strap.left + WIRE, y + WIRE // 2)
-        else:
-            if x <= strap.right:
-                raise AssemblyError(f"{net}: x {x / 1000:g} um is not right of the strap")
-            box = kdb.Box(strap.right - WIRE, y - WIRE // 2, x + PAD // 2, y + WIRE // 2)
-        layer = port.layer
-        if layer == "met1":
-            # a met1 strap cannot leave through the ring's met1, so it steps up to met2 first
-            inner = strap.left + PAD // 2 if side == "left" else strap.right - PAD // 2
+        if (side == "left" and x >= end) or (side == "right" and x <= end):
+            raise AssemblyError(f"{net}: x {x / 1000:g} um is not {side} of the strap")
+        if port.layer == "met1":
+            # a met1 strap cannot leave through the ring's met1, so it steps up to met2 at its end
+            inner = end + PAD // 2 if side == "left" else end - PAD // 2
             self.drawing.box("via", inner - VIA // 2, y - VIA // 2, inner + VIA // 2, y + VIA // 2)
-            self.add(net, "met2", kdb.Box(inner - PAD // 2, y - PAD_HEIGHT // 2, inner + PAD // 2, y + PAD_HEIGHT // 2))
-            box = kdb.Box(min(box.left, inner - PAD // 2), box.bottom, max(box.right, inner + PAD // 2), box.top)
-        self.add(net, "met2", box)
+            for layer in LABELS:
+                self.add(net, layer, kdb.Box(inner - PAD // 2, y - PAD_HEIGHT // 2, inner + PAD // 2, y + PAD_HEIGHT // 2))
+            start = inner
+        else:
+            start = end + WIRE if side == "left" else end - WIRE
+        self.add(net, "met2", kdb.Box(min(start, x), y - WIRE // 2, max(start, x), y + WIRE // 2))
         self.via(net, x, y)
         return x, y
 
@@ -187,9 +204,9 @@ class Block:
         """Claim a port whose metal a wire of its net meets directly, such as a ring."""
         self.claim(net, port)
 
-    def label(self, net, layer, x, y):
-        """A port label of the block on metal of that net."""
+    def label(self, net, layer, x, y, text=None):
+        """A port label of the block on metal of that net, reading text if given."""
         point = kdb.Region(kdb.Box(x - 1, y - 1, x + 1, y + 1))
         if (self.nets[layer].get(net, kdb.Region()) & point).is_empty():
             raise AssemblyError(f"label {net} at ({x / 1000:g}, {y / 1000:g}) um is not on its {layer}")
-        self.drawing.label(layer, net, x, y)
+        self.drawing.label(layer, text or net, x, y)
