@@ -400,24 +400,26 @@ def ring_ties(cell):
 
 
 def own_islands(cell):
-    """Devices with sources of their own must not meet in one diffusion island, so no island
-    may touch the source or drain net of two devices."""
+    """Devices with sources of their own must not meet in one diffusion island, so no island of
+    a row that names its devices' sources may touch the source or drain net of two devices."""
     described = cell.description["rows"]
     if len(described) != len(cell.rows) or not any("sources" in entry for entry in described):
         return
-    owners = {}
-    for entry in described:
-        for letter, source in entry.get("sources", {}).items():
+    nets = label_nets(cell)
+    for index, (entry, row) in enumerate(zip(described, cell.rows)):
+        if "sources" not in entry:
+            continue
+        owners = {}
+        for letter, source in entry["sources"].items():
             owners[source] = letter
             if letter in entry.get("devices", {}):
                 owners[entry["devices"][letter]] = letter
-    nets = label_nets(cell)
-    missing = sorted(set(owners) - set(nets))
-    if missing:
-        cell.report(f"no label {', '.join(missing)} on metal for the devices' own sources and drains")
-    for index, row in enumerate(cell.rows):
+        missing = sorted(set(owners) - set(nets))
+        if missing:
+            cell.report(f"row {index}: no label {', '.join(missing)} on metal for the devices' own sources and drains")
+            continue
         terminals = {cell.nets.of("sd", terminal) for terminal in row.terminals}
-        touched = sorted(label for label in owners if nets.get(label, set()) & terminals)
+        touched = sorted(label for label in owners if nets[label] & terminals)
         devices = sorted({owners[label] for label in touched})
         if len(devices) > 1:
             cell.report(f"row {index}: devices {' and '.join(devices)} meet in one diffusion island "
