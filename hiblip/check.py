@@ -168,11 +168,15 @@ class Cell:
         described = self.description["rows"]
         for index, row in enumerate(self.rows):
             ends = described[index].get("ends", ["S", "S"]) if len(described) == len(self.rows) else ["S", "S"]
+            # in a row of dummies alone every gate is on the source net, which dummy_rows judges
+            alone = len(described) == len(self.rows) and set(described[index]["order"]) == {"d"}
             for side, end in zip(("left", "right"), ends):
-                problem = self.dummy_problem(row, side, end == "S")
+                problem = self.dummy_problem(row, side, end == "S" and not alone)
                 if problem:
                     self.report(f"row {index}: missing dummy at the {side} end ({problem})")
         self.guard_rings()
+        self.dummy_rows()
+        self.body_terminals()
         return self.findings
 
     def cross_check(self):
@@ -282,6 +286,52 @@ class Cell:
             if loops[tap] < described:
                 self.report(f"missing guard ring: {counted(described, kind + ' ring')} described, "
                             f"{loops[tap]} closed in the layout")
+
+    # rows of capacitor arrays
+
+    def described_rows(self):
+        described = self.description["rows"]
+        return list(zip(described, self.rows)) if len(described) == len(self.rows) else []
+
+    def dummy_rows(self):
+        """Every inner gate of a row described as dummies alone has its gate, source and drain
+        on one net, as its end gates must."""
+        for index, (entry, row) in enumerate(self.described_rows()):
+            if set(entry["order"]) != {"d"}:
+                continue
+            for gate in row.gates[1:-1]:
+                region = kdb.Region(gate)
+                terminals = [terminal for terminal in row.terminals
+                             if not kdb.Region(terminal).interacting(region).is_empty()]
+                nets = {self.nets.of("sd", terminal) for terminal in terminals}
+                if len(terminals) < 2 or nets != {self.nets.of("poly", gate)}:
+                    self.report(f"row {index}: the dummy gate at {self.at(gate)} is not shorted to its source "
+                                f"and drain")
+
+    def body_terminals(self):
+        """In a row described with "terminals": "body" (the units of an NMOS capacitor), every
+        diffusion terminal is on the net of the closed ring around the row, so no unit is left
+        with its source or drain off the bottom plate."""
+        for index, (entry, row) in enumerate(self.described_rows()):
+            terminals = entry.get("terminals")
+            if terminals is None:
+                continue
+            if terminals != "body":
+                raise CheckError(self.path, f"row {index}: terminals must be \"body\" where given, got {terminals!r}")
+            kind = tech.DEVICES[entry["device"]]["type"]
+            layers = self.layers
+            tap = ((layers["tap"] & layers["psdm"]) - layers["nwell"] if kind == "n"
+                   else (layers["tap"] & layers["nsdm"]) & layers["nwell"])
+            island = kdb.Region(row.island)
+            rings = [loop for loop in tap.merged().each()
+                     if loop.holes() and not island.inside(holes(kdb.Region(loop))[0]).is_empty()]
+            if not rings:
+                self.report(f"row {index}: no closed ring encloses the row, so its terminals have no body net")
+                continue
+            body = self.nets.of("tap", rings[0])
+            for terminal in row.terminals:
+                if self.nets.of("sd", terminal) != body:
+                    self.report(f"row {index}: the terminal at {self.at(terminal)} is not on the body net of its ring")
 
 
 def counted(number, noun):

@@ -239,3 +239,27 @@ def route_split_gate(drawing, row, gate_order, drain_order):
     for device, centre in drain_centres.items():
         row.drain_straps[device] = (left, strap_at(centre)[0], right, strap_at(centre)[1])
         drawing.box("met2", *row.drain_straps[device])
+
+
+def gate_centres(row):
+    """The x of every inner gate of a row, on the grid, left to right."""
+    xs = row.terminals
+    return [(xs[index] + xs[index + 1]) // 2 // tech.GRID * tech.GRID for index in range(1, len(xs) - 2)]
+
+
+def contact_each_gate(drawing, row, mcon=True):
+    """A poly contact of its own on every inner gate, above the diffusion at the gate cut, with
+    its li1 pad and, unless mcon is false, an mcon; returns the gate centres. The gate's poly
+    must hold the licon with licon.8 on both sides, so L is at least 0.27 um."""
+    w, xs = row.w, row.terminals
+    cut_low, cut_high = w + GATE_CUT - LICON // 2, w + GATE_CUT + LICON // 2
+    centres = gate_centres(row)
+    for index, x in enumerate(centres, start=1):
+        drawing.box("poly", xs[index] + HALF, w + BAR_LOW, xs[index + 1] - HALF, w + BAR_HIGH)
+        drawing.box("licon", x - LICON // 2, cut_low, x + LICON // 2, cut_high)
+        drawing.box("li", x - LICON // 2, cut_low - tech.rule("li.5"), x + LICON // 2, cut_high + tech.rule("li.5"))
+        if mcon:
+            drawing.box("mcon", x - MCON // 2, cut_low, x + MCON // 2, cut_high)
+    npc = tech.rule("licon.15")
+    drawing.box("npc", centres[0] - LICON // 2 - npc, cut_low - npc, centres[-1] + LICON // 2 + npc, cut_high + npc)
+    return centres

@@ -8,12 +8,14 @@ from hiblip.cascode import cascode
 from hiblip.errors import ParameterError
 from hiblip.mim import mim_array
 from hiblip.mirror import mirror
+from hiblip.moscap import moscap_array
 from hiblip.pair import diff_pair
 from hiblip.ringed import nwell_ring, ptap_ring
 from hiblip.sizes import check_parameters
 
 GENERATORS = {"mirror": mirror, "diff_pair": diff_pair, "cascode": cascode, "ptap_ring": ptap_ring, "nwell_ring": nwell_ring,
-              "mim_array": mim_array}
+              "mim_array": mim_array,
+              "moscap_array": moscap_array}
 
 
 def load(path):

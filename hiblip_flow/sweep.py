@@ -12,6 +12,7 @@ from pathlib import Path
 
 from hiblip import tech
 from hiblip.errors import ParameterError
+from hiblip.moscap import MIN_L
 from hiblip.rings import fitted
 from hiblip_flow.build import GENERATORS
 
@@ -137,6 +138,23 @@ def draw_mim_array(rng):
 ENCLOSED = {"mirror": draw_mirror, "diff_pair": draw_pair, "cascode": draw_cascode}
 DRAWERS = {"mirror": draw_mirror, "diff_pair": draw_pair, "cascode": draw_cascode, "ptap_ring": draw_ptap_ring,
            "nwell_ring": draw_nwell_ring, "mim_array": draw_mim_array}
+
+
+# NMOS capacitor arrays: nfet_01v8 units of the MOS ranges from the generator's least L, in the
+# column patterns of the MIM arrays, up to 4 rows of 6 columns
+MOSCAP_ROWS = 4
+MOSCAP_COLUMNS = 6
+
+
+def draw_moscap_array(rng):
+    shape = draw_mim_array(rng)
+    if shape["rows"] > MOSCAP_ROWS or shape["columns"] > MOSCAP_COLUMNS:
+        raise ParameterError("grid", f"{shape['rows']} x {shape['columns']} is beyond the drawn range")
+    return {"w": length(rng, *MOS_W), "l": length(rng, MIN_L / 1000, MOS_L[1]), "rows": shape["rows"],
+            "columns": shape["columns"], "assignment": shape["assignment"]}
+
+
+DRAWERS["moscap_array"] = draw_moscap_array
 
 
 def choose(seed, count, generators=None):

@@ -311,3 +311,58 @@ def test_command_reports_findings_and_errors(tmp_path):
     assert "GDS not found" in result.stderr
 
     assert run_check().returncode == 2
+
+
+# capacitor arrays: one case a rule, the reason the check must give and the patch that switches
+# the rule off
+MOSCAP_RULES = {
+    "terminal off body": (cases.moscap_terminal_off_body, "row 1: the terminal at", "not on the body net",
+                          "body_net"),
+    "dummy gate open": (cases.moscap_dummy_gate_open, "row 0: the dummy gate at", "is not shorted", "dummy_row"),
+}
+
+
+def test_clean_capacitor_array_passes(tmp_path):
+    assert check(cases.moscap_clean(tmp_path)) == []
+
+
+@pytest.mark.parametrize("rule", MOSCAP_RULES)
+def test_capacitor_rule_catches_its_case(tmp_path, rule):
+    build, where, reason, _ = MOSCAP_RULES[rule]
+    findings = check(build(tmp_path))
+    assert len(findings) == 1, findings
+    assert where in findings[0] and reason in findings[0]
+
+
+@pytest.mark.parametrize("rule", MOSCAP_RULES)
+def test_capacitor_case_escapes_once_its_rule_is_off(tmp_path, switched_off, rule):
+    build, _, _, patch = MOSCAP_RULES[rule]
+    path = build(tmp_path)
+    result = subprocess.run([sys.executable, "-m", "hiblip.check", str(path)], cwd=switched_off(patch),
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0 and result.stdout == f"{path.stem}: clean\n", result.stdout + result.stderr
+
+
+def test_end_of_a_dummy_row_must_still_be_shorted(tmp_path):
+    # the ends of a row of dummies are judged without the gate-net rule, but must still be shorted
+    findings = check(cases.moscap_dummy_row_end_floating(tmp_path))
+    assert len(findings) == 1, findings
+    assert "row 0: missing dummy at the left end (its gate, source and drain are not on one net)" in findings[0]
+
+
+def test_capacitor_row_without_a_ring(tmp_path):
+    findings = check(cases.moscap_without_ring(tmp_path))
+    assert findings and all("missing guard ring" in finding or "no closed ring encloses the row" in finding
+                            for finding in findings)
+    assert sum("no closed ring encloses the row" in finding for finding in findings) == 4
+
+
+@pytest.mark.parametrize("value", ["bulk", ["body"], ""])
+def test_terminals_key_other_than_body(tmp_path, value):
+    path = cases.moscap_clean(tmp_path)
+    description = path.with_suffix(".rows.json")
+    rows = json.loads(description.read_text())
+    rows["rows"][1]["terminals"] = value
+    description.write_text(json.dumps(rows))
+    with pytest.raises(CheckError, match="terminals must be"):
+        check(path)

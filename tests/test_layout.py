@@ -40,7 +40,11 @@ def test_row_description_is_written_beside_the_gds(built):
         assert rows == json.loads(json.dumps(cell.rows))
         for row in rows["rows"]:
             assert row["order"][0] == "d" and row["order"][-1] == "d"
-            assert "d" not in row["order"][1:-1]
+            # a row of dummies alone closes the dummy ring of a capacitor array
+            if set(row["order"]) == {"d"}:
+                assert rows["generator"] == "moscap_array", cell.name
+            else:
+                assert "d" not in row["order"][1:-1]
 
 
 def device_widths(spice):

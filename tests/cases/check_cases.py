@@ -8,7 +8,8 @@ import klayout.db as kdb
 
 from hiblip import mirror, nwell_ring, ptap_ring, tech
 from hiblip.draw import Drawing
-from hiblip.mos import COLUMN, GATE_CUT, HEAD_POLY, SOURCE_STRAP, draw_core, draw_row
+from hiblip.mos import COLUMN, GATE_CUT, HEAD_POLY, LICON, SOURCE_STRAP, draw_core, draw_row
+from hiblip.moscap import moscap_array
 from hiblip.rings import CLEARANCE, draw_ring
 
 NMOS = dict(device="nfet_01v8", ratio=[1, 1], w=1, l=0.5, fingers=2)
@@ -422,3 +423,54 @@ def turned(folder, rotation):
     cell.layout.write(str(folder / f"{name}.gds"))
     (folder / f"{name}.rows.json").write_text(json.dumps(dict(cell.rows, cell=name), indent=1) + "\n")
     return folder / f"{name}.gds"
+
+
+# NMOS capacitor arrays
+
+MOSCAP = dict(w=1, l=0.5, rows=2, columns=4, assignment=["ABBA", "ABBA"])
+
+
+def moscap_clean(folder):
+    cell = moscap_array(**MOSCAP)
+    return write(cell.drawing, cell.rows, folder, f"{cell.name}_clean")
+
+
+def moscap_terminal_off_body(folder):
+    """The middle terminal of the lower row of units loses one grid step of its met1 column
+    between its contacts and the B strap below, so that it floats."""
+    cell = moscap_array(**MOSCAP)
+    island, gates = rows_of(cell.drawing)[1]
+    x = (gates[2].bbox().right + gates[3].bbox().left) // 2
+    y = island.bbox().bottom - 200
+    cut = kdb.Box(x - COLUMN, y, x + COLUMN, y + tech.GRID)
+    replace(cell.drawing, "met1", shapes(cell.drawing, "met1") - kdb.Region(cut))
+    return write(cell.drawing, cell.rows, folder, f"{cell.name}_terminal_off_body")
+
+
+def moscap_dummy_gate_open(folder):
+    """The li1 that ties the gates of the lower dummy row is cut one grid step wide on both
+    sides of the pad of one inner gate, so that this gate floats."""
+    cell = moscap_array(**MOSCAP)
+    island, gates = rows_of(cell.drawing)[0]
+    x = gates[2].bbox().center().x
+    top = island.bbox().top
+    li = shapes(cell.drawing, "li")
+    for edge in (x - LICON // 2 - tech.GRID, x + LICON // 2):
+        li -= kdb.Region(kdb.Box(edge, top + 200, edge + tech.GRID, top + 800))
+    replace(cell.drawing, "li", li)
+    return write(cell.drawing, cell.rows, folder, f"{cell.name}_dummy_gate_open")
+
+
+def moscap_dummy_row_end_floating(folder):
+    """The contact of the left end dummy of the lower dummy row taken off its head."""
+    cell = moscap_array(**MOSCAP)
+    rows = drop_dummy(cell.drawing, cell.rows, 0, "left", "floating")
+    return write(cell.drawing, rows, folder, f"{cell.name}_dummy_row_end_floating")
+
+
+def moscap_without_ring(folder):
+    """The closed p-tap ring taken away, with the tap stripes under the rows left in place."""
+    cell = moscap_array(**MOSCAP)
+    tap = shapes(cell.drawing, "tap")
+    replace(cell.drawing, "tap", tap - kdb.Region([polygon for polygon in tap.each() if polygon.holes()]))
+    return write(cell.drawing, cell.rows, folder, f"{cell.name}_without_ring")
