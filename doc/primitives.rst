@@ -819,3 +819,187 @@ A few of the pictures:
 
    MIM array of 3 by 5 units of 5 um with three capacitors in columns ACBCA.
    A and C have their buses below, B above, and the other levels are BOT.
+
+NMOS capacitor array
+--------------------
+
+.. code-block:: python
+
+   from hiblip.moscap import moscap_array
+
+   damping = moscap_array(w=4, l=4, rows=2, columns=4, assignment=["ABBA"] * 2)
+   ratio = moscap_array(w=2, l=2, rows=2, columns=6, assignment=["BABBAB"] * 2)
+
+The array places nfet_01v8 units of W by L um on a grid of ``rows`` by
+``columns`` and assigns each unit to a capacitor by letter, one string a row
+with the bottom row first. Capacitor A is port C0, B is C1 and so on. Every
+unit has its source, drain and body on the bottom plate B, and its gate is the
+top plate of its capacitor. The first example holds two capacitors of four
+units each, the units of the damping capacitors that release 2 put on each W
+node of the amplifier (The input cell, section Earlier sizings), and the
+second a 1:2 pair.
+
+The assignment follows the rules of the MIM array. It must fill the grid,
+name two or more capacitors from A without a gap, keep one capacitor a column
+and put every capacitor's centroid on the centre of the array, so the column
+pattern reads the same from both ends (``ABBA``, ``BABBAB`` for 1:2,
+``ACBCA`` for three capacitors). A column holds its capacitor in every row, so
+the capacitors share their centroid in y as well.
+
+Each row is a MOS row drawn by ``hiblip.mos.draw_row`` with every terminal on
+B and a full dummy gate at each end, and a row of dummy gates below and above
+the units closes the ring of dummy units. The gates of a dummy row are tied on
+li1 to the terminals beside them. Every dummy therefore has its gate, source
+and drain on B, and LVS drops it as shorted. Every gate of a unit has a poly
+contact of its own above the diffusion.
+
+A met2 track over each column takes a via from every gate in it and runs
+through all rows to its capacitor's met3 bus, A below the array, B above, C
+below A and so on. The buses are laid out as in the MIM array. Every
+capacitor gets the same number of track positions of bus for each of its
+columns, every level carries B bars beside its bus, and a B line continues
+each track to the other side of the array. A B shield on met2 runs between
+every two track positions, and a met2 comb beyond the deepest level at either
+end ties the shields to the ring. Every unit thus sees the same metal,
+whichever capacitor its neighbours belong to.
+
+Below every row, and once more above the top dummy row, a p-tap stripe lies
+under a met1 B strap that takes the terminals of the row and reaches the ring.
+The stripes keep every unit within the 15 um of Magic's latch-up rule LU.2,
+which the ring alone misses on the array of 4 um units once the buses push it
+out. The stripe above the top row gives a track that leaves upwards as many
+strap crossings as one that leaves downwards.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Use
+   * - C0 to Cn
+     - gates of each capacitor's units, one met3 bus each
+   * - B
+     - sources, drains and body of every unit, the dummies, the shields, the
+       tap stripes and the p-tap ring, on met1
+
+The subcircuit lists one ``sky130_fd_pr__nfet_01v8`` a unit, with drain,
+gate, source and body on B, its capacitor's port, B and B. The cell is named
+from its parameters, for example ``moscap_w2_l2_r2_c6_babbab``, with ``_w``
+and the ring width added when the ring is not 0.29 um wide. The generator
+refuses a W under 0.42 um and an L under 0.41 um, because a track with its
+via2 pad and the shield beside it must fit in half a gate pitch with m2.2
+between them. It also refuses sizes that are off the grid, not finite or
+beyond the layout coordinates, a grid whose buses would reach beyond them,
+rows or columns that are not whole numbers of at least 1, an assignment that
+breaks the rules above, a ring narrower than 0.29 um and a kit other than
+sky130A.
+
+We first drew a met2 strap for each capacitor along every row, joined by met3
+columns at the sides, which would have allowed any two-dimensional
+assignment. Every capacitor then paid one strap a row and its coupling to the
+next strap, whatever its number of units, and the extracted ratio error of
+units of W = L = 2 um was 1.0 % for 1:1 in ``ABBA`` over ``BAAB`` and 4.8 %
+for 1:2 in three rows of ``BAB`` (``signoff sim`` on that version, which was
+not committed). With a track over every column the wiring grows with the
+units.
+
+Layout check of the array
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Two rules of ``hiblip.check`` serve the array. A row whose description says
+``"terminals": "body"`` must have every diffusion terminal on the net of the
+closed ring around it, so that a unit whose source or drain has come off the
+bottom plate is reported ("the terminal at ... is not on the body net of its
+ring"). Any other value of that key stops the check. A row described as
+dummies alone (an order of ``d`` only) must have every inner gate shorted to
+its source and drain ("the dummy gate at ... is not shorted to its source and
+drain"). Its end gates are judged as the ends of any row, less the rules on
+the row's gate and source nets, which a row with every gate on B cannot meet.
+
+tests/cases/check_cases.py builds one case for each rule, a unit row whose
+middle terminal has lost one grid step of its met1 column and a dummy row
+whose li1 is cut one grid step wide on both sides of one gate's pad. The
+patches body_net and dummy_row in tests/cases/rules_off switch each rule off
+in a copy, and the tests show that its case is then reported clean.
+
+The capacitor bench
+~~~~~~~~~~~~~~~~~~~
+
+benches/moscap.sp is written from the sweep by ``make bench``. It instantiates
+each array once for each of its capacitors, drives that capacitor's gates from
+a 1 V AC source at half the supply, holds the other gates at half the supply
+and B at ground, and takes the capacitance from the imaginary part of the
+current at 100 kHz. At tt half the supply is 0.9 V, about 0.4 V above the
+threshold, so the units are in inversion. It prints ``cap_ff_nN_X`` for every
+capacitor and one ``ratio_err_pct`` an array, the spread of capacitance a unit
+between the largest and the smallest capacitor in per cent.
+
+The bench is not listed in signoff/primitives.toml. ``signoff help spec`` says
+that every value a deck prints under a name is judged, and the mirror and MIM
+decks already print figures that no row names, which signoff accepts. But
+signoff runs no bench whose figures no row uses. With the bench listed, a run
+ends with the note "not run, as no row uses them: moscap", and the locked
+limits have no row for ``moscap.ratio_err_pct``. tests/test_moscap.py runs
+the bench on the schematic instead, and the figures after extraction below
+come from ``signoff sim`` on a copy of the configuration with the bench added.
+
+The unit follows from the kit's model. With TOXE = 4.148 nm, Cox is
+8.325 fF/um2, and a unit of W = L = 2 um holds Cox W (L - 2 DLC) = 32.97 fF
+with DLC = 9.88 nm, and 0.98 fF of overlap (CGSO = CGDO = 0.2449 fF/um on
+either side), 33.95 fF in all. The bench gives 30.32 fF on the schematic at
+tt, 0.893 of the hand figure, and 120.31 fF against 134.49 fF for a unit of
+W = L = 4 um (0.895). The difference is the depth of the inversion charge
+below the oxide, which the model includes. A test holds the ratio between 0.8
+and 1.0, so a factor of two either way fails it (``pytest
+tests/test_moscap.py`` on commit 608434f). Another test feeds ideal
+capacitors 0.51 % apart in both orders, and three capacitors 0.2 % apart,
+through the same measurement.
+
+The cells of the sweep, with their areas from ``signoff run
+signoff/primitives.toml`` on commit 608434f, which ended in SIGNOFF PASS with
+DRC, LVS and extraction passing for all 48 cells, and their extracted
+capacitors from ``signoff sim`` on the same build:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area (um2)
+     - Capacitors at tt (fF)
+     - Ratio error at tt / ss_cold_low / ff_hot_high (%)
+   * - moscap_w2_l2_r2_c4_abba
+     - 487.8
+     - 130.66 and 130.54
+     - 0.095 / 0.097 / 0.094
+   * - moscap_w2_l2_r2_c6_babbab
+     - 708.0
+     - 130.68 and 261.39
+     - 0.0095 / 0.0097 / 0.0091
+   * - moscap_w4_l4_r2_c4_abba
+     - 1235.3
+     - 496.17 and 496.28
+     - 0.021 / 0.022 / 0.022
+   * - moscap_w0p42_l0p415_r3_c5_acbca
+     - 219.8
+     - 18.56, 9.33 and 18.77
+     - 1.13 / 1.15 / 1.12
+
+A unit of W = L = 2 um carries 32.66 fF after extraction, 2.34 fF (7.7 %) more
+than on the schematic, and a unit of W = L = 4 um 124.04 fF, 3.7 fF (3.1 %)
+more. At the least size the wiring outweighs the gate. A unit of W = 0.42 um
+and L = 0.415 um holds 1.41 fF on the schematic and 3.11 fF after
+extraction, and its three-capacitor array is 1.1 % off, so a matched array
+should use units well above the least size. The two sizes kept in
+tests/cases/sweep (moscap_w2p57_l0p455_r1_c4_abba, 178.6 um2, and
+moscap_w4p325_l1p16_r1_c6_aabbaa, 572.2 um2) are judged by DRC and LVS only.
+Fifteen arrays drawn by the moscap_array drawer of ``hiblip_flow.sweep`` from
+seeds 7, 23 and 41 (one to four rows, three to six columns, W from 0.44 to
+4.425 um, L from 0.455 to 7.765 um) passed DRC, LVS and the layout check on
+commit 608434f. The drawer takes W and L from the MOS ranges of ``make sweep``
+with L from 0.41 um, and the column patterns of the MIM drawer up to four rows
+of six columns.
+
+.. figure:: pictures/moscap_w2_l2_r2_c6_babbab.png
+
+   NMOS capacitor array of 2 by 6 units of W = L = 2 um in columns BABBAB,
+   a 1:2 pair with C0's bus below and C1's above, between tap stripes and
+   dummy rows in its p-tap ring.
