@@ -54,7 +54,7 @@ def find_ports(generated):
 
 def strap_end(port, side):
     """The end of a port's strap on one side, and the band of y over which the strap covers a
-    via pad's width there: (x, low, high) in nm."""
+    via pad's width there, or all of a shorter strap, and its length: (x, low, high, length) in nm."""
     far = 10 ** 9
     line = port.shape & kdb.Region(kdb.Box(-far, port.at.y - 1, far, port.at.y + 1))
     runs = [piece.bbox() for piece in line.each() if piece.bbox().left <= port.at.x <= piece.bbox().right]
@@ -62,15 +62,16 @@ def strap_end(port, side):
         raise AssemblyError(f"{port.name}: no metal along the label")
     run = runs[0]
     end = run.left if side == "left" else run.right
-    probe = (end, end + PAD) if side == "left" else (end - PAD, end)
+    width = min(PAD, run.width())
+    probe = (end, end + width) if side == "left" else (end - width, end)
     reach = 5000
     column = kdb.Region(kdb.Box(probe[0], port.at.y - reach, probe[1], port.at.y + reach))
     open_parts = [piece.bbox() for piece in (column - port.shape).each()]
     if any(box.bottom <= port.at.y <= box.top for box in open_parts):
-        raise AssemblyError(f"{port.name}: the strap is narrower than a via pad at its {side} end")
+        raise AssemblyError(f"{port.name}: the strap is uneven at its {side} end")
     low = max([box.top for box in open_parts if box.top <= port.at.y], default=port.at.y - reach)
     high = min([box.bottom for box in open_parts if box.bottom >= port.at.y], default=port.at.y + reach)
-    return end, low, high
+    return end, low, high, run.width()
 
 
 class Group(NamedTuple):
@@ -178,8 +179,10 @@ class Block:
         ring, and drop a via there; returns the point of the via. A strap runs along the row
         it serves, so its extension is the one horizontal piece of met2 that a block draws."""
         self.claim(net, port)
-        end, low, high = strap_end(port, side)
+        end, low, high, length = strap_end(port, side)
         need = PAD_HEIGHT if port.layer == "met1" else WIRE
+        if port.layer == "met1" and length < PAD:
+            raise AssemblyError(f"{net}: the met1 strap of {port.name} is too short for a via pad")
         if high - low < need:
             raise AssemblyError(f"{net}: the strap of {port.name} is {(high - low) / 1000:g} um high at its end, "
                                 f"under the {need / 1000:g} um a wire needs")
