@@ -2,6 +2,6 @@
 
 from hiblip.errors import ParameterError
 from hiblip.mirror import mirror
-from hiblip.ringed import nwell_ring, ptap_ring
+from hiblip.ringed import nwell_ring, ptap_ring, shared_ring
 
-__all__ = ["ParameterError", "mirror", "nwell_ring", "ptap_ring"]
+__all__ = ["ParameterError", "mirror", "nwell_ring", "ptap_ring", "shared_ring"]

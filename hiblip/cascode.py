@@ -14,12 +14,12 @@ from hiblip.sizes import check_count, check_row, device_size, split_fingers
 def cascode(device, w_lower, l_lower, fingers_lower, w_upper, l_upper, fingers_upper,
             kit=tech.KIT, ring=DEFAULT_WIDTH / 1000):
     """The lower device (source S, gate G_LOWER) feeds the source of the upper device
-    (gate G_UPPER, drain D); sizes in um, W per finger."""
+    (gate G_UPPER, drain D); sizes in um, W per finger. ring=0 draws no ring."""
     info, lower_w, lower_l = device_size(device, w_lower, l_lower, kit, "w_lower", "l_lower")
     _, upper_w, upper_l = device_size(device, w_upper, l_upper, kit, "w_upper", "l_upper")
     check_count("fingers_lower", fingers_lower)
     check_count("fingers_upper", fingers_upper)
-    ring_nm = ring_width(ring)
+    ring_nm = ring_width(ring, optional=True)
     lower_split, lower_drawn = split_fingers(info, w_lower, lower_w, [fingers_lower], w_name="w_lower")
     upper_split, upper_drawn = split_fingers(info, w_upper, upper_w, [fingers_upper], w_name="w_upper")
     check_row(fingers_lower * lower_split + 2, lower_l, lower_w + upper_w, ring_nm, "l_lower", "w_lower")
@@ -28,6 +28,8 @@ def cascode(device, w_lower, l_lower, fingers_lower, w_upper, l_upper, fingers_u
     kind = info["type"]
     name = (f"cascode_{kind}_w{fmt(w_lower)}_l{fmt(l_lower)}_f{fingers_lower}"
             f"_w{fmt(w_upper)}_l{fmt(l_upper)}_f{fingers_upper}")
+    if not ring_nm:
+        name += "_noring"
     drawing = Drawing(name)
 
     lower = Drawing(f"{name}_lower", drawing.layout)
@@ -54,7 +56,10 @@ def cascode(device, w_lower, l_lower, fingers_lower, w_upper, l_upper, fingers_u
     core = drawing.bbox()
     inner = (core.left - CLEARANCE, core.bottom - CLEARANCE, core.right + CLEARANCE, core.top + CLEARANCE)
     ring_kind = "ptap" if kind == "n" else "nwell"
-    outer = draw_ring(drawing, ring_kind, inner, ring_nm)
+    rings = []
+    if ring_nm:
+        outer = draw_ring(drawing, ring_kind, inner, ring_nm)
+        rings.append({"kind": ring_kind, "inner": list(inner), "outer": list(outer), "net": "B"})
     drawing.merge()
 
     def centre(box, dx=0, dy=0):
@@ -65,7 +70,8 @@ def cascode(device, w_lower, l_lower, fingers_lower, w_upper, l_upper, fingers_u
     drawing.label("met2", "G_UPPER", *centre(upper_row.gate_straps[None], shift_x, shift_y))
     drawing.label("met2", "G_LOWER", *centre(lower_row.gate_straps[None]))
     drawing.label("met1", "S", *centre(lower_row.source_strap))
-    drawing.label("met1", "B", (outer[0] + inner[0]) // 2, (inner[1] + inner[3]) // 2)
+    if ring_nm:
+        drawing.label("met1", "B", (outer[0] + inner[0]) // 2, (inner[1] + inner[3]) // 2)
 
     lines = [f".subckt {name} {' '.join(ports)}"]
     for index in range(fingers_lower * lower_split):
@@ -81,6 +87,6 @@ def cascode(device, w_lower, l_lower, fingers_lower, w_upper, l_upper, fingers_u
         "rows": [{"device": device, "order": "".join(row.order), "devices": {"A": net},
                   "dummies": "both ends, gate, source and drain on the row's source"}
                  for row, net in ((lower_row, "X"), (upper_row, "D"))],
-        "rings": [{"kind": ring_kind, "inner": list(inner), "outer": list(outer), "net": "B"}],
+        "rings": rings,
     }
     return Generated(name, drawing, "\n".join(lines) + "\n", rows, ports)

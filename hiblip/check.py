@@ -58,7 +58,37 @@ def read_description(path):
     for index, ring in enumerate(rows["rings"]):
         if not isinstance(ring, dict) or ring.get("kind") not in RING_KINDS:
             raise CheckError(path, f"ring {index}: kind must be one of {', '.join(RING_KINDS)}")
+    read_groups(path, rows)
     return rows
+
+
+def whole(value):
+    return isinstance(value, int) and not isinstance(value, bool) and value >= 0
+
+
+def read_groups(path, rows):
+    """A shared ring lists the groups it holds, and every row of a group names it."""
+    named = set()
+    for index, row in enumerate(rows["rows"]):
+        if "group" in row:
+            if not whole(row["group"]):
+                raise CheckError(path, f"row {index}: group must be a whole number, got {row['group']!r}")
+            named.add(row["group"])
+    for index, ring in enumerate(rows["rings"]):
+        if "groups" not in ring:
+            continue
+        groups = ring["groups"]
+        if not isinstance(groups, list) or not groups or not all(whole(group) for group in groups):
+            raise CheckError(path, f"ring {index}: groups must list group numbers, got {groups!r}")
+        inner = ring.get("inner")
+        if (not isinstance(inner, list) or len(inner) != 4
+                or not all(isinstance(value, int) and not isinstance(value, bool) for value in inner)
+                or inner[0] >= inner[2] or inner[1] >= inner[3]):
+            raise CheckError(path, f"ring {index}: a shared ring needs its opening as inner = [x0, y0, x1, y1] "
+                             f"in database units, got {inner!r}")
+        empty = [group for group in groups if group not in named]
+        if empty:
+            raise CheckError(path, f"ring {index}: no row belongs to group {empty[0]}")
 
 
 def read_layout(path, cell):
@@ -173,6 +203,7 @@ class Cell:
                 if problem:
                     self.report(f"row {index}: missing dummy at the {side} end ({problem})")
         self.guard_rings()
+        self.shared_rings()
         return self.findings
 
     def cross_check(self):
@@ -282,6 +313,51 @@ class Cell:
             if loops[tap] < described:
                 self.report(f"missing guard ring: {counted(described, kind + ' ring')} described, "
                             f"{loops[tap]} closed in the layout")
+
+
+    # Shared rings. The rules above pass a group that sits in a closed ring of its own type, so
+    # they cannot tell a group in the shared ring from one beside it in a ring of its own, or
+    # from a group of the other type in its own ring inside the shared one.
+    def shared_rings(self):
+        described = self.description["rows"]
+        for number, ring in enumerate(self.description["rings"]):
+            if "groups" not in ring:
+                continue
+            kind = "n" if ring["kind"] == "ptap" else "p"
+            opening = self.opening(ring["inner"], kind)
+            for group in ring["groups"]:
+                members = [index for index, row in enumerate(described) if row.get("group") == group]
+                others = sorted({described[index]["device"] for index in members} -
+                                {device for device, info in tech.DEVICES.items() if info["type"] == kind})
+                if others:
+                    self.report(f"shared ring {number}: group {group} holds {', '.join(others)}, "
+                                f"which a {ring['kind']} ring does not guard")
+                    continue
+                if len(described) != len(self.rows):
+                    continue
+                gates = kdb.Region()
+                for index in members:
+                    gates.insert(kdb.Region(self.rows[index].gates))
+                outside = gates - opening
+                if not outside.is_empty():
+                    self.report(f"shared ring {number}: group {group} lies outside its opening "
+                                f"(the gate at {self.at(next(outside.each()))})")
+
+    def opening(self, inner, kind):
+        """The opening of the innermost closed ring of the tap type that holds the described opening."""
+        layers = self.layers
+        if kind == "n":
+            tap = (layers["tap"] & layers["psdm"]) - layers["nwell"]
+        else:
+            tap = (layers["tap"] & layers["nsdm"]) & layers["nwell"]
+        described = kdb.Region(kdb.Box(*inner))
+        found = kdb.Region()
+        for polygon in tap.merged().each():
+            for hole in range(polygon.holes()):
+                region = kdb.Region(kdb.Polygon(list(polygon.each_point_hole(hole))))
+                if (described - region).is_empty() and (found.is_empty() or region.area() < found.area()):
+                    found = region
+        return found
 
 
 def counted(number, noun):

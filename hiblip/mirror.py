@@ -59,13 +59,14 @@ def interleaved(slots):
 
 
 def mirror(device, ratio, w, l, fingers=1, pattern="ABAB", kit=tech.KIT, ring=DEFAULT_WIDTH / 1000):
-    """A mirror of len(ratio) devices; device k has ratio[k] unit devices of `fingers` fingers W x L (um)."""
+    """A mirror of len(ratio) devices; device k has ratio[k] unit devices of `fingers` fingers W x L (um).
+    ring=0 draws no ring and makes the bulk a port B of its own."""
     info, w_nm, l_nm = device_size(device, w, l, kit)
     check_count("fingers", fingers)
     check_ratio(ratio)
     if pattern not in PATTERNS:
         raise ParameterError("pattern", f"one of {', '.join(PATTERNS)} expected, got {pattern!r}")
-    ring_nm = ring_width(ring)
+    ring_nm = ring_width(ring, optional=True)
 
     # Gates sit in pairs around a shared drain, so a device of one pair cannot be spread. We draw
     # every finger as two or four narrower gates until the devices interleave.
@@ -87,27 +88,33 @@ def mirror(device, ratio, w, l, fingers=1, pattern="ABAB", kit=tech.KIT, ring=DE
     kind = info["type"]
     name = (f"mirror_{kind}_w{fmt(w)}_l{fmt(l)}_f{fingers}_r{'_'.join(str(value) for value in ratio)}"
             f"_{pattern.lower()}")
+    if not ring_nm:
+        name += "_noring"
     drawing = Drawing(name)
     row = draw_core(drawing, kind, drawn_w, l_nm, slots)
     route_common_gate(drawing, row, len(ratio))
     core = drawing.bbox()
     ring_kind = "ptap" if kind == "n" else "nwell"
     inner = (core.left - CLEARANCE, core.bottom - CLEARANCE, core.right + CLEARANCE, core.top + CLEARANCE)
-    outer = draw_ring(drawing, ring_kind, inner, ring_nm)
-
-    # the p-tap ring of an NMOS mirror is its source rail
     strap = row.source_strap
-    if kind == "n":
-        drawing.box("met1", inner[0], strap[1], inner[2], strap[3])
+    rings = []
+    if ring_nm:
+        outer = draw_ring(drawing, ring_kind, inner, ring_nm)
+        rings.append({"kind": ring_kind, "inner": list(inner), "outer": list(outer), "net": "S" if kind == "n" else "B"})
+
+        # the p-tap ring of an NMOS mirror is its source rail
+        if kind == "n":
+            drawing.box("met1", inner[0], strap[1], inner[2], strap[3])
     drawing.merge()
 
-    ports = [f"D{index}" for index in range(len(ratio))] + ["G", "S"] + ([] if kind == "n" else ["B"])
+    tied = kind == "n" and ring_nm
+    ports = [f"D{index}" for index in range(len(ratio))] + ["G", "S"] + ([] if tied else ["B"])
     for index, box in row.drain_straps.items():
         drawing.label("met2", f"D{index}", (box[0] + box[2]) // 2, (box[1] + box[3]) // 2)
     box = row.gate_straps[None]
     drawing.label("met2", "G", (box[0] + box[2]) // 2, (box[1] + box[3]) // 2)
     drawing.label("met1", "S", (strap[0] + strap[2]) // 2, (strap[1] + strap[3]) // 2)
-    if kind == "p":
+    if kind == "p" and ring_nm:
         drawing.label("met1", "B", (outer[0] + inner[0]) // 2, (inner[1] + inner[3]) // 2)
 
     spice = subcircuit(name, ports, info["model"], kind, row.order, drawn_w, l_nm)
@@ -120,14 +127,14 @@ def mirror(device, ratio, w, l, fingers=1, pattern="ABAB", kit=tech.KIT, ring=DE
         "rows": [{"device": device, "order": "".join(row.order),
                   "devices": {chr(ord("A") + index): f"D{index}" for index in range(len(ratio))},
                   "dummies": "both ends, gate, source and drain on S"}],
-        "rings": [{"kind": ring_kind, "inner": list(inner), "outer": list(outer), "net": "S" if kind == "n" else "B"}],
+        "rings": rings,
     }
     return Generated(name, drawing, spice, rows, ports)
 
 
 def subcircuit(name, ports, model, kind, order, w_nm, l_nm):
     lines = [f".subckt {name} {' '.join(ports)}"]
-    bulk = "S" if kind == "n" else "B"
+    bulk = "B" if "B" in ports else "S"
     count = {}
     for letter in order:
         if letter == "d":

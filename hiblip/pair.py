@@ -25,12 +25,13 @@ def row_slots(pairs, first):
 
 
 def diff_pair(device, w, l, fingers=4, pattern="ABBA", kit=tech.KIT, ring=DEFAULT_WIDTH / 1000):
-    """Two matched devices A and B of `fingers` fingers W x L (um) each, sources joined."""
+    """Two matched devices A and B of `fingers` fingers W x L (um) each, sources joined; ring=0
+    draws no ring."""
     info, w_nm, l_nm = device_size(device, w, l, kit)
     check_count("fingers", fingers)
     if pattern not in PATTERNS:
         raise ParameterError("pattern", f"one of {', '.join(PATTERNS)} expected, got {pattern!r}")
-    ring_nm = ring_width(ring)
+    ring_nm = ring_width(ring, optional=True)
 
     # one row needs an even number of gate pairs a side to read the same from both ends,
     # and two rows take half of them each
@@ -43,6 +44,8 @@ def diff_pair(device, w, l, fingers=4, pattern="ABBA", kit=tech.KIT, ring=DEFAUL
 
     kind = info["type"]
     name = f"pair_{kind}_w{fmt(w)}_l{fmt(l)}_f{fingers}_{'abba' if rows == 1 else 'abba_baab'}"
+    if not ring_nm:
+        name += "_noring"
     drawing = Drawing(name)
     top = Drawing(f"{name}_top", drawing.layout)
     top_row = draw_core(top, kind, drawn_w, l_nm, row_slots(pairs, A))
@@ -68,7 +71,10 @@ def diff_pair(device, w, l, fingers=4, pattern="ABBA", kit=tech.KIT, ring=DEFAUL
     core = drawing.bbox()
     inner = (core.left - CLEARANCE, core.bottom - CLEARANCE, core.right + CLEARANCE, core.top + CLEARANCE)
     ring_kind = "ptap" if kind == "n" else "nwell"
-    outer = draw_ring(drawing, ring_kind, inner, ring_nm)
+    rings = []
+    if ring_nm:
+        outer = draw_ring(drawing, ring_kind, inner, ring_nm)
+        rings.append({"kind": ring_kind, "inner": list(inner), "outer": list(outer), "net": "B"})
     drawing.merge()
 
     ports = ["DA", "DB", "GA", "GB", "S", "B"]
@@ -78,7 +84,8 @@ def diff_pair(device, w, l, fingers=4, pattern="ABBA", kit=tech.KIT, ring=DEFAUL
         box = straps["G"][device_index]
         drawing.label("met2", f"G{letter}", (box[0] + box[2]) // 2, (box[1] + box[3]) // 2)
     drawing.label("met1", "S", (source[0] + source[2]) // 2, (source[1] + source[3]) // 2)
-    drawing.label("met1", "B", (outer[0] + inner[0]) // 2, (inner[1] + inner[3]) // 2)
+    if ring_nm:
+        drawing.label("met1", "B", (outer[0] + inner[0]) // 2, (inner[1] + inner[3]) // 2)
 
     order = [row.order for row in described]
     spice = subcircuit(name, ports, info["model"], order, drawn_w, l_nm)
@@ -87,7 +94,7 @@ def diff_pair(device, w, l, fingers=4, pattern="ABBA", kit=tech.KIT, ring=DEFAUL
         "w_um": w, "l_um": l, "fingers": fingers, "pattern": pattern, "drawn_w_um": drawn_w / 1000,
         "rows": [{"device": device, "order": "".join(letters), "devices": {"A": "DA", "B": "DB"},
                   "dummies": "both ends, gate, source and drain on S"} for letters in order],
-        "rings": [{"kind": ring_kind, "inner": list(inner), "outer": list(outer), "net": "B"}],
+        "rings": rings,
     }
     return Generated(name, drawing, spice, description, ports)
 

@@ -26,8 +26,11 @@ def check_width(width):
                              f"licons (licon.7), got {width / 1000} um")
 
 
-def ring_width(ring_um):
-    """The ring width in nm, checked before anything is drawn."""
+def ring_width(ring_um, optional=False):
+    """The ring width in nm, checked before anything is drawn. Where the ring is optional, 0 leaves
+    it out, for a cell that will share the ring drawn around it and its neighbours."""
+    if optional and not isinstance(ring_um, bool) and ring_um == 0:
+        return 0
     ring = tech.to_nm(ring_um, "ring")
     check_width(ring)
     return ring

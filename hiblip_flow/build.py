@@ -9,11 +9,12 @@ from hiblip.errors import ParameterError
 from hiblip.mim import mim_array
 from hiblip.mirror import mirror
 from hiblip.pair import diff_pair
-from hiblip.ringed import nwell_ring, ptap_ring
+from hiblip.ringed import nwell_ring, ptap_ring, shared_ring
 from hiblip.sizes import check_parameters
 
 GENERATORS = {"mirror": mirror, "diff_pair": diff_pair, "cascode": cascode, "ptap_ring": ptap_ring, "nwell_ring": nwell_ring,
-              "mim_array": mim_array}
+              "mim_array": mim_array,
+              "shared_ring": shared_ring}
 
 
 def load(path):

@@ -80,6 +80,9 @@ def mos_size(kind, entry):
         if "around" in entry:
             (inner_kind, inner), = entry["around"].items()
             return mos_size(inner_kind, inner)
+        if kind == "shared_ring":
+            (inner_kind, inner), = entry["cells"][0].items()
+            return mos_size(inner_kind, inner)
         if kind == "mirror":
             return entry["w"], entry["l"], entry.get("fingers", 1) * sum(entry["ratio"])
         if kind == "diff_pair":

@@ -34,6 +34,7 @@ MIM_UNIT = (2.0, 20.0)
 MIM_ROWS = 6
 MIM_COLUMNS = 8
 MIM_LETTERS = 3
+SHARED_SPACING = (0.38, 2.0)
 
 
 class ScoreError(Exception):
@@ -134,9 +135,26 @@ def draw_mim_array(rng):
     return {"unit": length(rng, *MIM_UNIT), "rows": rows, "columns": columns, "assignment": [pattern] * rows}
 
 
+def draw_shared_ring(rng):
+    """Two or three groups of one kind in one ring, at the least spacing or up to SHARED_SPACING."""
+    kind = rng.choice(("ptap", "nwell"))
+    devices = ("nfet_01v8",) if kind == "ptap" else ("pfet_01v8",)
+    cells = []
+    for _ in range(rng.randint(2, 3)):
+        generator = rng.choice(tuple(ENCLOSED))
+        cells.append({generator: ENCLOSED[generator](rng, devices)})
+    entry = {"kind": kind, "cells": cells}
+    if rng.random() < 0.5:
+        entry["spacing"] = length(rng, *SHARED_SPACING)
+    if rng.random() < 0.5:
+        entry["ring"] = length(rng, *RING_WIDTH)
+    return entry
+
+
 ENCLOSED = {"mirror": draw_mirror, "diff_pair": draw_pair, "cascode": draw_cascode}
 DRAWERS = {"mirror": draw_mirror, "diff_pair": draw_pair, "cascode": draw_cascode, "ptap_ring": draw_ptap_ring,
-           "nwell_ring": draw_nwell_ring, "mim_array": draw_mim_array}
+           "nwell_ring": draw_nwell_ring, "mim_array": draw_mim_array,
+           "shared_ring": draw_shared_ring}
 
 
 def choose(seed, count, generators=None):

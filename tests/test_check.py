@@ -311,3 +311,83 @@ def test_command_reports_findings_and_errors(tmp_path):
     assert "GDS not found" in result.stderr
 
     assert run_check().returncode == 2
+
+
+# shared rings
+
+@pytest.mark.parametrize("kind", ["ptap", "nwell"])
+def test_clean_shared_ring_passes(tmp_path, kind):
+    assert check(cases.clean_shared(tmp_path, kind)) == []
+
+
+# one case per shared-ring rule: the builder, the finding and the patch that switches it off
+SHARED = {
+    "other kind": (cases.shared_other_kind, "shared ring 0: group 1 holds pfet_01v8, which a ptap ring does not guard",
+                   "shared_kind"),
+    "outside": (cases.shared_group_outside, "shared ring 0: group 2 lies outside its opening", "shared_opening"),
+}
+
+
+@pytest.mark.parametrize("rule", SHARED)
+def test_shared_rule_catches_its_case(tmp_path, rule):
+    build, finding, _ = SHARED[rule]
+    findings = check(build(tmp_path))
+    assert len(findings) == 1 and finding in findings[0], findings
+
+
+@pytest.mark.parametrize("rule", SHARED)
+def test_shared_case_escapes_once_its_rule_is_off(tmp_path, switched_off, rule):
+    build, _, patch = SHARED[rule]
+    path = build(tmp_path)
+    result = subprocess.run([sys.executable, "-m", "hiblip.check", str(path)], cwd=switched_off(patch),
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0 and result.stdout == f"{path.stem}: clean\n", result.stdout + result.stderr
+
+
+@pytest.mark.parametrize("side", ["left", "right"])
+def test_shared_ring_one_grid_step_into_its_opening(tmp_path, side):
+    # the tap still clears every gate, but the ring no longer holds the opening it describes
+    findings = check(cases.shared_ring_narrowed(tmp_path, side))
+    assert len(findings) == 2, findings
+    for finding, group in zip(findings, (0, 1)):
+        assert f"shared ring 0: group {group} lies outside its opening" in finding
+
+
+def test_shared_ring_is_the_innermost_ring_around_its_opening(tmp_path):
+    # a larger ring around everything holds the third group too, but it is not the shared ring
+    findings = check(cases.shared_inside_another(tmp_path))
+    assert len(findings) == 1 and "group 2 lies outside its opening" in findings[0], findings
+
+
+def shared_rows(change):
+    def edit(rows):
+        rows["rows"] = [dict(row, group=index) for index, row in enumerate(rows["rows"])]
+        rows["rings"] = [dict(rows["rings"][0], groups=[0])]
+        change(rows)
+    return edit
+
+
+GARBLED_SHARED = {
+    "group as text": lambda rows: rows["rows"][0].update(group="0"),
+    "negative group": lambda rows: rows["rows"][0].update(group=-1),
+    "group true": lambda rows: rows["rows"][0].update(group=True),
+    "groups not a list": lambda rows: rows["rings"][0].update(groups=0),
+    "no groups": lambda rows: rows["rings"][0].update(groups=[]),
+    "group of no row": lambda rows: rows["rings"][0].update(groups=[0, 1]),
+    "no opening": lambda rows: rows["rings"][0].pop("inner"),
+    "opening turned over": lambda rows: rows["rings"][0].update(inner=rows["rings"][0]["inner"][2:] +
+                                                                 rows["rings"][0]["inner"][:2]),
+    "opening in um": lambda rows: rows["rings"][0].update(inner=[value / 1000 for value in rows["rings"][0]["inner"]]),
+    "opening of three": lambda rows: rows["rings"][0].update(inner=rows["rings"][0]["inner"][:3]),
+    "opening of flags": lambda rows: rows["rings"][0].update(inner=[False, False, True, True]),
+}
+
+
+def test_described_groups_pass_when_whole(tmp_path):
+    assert check(cases.described(tmp_path, shared_rows(lambda rows: None))) == []
+
+
+@pytest.mark.parametrize("change", GARBLED_SHARED.values(), ids=GARBLED_SHARED)
+def test_garbled_shared_description(tmp_path, change):
+    with pytest.raises(CheckError):
+        check(cases.described(tmp_path, shared_rows(change)))

@@ -6,10 +6,11 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from hiblip import mirror, nwell_ring, ptap_ring, tech
+from hiblip import mirror, nwell_ring, ptap_ring, shared_ring, tech
 from hiblip.draw import Drawing
 from hiblip.mos import COLUMN, GATE_CUT, HEAD_POLY, SOURCE_STRAP, draw_core, draw_row
-from hiblip.rings import CLEARANCE, draw_ring
+from hiblip.ringed import copy_group, enclose, least_spacing, moved, side_by_side
+from hiblip.rings import CLEARANCE, DEFAULT_WIDTH, draw_ring
 
 NMOS = dict(device="nfet_01v8", ratio=[1, 1], w=1, l=0.5, fingers=2)
 PMOS = dict(NMOS, device="pfet_01v8")
@@ -422,3 +423,65 @@ def turned(folder, rotation):
     cell.layout.write(str(folder / f"{name}.gds"))
     (folder / f"{name}.rows.json").write_text(json.dumps(dict(cell.rows, cell=name), indent=1) + "\n")
     return folder / f"{name}.gds"
+
+
+# shared rings
+
+SECOND = dict(NMOS, ratio=[1, 2])
+
+
+def clean_shared(folder, kind="ptap"):
+    device = "nfet_01v8" if kind == "ptap" else "pfet_01v8"
+    cell = shared_ring(kind, [{"mirror": dict(NMOS, device=device)}, {"mirror": dict(SECOND, device=device)}])
+    return write(cell.drawing, cell.rows, folder, f"{cell.name}_clean")
+
+
+def shared_other_kind(folder):
+    """An NMOS mirror and a PMOS mirror side by side in one p-tap ring, the PMOS mirror in its own
+    n-well and n-tap ring, so that every gate has a closed ring of its type."""
+    groups = [mirror(**dict(NMOS, ring=0)), mirror(**PMOS)]
+    cell = enclose("shared_other_kind", "ptap", groups, side_by_side(groups, least_spacing()), DEFAULT_WIDTH)
+    return write(cell.drawing, cell.rows, folder, "shared_other_kind")
+
+
+def beside_shared(cell, folder, name):
+    """A third NMOS mirror in a p-tap ring of its own placed 1 um right of a shared ring, whose
+    description lists it as group 2."""
+    beside = mirror(**NMOS)
+    outer = cell.rows["rings"][0]["outer"]
+    dx = outer[2] + 1000 - beside.drawing.bbox().left
+    copy_group(cell.drawing, beside, dx, 0, "G2_")
+    own = beside.rows["rings"][0]
+    rings = [dict(cell.rows["rings"][0], groups=[0, 1, 2]),
+             dict(own, inner=moved(own["inner"], dx, 0), outer=moved(own["outer"], dx, 0), net="G2_S")]
+    rows = dict(cell.rows, rows=cell.rows["rows"] + [dict(beside.rows["rows"][0], group=2)], rings=rings)
+    return write(cell.drawing, rows, folder, name)
+
+
+def shared_group_outside(folder):
+    cell = shared_ring("ptap", [{"mirror": NMOS}, {"mirror": SECOND}])
+    return beside_shared(cell, folder, "shared_group_outside")
+
+
+def shared_inside_another(folder):
+    """The case above inside one more p-tap ring around everything, which holds all three groups
+    but is not the innermost ring around the described opening."""
+    cell = shared_ring("ptap", [{"mirror": NMOS}, {"mirror": SECOND}])
+    path = beside_shared(cell, folder, "shared_inside_another")
+    rows = json.loads(path.with_suffix(".rows.json").read_text())
+    core = cell.drawing.bbox()
+    draw_ring(cell.drawing, "ptap", (core.left - CLEARANCE, core.bottom - CLEARANCE,
+                                     core.right + CLEARANCE, core.top + CLEARANCE))
+    rows["rings"].append({"kind": "ptap"})
+    return write(cell.drawing, rows, folder, "shared_inside_another")
+
+
+def shared_ring_narrowed(folder, side):
+    """A clean shared p-tap ring whose tap grows into the opening by one grid step on one side."""
+    cell = shared_ring("ptap", [{"mirror": NMOS}, {"mirror": SECOND}])
+    x0, y0, x1, y1 = cell.rows["rings"][0]["inner"]
+    if side == "left":
+        cell.drawing.box("tap", x0, y0, x0 + tech.GRID, y1)
+    else:
+        cell.drawing.box("tap", x1 - tech.GRID, y0, x1, y1)
+    return write(cell.drawing, cell.rows, folder, f"shared_ring_narrowed_{side}")
