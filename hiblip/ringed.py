@@ -62,7 +62,8 @@ def ringless(entry, index):
     """One group of a shared ring as a generated cell without its own ring."""
     if hasattr(entry, "drawing"):
         if entry.rows.get("generator") not in ENCLOSED:
-            raise ParameterError("cells", f"group {index} ({entry.name}) is no {', '.join(ENCLOSED)} cell")
+            raise ParameterError("cells", f"group {index} ({entry.name}) is not a cell of "
+                                 f"{', '.join(ENCLOSED)}")
         if entry.rows.get("rings"):
             raise ParameterError("cells", f"group {index} ({entry.name}) has a ring of its own; draw it with ring=0")
         return entry
@@ -123,13 +124,14 @@ def shared_ring(kind, cells, spacing=None, ring=DEFAULT_WIDTH / 1000):
 
 
 def side_by_side(groups, gap):
-    """Groups left to right in the order given, `gap` nm apart. Every generator draws its first row
-    from y = 0, so the groups keep their own y and rows of one W line up."""
+    """Groups left to right in the order given, `gap` nm apart, with the bottoms of their drawn boxes
+    on y = 0. A mirror's row and a cascode's lower row start at the same height above the bottom of
+    their box, so rows of one W line up."""
     offsets = []
     x = 0
     for group in groups:
         box = group.drawing.bbox()
-        offsets.append((x - box.left, 0))
+        offsets.append((x - box.left, -box.bottom))
         x += box.width() + gap
     return offsets
 

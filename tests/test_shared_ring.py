@@ -103,13 +103,14 @@ def test_groups_stand_side_by_side_at_the_spacing():
     least = least_spacing()
     boxes = [group.drawing.bbox().moved(*entry["offset"]) for group, entry in zip(groups, cell.rows["groups"])]
     assert [second.left - first.right for first, second in zip(boxes, boxes[1:])] == [least, least]
-    assert [entry["offset"][1] for entry in cell.rows["groups"]] == [0, 0, 0]
+    assert {box.bottom for box in boxes} == {0}
 
-    # every group's first row sits on y = 0, so the rows of the two mirrors (both W = 2 um, drawn
-    # as 1 um gates) share their edges
+    # the rows of the two mirrors (both drawn as 1 um gates) share their edges, and the lower row
+    # of the cascode (1 um) lines up with them
     diff = region(cell, "diff").merged()
-    mirrors = [island.bbox() for island in diff.each() if island.bbox().right < boxes[2].left]
-    assert len(mirrors) == 2 and {(box.bottom, box.top) for box in mirrors} == {(0, 1000)}
+    rows = sorted((island.bbox() for island in diff.each()), key=lambda box: (box.bottom, box.left))
+    assert [(box.bottom, box.top) for box in rows[:3]] == [(rows[0].bottom, rows[0].bottom + 1000)] * 3
+    assert rows[3].bottom > rows[0].top
 
     wider = shared_ring("ptap", groups[:2], spacing=1)
     assert wider.name == "ptap_shared_mirror_n_w2_l0p5_f2_r1_1_abab_mirror_n_w2_l1_f1_r1_4_abba_s1"
@@ -119,11 +120,10 @@ def test_groups_stand_side_by_side_at_the_spacing():
 def test_rows_are_described_in_the_order_the_check_reads_them():
     cell = shared_ring("ptap", [{"diff_pair": PAIR}, {"cascode": STACK}])
     rows = cell.rows["rows"]
-    # the pair's lower row lies below y = 0, then the pair's upper row and the cascode's lower row,
-    # then the cascode's upper row
-    assert [row["group"] for row in rows] == [0, 0, 1, 1]
-    assert rows[2]["devices"] == {"A": "G1_X"} and rows[3]["devices"] == {"A": "G1_D"}
-    assert rows[0]["devices"] == {"A": "G0_DA", "B": "G0_DB"}
+    # the pair's drain straps lie below its rows, so the cascode's rows stand lower than the pair's
+    assert [row["group"] for row in rows] == [1, 0, 1, 0]
+    assert rows[0]["devices"] == {"A": "G1_X"} and rows[2]["devices"] == {"A": "G1_D"}
+    assert rows[1]["devices"] == rows[3]["devices"] == {"A": "G0_DA", "B": "G0_DB"}
     ring = cell.rows["rings"]
     assert len(ring) == 1 and ring[0]["groups"] == [0, 1] and ring[0]["net"] == "B"
 

@@ -450,10 +450,11 @@ def beside_shared(cell, folder, name):
     beside = mirror(**NMOS)
     outer = cell.rows["rings"][0]["outer"]
     dx = outer[2] + 1000 - beside.drawing.bbox().left
-    copy_group(cell.drawing, beside, dx, 0, "G2_")
+    dy = cell.rows["groups"][0]["offset"][1]
+    copy_group(cell.drawing, beside, dx, dy, "G2_")
     own = beside.rows["rings"][0]
     rings = [dict(cell.rows["rings"][0], groups=[0, 1, 2]),
-             dict(own, inner=moved(own["inner"], dx, 0), outer=moved(own["outer"], dx, 0), net="G2_S")]
+             dict(own, inner=moved(own["inner"], dx, dy), outer=moved(own["outer"], dx, dy), net="G2_S")]
     rows = dict(cell.rows, rows=cell.rows["rows"] + [dict(beside.rows["rows"][0], group=2)], rings=rings)
     return write(cell.drawing, rows, folder, name)
 

@@ -11,8 +11,10 @@ channel of a wearable photodiode front end.
 The six generators of release 1 are the interdigitated current mirror
 (`mirror`), the common-centroid differential pair (`diff_pair`), the cascode
 stack (`cascode`), the guard rings (`ptap_ring`, `nwell_ring`) and the
-common-centroid MIM capacitor array (`mim_array`). `hiblip.check` reports MOS
-rows without dummies and devices without their guard ring. doc/primitives.rst
+common-centroid MIM capacitor array (`mim_array`). `shared_ring` places
+several mirrors, pairs or cascodes of one kind side by side in one guard ring.
+`hiblip.check` reports MOS rows without dummies and devices without their guard
+ring. doc/primitives.rst
 shows how to call each generator and gives the sign-off figures.
 
 Release 2 draws the ZC-CDTA in xschem under blocks/zc_cdta/: both
