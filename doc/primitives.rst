@@ -242,6 +242,122 @@ on each other. The source strap of the upper row lies on the drain strap of the
 lower row, which forms the inner node. Ports are D, G_UPPER, G_LOWER, S and B,
 with B on the ring as for the pair.
 
+Shared guard ring
+-----------------
+
+.. code-block:: python
+
+   from hiblip import mirror, shared_ring
+
+   mirrors = shared_ring("ptap", [
+       {"mirror": dict(device="nfet_01v8", ratio=[1, 1], w=2, l=0.5, fingers=2)},
+       {"mirror": dict(device="nfet_01v8", ratio=[1, 4], w=2, l=1, fingers=1, pattern="ABBA")},
+   ])
+   stack = dict(device="pfet_01v8", w_lower=2, l_lower=2, fingers_lower=2,
+                w_upper=2, l_upper=0.5, fingers_upper=2)
+   pmos = shared_ring("nwell", [mirror("pfet_01v8", [1, 4], 2, 0.5, 2, ring=0),
+                                {"cascode": stack}])
+
+A block puts neighbouring matched groups of one kind into one guard ring
+instead of giving each its own. ``shared_ring`` takes two or more groups, each
+a cell of ``mirror``, ``diff_pair`` or ``cascode`` drawn with ``ring=0``, or a
+table of one generator and its parameters as ``around`` takes it, which is then
+drawn with ``ring=0``. ``"ptap"`` draws a p-tap ring around NMOS groups, and
+``"nwell"`` draws one n-well over PMOS groups with its n-tap ring, the well
+reaching 0.18 um past the ring as in a generator's own ring.
+
+The groups stand left to right in the order given, with ``spacing`` um
+between their drawn boxes, and the bottoms of the boxes on one line. A mirror's
+row and a cascode's lower row sit 0.7 um above the bottom of their box, so rows
+of one W share their edges, as the two mirrors of the first example do. The
+ring lies 0.5 um outside all of them and is 0.29 um wide unless ``ring`` gives
+another width. The least spacing, and the default, is 0.38 um, the implant
+spacing (nsd.2); every other layer at the edge of a group needs less. A
+throwaway script drew the two examples with the groups 0.37, 0.375 and 0.38 um
+apart, and ``signoff run --only drc`` on commit cb46224 found nsdm.1 and psdm.1
+of the kit's KLayout deck at the first two and nothing at 0.38 um.
+
+With ``ring=0`` the three generators leave out the ring and its n-well, add
+``_noring`` to the name and make the bulk a port B of its own in every cell,
+an NMOS mirror included (whose ring is otherwise its source S). Such a cell
+has no tap and no label on B, so it is not a legal cell alone and is made only
+to be placed in a shared ring. Without ``ring`` every generator draws the cell
+as before.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Use
+   * - G0_D0, G0_G, G1_DA, G1_G_UPPER and so on
+     - port P of group k, named Gk_P, on the metal of the group's own label
+   * - B
+     - the ring, on met1, and the bulk of every group (with the n-well for PMOS)
+
+In the subcircuit every device keeps its line from its group's own
+subcircuit, with the group's prefix after the X of its name (XG0_M0_1 for
+XM0_1 of group 0) and on every net, inner nets too (G1_X for the middle node
+of a cascode), except the bulk B, which is the ring. The cell is named ``ptap_shared_``
+or ``nwell_shared_`` followed by the names of the groups, with ``_s`` and the
+spacing when it is not the least and ``_w`` and the ring width when it is not
+0.29 um, for example
+``ptap_shared_mirror_n_w2_l0p5_f2_r1_1_abab_mirror_n_w2_l1_f1_r1_4_abba``.
+The row description lists each group's own parameters under ``groups`` with
+its prefix and its offset in nm, gives every row the number of its group, and
+lists those numbers in the ring's entry. The rows come in the order in which
+the layout check reads them, bottom to top and then left to right.
+
+``shared_ring`` refuses, each with one ParameterError, a kind other than
+``ptap`` and ``nwell``, fewer than two groups, a group that is neither a cell
+nor a table of ``mirror``, ``diff_pair`` or ``cascode``, a group cell that has
+a ring of its own, a table with a ring other than 0, groups that mix NMOS and
+PMOS, groups of the other kind than the ring, a spacing under 0.38 um, a ring
+under 0.29 um (0 included), and groups that would reach beyond the layout's
+coordinates. A bad parameter of a group is named as its generator names it.
+
+The mirror, pair and cascode benches hold the groups of a shared ring as they
+hold cells of their own. Each group gets an instance of the shared cell of its
+own, driven through its prefixed ports as the bench drives a cell, with B on
+the bulk rail (ground for NMOS, the supply for PMOS) and every port of the
+other groups on that rail too, which keeps their devices off. A test runs the
+two mirrors of the first example alone and in the shared ring with the outputs
+0.3 V above the diode, and both read +5.86 % and +4.64 % in either form, and
+the PMOS cascode of the second example gives the 1859.51 Mohm of the stack
+alone (``pytest tests/test_shared_ring.py``).
+
+The sweep holds three shared rings, built from groups of its own lists: the
+two NMOS mirrors of the first example, the PMOS mirror and cascode of the
+second, and the two-row NMOS pair beside an NMOS cascode. The table compares
+each with the same groups in their own rings, from the area figures of
+``signoff run signoff/primitives.toml`` on commit cb46224.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area (um2)
+     - Groups in their own rings (um2)
+   * - ptap_shared_mirror_n_w2_l0p5_f2_r1_1_abab_mirror_n_w2_l1_f1_r1_4_abba
+     - 136.4
+     - 52.5 + 91.3 = 143.8
+   * - nwell_shared_mirror_p_w2_l0p5_f2_r1_4_abab_cascode_p_w2_l2_f2_w2_l0p5_f2
+     - 204.5
+     - 74.5 + 108.0 = 182.5
+   * - ptap_shared_pair_n_w1_l4_f2_abba_baab_cascode_n_w1_l2_f2_w1_l1_f2
+     - 399.2
+     - 307.9 + 82.7 = 390.5
+
+A shared ring saves what two rings cost between neighbours, about 1.8 um of
+ring, implant and clearance in width (1.9 um with an n-well) for every group
+but the first, less the 0.38 um spacing. It pays for groups of unequal height, because the opening takes the
+height of the tallest. In the second row the cascode stands 3.1 um higher than
+the mirror, which leaves about 31 um2 of the opening empty. The sum of the
+separate boxes also leaves out the space between them. Two PMOS cells in wells
+of their own must keep the wells 1.27 um apart (nwell.2a), so the mirror and
+the cascode of the second row take (11.96 + 1.27 + 11.64) um by 9.28 um, or
+231 um2, side by side. An NMOS mirror in its own ring also ties its source S
+to the substrate, while in a shared ring S is a port of its own.
+
 MIM capacitor array
 -------------------
 
@@ -419,6 +535,21 @@ also a finding. A missing GDS or description, a garbled description or an
 unreadable GDS stops the check with exit code 2, and a finding gives exit code
 1.
 
+A shared ring lists the groups it holds in its entry of the row description
+(``"groups": [0, 1]``), and every row names its group (``"group": 1``). The
+rules above pass a group that sits in a closed ring of its own type, wherever
+that ring is, so the check adds two findings for a shared ring. A group of
+devices of the other type than the ring ("shared ring 0: group 1 holds
+pfet_01v8, which a ptap ring does not guard") is reported from the
+description, which the check has already held against the layout. A gate of a
+group outside the ring's opening is reported as "shared ring 0: group 2 lies
+outside its opening". The opening is that of the innermost closed ring of the
+ring's tap type that holds the opening described (``inner``), so a group in a
+ring of its own beside the shared ring, or a tap that reaches one grid step
+into the described opening, is found. A shared ring without a valid list of
+groups, a group without rows or an opening that is not four whole numbers
+stops the check as a garbled description.
+
 The check has three known limits. It takes the row's source net to be the net
 that holds the most diffusion terminals, which is true of every row drawn
 here. It follows nets only up to met2, so a dummy tied above met2 reads as
@@ -446,7 +577,8 @@ an opening under 0.63 um or smaller than the enclosed cell, and a ring of the
 wrong type for the cell inside (a p-tap ring around NMOS devices, whose own
 ring already ties the substrate to their source, or an n-well ring around PMOS
 devices in their own well). The MIM array adds its unit side and assignment
-checks. A device that the kit does not have and a kit other than sky130A are
+checks, and the shared ring its own (see Shared guard ring). ``ring=0`` is
+taken by ``mirror``, ``diff_pair`` and ``cascode`` alone. A device that the kit does not have and a kit other than sky130A are
 refused as well.
 
 ``python -m hiblip_flow.build SWEEP OUTDIR`` generates every cell of a sweep before
@@ -479,7 +611,8 @@ capacitors of 5 um units in the ratio 2:1:2. The other three use 2 um units,
 the smallest allowed, where the wiring weighs most: a 1:2 pair in two rows
 (``BABBAB``), three capacitors in three rows (``ACBCA``) and a 1:2 pair in
 one row (``BAB``). A ring with nothing inside is not in the sweep, because
-signoff's LVS refuses a schematic without a device.
+signoff's LVS refuses a schematic without a device. Three shared rings close
+the list (see Shared guard ring).
 
 benches/mirror.sp is written from the sweep by ``make bench``. For each
 mirror the diode takes 1 uA per unit device, and every output drain is held
@@ -688,6 +821,41 @@ Release 1 gave 0.33 % on the three-capacitor array of 5 um units, the worst
 of its sweep, and missed the row on all three 2 um arrays (1.20 %, 1.29 % and
 1.28 %).
 
+With the shared rings, ``signoff run signoff/primitives.toml`` on commit
+cb46224 ended in SIGNOFF PASS with DRC, LVS and extraction passing for all 45
+cells, every row met and both faults caught. The groups of the shared rings
+read, on the extracted netlists:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell, group
+     - Figure at tt / ss_cold_low / ff_hot_high
+   * - ptap_shared_mirror_n_w2_l0p5_f2_r1_1_abab_mirror_n_w2_l1_f1_r1_4_abba, G0
+     - ratio error 1.1e-9 / 1.0e-10 / 4.2e-10 %
+   * - the same cell, G1
+     - ratio error 2.0e-10 / 1.0e-10 / 1.0e-10 %
+   * - nwell_shared_mirror_p_w2_l0p5_f2_r1_4_abab_cascode_p_w2_l2_f2_w2_l0p5_f2, G0
+     - ratio error 3.0e-11 / 1.0e-10 / 5.7e-11 %
+   * - the same cell, G1
+     - rout 1905 / 1679 / 2408 Mohm
+   * - ptap_shared_pair_n_w1_l4_f2_abba_baab_cascode_n_w1_l2_f2_w1_l1_f2, G0
+     - imbalance 0 / 0 / 1.7e-10 %
+   * - the same cell, G1
+     - rout 402 / 404 / 385 Mohm
+
+The cascodes give the rout of the same stacks in their own rings at every
+corner. Over 1000 mismatch samples at tt (``signoff sim
+signoff/primitives.toml mirror --corner tt --samples 1000``, and ``pair``
+alike, on the same build) the groups and the same groups in their own rings
+give a sigma of the signed ratio error of 10.5 % against 10.8 % for the 1:1
+NMOS mirror,
+6.63 % against 6.35 % for the 1:4 NMOS mirror and 7.67 % against 7.77 % for
+the PMOS mirror, and an offset sigma of 2.58 mV against 2.52 mV for the pair.
+The 40 samples of the sign-off run gave the pair 3.17 mV against 2.15 mV. Each
+instance draws its own mismatch, and the 1000 samples show that gap to be the
+spread of 40 samples.
+
 Random sizes
 ------------
 
@@ -711,6 +879,13 @@ Both were mended, and the 17 failing sizes are kept in tests/cases/sweep/.
 them, so every sign-off run judges them again by DRC and LVS. On commit
 0b16d04, ``make sweep SEED=7 COUNT=5`` and ``make sweep SEED=23 COUNT=5`` each
 scored 30 of 30 clean.
+
+``make sweep`` draws shared rings of two or three groups of one kind, each a
+mirror, pair or cascode of the ranges above, half of them at a spacing of 0.38 to 2 um
+and half with a ring of 0.29 to 1 um. A throwaway script drew ten of them
+from each of seeds 5 and 11 with this drawer alone and ran ``signoff run
+--only drc,lvs`` and the layout check on them, on the tree of commit cb46224.
+All 20 were clean.
 
 Speed against Magic's generator
 -------------------------------
