@@ -62,9 +62,11 @@ the least W and its step that users meet first:
      - 1.68
      - 0.02
 
-A size that breaks either rule is refused with one message that gives both,
-for example ``w: these finger counts are drawn as 4 gates a finger, so W must
-be a multiple of 0.02 um and at least 1.68 um, got 1.01 um``.
+A pair or cascode size that breaks either rule is refused with one message
+that gives both, for example ``w: these finger counts are drawn as 4 gates a
+finger, so W must be a multiple of 0.02 um and at least 1.68 um, got
+1.01 um``. A mirror of such a size is drawn with whole gates instead (see
+Whole units, series parts and arrays below).
 
 Current mirror
 --------------
@@ -91,10 +93,8 @@ half the width, or four of a quarter, until it interleaves. The 1:1 mirror of
 W = 2 um and two fingers becomes ``dAABBAABBd`` with gates of 1 um, and a
 1:1:1:1 mirror of the same size becomes ``dAABBCCDDAABBCCDDd``. A 1:4 mirror
 needs no split, because ``dBBBBAABBBBd`` already has B on both sides of A.
-When the kit's minimum W prevents the split, the mirror is refused with the
-least W, for example ``w: the devices interleave only when the fingers are
-drawn as 2 gates a finger, so W must be a multiple of 0.01 um and at least
-0.84 um, got 0.5 um``.
+When the kit's minimum W prevents the split, the mirror is drawn with whole
+gates, as the next section but one describes.
 
 .. list-table::
    :header-rows: 1
@@ -125,6 +125,144 @@ The cell is named from its parameters, for example
 ``mirror_n_w2_l1_f1_r1_4_abba``. The row description records the device, the
 sizes, the pattern, the gate order of every row and the inner and outer box of
 every ring, so that a test, and later the layout check, can read them back.
+
+Whole units, series parts and arrays
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. code-block:: python
+
+   from hiblip import mirror
+
+   m3_m4 = mirror("nfet_01v8", ratio=[11, 2], w=0.5, l=3.5, series=2, pattern="ABBA")
+   sinks = mirror("nfet_01v8", ratio=[7, 5], w=1, l=4, series=4,
+                  pattern="AAB/BAA/ABB/BAA")
+
+Below the least W of the split, and for every mirror with ``series`` above 1
+or a pattern of several rows, each finger is one whole gate of W, and the
+unit that the row places is one finger (a unit device times ``fingers``).
+``series`` draws every unit as that many gates of L in series, with contacted
+middle terminals of its own, and the subcircuit lists every part as a device
+of its own, the middle nets private to the unit (``XM0_1 D0 G M0_1_n1 S``,
+``XM0_1_s1 M0_1_n1 G S S``). This is how the schematic draws a long device,
+and it is needed because netgen merges MOS devices only in parallel. The
+first example draws M3 and M4 of the input cell, the second its sinks MSY and
+MIE (four parts of L = 4 um a unit).
+
+Two units of a device share their drain, so within a diffusion island the
+units come in pairs, and a device with an odd count ends an island with one
+unit alone. The island then ends on that device's drain, the end dummy is tied
+to the drain, and the row description names the net in ``"ends"`` (for
+example ``["D0", "S"]``). One island holds two odd devices, one at each end,
+so every further two odd devices take another island in the same row, 0.27 um
+of diffusion spacing from the last, with dummies of its own. The islands share
+the gate strap and the drain straps, and their source straps run on one met1
+strap 0.7 um below the diffusion, clear of the drain columns at the ends. A
+row of one island is listed as one row in the description, and every island
+of a longer row as a row of its own, left to right.
+
+In one row the pairs start in the order that ABAB would give them and are cut
+into islands of near equal length. Then one swap of two pairs, of two island
+ends, or of a pair for a unit at both ends of an island whose ends are on the
+source is made at a time while it helps. ABAB stops once every device
+interleaves with every other, and ABBA once no move brings the centroid of any
+device closer to the centre of the row. The quality is as follows:
+
+* A device with an odd count sits at an island's end with one unit, so its
+  centroid cannot lie on the centre and an interleaved order may not exist.
+  A 1:4 mirror of one finger becomes ``dABBBBd``, and 1:1 of one finger
+  ``dABd``.
+* An even device can take both ends of an island, which interleaves a 1:1
+  mirror of two fingers as ``dABBAd``.
+* M3:M4 above is the island ``AAAAABBAAAAAA`` (one letter a unit of two
+  gates). The centroid of M4 lies half a unit (3.79 um) from the centre of
+  the row, and that of M3 an eleventh of a unit (0.69 um) to the other side.
+  A test tries every other place of the pair of M4 and both ends for the unit
+  alone, and none comes closer.
+* The 11:2:11:11 group in one row needs two islands and is 283 um long, so we
+  draw it as an array.
+
+A pattern of several rows, joined by ``/`` and read top row first, places the
+units as an array, each letter one unit. It is checked before anything is
+drawn:
+
+* every row must use the letters of the devices alone and hold the same
+  number of units,
+* the count of each letter must be ratio times fingers,
+* every row must read as pairs of one letter with at most one unit alone at
+  either end, as above (``ABBAAB`` is a unit of A, the pairs BB and AA and a
+  unit of B),
+* the devices must be common-centroid. With each unit at its column and row,
+  counted in half pitches from the centre of the array, the sum over a
+  device's units must be zero along both axes. Where parity makes that
+  impossible (an odd count over an even number of columns, or of rows) the
+  sum may be one, so the centroid lies half a pitch over the count from the
+  centre. Seven units on two rows of six, for example, may lie 1/14 of a
+  unit across and 1/14 of a row up from it.
+
+The rows are stacked at a pitch of W + 1.805 um + 0.46 um a device, every row
+carrying its own gate strap, drain straps and source strap at the same
+places, and the units of all rows line up. As in the two-row differential
+pair, the straps of the rows are joined beside them by met1 columns: S next
+to the left end of the rows, G beyond it, and one column a drain to the right,
+the met2 straps reaching over the columns of other nets. The bottom row's
+source strap carries the S label and, in an NMOS array, meets the p-tap ring.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Description key
+     - Use
+   * - ``gates``
+     - ``whole`` for a mirror of whole units, absent for a split row
+   * - ``series``
+     - gates a unit
+   * - ``rows``
+     - one entry an island, bottom row first and left to right, each with its
+       gate ``order``, its ``units`` (one letter a unit), its ``ends`` and the
+       drain port of each letter in ``devices``
+
+The ports are those of every mirror (D0 to Dn, G, S and, for PMOS, B). The
+generator refuses a ``series`` that is not a whole number of at least 1, and
+a pattern whose rows break any of the rules above, each with one message that
+names the rule, for example ``pattern: A is not common-centroid with the
+others: its centroid lies +0.214 units across and -0.0714 rows up from the
+centre of the array, where its count allows at most 0.0714 and 0.0714``.
+
+The areas of the input cell's groups, rings included, from the sign-off run
+below:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Cell
+     - Size (um)
+     - Area (um2)
+   * - M3:M4, 11:2, one row
+     - mirror_n_w0p5_l3p5_f1_r11_2_abba_s2
+     - 108.5 x 4.9
+     - 533
+   * - MSY:MIE, 7:5, four rows
+     - mirror_n_w1_l4_f1_r7_5_aab_baa_abb_baa_s4
+     - 63.8 x 16.6
+     - 1058
+   * - MSY:MIE, 7:5, one row (not in the sweep)
+     - mirror_n_w1_l4_f1_r7_5_abba_s4
+     - 216.9 x 5.4
+     - 1174
+   * - 11:2:11:11 at the size of M3, five rows of seven
+     - mirror_n_w0p5_l3p5_f1_r11_2_11_11_ddaaddc_bccaacc_addccaa_aaccddb_ccddaad_s2
+     - 65.1 x 22.4
+     - 1460
+   * - the same in one row of two islands (not in the sweep)
+     - mirror_n_w0p5_l3p5_f1_r11_2_11_11_abba_s2
+     - 283.4 x 5.8
+     - 1654
+
+Thirteen units of M3:M4 make no array (13 is prime), so that group stays one
+row. The arrays are little smaller than the rows, because every row carries
+1.8 um of straps and 0.46 um a device at W of 0.5 to 1 um, but they are
+compact, and the long sinks shrink from 217 um to 64 um in length.
 
 Guard rings
 -----------
@@ -425,6 +563,20 @@ here. It follows nets only up to met2, so a dummy tied above met2 reads as
 missing. A ring is judged from its tap, implant and well, so a break in its
 licon, li1 or met1 is not seen.
 
+The check also reads the gate order of every row back from the layout. Each
+gate between the two end gates belongs to the device whose drain its unit
+reaches. From either side of the gate the check walks along the row across
+middle terminals (nets of one diffusion terminal and no label) to the first
+source or drain. The drain that carries the label of a port in the row's
+``devices`` gives that port's letter. A drain without such a label takes the
+letter of the first gate described on it, unless another drain of the row
+already has that letter. A row whose reading differs from its described order
+gets a "gate order differs from the description" line with both orders, as
+does an array drawn with two units swapped. A cell placed mirrored or turned by
+180 degrees reads every row reversed or the rows in reverse order, which is no
+finding as long as all rows read that way, so the order of a one-row mirror is
+known only up to its mirror image. The end gates are left to the dummy rule.
+
 The faults missing_guard_ring and missing_dummy of the sign-off configuration
 plant a pair without its ring and a cascode whose upper row has lost its
 dummies, rebuild the sweep and expect ``make layout-check`` to print those
@@ -449,6 +601,10 @@ devices in their own well). The MIM array adds its unit side and assignment
 checks. A device that the kit does not have and a kit other than sky130A are
 refused as well.
 
+The mirror adds the ``series`` count and the rules of a pattern of several
+rows (its letters, row lengths and counts, pairs with one unit alone at either
+end, and the common centroid).
+
 ``python -m hiblip_flow.build SWEEP OUTDIR`` generates every cell of a sweep before
 it writes any file. A bad entry stops it with one line that names the file,
 the entry by generator and index within that generator, the parameter and the
@@ -457,7 +613,7 @@ rule, and an exit code of 1:
 .. code-block:: text
 
    cells/sweep.toml: mirror 2: l: 0.1 um is below the kit's minimum of 0.15 um for nfet_01v8
-   cells/sweep.toml: mirror 1: finger: mirror has no such parameter (it takes device, ratio, w, l, fingers, pattern, kit, ring)
+   cells/sweep.toml: mirror 1: finger: mirror has no such parameter (it takes device, ratio, w, l, fingers, pattern, series, kit, ring)
 
 A missing or garbled file, a generator that does not exist, a table written
 ``[mirror]`` instead of ``[[mirror]]`` and two entries that give the same
@@ -480,6 +636,14 @@ the smallest allowed, where the wiring weighs most: a 1:2 pair in two rows
 (``BABBAB``), three capacitors in three rows (``ACBCA``) and a 1:2 pair in
 one row (``BAB``). A ring with nothing inside is not in the sweep, because
 signoff's LVS refuses a schematic without a device.
+
+Six mirrors of whole units close the list of mirrors: M3:M4 of the input
+cell (11:2, W = 0.5 um, L = 3.5 um, two parts a unit) in one row, a PMOS 1:1
+mirror of two fingers at W = 0.5 um (``dABBAd``), a PMOS 3:1:1 mirror at
+W = 0.5 um in two islands, and three arrays: the sinks MSY:MIE (7:5, W = 1 um,
+L = 4 um, four parts, ``AAB/BAA/ABB/BAA``), the amplifier's 11:2:11:11 group at
+the size of M3 in five rows of seven units and a PMOS 1:1 mirror as
+``AB/BA``. The mirror bench holds them like every other mirror.
 
 benches/mirror.sp is written from the sweep by ``make bench``. For each
 mirror the diode takes 1 uA per unit device, and every output drain is held
@@ -819,3 +983,14 @@ A few of the pictures:
 
    MIM array of 3 by 5 units of 5 um with three capacitors in columns ACBCA.
    A and C have their buses below, B above, and the other levels are BOT.
+
+.. figure:: pictures/mirror_n_w0p5_l3p5_f1_r11_2_abba_s2.png
+
+   M3:M4 of the input cell, NMOS 11:2 of whole units of two gates of
+   W = 0.5 um and L = 3.5 um, one island ending on the drain of M3 at the left.
+
+.. figure:: pictures/mirror_n_w1_l4_f1_r7_5_aab_baa_abb_baa_s4.png
+
+   The sinks MSY:MIE of the input cell, NMOS 7:5 of units of four gates of
+   W = 1 um and L = 4 um, in four rows ``AAB/BAA/ABB/BAA`` joined by S and G
+   columns on the left and the drain columns on the right.

@@ -55,6 +55,11 @@ def read_description(path):
         ends = row.get("ends", ["S", "S"])
         if not isinstance(ends, list) or len(ends) != 2 or not all(isinstance(end, str) and end for end in ends):
             raise CheckError(path, f"row {index}: ends must name the net of the left and the right dummy, got {ends!r}")
+        devices = row.get("devices", {})
+        if not isinstance(devices, dict) or not all(isinstance(name, str) and ORDER.fullmatch(name) and name != "d"
+                                                    and isinstance(port, str) and port
+                                                    for name, port in devices.items()):
+            raise CheckError(path, f"row {index}: devices must map gate letters to drain ports, got {devices!r}")
     for index, ring in enumerate(rows["rings"]):
         if not isinstance(ring, dict) or ring.get("kind") not in RING_KINDS:
             raise CheckError(path, f"ring {index}: kind must be one of {', '.join(RING_KINDS)}")
@@ -110,6 +115,23 @@ class Nets:
         net = self.extractor.probe_net(self.regions[layer], inside_point(polygon))
         return None if net is None else net.cluster_id
 
+    def labels(self, layout, top):
+        """The label texts on li1, met1 and met2 by the net they sit on."""
+        found = {}
+        for layer in ("li", "met1", "met2"):
+            index = layout.find_layer(*tech.LAYERS[f"{layer}_label"])
+            if index is None:
+                continue
+            shapes = top.begin_shapes_rec(index)
+            while not shapes.at_end():
+                if shapes.shape().is_text():
+                    text = shapes.shape().text.transformed(shapes.trans())
+                    net = self.extractor.probe_net(self.regions[layer], kdb.Point(text.x, text.y))
+                    if net is not None:
+                        found.setdefault(net.cluster_id, set()).add(text.string)
+                shapes.next()
+        return found
+
 
 class Row:
     def __init__(self, island, gates, poly):
@@ -155,6 +177,7 @@ class Cell:
         islands.sort(key=lambda island: (island.bbox().bottom, island.bbox().left))
         self.rows = [Row(island, self.gates, layers["poly"]) for island in islands]
         self.nets = Nets(top, self.dbu, layers)
+        self.labels = self.nets.labels(layout, top)
 
     def report(self, message):
         self.findings.append(f"{self.name}: {message}")
@@ -173,6 +196,7 @@ class Cell:
                 if problem:
                     self.report(f"row {index}: missing dummy at the {side} end ({problem})")
         self.guard_rings()
+        self.gate_order()
         return self.findings
 
     def cross_check(self):
@@ -282,6 +306,92 @@ class Cell:
             if loops[tap] < described:
                 self.report(f"missing guard ring: {counted(described, kind + ' ring')} described, "
                             f"{loops[tap]} closed in the layout")
+
+
+    # Gate order: each inner gate is read as the device whose drain its unit reaches. A unit's
+    # middle terminals are the nets with one diffusion terminal and no label, which the walk
+    # from a gate crosses until it meets a source or a drain on either side. A cell placed
+    # mirrored or turned reads its rows reversed or in reverse order, which is no finding as
+    # long as every row reads that way.
+
+    def gate_order(self):
+        described = self.description["rows"]
+        if len(described) != len(self.rows):
+            return
+        terminals = {}
+        for row in self.rows:
+            for terminal in row.terminals:
+                net = self.nets.of("sd", terminal)
+                terminals[net] = terminals.get(net, 0) + 1
+
+        def reading(flip_x, flip_y):
+            """Every row's reading and the order it is compared with under one orientation."""
+            found = []
+            for index, row in enumerate(self.rows):
+                entry = described[len(described) - 1 - index if flip_y else index]
+                order = entry["order"][::-1] if flip_x else entry["order"]
+                if len(order) != len(row.gates) or len(order) < 3:
+                    found.append(None)
+                    continue
+                read = self.read_order(row, order, entry.get("devices", {}), terminals)
+                found.append((read, order))
+            return found
+
+        straight = reading(False, False)
+        for flips in ((True, False), (False, True), (True, True)):
+            turned = reading(*flips)
+            if all(item is not None and item[0] == item[1][1:-1] for item in turned):
+                return
+        for index, item in enumerate(straight):
+            if item is not None and item[0] != item[1][1:-1]:
+                read, order = item
+                self.report(f"row {index}: gate order differs from the description: the layout reads "
+                            f"{order[0]}{read}{order[-1]}, described {order}")
+
+    def read_order(self, row, order, devices, terminals):
+        """The letters of the inner gates of a row as the layout connects them. A drain that
+        carries the label of a port of the description gives that port's letter; any other
+        drain takes the letter of the first gate that reaches it, unless that letter is taken."""
+        by_right = {terminal.bbox().right: terminal for terminal in row.terminals}
+        by_left = {terminal.bbox().left: terminal for terminal in row.terminals}
+        nets = {}
+
+        def net(terminal):
+            if terminal is None:
+                return None
+            if id(terminal) not in nets:
+                nets[id(terminal)] = self.nets.of("sd", terminal)
+            return nets[id(terminal)]
+
+        def middle(value):
+            return value is not None and value not in self.labels and terminals.get(value) == 1
+
+        def reach(gate, step):
+            """The first net beyond the middle terminals on one side of a gate."""
+            while 0 <= gate < len(row.gates):
+                box = row.gates[gate].bbox()
+                value = net(by_right.get(box.left) if step < 0 else by_left.get(box.right))
+                if not middle(value):
+                    return value
+                gate += step
+            return None
+
+        ports = {port: name for name, port in devices.items()}
+        drains = []
+        for gate in range(1, len(row.gates) - 1):
+            ends = frozenset((reach(gate, -1), reach(gate, 1)))
+            named = {ports[text] for value in ends for text in self.labels.get(value, ()) if text in ports}
+            drains.append(("port", *named) if named else ("nets", ends))
+        letters = {drain: drain[1] for drain in drains if drain[0] == "port" and len(drain) == 2}
+        read = []
+        for drain, described in zip(drains, order[1:-1]):
+            if drain[0] == "port" and len(drain) > 2:
+                read.append("?")
+                continue
+            if drain not in letters:
+                letters[drain] = "?" if described in letters.values() else described
+            read.append(letters[drain])
+        return "".join(read)
 
 
 def counted(number, noun):

@@ -2,8 +2,10 @@
 
 from dataclasses import dataclass, field
 
+import klayout.db as kdb
+
 from hiblip import tech
-from hiblip.draw import cut_column
+from hiblip.draw import Drawing, cut_column
 
 LICON = tech.rule("licon.1")
 MCON = tech.rule("ct.1")
@@ -239,3 +241,181 @@ def route_split_gate(drawing, row, gate_order, drain_order):
     for device, centre in drain_centres.items():
         row.drain_straps[device] = (left, strap_at(centre)[0], right, strap_at(centre)[1])
         drawing.box("met2", *row.drain_straps[device])
+
+
+# Rows of whole units. A unit is `series` gates in a chain from its drain to the source, with
+# contacted middle terminals of its own. Two units of one device share their drain, and a unit
+# alone at either end of a diffusion island ends it with its drain, on which that end's dummy sits.
+
+# the source strap of a unit row lies below the drain columns of a drain end
+UNIT_SOURCE = (-1000, -700)
+ISLAND_GAP = TERMINAL + tech.rule("difftap.3")
+JOINER = COLUMN + tech.rule("m1.2")
+# a middle terminal's met1 holds its mcons and the met1 area rule
+MIDDLE = -(-tech.rule("m1.6") // COLUMN // (2 * tech.GRID)) * 2 * tech.GRID
+
+
+def parse_units(letters):
+    """The unit alone at the left end, the letters of the pairs and the unit alone at the right
+    end of an island, or None when the letters cannot share drains that way. An island of pairs
+    alone is preferred, so that both ends are on the source."""
+    for left in (False, True):
+        rest = letters[1:] if left else letters
+        right = len(rest) % 2 == 1
+        if right:
+            rest = rest[:-1]
+        if all(rest[index] == rest[index + 1] for index in range(0, len(rest), 2)):
+            return (letters[0] if left else None, rest[::2], letters[-1] if right else None)
+    return None
+
+
+def unit_terminals(letters, series, island):
+    """Terminal kinds and gate order of one island of units, each letter one unit."""
+    left, pairs, right = parse_units(letters)
+    bounds = [("D", ord(left) - ord("A")), "S"] if left else ["S"]
+    for letter in pairs:
+        bounds += [("D", ord(letter) - ord("A")), "S"]
+    if right:
+        bounds.append(("D", ord(right) - ord("A")))
+    kinds = [bounds[0]]
+    for unit in range(len(bounds) - 1):
+        kinds.append(bounds[unit])
+        kinds += [("N", (island, unit, part)) for part in range(1, series)]
+    kinds += [bounds[-1], bounds[-1]]
+    order = ["d"] + [letter for letter in letters for _ in range(series)] + ["d"]
+    return kinds, order
+
+
+@dataclass
+class Units:
+    """Stacked unit rows as drawn: the islands bottom to top and left to right with their
+    letters, terminal kinds and gate order, and the strap that carries the label of each net."""
+
+    islands: list = field(default_factory=list)
+    gate_straps: dict = field(default_factory=dict)
+    drain_straps: dict = field(default_factory=dict)
+    source_strap: tuple = ()
+
+
+def unit_row_pitch(w, devices):
+    top = w + GATE_CUT + STRAP_PITCH * devices + STRAP // 2
+    return top + tech.rule("m1.2") - UNIT_SOURCE[0]
+
+
+def draw_units(drawing, kind, w, l, series, grid, devices):
+    """Rows of islands of units, grid listed bottom to top, each row a list of unit strings.
+    Every row carries its own gate strap, drain straps and source strap; with more than one row
+    the straps are joined by met1 columns beside the rows: S next to the left end, G beyond it,
+    and one column a drain to the right."""
+    row_pitch = unit_row_pitch(w, devices)
+    units = Units()
+    implant = "nsdm" if kind == "n" else "psdm"
+    enclosure = tech.rule("nsd.5a")
+    straps = []
+    for index, islands in enumerate(grid):
+        y = index * row_pitch
+        placed = []
+        x = 0
+        for letters in islands:
+            kinds, order = unit_terminals(letters, series, len(units.islands))
+            part = Drawing(f"{drawing.name}_island{len(units.islands)}", drawing.layout)
+            row = draw_row(part, kind, w, l, kinds, order)
+            drawing.place(part, kdb.Trans(x, y))
+            if placed:
+                # one implant across the gap, which is narrower than the implant spacing
+                gap_left = placed[-1][1] + placed[-1][0].terminals[-1] + HALF
+                drawing.box(implant, gap_left, y - enclosure, x - HALF, y + w + enclosure)
+            placed.append((row, x))
+            units.islands.append((letters, kinds, order))
+            x += row.terminals[-1] + ISLAND_GAP
+        straps.append(route_units(drawing, w, y, placed, devices))
+    draw_straps(drawing, straps)
+
+    bottom = straps[0]
+    units.gate_straps[None] = bottom["G"]
+    units.source_strap = bottom["S"]
+    for device in range(devices):
+        units.drain_straps[device] = next(row[device] for row in straps if device in row)
+    return units
+
+
+def route_units(drawing, w, y, placed, devices):
+    """Columns, gate bars and straps of one row of islands at height y; returns the strap box
+    of every net in the row, keyed G, S and the device index."""
+    centres = {None: y + w + GATE_CUT}
+    centres.update({device: y + w + GATE_CUT + STRAP_PITCH * (device + 1) for device in range(devices)})
+    xs_all, gate_x, drain_x = [], [], {}
+    for row, shift in placed:
+        xs = [x + shift for x in row.terminals]
+        xs_all += xs
+        for index, (x, terminal) in enumerate(zip(xs, row.kinds)):
+            bottom, top = (y + value for value in row.mcons[index])
+            if terminal == "S":
+                column(drawing, x, y + UNIT_SOURCE[0], top)
+            elif terminal[0] == "D":
+                device = terminal[1]
+                drain_x.setdefault(device, []).append(x)
+                column(drawing, x, bottom, strap_at(centres[device])[1])
+                via(drawing, x, centres[device])
+            else:
+                middle = (bottom + top) // 2
+                half = max(top - bottom, MIDDLE) // 2
+                column(drawing, x, middle - half, middle + half)
+        gate_x += gate_bar(drawing, xs, row.kinds, y + w)
+
+    boxes = {"S": (min(xs_all) - COLUMN // 2, y + UNIT_SOURCE[0], max(xs_all) + COLUMN // 2, y + UNIT_SOURCE[1])}
+    low, high = strap_at(centres[None])
+    boxes["G"] = (min(gate_x) - COLUMN // 2, low, max(gate_x) + COLUMN // 2, high)
+    for device, columns in drain_x.items():
+        low, high = strap_at(centres[device])
+        boxes[device] = (min(columns) - COLUMN // 2, low, max(columns) + COLUMN // 2, high)
+    boxes["left"], boxes["right"] = min(xs_all), max(xs_all)
+    return boxes
+
+
+def gate_bar(drawing, xs, kinds, top):
+    """A poly bar over the real gates of an island, contacted up to met2 at every inner source
+    position; returns those positions."""
+    last = len(xs) - 1
+    gate_x = [x for index, x in enumerate(xs) if kinds[index] == "S" and 0 < index < last]
+    bar_left = gate_x[0] - LICON // 2 - tech.rule("licon.8")
+    bar_right = gate_x[-1] + LICON // 2 + tech.rule("licon.8")
+    drawing.box("poly", min(bar_left, xs[1] + HALF), top + BAR_LOW, max(bar_right, xs[last - 1] - HALF),
+                top + BAR_HIGH)
+    cut_low, cut_high = top + GATE_CUT - LICON // 2, top + GATE_CUT + LICON // 2
+    npc = tech.rule("licon.15")
+    drawing.box("npc", gate_x[0] - LICON // 2 - npc, cut_low - npc, gate_x[-1] + LICON // 2 + npc, cut_high + npc)
+    drawing.box("li", gate_x[0] - LICON // 2, cut_low - tech.rule("li.5"),
+                gate_x[-1] + LICON // 2, cut_high + tech.rule("li.5"))
+    strap_low, strap_high = strap_at(top + GATE_CUT)
+    for x in gate_x:
+        drawing.box("licon", x - LICON // 2, cut_low, x + LICON // 2, cut_high)
+        drawing.box("mcon", x - MCON // 2, cut_low, x + MCON // 2, cut_high)
+        column(drawing, x, strap_low, strap_high)
+        via(drawing, x, top + GATE_CUT)
+    return gate_x
+
+
+def draw_straps(drawing, straps):
+    """The straps of every row. With more than one row they reach out to the met1 columns that
+    join them beside the rows."""
+    columns = {}
+    if len(straps) > 1:
+        left = min(boxes["left"] for boxes in straps)
+        right = max(boxes["right"] for boxes in straps)
+        columns = {"S": left - JOINER, "G": left - 2 * JOINER}
+        devices = sorted({key for boxes in straps for key in boxes if isinstance(key, int)})
+        columns.update({device: right + JOINER * (place + 1) for place, device in enumerate(devices)})
+    for key in {key for boxes in straps for key in boxes} - {"left", "right"}:
+        layer = "met1" if key == "S" else "met2"
+        found = [boxes[key] for boxes in straps if key in boxes]
+        x = columns.get(key)
+        for x0, y0, x1, y1 in found:
+            if x is None:
+                drawing.box(layer, x0, y0, x1, y1)
+                continue
+            drawing.box(layer, min(x0, x - COLUMN // 2), y0, max(x1, x + COLUMN // 2), y1)
+            if key != "S":
+                via(drawing, x, (y0 + y1) // 2)
+        if x is not None:
+            column(drawing, x, min(box[1] for box in found), max(box[3] for box in found))

@@ -78,3 +78,8 @@ def check_row(gates, l_nm, w_nm, ring_nm, l_name="l", w_name="w"):
         if extent + 2 * ring_nm + MARGIN > tech.LARGEST:
             raise ParameterError(name, f"the cell would reach beyond the {tech.LARGEST / 1e6:g} mm that a layout "
                                  "coordinate can hold")
+
+
+def split_fits(info, w_nm, split):
+    """Whether a finger of w_nm can be drawn as `split` gates on the grid and at the kit's minimum."""
+    return split == 1 or (w_nm % (split * tech.GRID) == 0 and w_nm >= least_w(info, split))

@@ -311,3 +311,53 @@ def test_command_reports_findings_and_errors(tmp_path):
     assert "GDS not found" in result.stderr
 
     assert run_check().returncode == 2
+
+
+# Gate order of arrays of whole units
+
+@pytest.mark.parametrize("device", DEVICES)
+def test_clean_array_reads_as_described(tmp_path, device):
+    assert check(cases.array(tmp_path, DEVICES[device]["device"])) == []
+
+
+@pytest.mark.parametrize("labels", [True, False], ids=["labelled", "unlabelled"])
+@pytest.mark.parametrize("device", DEVICES)
+@pytest.mark.parametrize("swap,row", [("ends", 1), ("pairs", 0)])
+def test_two_swapped_units_differ_from_the_description(tmp_path, swap, row, device, labels):
+    findings = check(cases.units_swapped(tmp_path, swap, DEVICES[device]["device"], labels))
+    assert len(findings) == 1, findings
+    assert f"row {row}: gate order differs from the description" in findings[0]
+
+
+def test_order_swapped_in_the_description_alone(tmp_path):
+    path = cases.array(tmp_path)
+    description = path.with_suffix(".rows.json")
+    rows = json.loads(description.read_text())
+    order = rows["rows"][0]["order"]
+    rows["rows"][0]["order"] = order[0] + order[5:9] + order[1:5] + order[9:]
+    description.write_text(json.dumps(rows))
+    findings = check(path)
+    assert len(findings) == 1 and "row 0: gate order differs" in findings[0]
+    assert f"described {rows['rows'][0]['order']}" in findings[0]
+
+
+@pytest.mark.parametrize("rotation,mirrored", [(0, True), (180, False), (180, True)])
+def test_array_placed_mirrored_or_turned_reads_as_described(tmp_path, rotation, mirrored):
+    assert check(cases.array_placed(tmp_path, rotation, mirrored)) == []
+    findings = check(cases.array_placed(tmp_path / "swapped", rotation, mirrored, "ends"))
+    assert findings and all("gate order differs" in finding for finding in findings)
+
+
+def test_swapped_units_escape_once_the_order_rule_is_off(tmp_path, switched_off):
+    path = cases.units_swapped(tmp_path, "ends")
+    result = subprocess.run([sys.executable, "-m", "hiblip.check", str(path)], cwd=switched_off("gate_order"),
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0 and result.stdout == f"{path.stem}: clean\n", result.stdout + result.stderr
+
+
+@pytest.mark.parametrize("devices", [["A", "D0"], {"a": "D0"}, {"A": ""}, {"A": 0}, {"d": "D0"}])
+def test_garbled_devices_of_a_row(tmp_path, devices):
+    text = json.dumps({"cell": "x", "generator": "mirror", "rings": [],
+                       "rows": [{"device": "nfet_01v8", "order": "dAAd", "devices": devices}]})
+    with pytest.raises(CheckError, match="devices must map gate letters"):
+        check(cases.garbled(tmp_path, text))

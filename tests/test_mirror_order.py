@@ -47,13 +47,20 @@ def test_sweep_mirror_interleaves(built):
     assert order_of(ringed) == "dAABBAABBd"
 
 
-@pytest.mark.parametrize("ratio,fingers,least,step", [([1, 1], 2, 0.84, 0.01), ([1, 1], 1, 1.68, 0.02),
-                                                      ([1, 1, 1, 1], 1, 1.68, 0.02), ([1, 2, 1], 1, 1.68, 0.02)])
-def test_refused_when_the_kit_minimum_prevents_interleaving(ratio, fingers, least, step):
+@pytest.mark.parametrize("ratio,fingers,least,step,whole", [
+    ([1, 1], 2, 0.84, 0.01, ["dABBAd"]),
+    ([1, 1], 1, 1.68, 0.02, ["dABd"]),
+    ([1, 1, 1, 1], 1, 1.68, 0.02, ["dABd", "dCDd"]),
+    ([1, 2, 1], 1, 1.68, 0.02, ["dABBCd"]),
+])
+def test_whole_gates_where_the_kit_minimum_prevents_the_split(ratio, fingers, least, step, whole):
+    # below the least W of the split, every finger is one gate, and a device of an odd count
+    # ends an island with it; only the 1:1 mirror of two fingers can still interleave
     assert spread(order_of(mirror("pfet_01v8", ratio, least, 1, fingers)))
-    below = round(least - step, 2)
-    message = raises("w", mirror, "pfet_01v8", ratio, below, 1, fingers)
-    assert "interleave" in message and f"at least {least:g} um" in message
+    cell = mirror("pfet_01v8", ratio, round(least - step, 2), 1, fingers)
+    assert cell.rows["gates"] == "whole"
+    assert [row["order"] for row in cell.rows["rows"]] == whole
+    assert spread("".join(whole)) == (ratio == [1, 1] and fingers == 2)
 
 
 @pytest.mark.parametrize("ratio,fingers", [([1, 1], 4), ([1, 4], 1), ([2, 2], 2), ([1, 2, 2], 2)])

@@ -44,13 +44,16 @@ def test_fingers():
     raises("fingers", mirror, **dict(NMOS, fingers=True))
 
 
-def test_odd_fingers_need_room_for_half_fingers():
-    # one finger is drawn as two of W / 2, which must stay at the kit's minimum and on the grid
+def test_odd_fingers_are_split_where_the_width_allows_and_whole_below():
+    # one finger is drawn as two of W / 2 where both keep the kit's minimum and the grid, and as a
+    # whole gate alone at the end of the row otherwise
     odd = dict(NMOS, ratio=[1, 2], fingers=1)
     assert mirror(**dict(odd, w=0.84)).rows["drawn_w_um"] == 0.42
-    message = raises("w", mirror, **dict(odd, w=0.83))
-    assert "at least 0.84 um" in message and "multiple of 0.01 um" in message
-    assert raises("w", mirror, **dict(odd, w=0.845)) == message.replace("0.83 um", "0.845 um")
+    for w in (0.83, 0.845, 0.42):
+        rows = mirror(**dict(odd, w=w)).rows
+        assert rows["gates"] == "whole" and rows["drawn_w_um"] == w
+        assert [row["order"] for row in rows["rows"]] == ["dABBd"]
+        assert rows["rows"][0]["ends"] == ["D0", "S"]
 
 
 @pytest.mark.parametrize("w,legal", [(1.68, True), (1.7, True), (1.66, False), (1.67, False), (1.01, False),

@@ -8,6 +8,7 @@ import klayout.db as kdb
 
 from hiblip import mirror, nwell_ring, ptap_ring, tech
 from hiblip.draw import Drawing
+from hiblip.mirror import draw_mirror
 from hiblip.mos import COLUMN, GATE_CUT, HEAD_POLY, SOURCE_STRAP, draw_core, draw_row
 from hiblip.rings import CLEARANCE, draw_ring
 
@@ -421,4 +422,47 @@ def turned(folder, rotation):
     folder.mkdir(parents=True, exist_ok=True)
     cell.layout.write(str(folder / f"{name}.gds"))
     (folder / f"{name}.rows.json").write_text(json.dumps(dict(cell.rows, cell=name), indent=1) + "\n")
+    return folder / f"{name}.gds"
+
+
+# Arrays of whole units for the gate order rule: two rows of 7:5 NMOS units of two parts.
+
+ARRAY = dict(device="nfet_01v8", ratio=[7, 5], w=1, l=0.5, fingers=1, pattern="ABBAAB/AABBAA", series=2)
+
+# the rows of the pattern from the bottom up, with two units swapped: the units alone at the
+# ends of the upper row, or the first pair of A with the pair of B in the lower row
+SWAPPED = {"ends": [["AABBAA"], ["BBBAAA"]], "pairs": [["BBAAAA"], ["ABBAAB"]]}
+
+
+def array(folder, device="nfet_01v8"):
+    cell = mirror(**dict(ARRAY, device=device))
+    return write(cell.drawing, cell.rows, folder, f"{cell.name}_clean")
+
+
+def units_swapped(folder, swap, device="nfet_01v8", labels=True):
+    """An array drawn with two units swapped and described as drawn without the swap;
+    labels=False takes every label off, so that only the drain nets tell the devices apart."""
+    parameters = dict(ARRAY, device=device)
+    described = mirror(**parameters)
+    drawn = draw_mirror(**dict(parameters, grid=SWAPPED[swap]))
+    if not labels:
+        for layer in ("li_label", "met1_label", "met2_label"):
+            drawn.drawing.cell.shapes(drawn.drawing.layer(layer)).clear()
+    name = f"{described.name}_{swap}_swapped" + ("" if labels else "_unlabelled")
+    return write(drawn.drawing, described.rows, folder, name)
+
+
+def array_placed(folder, rotation, mirrored, swap=None):
+    """The array, or one with units swapped, placed as an instance turned by a multiple of 90
+    degrees and mirrored or not, under a top cell of its own."""
+    parameters = dict(ARRAY)
+    described = mirror(**parameters)
+    cell = described if swap is None else draw_mirror(**dict(parameters, grid=SWAPPED[swap]))
+    name = f"array_r{rotation}{'_m' if mirrored else ''}{'_' + swap if swap else ''}"
+    top = cell.layout.create_cell(name)
+    top.insert(kdb.CellInstArray(cell.cell.cell_index(), kdb.Trans(rotation // 90, mirrored, 4000, -3000)))
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    cell.layout.write(str(folder / f"{name}.gds"))
+    (folder / f"{name}.rows.json").write_text(json.dumps(dict(described.rows, cell=name), indent=1) + "\n")
     return folder / f"{name}.gds"
