@@ -852,6 +852,47 @@ Release 1 gave 0.33 % on the three-capacitor array of 5 um units, the worst
 of its sweep, and missed the row on all three 2 um arrays (1.20 %, 1.29 % and
 1.28 %).
 
+The mirrors of whole units were signed off with the rest of the sweep by
+``signoff run signoff/primitives.toml`` on the tree of commit 4c6a631, which
+ended in SIGNOFF PASS with DRC, LVS and extraction passing for all 48 cells.
+Their errors at equal drain voltages stay far inside the row, but they are not
+zero as in the split rows, because a unit alone at the end of an island has
+more drain diffusion than a unit of a pair, which the extraction keeps. The
+sigma comes from the 40 samples at tt of the same run, one figure for each
+output of the cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area (um2)
+     - Worst ratio error over the three corners
+     - Sigma of the signed error, 40 samples at tt
+   * - mirror_n_w0p5_l3p5_f1_r11_2_abba_s2
+     - 533.2
+     - 8.3e-5 % (tt)
+     - 1.06 %
+   * - mirror_p_w0p5_l1_f2_r1_1_abab
+     - 51.4
+     - 5.7e-4 % (ff_hot_high)
+     - 9.36 %
+   * - mirror_p_w0p5_l0p5_f1_r3_1_1_abba
+     - 55.7
+     - 2.7e-4 % (ff_hot_high)
+     - 13.4 % and 10.9 %
+   * - mirror_n_w1_l4_f1_r7_5_aab_baa_abb_baa_s4
+     - 1057.6
+     - 1.1e-4 % (ff_hot_high)
+     - 0.412 %
+   * - mirror_n_w0p5_l3p5_f1_r11_2_11_11_ddaaddc_bccaacc_addccaa_aaccddb_ccddaad_s2
+     - 1459.9
+     - 3.3e-4 % (ff_hot_high)
+     - 1.18 %, 0.645 % and 0.718 %
+   * - mirror_p_w0p5_l1_f2_r1_1_ab_ba
+     - 73.9
+     - 6e-11 %
+     - 8.91 %
+
 Random sizes
 ------------
 

@@ -307,7 +307,6 @@ class Cell:
                 self.report(f"missing guard ring: {counted(described, kind + ' ring')} described, "
                             f"{loops[tap]} closed in the layout")
 
-
     # Gate order: each inner gate is read as the device whose drain its unit reaches. A unit's
     # middle terminals are the nets with one diffusion terminal and no label, which the walk
     # from a gate crosses until it meets a source or a drain on either side. A cell placed
@@ -318,11 +317,11 @@ class Cell:
         described = self.description["rows"]
         if len(described) != len(self.rows):
             return
-        terminals = {}
-        for row in self.rows:
-            for terminal in row.terminals:
-                net = self.nets.of("sd", terminal)
-                terminals[net] = terminals.get(net, 0) + 1
+        nets = {id(terminal): self.nets.of("sd", terminal) for row in self.rows for terminal in row.terminals}
+        counts = {}
+        for net in nets.values():
+            counts[net] = counts.get(net, 0) + 1
+        middle = {net for net, count in counts.items() if count == 1 and net is not None and net not in self.labels}
 
         def reading(flip_x, flip_y):
             """Every row's reading and the order it is compared with under one orientation."""
@@ -333,14 +332,14 @@ class Cell:
                 if len(order) != len(row.gates) or len(order) < 3:
                     found.append(None)
                     continue
-                read = self.read_order(row, order, entry.get("devices", {}), terminals)
-                found.append((read, order))
+                found.append((self.read_order(row, order, entry.get("devices", {}), nets, middle), order))
             return found
 
         straight = reading(False, False)
+        if all(item is None or item[0] == item[1][1:-1] for item in straight):
+            return
         for flips in ((True, False), (False, True), (True, True)):
-            turned = reading(*flips)
-            if all(item is not None and item[0] == item[1][1:-1] for item in turned):
+            if all(item is not None and item[0] == item[1][1:-1] for item in reading(*flips)):
                 return
         for index, item in enumerate(straight):
             if item is not None and item[0] != item[1][1:-1]:
@@ -348,30 +347,20 @@ class Cell:
                 self.report(f"row {index}: gate order differs from the description: the layout reads "
                             f"{order[0]}{read}{order[-1]}, described {order}")
 
-    def read_order(self, row, order, devices, terminals):
+    def read_order(self, row, order, devices, nets, middle):
         """The letters of the inner gates of a row as the layout connects them. A drain that
         carries the label of a port of the description gives that port's letter; any other
         drain takes the letter of the first gate that reaches it, unless that letter is taken."""
         by_right = {terminal.bbox().right: terminal for terminal in row.terminals}
         by_left = {terminal.bbox().left: terminal for terminal in row.terminals}
-        nets = {}
-
-        def net(terminal):
-            if terminal is None:
-                return None
-            if id(terminal) not in nets:
-                nets[id(terminal)] = self.nets.of("sd", terminal)
-            return nets[id(terminal)]
-
-        def middle(value):
-            return value is not None and value not in self.labels and terminals.get(value) == 1
 
         def reach(gate, step):
             """The first net beyond the middle terminals on one side of a gate."""
             while 0 <= gate < len(row.gates):
                 box = row.gates[gate].bbox()
-                value = net(by_right.get(box.left) if step < 0 else by_left.get(box.right))
-                if not middle(value):
+                terminal = by_right.get(box.left) if step < 0 else by_left.get(box.right)
+                value = None if terminal is None else nets[id(terminal)]
+                if value not in middle:
                     return value
                 gate += step
             return None
@@ -381,7 +370,7 @@ class Cell:
         for gate in range(1, len(row.gates) - 1):
             ends = frozenset((reach(gate, -1), reach(gate, 1)))
             named = {ports[text] for value in ends for text in self.labels.get(value, ()) if text in ports}
-            drains.append(("port", *named) if named else ("nets", ends))
+            drains.append(("port", *sorted(named)) if named else ("nets", ends))
         letters = {drain: drain[1] for drain in drains if drain[0] == "port" and len(drain) == 2}
         read = []
         for drain, described in zip(drains, order[1:-1]):
