@@ -13,10 +13,12 @@ ORDER = re.compile(r"[A-Zd]+")
 RING_KINDS = ("ptap", "nwell")
 KEYS = ("cell", "generator", "rows", "rings")
 
-# licon joins diffusion terminals, poly and tap to li1
+# licon joins diffusion terminals, poly and tap to li1; the capacitor arrays bus their top
+# plates on met3
 CONNECTIONS = [("sd", "licon"), ("poly", "licon"), ("tap", "licon"), ("licon", "li"), ("li", "mcon"),
-               ("mcon", "met1"), ("met1", "via"), ("via", "met2")]
-DRAWN = ("nwell", "diff", "tap", "poly", "licon", "li", "mcon", "met1", "via", "met2", "nsdm", "psdm")
+               ("mcon", "met1"), ("met1", "via"), ("via", "met2"), ("met2", "via2"), ("via2", "met3")]
+DRAWN = ("nwell", "diff", "tap", "poly", "licon", "li", "mcon", "met1", "via", "met2", "via2", "met3", "nsdm",
+         "psdm")
 
 
 class CheckError(Exception):
@@ -55,6 +57,11 @@ def read_description(path):
         ends = row.get("ends", ["S", "S"])
         if not isinstance(ends, list) or len(ends) != 2 or not all(isinstance(end, str) and end for end in ends):
             raise CheckError(path, f"row {index}: ends must name the net of the left and the right dummy, got {ends!r}")
+        devices = row.get("devices", {})
+        if not isinstance(devices, dict) or not all(isinstance(name, str) and ORDER.fullmatch(name) and name != "d"
+                                                    and isinstance(port, str) and port
+                                                    for name, port in devices.items()):
+            raise CheckError(path, f"row {index}: devices must map gate letters to drain ports, got {devices!r}")
     for index, ring in enumerate(rows["rings"]):
         if not isinstance(ring, dict) or ring.get("kind") not in RING_KINDS:
             raise CheckError(path, f"ring {index}: kind must be one of {', '.join(RING_KINDS)}")
@@ -124,7 +131,7 @@ def inside_point(polygon):
 
 
 class Nets:
-    """Connectivity of diffusion terminals, poly and tap up to met2."""
+    """Connectivity of diffusion terminals, poly and tap up to met3."""
 
     def __init__(self, top, dbu, layers):
         self.extractor = kdb.LayoutToNetlist(top.name, dbu)
@@ -140,6 +147,23 @@ class Nets:
     def of(self, layer, polygon):
         net = self.extractor.probe_net(self.regions[layer], inside_point(polygon))
         return None if net is None else net.cluster_id
+
+    def labels(self, layout, top):
+        """The label texts on li1, met1, met2 and met3 by the net they sit on."""
+        found = {}
+        for layer in ("li", "met1", "met2", "met3"):
+            index = layout.find_layer(*tech.LAYERS[f"{layer}_label"])
+            if index is None:
+                continue
+            shapes = top.begin_shapes_rec(index)
+            while not shapes.at_end():
+                if shapes.shape().is_text():
+                    text = shapes.shape().text.transformed(shapes.trans())
+                    net = self.extractor.probe_net(self.regions[layer], kdb.Point(text.x, text.y))
+                    if net is not None:
+                        found.setdefault(net.cluster_id, set()).add(text.string)
+                shapes.next()
+        return found
 
 
 class Row:
@@ -187,6 +211,7 @@ class Cell:
         islands.sort(key=lambda island: (island.bbox().bottom, island.bbox().left))
         self.rows = [Row(island, self.gates, layers["poly"]) for island in islands]
         self.nets = Nets(top, self.dbu, layers)
+        self.net_labels = self.nets.labels(layout, top)
 
     def report(self, message):
         self.findings.append(f"{self.name}: {message}")
@@ -212,6 +237,7 @@ class Cell:
         self.dummy_rows()
         self.body_terminals()
         self.shared_rings()
+        self.gate_order()
         return self.findings
 
     def cross_check(self):
@@ -412,6 +438,89 @@ class Cell:
                 if (described - region).is_empty() and (found.is_empty() or region.area() < found.area()):
                     found = region
         return found
+
+    # Gate order: each inner gate is read as the device whose drain its unit reaches. A unit's
+    # middle terminals are the nets with one diffusion terminal and no label, which the walk
+    # from a gate crosses until it meets a source or a drain on either side. In a row described
+    # with "terminals": "body" (capacitor units, every terminal on the body) a gate is read by
+    # the net of its own poly, the device's top plate, instead. A cell placed
+    # mirrored or turned reads its rows reversed or in reverse order, which is no finding as
+    # long as every row reads that way. A row of dummies only has no order to read; the dummy
+    # rule judges it.
+
+    def gate_order(self):
+        described = self.description["rows"]
+        if len(described) != len(self.rows):
+            return
+        nets = {id(terminal): self.nets.of("sd", terminal) for row in self.rows for terminal in row.terminals}
+        counts = {}
+        for net in nets.values():
+            counts[net] = counts.get(net, 0) + 1
+        middle = {net for net, count in counts.items() if count == 1 and net is not None and net not in self.net_labels}
+
+        def reading(flip_x, flip_y):
+            """Every row's reading and the order it is compared with under one orientation."""
+            found = []
+            for index, row in enumerate(self.rows):
+                entry = described[len(described) - 1 - index if flip_y else index]
+                order = entry["order"][::-1] if flip_x else entry["order"]
+                if len(order) != len(row.gates) or len(order) < 3 or set(order) == {"d"}:
+                    found.append(None)
+                    continue
+                found.append((self.read_order(row, order, entry.get("devices", {}), nets, middle,
+                                              entry.get("terminals") == "body"), order))
+            return found
+
+        straight = reading(False, False)
+        if all(item is None or item[0] == item[1][1:-1] for item in straight):
+            return
+        for flips in ((True, False), (False, True), (True, True)):
+            if all(item is None or item[0] == item[1][1:-1] for item in reading(*flips)):
+                return
+        for index, item in enumerate(straight):
+            if item is not None and item[0] != item[1][1:-1]:
+                read, order = item
+                self.report(f"row {index}: gate order differs from the description: the layout reads "
+                            f"{order[0]}{read}{order[-1]}, described {order}")
+
+    def read_order(self, row, order, devices, nets, middle, by_gate=False):
+        """The letters of the inner gates of a row as the layout connects them. A drain (with
+        by_gate, the gate's own net) that carries the label of a port of the description gives
+        that port's letter; any other takes the letter of the first gate that reaches it, unless
+        that letter is taken."""
+        by_right = {terminal.bbox().right: terminal for terminal in row.terminals}
+        by_left = {terminal.bbox().left: terminal for terminal in row.terminals}
+
+        def reach(gate, step):
+            """The first net beyond the middle terminals on one side of a gate."""
+            while 0 <= gate < len(row.gates):
+                box = row.gates[gate].bbox()
+                terminal = by_right.get(box.left) if step < 0 else by_left.get(box.right)
+                value = None if terminal is None else nets[id(terminal)]
+                if value not in middle:
+                    return value
+                gate += step
+            return None
+
+        ports = {port: name for name, port in devices.items()}
+        drains = []
+        for gate in range(1, len(row.gates) - 1):
+            if by_gate:
+                ends = frozenset((self.nets.of("poly", row.gates[gate]),))
+            else:
+                ends = frozenset((reach(gate, -1), reach(gate, 1)))
+            named = {ports[text] for value in ends for text in self.net_labels.get(value, ()) if text in ports}
+            drains.append(("port", *sorted(named)) if named else ("nets", ends))
+        letters = {drain: drain[1] for drain in drains if drain[0] == "port" and len(drain) == 2}
+        read = []
+        for drain, described in zip(drains, order[1:-1]):
+            if drain[0] == "port" and len(drain) > 2:
+                read.append("?")
+                continue
+            if drain not in letters:
+                letters[drain] = "?" if described in letters.values() else described
+            read.append(letters[drain])
+        return "".join(read)
 
 
 def counted(number, noun):

@@ -7,7 +7,7 @@ from hiblip.cell import Generated
 from hiblip.draw import Drawing
 from hiblip.errors import ParameterError
 from hiblip.mirror import symmetric
-from hiblip.mos import COLUMN, STRAP, column, draw_core, route_split_gate, via
+from hiblip.mos import COLUMN, column, draw_core, route_split_gate, via
 from hiblip.rings import CLEARANCE, DEFAULT_WIDTH, draw_ring, fmt, ring_width
 from hiblip.sizes import check_count, check_row, device_size, split_fingers
 

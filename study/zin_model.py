@@ -14,7 +14,6 @@ import functools
 import math
 import random
 import re
-from pathlib import Path
 from typing import NamedTuple
 
 import numpy

@@ -3,7 +3,7 @@ import pytest
 from conftest import ROOT
 from hiblip import mirror, ptap_ring
 from hiblip.pair import diff_pair
-from hiblip_flow.benches import cascode_block, decks, mirror_block, pair_block, pair_deck, pair_reference, reference
+from hiblip_flow.benches import cascode_block, decks, mirror_block, pair_block, pair_reference, reference
 from hiblip_flow.sim import SimulationError, header, parse, run, with_header
 
 
