@@ -8,9 +8,9 @@ SWEEP := cells/sweep.toml
 # sizes that once failed, built beside the sweep and signed off with it
 CASES := $(sort $(wildcard tests/cases/sweep/*.toml))
 
-.PHONY: setup all cells schematics study bench bench-speed docs sweep layout-check signoff test clean
+.PHONY: setup all cells schematics layout study bench bench-speed docs sweep layout-check signoff test clean
 
-all: cells schematics
+all: cells schematics layout
 
 setup:
 	$(BASE_PYTHON) -m venv --system-site-packages $(VENV)
@@ -37,6 +37,13 @@ schematics: $(SCHEMATICS:%=$(BUILD)/netlists/%.spice)
 $(BUILD)/netlists/%.spice: blocks/zc_cdta/%.sch blocks/zc_cdta/%.sym $(wildcard blocks/zc_cdta/*.sch blocks/zc_cdta/*.sym)
 	@mkdir -p $(@D)
 	$(XSCHEM_NETLIST) -o $(@D) $<
+
+# the input cell's layout, built from its schematic netlist with the generators
+LAYOUT := $(BUILD)/layout
+layout: $(LAYOUT)/input_cell.gds
+
+$(LAYOUT)/input_cell.gds: blocks/zc_cdta/input_cell_layout.py $(BUILD)/netlists/input_cell.spice $(wildcard hiblip/*.py)
+	$(PYTHON) blocks/zc_cdta/input_cell_layout.py $(BUILD)/netlists/input_cell.spice $(LAYOUT)
 
 # the input cell with M4 at four units, from a copy patched with the P-side feedback fault
 FAULT := $(BUILD)/fault
@@ -92,8 +99,8 @@ sweep:
 	$(PYTHON) -m hiblip_flow.sweep --seed $(SEED) --count $(COUNT) --out $(BUILD)/sweep_$(SEED)
 
 # only the cells of the sweep and its cases, not what an earlier build left
-layout-check: cells
-	$(PYTHON) -m hiblip.check $$(sed 's|.*|$(BUILD)/gds/&.gds|' $(BUILD)/cells.txt)
+layout-check: cells layout
+	$(PYTHON) -m hiblip.check $$(sed 's|.*|$(BUILD)/gds/&.gds|' $(BUILD)/cells.txt) $(LAYOUT)/input_cell.gds
 
 # Both configurations run side by side, each in its own folder under build/signoff/.
 # signoff prints its verdict last; the wall time follows it.
@@ -106,7 +113,7 @@ SIGNOFF_RUN = pids=""; for name in $(CONFIGS); do \
 	for name in $(CONFIGS); do echo "== signoff run signoff/$$name.toml"; cat $(BUILD)/signoff_$$name.txt; done; \
 	exit $$status
 
-signoff: cells schematics
+signoff: cells schematics layout
 	@$(SIGNOFF_RUN)
 
 # the transconductor's gm against its pair, the own test of the swapped-output fault
@@ -114,7 +121,7 @@ signoff: cells schematics
 test-gm:
 	$(PYTHON) -m pytest -q tests/test_transconductor.py
 
-test: cells schematics
+test: cells schematics layout
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) --no-print-directory layout-check
 	@$(SIGNOFF_RUN)
