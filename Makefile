@@ -65,6 +65,12 @@ study: schematics $(FAULT)/input_cell_fb.spice
 study-amp: schematics
 	$(PYTHON) -m study.zc_cdta --out doc/study $(if $(JOBS),--jobs $(JOBS))
 
+# the amplifier with both input cells as laid out and extracted, beside the schematic, outside CI
+.PHONY: study-extracted
+study-extracted: schematics layout
+	signoff extract signoff/zc_cdta.toml input_cell
+	$(PYTHON) -m study.extracted $(if $(JOBS),--jobs $(JOBS))
+
 # studies of the amplifier through signoff sim, outside CI: mismatch samples at tt, the full
 # corner grid and the crossing corners, each judged against the specification's rows
 .PHONY: mc corners crossings

@@ -264,6 +264,9 @@ def main(argv):
     outdir.mkdir(parents=True, exist_ok=True)
     block.drawing.write(outdir / f"{CELL}.gds")
     (outdir / f"{CELL}.rows.json").write_text(json.dumps(description(block, placed), indent=1) + "\n")
+    for group, _ in placed:
+        width, height = group.box.width() / 1000, group.box.height() / 1000
+        print(f"{group.key}: {width:g} x {height:g} um, {width * height:.1f} um2")
     box = block.drawing.cell.bbox()
     print(f"{CELL}: {box.width() / 1000:g} x {box.height() / 1000:g} um written to {outdir}")
 
