@@ -1,15 +1,19 @@
 """The amplifier with both input cells as laid out and extracted, beside the schematic, row by row."""
 
 import argparse
+import math
 import re
 import sys
 import time
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
+from hiblip_flow.sim import SimulationError, header, run, with_header
+
 from study.corners import read_points
-from study.input_cell import LIMITS, rst_table, worker_count
+from study.input_cell import CURRENTS, LIMITS, corners as study_corners, rst_table, worker_count
 from study.runs import (CONFIGURATION, ROOT, RunError, bench_names, judge_worst, load_configuration, number, rows,
-                        rst_heading, signoff_sim, text_table, write_generated)
+                        signoff_sim, text_table, write_generated)
 from study.zc_cdta import commit
 
 CELL = "input_cell"
@@ -109,6 +113,66 @@ def compare(chosen, schematic, extracted, corners):
     return lines, misses
 
 
+# the cell's own testbench without the operating-point probes, which name schematic devices
+CELL_DECK = """input cell: input impedance at one DC input current, schematic or extracted
+VDD vdd 0 {vdd}
+IREF vdd iref 0.5u
+XBIAS vdd 0 iref vbp vcn vcp input_bias
+XDUT vdd 0 x y vbp iref vcn input_cell
+IIN 0 x dc {idc} ac 1
+.control
+ac dec 40 10 100meg
+let zmag = abs(v(x))
+meas ac rin_ohm find zmag at=1k
+let rin = rin_ohm / 1000
+echo "rin_kohm = $&rin"
+let re_zin = real(v(x))
+meas ac re_least min re_zin from=10 to=10.001meg
+echo "re_min_ohm = $&re_least"
+.endc
+.end
+"""
+RIN_MAX_KOHM = 10.0
+RE_MIN_OHM = 0.001
+
+
+def cell_run(task):
+    """One run of the cell's testbench: (folder, corner, idc, cell netlist) -> figures."""
+    folder, corner, idc, cell = task
+    head = header(corner["process"], corner["vdd"], corner["temp"], [AMPLIFIER.parent / "input_bias.spice", cell])
+    head += f".param idc={idc:g}\n"
+    figures = run(with_header(CELL_DECK, head), folder, ["rin_kohm", "re_min_ohm"])
+    return {name: values[0] for name, values in figures.items()}
+
+
+def least_of(values):
+    """The least value, or nan if any value is not a number, which min() would pass over."""
+    return min(values) if all(math.isfinite(value) for value in values) else math.nan
+
+
+def cell_lines(results, corners):
+    """One line a corner: rin at zero input and the least real part over the DC inputs, on
+    both netlists, and the misses of the extracted cell against the cell's limits."""
+    lines, misses = [], []
+    for corner in corners:
+        line = [corner]
+        for version in ("schematic", "extracted"):
+            line.append(number(results[version, corner, 0.0]["rin_kohm"]))
+        for version in ("schematic", "extracted"):
+            line.append(number(least_of([results[version, corner, idc]["re_min_ohm"] for idc in CURRENTS])))
+        rin = results["extracted", corner, 0.0]["rin_kohm"]
+        least = least_of([results["extracted", corner, idc]["re_min_ohm"] for idc in CURRENTS])
+        if not rin <= RIN_MAX_KOHM:
+            misses.append([corner, "rin", number(rin), f"at most {RIN_MAX_KOHM:g} kohm"])
+        if not least >= RE_MIN_OHM:
+            misses.append([corner, "least Re Zin", number(least), f"at least {RE_MIN_OHM:g} ohm"])
+        lines.append(line)
+    return lines, misses
+
+
+CELL_HEADER = ["corner", "rin (kohm) schematic", "rin (kohm) extracted", "least Re Zin (ohm) schematic",
+               "least Re Zin (ohm) extracted"]
+
 ROW_HEADER = ["row", "kind", "limit", "schematic (corner)", "input cells extracted (corner)", "change"]
 MISS_HEADER = ["row", "kind", "worst (corner)", "limit", "corners missed"]
 
@@ -156,14 +220,25 @@ def main(argv=None):
         print(f"extracted: {', '.join(benches)} at {len(corners)} corners, schematic and extracted cells, {jobs} cores")
         signoff_sim(args.config, benches, runs / "schematic", jobs, corners)
         signoff_sim(generated, benches, runs / "extracted", jobs, corners)
+        cell_corners = study_corners()
+        tasks = [(runs / "cell" / version / f"{corner['name']}_{idc * 1e9:+.0f}n", corner, idc, path)
+                 for version, path in (("schematic", AMPLIFIER.parent / f"{CELL}.spice"), ("extracted", extracted_path))
+                 for corner in cell_corners for idc in CURRENTS]
+        with ProcessPoolExecutor(jobs) as pool:
+            figures = list(pool.map(cell_run, tasks))
+        cell_results = {(folder.parent.name, corner["name"], idc): result
+                        for (folder, corner, idc, _), result in zip(tasks, figures)}
         points = [Corner(name) for name in corners]
         schematic = read_points(runs / "schematic", benches, points)
         laid_out = read_points(runs / "extracted", benches, points)
-    except RunError as error:
+    except (RunError, SimulationError) as error:
         print(f"extracted study failed: {error}", file=sys.stderr)
         return 2
 
     lines, misses = compare(chosen, schematic, laid_out, corners)
+    names = [corner["name"] for corner in cell_corners]
+    own_lines, own_misses = cell_lines(cell_results, names)
+    print(text_table(CELL_HEADER, own_lines))
     binding = sum(line[1] == "binding" for line in misses)
     wall = time.perf_counter() - started
     print(text_table(ROW_HEADER, lines))
@@ -178,7 +253,14 @@ def main(argv=None):
              f"{len(corners)} corners, once on the schematic and once with the extracted cells. The rest of the "
              f"amplifier stays at schematic level. Every row without samples is judged at every corner. Made by "
              f"``{command}`` at {made}, {wall:.0f} s wall time.\n")
-    parts = [rst_heading("ZC-CDTA with the input cells extracted"), intro,
+    own = (f"The cell's own testbench (an AC current into X, no source capacitance, {len(CURRENTS)} DC inputs) was "
+           f"run at the {len(names)} corners of ``make study`` on the schematic and on the extracted cell. rin is read "
+           f"at zero input and judged against {RIN_MAX_KOHM:g} kohm, and the least real part of Zin from 10 Hz to 10 "
+           f"MHz over the three inputs against {RE_MIN_OHM:g} ohm.\n")
+    parts = [own, rst_table("The cell's testbench", CELL_HEADER, own_lines),
+             rst_table("Misses of the extracted cell in its testbench", ["corner", "figure", "value", "limit"], own_misses)
+             if own_misses else "The extracted cell meets both limits at every corner of its testbench.\n",
+             intro,
              rst_table("Worst corner of each row", ROW_HEADER, lines),
              rst_table("Extracted capacitance on the cell's nets", ["net", "capacitance (fF)"], net_lines,
                        f"All capacitors of the extracted cell add up to {total:.2f} fF, a coupling capacitor "
@@ -193,7 +275,10 @@ def main(argv=None):
         print(text_table(MISS_HEADER, misses))
     else:
         print("no misses")
-    return 1 if binding else 0
+    if own_misses:
+        print("\nmisses of the extracted cell in its testbench:")
+        print(text_table(["corner", "figure", "value", "limit"], own_misses))
+    return 1 if binding or own_misses else 0
 
 
 if __name__ == "__main__":

@@ -84,3 +84,34 @@ def test_a_value_just_past_the_limit_is_a_miss():
 def test_a_corner_without_its_figure_is_a_miss():
     lines, misses = extracted.compare([BW], runs({"tt": 3.0}), {"gain": {"tt": {}}}, ["tt"])
     assert lines[0][4] == "none (none)" and misses == [["bw", "binding", "none (none)", "at least 2 MHz", "1 of 1: tt"]]
+
+
+def cell_results(rin, least):
+    """Figures of both netlists at one corner, the extracted cell's own values given."""
+    results = {}
+    for version in ("schematic", "extracted"):
+        for idc in extracted.CURRENTS:
+            results[version, "tt", idc] = {"rin_kohm": 8.0, "re_min_ohm": 2000.0}
+    results["extracted", "tt", 0.0]["rin_kohm"] = rin
+    results["extracted", "tt", extracted.CURRENTS[-1]]["re_min_ohm"] = least
+    return results
+
+
+def test_the_cell_bench_passes_inside_both_limits():
+    lines, misses = extracted.cell_lines(cell_results(9.99, 1.0), ["tt"])
+    assert lines == [["tt", "8.000", "9.990", "2000", "1.000"]] and misses == []
+
+
+def test_the_cell_bench_misses_just_past_each_limit():
+    lines, misses = extracted.cell_lines(cell_results(10.01, -0.5), ["tt"])
+    assert [miss[:2] for miss in misses] == [["tt", "rin"], ["tt", "least Re Zin"]]
+
+
+def test_a_cell_bench_figure_that_is_not_a_number_is_a_miss():
+    lines, misses = extracted.cell_lines(cell_results(float("nan"), float("nan")), ["tt"])
+    assert len(misses) == 2
+
+
+@pytest.mark.parametrize("values", [[1.0, 2.0], [2.0, 1.0]])
+def test_the_least_real_part_is_found_in_either_order(values):
+    assert extracted.least_of(values) == 1.0
