@@ -37,6 +37,14 @@ accuracy, and one reviewer who had not worked on it took the requirements
 and the changed plan and gave DR30 to DR34, each fixed in the plan. DR33
 belongs to the biquad and DR34 to the layout.
 
+The input cell was then laid out from the generators (release 3, step 2),
+with the package split and the ring as a wrapper. One reviewer who had not
+worked on it took the requirements, the plan and a description of the change,
+and gave DR35 to DR41. Its figures are hand estimates and two small ngspice
+sketches of its own, which are not in the repository. Where a run of ours
+now answers a finding, the table names it. The fixes are proposals for the
+amplifier layout (release 3, step 3), not yet in the plan.
+
 Eq. 6 below is the input resistance of the positive-feedback input cell in
 "Design of positive feedback driven current-mode amplifiers Z-Copy CDBA and
 CDTA, and filter applications" (Section 3).
@@ -501,3 +509,78 @@ CDTA, and filter applications" (Section 3).
        chain of parts). Signoff's LVS of the amplifier, the layout check's
        cases for two-dimensional groups and the generator sweep come with
        the layout (release 3).
+   * - DR35 ``split_matched_groups``
+     - high
+     - The plan puts the I1 sources and Y sinks of both cells in one
+       common-centroid group, but each input cell is laid out with its own
+       MI1 and MSY:MIE, and M3's output copies sit outside the cell. Two
+       cells placed as mirror images cannot cancel a gradient between them.
+       By the reviewer's hand estimate a 1 mV/mm threshold gradient leaves 5
+       to 8 nA at Z, which neither Monte Carlo nor extraction shows.
+     - One pair cell holds the groups that span both cells in the middle
+       (MI1 of P and N as one array, MSY:MIE of both as 14:10), with the
+       per-cell groups mirrored about its centre line.
+     - Not written yet. A centroid check per described group, with a case
+       that splits MI1 across two cells, comes with the amplifier layout.
+   * - DR36 ``cascode_node_route``
+     - medium
+     - Y4 runs from M4 through the met2 track column to M4C. The plan's
+       probe costs Y4 about 4.5 kHz per fF. The extracted cell gives Y4
+       17.37 fF (``make study-extracted JOBS=6`` on commit e9fa67b), about
+       80 kHz of bandwidth by that rate.
+     - Draw each cascode device in series with its mirror unit in one
+       diffusion strip, so that Y3 and Y4 become uncontacted diffusion.
+     - Partly written. The extracted study lists the capacitance of Y3, Y4,
+       W, X and Y and the bandwidth with the extracted cells (2.216 MHz on
+       P at ss_hot_low). A bill of each node's cost against the allowance
+       is not written.
+   * - DR37 ``one_column_area``
+     - medium
+     - One column with a ring a group makes the cell 8663.6 um2 for about
+       815 um2 of gate, and the groups fill a third of it. Even a perfect
+       layout of the two cells keeps about 1630 um2 of gate, 65 % of the
+       2500 um2 area row, so that row stays out of reach.
+     - Fold M3:M4 into a two-dimensional array, place the PMOS groups in
+       one band and the NMOS groups in another under shared rings, and let
+       shared_ring stack groups in two dimensions. The reviewer estimates
+       3500 to 4000 um2 a cell.
+     - Not written yet. ``make layout`` prints each group's box, and
+       signoff's area row will print the amplifier's best figure.
+   * - DR38 ``moscap_met3``
+     - medium
+     - The NMOS capacitor array runs its plate buses on met3, which the plan
+       keeps free for the biquad's MIM arrays. A MIM bottom plate placed
+       over them would short to the bus.
+     - Run the buses on met1 and met2, or keep met3 inside the array's box
+       and declare it as an obstruction in the LEF.
+     - Not written yet. The amplifier has had no damping capacitors since
+       the DC-accuracy sizing, so no block uses the array today.
+   * - DR39 ``moscap_depletion``
+     - medium
+     - An NMOS capacitor on W sees VGS = V(W), and the reviewer's sketch
+       puts W at 0.45 V at ss_cold_low, where the capacitance falls to about
+       half its value at tt.
+     - Name the damping device and its capacitance at every corner, sized
+       at ss_cold_low, or use a varactor, which the sketch found flatter.
+     - Not written yet, and not needed while the amplifier has no damping
+       capacitors.
+   * - DR40 ``ring_wrapper_record``
+     - medium
+     - If the ring wrapper wrote the ring into the row description, a patch
+       that drops the wrapper would drop the expectation too. A met1 stub
+       leaving a closed met1 ring would short the port to the ring's net.
+     - The generators draw their own rings and write them, and the
+       missing_guard_ring fault patches the pair's ring out. A strap that
+       leaves its group steps up to met2 inside the ring.
+     - Written. The missing_guard_ring fault fails ``make layout-check``
+       in signoff's fault run, and signoff's DRC and LVS of the input cell
+       pass (111 devices and 7 ports, ``signoff run signoff/zc_cdta.toml``
+       on commit c1ad1dd).
+   * - DR41 ``mirrored_readback``
+     - low
+     - A cell placed as a mirror image reads every pattern string reversed,
+       so the check could fail a correct two-dimensional group.
+     - The check accepts a cell whose rows all read reversed or in reverse
+       order, as a mirror or a turn gives.
+     - Written. tests/test_check.py places a two-dimensional array mirrored
+       and turned, clean and with two units swapped.

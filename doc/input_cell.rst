@@ -515,6 +515,109 @@ every corner, from -6176 to -13293 ohm, so every fault run misses
 ``re_zin``. Three units would not make a usable fault, because T stays
 under one at every corner (0.8038 to 0.9471).
 
+Layout
+------
+
+The cell's layout is built by ``make layout`` (blocks/zc_cdta/input_cell_layout.py)
+from the schematic netlist, so a patch of the schematic changes the layout
+too. Each matched group is one primitive, and the groups are stacked in one
+column, each in its own guard ring, 2 um apart. Every net has one vertical
+met2 track left of the groups, and the seven ports are labelled on those
+tracks in the top cell. ``make layout`` printed these boxes on commit e9fa67b:
+
+.. list-table:: Groups of the input cell, top to bottom
+   :header-rows: 1
+
+   * - group
+     - generator
+     - units
+     - box (um)
+     - area (um2)
+   * - MI1
+     - device (PMOS)
+     - 15 fingers of W = 8, L = 4 um
+     - 75.41 x 11.77
+     - 887.2
+   * - M2
+     - device (PMOS)
+     - W = 0.42, L = 0.5 um
+     - 4.85 x 4.19
+     - 20.3
+   * - M1
+     - device (PMOS, own n-well tied to X)
+     - 16 fingers of W = 10, L = 0.5 um
+     - 16.70 x 13.77
+     - 229.9
+   * - MSYC
+     - device (NMOS)
+     - 7 fingers of W = 2, L = 1 um
+     - 13.98 x 5.66
+     - 79.1
+   * - M3C:M4C
+     - copies
+     - 11 and 2 of W = 0.5, L = 0.5 um
+     - 18.50 x 5.40
+     - 99.8
+   * - M3:M4
+     - mirror, ABBA, 2 series parts
+     - 11:2 of W = 0.5, L = 3.5 um a part
+     - 108.49 x 4.92
+     - 533.2
+   * - MSY:MIE
+     - mirror, AAB/BAA/ABB/BAA, 4 series parts
+     - 7:5 of W = 1, L = 4 um a part
+     - 63.75 x 16.59
+     - 1057.6
+   * - input_cell
+     -
+     -
+     - 116.65 x 74.27
+     - 8663.6
+
+The groups hold about 815 um2 of gate and take 2907 um2 with their rings, a
+third of the cell. The rest is the gaps of the single column, set wide by the
+108 um M3:M4 row, and the track column. The amplifier has two input cells, so
+this cell alone is more than three times the 2500 um2 area stretch row. The
+layout of the whole amplifier (release 3, step 3) must share rings between
+neighbouring groups and place them in two dimensions.
+
+``signoff run signoff/zc_cdta.toml`` on commit c1ad1dd judged the cell: no
+DRC error in the kit's KLayout deck or in Magic's rules, LVS with 111
+devices and 7 ports matching, and 490.6 fF of extracted capacitance. The
+capacitors of the netlist from ``signoff extract`` add up to the same
+490.64 fF.
+
+With the extracted cell
+~~~~~~~~~~~~~~~~~~~~~~~
+
+``make study-extracted`` runs the cell's own testbench on the extracted
+netlist at the corners of ``make study``, beside the schematic. It then puts
+the extracted netlist in place of both input cells of the amplifier and runs
+every sign-off bench at the 12 corners, on the schematic and on the extracted
+cells, because the bandwidth needs the 1 pF source and the copies on Y that
+only the amplifier has. The rest of the amplifier stays at schematic level,
+and no mismatch samples are run. The cell's testbench reads its figures from
+the AC run alone, because its operating-point probes name schematic devices.
+
+.. include:: study/input_cell_extracted.rst
+
+In the cell's testbench the extracted cell reads 0.18 to 0.19 kohm more rin
+and about 190 ohm more least real part at every corner, inside both limits.
+In the amplifier every binding row still holds. The bandwidth is the row that moves: at
+ss_hot_low it falls from 2.733 to 2.216 MHz on P and from 2.949 to 2.357
+MHz on N, under the 2.6 MHz kept before extraction for the wiring, with the
+fold, the outputs and the bias still to be laid out. The extra capacitance
+on W (73 fF on the 250 fF of the schematic) also damps the loop, so the
+peaking falls by about 0.8 dB and the least real part of Zin rises by 8 %.
+
+As a hand check we add the extracted capacitance of X, W and Y to the sum of
+the node time constants C / gm of the amplifier study's pole table at
+ss_hot_low (``make study-amp``). The sum grows by 9.4 to 10.3 % over the
+three DC inputs, so the bandwidth should fall by about a tenth. The
+simulation loses twice that, because the loop's peaking, which had
+stretched the bandwidth, is damped at the same time. Coupling capacitors
+are counted on both of their nets in that sum.
+
 Earlier sizings
 ---------------
 

@@ -875,6 +875,111 @@ Twelve sizes of each of the two generators, drawn by the drawers of
 to 7.0 um, one to eight fingers a device, two to four copies, both bodies),
 passed DRC and LVS on the tree of commit 808f569.
 
+Block assembly
+--------------
+
+.. code-block:: python
+
+   from hiblip import mirror
+   from hiblip.assembly import Block
+
+   block = Block("two_mirrors")
+   size = dict(ratio=[1, 1], w=2, l=0.5, fingers=2)
+   block.place("upper", mirror("nfet_01v8", **size), 0, 10)
+   block.place("lower", mirror("nfet_01v8", **size), 0, 0, mirror=True)
+
+   ends = []
+   for key in ("upper", "lower"):
+       x, y = block.extend("bias", block.port(key, "G"), "left", -700)
+       block.horizontal("bias", y, x, -2000)
+       block.via("bias", -2000, y)
+       ends.append(y)
+   block.vertical("bias", -2000, min(ends), max(ends))
+   block.label("bias", "met2", -2000, max(ends), "BIAS")
+   block.drawing.write("build/two_mirrors.gds")
+
+``hiblip.assembly`` builds a block from generated cells. A ``Block`` holds
+one top cell, and ``place`` puts a generated cell into it as a group, with the
+lower left corner of the cell's bounding box at (x, y) in um. With
+``mirror=True`` the group is mirrored about the y axis. A group whose box
+overlaps one already placed is refused. The example stacks two NMOS mirrors,
+the lower one mirrored, and joins their gates to one track that carries the
+block's port BIAS. Placement is given in um, like the generators' sizes, but
+every wire is given in nm, which is also the unit of each group's ``box``.
+
+When a group is placed, ``find_ports`` reads its ports from the labels on met1
+and met2. A port is the whole connected piece of metal under its label, that
+is a strap or a ring and not a point, and ``port(key, name)`` returns it. A
+label on no metal, or a port of the generator that has no label, is refused.
+
+Metal of a placed group belongs to no net at first. A wire may touch a port
+only after ``claim`` has given the port's metal to the wire's net. ``extend``
+claims its port itself, and ``touch`` claims a ring that a wire meets
+directly. Before any box is drawn it is grown by NEAR, the kit's m1.2 of
+0.14 um plus one grid step, and it must then touch neither unclaimed group
+metal nor metal of another net on the same layer. Otherwise the block raises
+``AssemblyError`` with the net, the layer and the box, so a short or a wire
+across a row stops the build before DRC or LVS. The block does not route
+around anything. The caller chooses every exit and track, and the checks
+only refuse what would be wrong.
+
+Wires are 0.3 um wide on a 0.6 um pitch, met1 horizontal and met2 vertical,
+so wires of two nets cross only on different layers:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Call
+     - Draws
+   * - ``horizontal(net, y, x0, x1)``
+     - a met1 wire along y
+   * - ``vertical(net, x, y0, y1)``
+     - a met2 wire along x
+   * - ``via(net, x, y)``
+     - a via with pads of 0.32 by 0.26 um on met1 and met2
+   * - ``extend(net, port, side, x)``
+     - the port's strap carried out to x, past the group's ring, with a via
+       at x, and returns the via's (x, y)
+   * - ``label(net, layer, x, y, text)``
+     - a port label of the block, which must lie on metal of that net
+
+A strap runs along the row it serves, so its extension is the one horizontal
+piece of met2 that a block draws. It leaves the strap's end at the middle of
+the band where the strap is even over a via pad's width, and a strap too
+narrow there for a wire is refused. A met1 strap (a source strap) cannot
+leave through the ring's met1, so ``extend`` steps it up to met2 with a via
+just inside its end and carries it out on met2. The block's ports are
+labelled with ``label`` on metal of their own net, so the block can be
+checked and extracted on its own like every generated cell.
+
+blocks/zc_cdta/input_cell_layout.py builds the input cell this way from its
+schematic netlist, so a change to the schematic reaches the layout. It reads
+the cell's instances with ``hiblip.netlist`` and gathers them by name into
+groups. The units xm3_0 to xm3_10 form M3, for example, and the series parts
+xm3_0_s1 and so on join their unit, which is read as the drain, gate, source
+and body of its chain. Every group is built with its generator. MI1, M2, M1
+(with ``body="S"``) and MSYC are single devices, M3C:M4C are copies, and
+M3:M4 and MSY:MIE are mirrors of whole units with the patterns ``ABBA`` and
+``AAB/BAA/ABB/BAA``. The groups are stacked in one column from the top down
+(MI1, M2, M1, MSYC, M3C:M4C, M3:M4, MSY:MIE), left edges aligned, each in its
+own ring and 2 um apart, which is wide enough for n-wells of different nets
+(nwell.2a). Every net has one met2 track to the left of the column. Each port
+is extended 0.7 um past its group's box and runs on met1 to its track, and a
+ring is reached on met1 from its outer edge. The seven ports VDD, VSS, X, Y,
+VBP, VBN and VCN are labelled on met2 at the top of their tracks in the top
+cell. ``make layout`` writes build/layout/input_cell.gds with its row
+description beside it, and ``make layout-check`` checks it with the sweep.
+
+The cell measures 116.65 x 74.27 um, 8663.6 um2 by the area that LVS reports
+in ``signoff run signoff/zc_cdta.toml`` on commit c1ad1dd. In that run it had
+no DRC error in the kit's KLayout deck or in Magic's rules, and LVS matched
+111 devices and 7 ports. The groups do not share rings yet, and this one cell
+is far over the 2500 um2 area stretch row of the amplifier, which holds two
+input cells. Sharing rings and placing the groups in two dimensions is left
+to the amplifier's layout (release 3, step 3). The input cell, section
+Layout, lists the box of every group and the amplifier's figures with the
+extracted cell.
+
 Layout check
 ------------
 
