@@ -878,6 +878,15 @@ passed DRC and LVS on the tree of commit 808f569.
 Block assembly
 --------------
 
+``hiblip.assembly`` builds a block from generated cells. A ``Block`` holds
+one top cell, and ``place`` puts a generated cell into it as a group, with the
+lower left corner of the cell's bounding box at (x, y) in um. With
+``mirror=True`` the group is mirrored about the y axis. A group whose box
+overlaps one already placed is refused. The example stacks two NMOS mirrors,
+the lower one mirrored, and joins their gates to one track that carries the
+block's port BIAS. Placement is given in um, like the generators' sizes, but
+every wire is given in nm, which is also the unit of each group's ``box``.
+
 .. code-block:: python
 
    from hiblip import mirror
@@ -897,15 +906,6 @@ Block assembly
    block.vertical("bias", -2000, min(ends), max(ends))
    block.label("bias", "met2", -2000, max(ends), "BIAS")
    block.drawing.write("build/two_mirrors.gds")
-
-``hiblip.assembly`` builds a block from generated cells. A ``Block`` holds
-one top cell, and ``place`` puts a generated cell into it as a group, with the
-lower left corner of the cell's bounding box at (x, y) in um. With
-``mirror=True`` the group is mirrored about the y axis. A group whose box
-overlaps one already placed is refused. The example stacks two NMOS mirrors,
-the lower one mirrored, and joins their gates to one track that carries the
-block's port BIAS. Placement is given in um, like the generators' sizes, but
-every wire is given in nm, which is also the unit of each group's ``box``.
 
 When a group is placed, ``find_ports`` reads its ports from the labels on met1
 and met2. A port is the whole connected piece of metal under its label, that
