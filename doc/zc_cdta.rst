@@ -943,11 +943,11 @@ CI time
 -------
 
 CI runs both configurations side by side after pytest and the layout check.
-A clean clone of commit 1bb6f15, run as ``bash .ci/run`` with an empty HOME
-on two cores (``taskset -c 0,1``), took 1030 s in all, of which pytest took
-440 s and the two sign-off runs 74 s (primitives) and 567 s (zc_cdta). That
-is under a third of the 60 minutes allowed. The same run took 693 s on
-commit 1c45015 of release 2, where the zc_cdta sign-off took 297 s. Its
-netlist now holds the series parts of every long device and the
-transconductor's cascodes and replica, which we expect to be most of the
-difference but have not timed apart.
+A clean clone of commit 0f7a3b9, run as ``.ci/run`` with an empty HOME on two
+cores (``taskset -c 0,1``), took 770 s in all, of which pytest took 371 s and
+the two sign-off runs 108 s (primitives) and 383 s (zc_cdta, now with the
+input cell's layout). That is under a quarter of the 60 minutes allowed. A
+clean clone of commit 1bb6f15 took 1030 s in the same way, and one of commit
+1c45015 of release 2 took 693 s. Those commits have not been timed again on
+the machine of the latest run, so the differences are not read as changes
+of the design's cost.
