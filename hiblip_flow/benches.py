@@ -259,15 +259,22 @@ def mim_deck(cells):
 # finger from a diode of the kit's own device with the drains held at the diode voltage, so
 # that every device sees the same gate, source and drain voltages.
 
-def diode(prefix, cell, size, fingers):
+def chain(name, drain, gate, source, bulk, device, size, series=1):
+    """One kit device, or `series` of them from the drain to the source through nodes of their own."""
+    nodes = [drain] + [f"{name}_n{part}" for part in range(1, series)] + [source]
+    return [f"X{name}{f'_s{part}' if part else ''} {nodes[part]} {gate} {nodes[part + 1]} {bulk} "
+            f"sky130_fd_pr__{device} {size}" for part in range(series)]
+
+
+def diode(prefix, cell, size, fingers, series=1):
     rows = cell.rows
     nmos = rows["device"] == "nfet_01v8"
     rail = "0" if nmos else "vdd"
     gate = f"{prefix}_g"
     current = fingers * UNIT_CURRENT
-    lines = [f"X{prefix}_ref {gate} {gate} {rail} {rail} sky130_fd_pr__{rows['device']} {size}",
-             f"I{prefix}_ref vdd {gate} {current:g}" if nmos else f"I{prefix}_ref {gate} 0 {current:g}",
-             f"E{prefix}_hold {prefix}_h 0 {gate} 0 1"]
+    lines = chain(f"{prefix}_ref", gate, gate, rail, rail, rows["device"], size, series)
+    lines += [f"I{prefix}_ref vdd {gate} {current:g}" if nmos else f"I{prefix}_ref {gate} 0 {current:g}",
+              f"E{prefix}_hold {prefix}_h 0 {gate} 0 1"]
     return lines, rail, current
 
 
@@ -279,20 +286,21 @@ def sensed(name, held, node, nmos):
 # The kit device that the drawn one is judged against carries m = fingers. At ss and ff the
 # kit's model gives a device of nf fingers another current than as many separate fingers
 # (4.4 % for W = 2 um and nf = 7 at ss_cold_low), so the nf form, which the schematics use
-# for M1, is only printed beside it as nf_dev_pct.
+# for M1, is only printed beside it as nf_dev_pct. A device of series parts is judged against
+# a chain of as many kit devices, in both forms.
 def device_block(index, cell):
     """The drawn device against one kit device of the same W, L and finger count."""
     rows = cell.rows
     nmos = rows["device"] == "nfet_01v8"
     prefix = f"u{index}"
-    w, l, fingers = rows["w_um"], rows["l_um"], rows["fingers"]
-    lines, rail, current = diode(prefix, cell, f"W={w:g} L={l:g} m={fingers}", fingers)
+    w, l, fingers, series = rows["w_um"], rows["l_um"], rows["fingers"], rows.get("series", 1)
+    lines, rail, current = diode(prefix, cell, f"W={w:g} L={l:g} m={fingers}", fingers, series)
     nodes = {"D": f"{prefix}_d", "G": f"{prefix}_g", "S": rail, "B": rail, "RING": "vdd" if nmos else "0"}
     lines = [f"* {cell.name}", f"X{prefix} {' '.join(nodes[port] for port in cell.ports)} {cell.name}"] + lines
-    lines += [sensed(f"{prefix}_d", f"{prefix}_h", nodes["D"], nmos),
-              f"X{prefix}_nf {prefix}_n {prefix}_g {rail} {rail} sky130_fd_pr__{rows['device']} "
-              f"W={round(w * fingers, 6):g} L={l:g} nf={fingers}",
-              sensed(f"{prefix}_n", f"{prefix}_h", f"{prefix}_n", nmos)]
+    lines.append(sensed(f"{prefix}_d", f"{prefix}_h", nodes["D"], nmos))
+    lines += chain(f"{prefix}_nf", f"{prefix}_n", f"{prefix}_g", rail, rail, rows["device"],
+                   f"W={round(w * fingers, 6):g} L={l:g} nf={fingers}", series)
+    lines.append(sensed(f"{prefix}_n", f"{prefix}_h", f"{prefix}_n", nmos))
     control = [f"let {prefix}_dev = 100 * (i(V{prefix}_d) / {current:g} - 1)",
                f"let {prefix}_err = abs({prefix}_dev)",
                f"let {prefix}_nf = 100 * (i(V{prefix}_d) / i(V{prefix}_n) - 1)",

@@ -209,6 +209,19 @@ def test_matched_blocks_print_one_error_for_each_device_and_copy(built):
     assert "m=" not in "\n".join(cell.spice for cell in cells).lower()
 
 
+def test_series_device_is_judged_against_a_chain_of_kit_devices(built):
+    from hiblip_flow.benches import device_block
+
+    _, cells = built
+    cell = generated(cells, "device", "device_n_w0p5_l4_f1_s8")
+    lines, _ = device_block(0, cell)
+    for form, size in (("ref", "m=1"), ("nf", "nf=1")):
+        parts = [line.split() for line in lines if line.startswith(f"Xu0_{form}")]
+        assert len(parts) == 8 and all(part[6:] == ["W=0.5", "L=4", size] for part in parts)
+        assert parts[-1][3] == "0" and all(first[3] == second[1] for first, second in zip(parts, parts[1:]))
+        assert {part[2] for part in parts} == {"u0_g"}
+
+
 # Currents of 0.99 % and 1.01 % of one device's own current, drawn from its drain by an
 # ideal source, must read on either side of the 1 % row, and with the opposite sign when
 # the other copy carries them.
@@ -233,7 +246,8 @@ def test_copies_bench_reads_a_planted_current(built, tmp_path, planted, copy):
 
 
 @pytest.mark.parametrize("planted", [0.99, 1.01])
-@pytest.mark.parametrize("name", ["device_p_w10_l0p5_f16_body_s", "device_n_w2_l1_f7"])
+@pytest.mark.parametrize("name", ["device_p_w10_l0p5_f16_body_s", "device_n_w2_l1_f7", "device_p_w0p42_l0p5_f1_s13",
+                                  "device_p_w0p5_l4_f2_s2_body_s"])
 def test_device_bench_reads_a_planted_current(built, tmp_path, planted, name):
     from hiblip_flow.benches import device_block
 

@@ -350,6 +350,19 @@ def test_tied_devices_pass(tmp_path, parameters):
     assert check(cases.write(cell.drawing, cell.rows, tmp_path, cell.name)) == []
 
 
+@pytest.mark.parametrize("parameters", cases.SERIES_DEVICES, ids=lambda parameters: str(parameters))
+def test_series_devices_pass_with_every_part_drawn(tmp_path, parameters):
+    from hiblip.check import Cell
+    from hiblip.device import device
+
+    cell = device(**parameters)
+    path = cases.write(cell.drawing, cell.rows, tmp_path, cell.name)
+    assert check(path) == []
+    rows = Cell(path).rows
+    assert len(rows) == 1
+    assert len(rows[0].gates) == parameters.get("fingers", 1) * parameters["series"] + 2
+
+
 @pytest.mark.parametrize("fingers,kind", [((1, 1), "nfet_01v8"), ((11, 2, 11, 11), "pfet_01v8"), ((3, 1, 2), "nfet_01v8")])
 def test_copies_in_islands_of_their_own_pass(tmp_path, fingers, kind):
     assert check(cases.clean_copies(tmp_path, fingers, kind)) == []

@@ -63,6 +63,81 @@ def test_device_at_the_limits():
     assert device(**dict(MSYC, w=0.42, l=0.15, fingers=1, ring=0.29)).name == "device_n_w0p42_l0p15_f1"
 
 
+# series parts
+
+MR = dict(device="pfet_01v8", w=0.42, l=0.5, series=13)
+MCB = dict(device="nfet_01v8", w=0.5, l=4, series=8)
+
+
+def chained(spice):
+    """Each finger of a subcircuit as the instances of its chain, checked to run from D to S
+    through middle nets that no other instance touches."""
+    lines = instances(spice)
+    uses = {}
+    for line in lines:
+        for net in (line[1], line[3]):
+            uses[net] = uses.get(net, 0) + 1
+    fingers = {}
+    for line in lines:
+        named = re.fullmatch(r"XM_(\d+)(?:_s(\d+))?", line[0])
+        assert named, line[0]
+        fingers.setdefault(int(named.group(1)), {})[int(named.group(2) or 0)] = line
+    found = []
+    for number in sorted(fingers):
+        parts = [fingers[number][part] for part in range(len(fingers[number]))]
+        assert parts[0][1] == "D" and parts[-1][3] == "S" and {part[2] for part in parts} == {"G"}
+        for first, second in zip(parts, parts[1:]):
+            assert first[3] == second[1] and uses[first[3]] == 2, (first, second)
+        found.append(parts)
+    return found
+
+
+@pytest.mark.parametrize("parameters,fingers,series", [(MR, 1, 13), (MCB, 1, 8), (dict(MCB, fingers=2, series=2), 2, 2),
+                                                       (dict(M1, series=3), 16, 3)])
+def test_every_finger_is_a_chain_of_its_series_parts(parameters, fingers, series):
+    cell = device(**parameters)
+    chains = chained(cell.spice)
+    assert len(chains) == fingers and all(len(parts) == series for parts in chains)
+    assert len(instances(cell.spice)) == fingers * series
+    w, l = f"W={parameters['w']:g}", f"L={parameters['l']:g}"
+    assert all(part[6:] == [w, l] for parts in chains for part in parts)
+    assert "m=" not in cell.spice.lower()
+    assert cell.rows["series"] == series
+    assert cell.rows["rows"][0]["order"] == "d" + "A" * (fingers * series) + "d"
+
+
+def test_series_names_the_cell_and_leaves_one_part_as_it_was():
+    assert device(**MR).name == "device_p_w0p42_l0p5_f1_s13"
+    assert device(**dict(M1, series=2)).name == "device_p_w10_l0p5_f16_s2_body_s"
+    one = device(**dict(MSYC, series=1))
+    plain = device(**MSYC)
+    assert one.name == plain.name == "device_n_w2_l1_f7"
+    assert one.spice == plain.spice and one.rows == plain.rows and "series" not in one.rows
+
+
+def test_series_chain_keeps_the_bulk():
+    own = chained(device(**MCB).spice)
+    tied = chained(device(**dict(MR, body="S")).spice)
+    assert {part[4] for part in own[0]} == {"B"} and {part[4] for part in tied[0]} == {"S"}
+
+
+SERIES_BAD = [
+    ("series", dict(MR, series=0), "at least 1"),
+    ("series", dict(MR, series=-1), "at least 1"),
+    ("series", dict(MR, series=1.5), "whole number"),
+    ("series", dict(MR, series=True), "whole number"),
+    ("series", dict(MR, series="13"), "whole number"),
+    ("series", dict(MCB, series=10_000_000), "would reach beyond"),
+    ("l", dict(MCB, l=800_000, series=2), "would reach beyond"),
+]
+
+
+@pytest.mark.parametrize("parameter,parameters,words", SERIES_BAD,
+                         ids=[f"{parameter}={parameters[parameter]!r}" for parameter, parameters, _ in SERIES_BAD])
+def test_series_bad_input_gives_one_clear_error(parameter, parameters, words):
+    assert words in raises(parameter, device, **parameters)
+
+
 # copies
 
 def islands(fingers):

@@ -435,6 +435,13 @@ PMOS_DEVICE = dict(device="pfet_01v8", w=1, l=0.5, fingers=3, body="S")
 NMOS_DEVICE = dict(PMOS_DEVICE, device="nfet_01v8")
 
 
+# devices of series parts: MR of the transconductor, MCB of the bias, two fingers of two parts
+# on the source, and three fingers of three parts with a ring port of their own
+SERIES_DEVICES = [dict(device="pfet_01v8", w=0.42, l=0.5, series=13), dict(device="nfet_01v8", w=0.5, l=4, series=8),
+                  dict(device="pfet_01v8", w=0.5, l=4, fingers=2, series=2, body="S"),
+                  dict(device="nfet_01v8", w=1, l=1, fingers=3, series=3)]
+
+
 def untied_ring(folder, parameters=PMOS_DEVICE):
     """A device whose ring is tied to its source, with the met1 link from the source strap to
     the ring cut just inside the ring, so that the ring and its well are left on a net of their own."""
