@@ -760,6 +760,40 @@ So the schematic's M1, one kit device of nf = 16, carries 0.68 % more current
 at ss_cold_low than the 16 fingers drawn here at the same bias. The input
 cell's other devices are already drawn finger by finger in the schematic.
 
+Series parts
+~~~~~~~~~~~~
+
+.. code-block:: python
+
+   mr = device("pfet_01v8", w=0.42, l=0.5, series=13)
+
+The bias and the transconductor draw their long devices as chains of short
+ones, and ``series`` draws every finger the same way, as that many gates of L
+in series. The example is MR of the transconductor, 13 parts of L = 0.5 um
+from VR to VDD. We draw the row as the mirror's row of whole units with one
+device, so it holds fingers times series gates and the two dummies, and an odd
+finger count still ends on the drain. Each middle terminal is contacted but
+reaches no strap, so it is a net of one diffusion terminal and no label, which
+is how the layout check tells it from a source or a drain. The subcircuit
+writes each finger as a chain from D to S through middle nets of its own
+(``XM_1 D G M_1_n1 B``, then ``XM_1_s1 M_1_n1 G M_1_n2 B`` and so on to
+``XM_1_s12 M_1_n12 G S B``), and the cell name gains ``_s13`` and the row
+description ``"series": 13``. With ``series=1`` the cell is exactly the one
+drawn without it. A ``series`` that is not a whole number of at least 1, or
+that would take the row past the layout's coordinate range, is refused with
+one message naming ``series``.
+
+The sweep draws MR, MCB (8 parts of nfet_01v8, W = 0.5 um, L = 4 um), MPB
+(2 parts of pfet_01v8, W = 0.5 um, L = 4 um), MN5 (4 parts of nfet_01v8,
+W = 1 um, L = 4 um) and MRS (2 parts of nfet_01v8, W = 2 um, L = 4 um), and
+one device of two fingers of two parts with its ring on the source. The bench
+above compares each with a chain of as many kit devices, in both of its
+forms. ``signoff run signoff/primitives.toml`` on commit 6c0bc77 ended in
+SIGNOFF PASS with DRC, LVS and extraction passing for all 69 cells, and the
+six extracted devices of series parts read a dev_pct within 0.0005 % at tt,
+ss_cold_low and ff_hot_high. Against the ``nf`` form the two-finger device
+reads -0.62 % at ss_cold_low and 0.56 % at ff_hot_high.
+
 Cascode copies
 --------------
 
