@@ -38,12 +38,13 @@ $(BUILD)/netlists/%.spice: blocks/zc_cdta/%.sch blocks/zc_cdta/%.sym $(wildcard 
 	@mkdir -p $(@D)
 	$(XSCHEM_NETLIST) -o $(@D) $<
 
-# the input cell's layout, built from its schematic netlist with the generators
+# layouts of the amplifier's cells, built from their schematic netlists with the generators
 LAYOUT := $(BUILD)/layout
-layout: $(LAYOUT)/input_cell.gds
+LAYOUT_CELLS := input_cell input_bias
+layout: $(LAYOUT_CELLS:%=$(LAYOUT)/%.gds)
 
-$(LAYOUT)/input_cell.gds: blocks/zc_cdta/input_cell_layout.py $(BUILD)/netlists/input_cell.spice $(wildcard hiblip/*.py)
-	$(PYTHON) blocks/zc_cdta/input_cell_layout.py $(BUILD)/netlists/input_cell.spice $(LAYOUT)
+$(LAYOUT)/%.gds: blocks/zc_cdta/layout.py $(BUILD)/netlists/%.spice $(wildcard hiblip/*.py)
+	$(PYTHON) blocks/zc_cdta/layout.py $* $(BUILD)/netlists/$*.spice $(LAYOUT)
 
 # the input cell with M4 at four units, from a copy patched with the P-side feedback fault
 FAULT := $(BUILD)/fault
@@ -65,10 +66,10 @@ study: schematics $(FAULT)/input_cell_fb.spice
 study-amp: schematics
 	$(PYTHON) -m study.zc_cdta --out doc/study $(if $(JOBS),--jobs $(JOBS))
 
-# the amplifier with both input cells as laid out and extracted, beside the schematic, outside CI
+# the amplifier with its input cells and bias as laid out and extracted, beside the schematic, outside CI
 .PHONY: study-extracted
 study-extracted: schematics layout
-	signoff extract signoff/zc_cdta.toml input_cell
+	signoff extract signoff/zc_cdta.toml input_cell input_bias
 	$(PYTHON) -m study.extracted $(if $(JOBS),--jobs $(JOBS))
 
 # studies of the amplifier through signoff sim, outside CI: mismatch samples at tt, the full
@@ -106,7 +107,7 @@ sweep:
 
 # only the cells of the sweep and its cases, not what an earlier build left
 layout-check: cells layout
-	$(PYTHON) -m hiblip.check $$(sed 's|.*|$(BUILD)/gds/&.gds|' $(BUILD)/cells.txt) $(LAYOUT)/input_cell.gds
+	$(PYTHON) -m hiblip.check $$(sed 's|.*|$(BUILD)/gds/&.gds|' $(BUILD)/cells.txt) $(LAYOUT_CELLS:%=$(LAYOUT)/%.gds)
 
 # Both configurations run side by side, each in its own folder under build/signoff/.
 # signoff prints its verdict last; the wall time follows it.

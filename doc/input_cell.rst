@@ -518,7 +518,7 @@ under one at every corner (0.8038 to 0.9471).
 Layout
 ------
 
-The cell's layout is built by ``make layout`` (blocks/zc_cdta/input_cell_layout.py)
+The cell's layout is built by ``make layout`` (blocks/zc_cdta/layout.py)
 from the schematic netlist, so a patch of the schematic changes the layout
 too. Each matched group is one primitive, and the groups are stacked in one
 column, each in its own guard ring, 2 um apart. Every net has one vertical
@@ -591,9 +591,10 @@ With the extracted cell
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 ``make study-extracted`` runs the cell's own testbench on the extracted
-netlist at the corners of ``make study``, beside the schematic. It then puts
-the extracted netlist in place of both input cells of the amplifier and runs
-every sign-off bench at the 12 corners, on the schematic and on the extracted
+netlist at the corners of ``make study``, beside the schematic, with the
+schematic's bias. It then puts the extracted netlists of the cell and of the
+bias (laid out by the same script) in place of both input cells and the bias
+of the amplifier and runs every sign-off bench at the 12 corners, on the schematic and on the extracted
 cells, because the bandwidth needs the 1 pF source and the copies on Y that
 only the amplifier has. The rest of the amplifier stays at schematic level,
 and no mismatch samples are run. The cell's testbench reads its figures from
@@ -604,9 +605,9 @@ the AC run alone, because its operating-point probes name schematic devices.
 In the cell's testbench the extracted cell reads 0.18 to 0.19 kohm more rin
 and about 190 ohm more least real part at every corner, inside both limits.
 In the amplifier every binding row still holds. The bandwidth is the row that moves: at
-ss_hot_low it falls from 2.733 to 2.216 MHz on P and from 2.949 to 2.357
+ss_hot_low it falls from 2.733 to 2.215 MHz on P and from 2.949 to 2.357
 MHz on N, under the 2.6 MHz kept before extraction for the wiring, with the
-fold, the outputs and the bias still to be laid out. The extra capacitance
+fold, the outputs and the transconductor still to be laid out. The extra capacitance
 on W (73 fF on the 250 fF of the schematic) also damps the loop, so the
 peaking falls by about 0.8 dB and the least real part of Zin rises by 8 %.
 
@@ -614,9 +615,22 @@ As a hand check we add the extracted capacitance of X, W and Y to the sum of
 the node time constants C / gm of the amplifier study's pole table at
 ss_hot_low (``make study-amp``). The sum grows by 9.4 to 10.3 % over the
 three DC inputs, so the bandwidth should fall by about a tenth. The
-simulation loses twice that, because the loop's peaking, which had
-stretched the bandwidth, is damped at the same time. Coupling capacitors
-are counted on both of their nets in that sum.
+simulation loses about twice that. The loop's peaking, which stretches the
+bandwidth, falls at the same time, and we take it to be the rest, but the two
+have not been run apart. Coupling capacitors are counted on both of their
+nets in that sum.
+
+The first layout of the bias drew MPR:MPC with the pattern ABAB, which
+splits each 8 um finger into four gates of 2 um. LVS matched it, because the
+parallel gates merge back into W = 8 um, but the narrow gates model
+differently. An operating point of the bias alone at tt (a short deck that
+is not kept) moved VBP from 0.7952 to 0.8363 V. With that bias in the
+amplifier (``make study-extracted JOBS=4`` on commit 31529f9 with the first
+placement table, a run that stopped at its missing bandwidth figures) the
+supply current at sf_hot_high fell from 11.36 to 7.035 uA and rin_p at tt
+read 37.16 kohm. The layout script now
+refuses any group whose gates differ from the schematic's W per finger and L
+per part, and MPR:MPC is drawn as A/B, one whole gate a row.
 
 Earlier sizings
 ---------------

@@ -986,8 +986,8 @@ just inside its end and carries it out on met2. The block's ports are
 labelled with ``label`` on metal of their own net, so the block can be
 checked and extracted on its own like every generated cell.
 
-blocks/zc_cdta/input_cell_layout.py builds the input cell this way from its
-schematic netlist, so a change to the schematic reaches the layout. It reads
+blocks/zc_cdta/layout.py builds the input cell and the bias this way from
+their schematic netlists, one placement table a cell, so a change to the schematic reaches the layout. It reads
 the cell's instances with ``hiblip.netlist`` and gathers them by name into
 groups. The units xm3_0 to xm3_10 form M3, for example, and the series parts
 xm3_0_s1 and so on join their unit, which is read as the drain, gate, source
@@ -1003,6 +1003,11 @@ ring is reached on met1 from its outer edge. The seven ports VDD, VSS, X, Y,
 VBP, VBN and VCN are labelled on met2 at the top of their tracks in the top
 cell. ``make layout`` writes build/layout/input_cell.gds with its row
 description beside it, and ``make layout-check`` checks it with the sweep.
+The bias is built the same way from six groups: the PMOS mirror MPR:MPC, the
+single devices MPT, MPB, MCT and MCB (MPB and MCB as chains of 2 and 8 series
+parts) and the NMOS mirror MNR:MNP:MNC of 4:1:1 units of 4 series parts. A
+ringed PMOS mirror keeps its well as a port of its own, which the script ties
+to the body net of the schematic.
 
 The cell measures 116.65 x 74.27 um, 8663.6 um2 by the area that LVS reports
 in ``signoff run signoff/zc_cdta.toml`` on commit c1ad1dd. In that run it had
@@ -1010,9 +1015,12 @@ no DRC error in the kit's KLayout deck or in Magic's rules, and LVS matched
 111 devices and 7 ports. The groups do not share rings yet, and this one cell
 is far over the 2500 um2 area stretch row of the amplifier, which holds two
 input cells. Sharing rings and placing the groups in two dimensions is left
-to the amplifier's layout (release 3, step 3). The input cell, section
+to the amplifier's layout (release 3, step 3). The bias measures 120.27 x
+39.54 um, 4755.5 um2, with 38 devices and 6 ports matching in LVS and no DRC
+error (``signoff run signoff/zc_cdta.toml --only drc,lvs,pex`` on commit
+31529f9 with the bias's placement table added). The input cell, section
 Layout, lists the box of every group and the amplifier's figures with the
-extracted cell.
+extracted cells.
 
 Layout check
 ------------

@@ -17,7 +17,9 @@ from study.runs import (CONFIGURATION, ROOT, RunError, bench_names, judge_worst,
 from study.zc_cdta import commit
 
 CELL = "input_cell"
+BIAS = "input_bias"
 EXTRACTED = ROOT / "build/extracted" / f"{CELL}.spice"
+EXTRACTED_BIAS = ROOT / "build/extracted" / f"{BIAS}.spice"
 AMPLIFIER = ROOT / "build/netlists/zc_cdta.spice"
 RUNS = ROOT / "build/extracted_study"
 RST = ROOT / "doc/study/input_cell_extracted.rst"
@@ -173,7 +175,7 @@ def cell_lines(results, corners):
 CELL_HEADER = ["corner", "rin (kohm) schematic", "rin (kohm) extracted", "least Re Zin (ohm) schematic",
                "least Re Zin (ohm) extracted"]
 
-ROW_HEADER = ["row", "kind", "limit", "schematic (corner)", "input cells extracted (corner)", "change"]
+ROW_HEADER = ["row", "kind", "limit", "schematic (corner)", "input cells and bias extracted (corner)", "change"]
 MISS_HEADER = ["row", "kind", "worst (corner)", "limit", "corners missed"]
 
 
@@ -186,6 +188,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m study.extracted")
     parser.add_argument("--config", default=CONFIGURATION)
     parser.add_argument("--extracted", default=str(EXTRACTED))
+    parser.add_argument("--bias", default=str(EXTRACTED_BIAS))
     parser.add_argument("--jobs", type=int)
     parser.add_argument("--runs", default=str(RUNS))
     parser.add_argument("--rst", default=str(RST))
@@ -204,16 +207,19 @@ def main(argv=None):
         if not corners:
             raise RunError("the configuration has no corners")
         chosen = [row for row in rows(configuration) if not row.samples and row.bench in benches and not row.swept]
-        extracted_path = Path(args.extracted)
-        if not extracted_path.is_file():
-            raise RunError(f"{extracted_path} missing (run signoff extract {args.config} {CELL})")
+        extracted_path, bias_path = Path(args.extracted), Path(args.bias)
+        for path, name in ((extracted_path, CELL), (bias_path, BIAS)):
+            if not path.is_file():
+                raise RunError(f"{path} missing (run signoff extract {args.config} {name})")
         if not AMPLIFIER.is_file():
             raise RunError(f"{AMPLIFIER} missing (run make schematics)")
         extracted_text = extracted_path.read_text()
         nets, total = capacitance(extracted_text)
         runs.mkdir(parents=True, exist_ok=True)
         netlist = runs / "zc_cdta_extracted_cells.spice"
-        netlist.write_text(substitute(AMPLIFIER.read_text(), extracted_text))
+        bias_text = bias_path.read_text()
+        _, bias_total = capacitance(bias_text, BIAS)
+        netlist.write_text(substitute(substitute(AMPLIFIER.read_text(), extracted_text), bias_text, BIAS))
         generated = runs / "zc_cdta_extracted_cells.toml"
         generated.write_text(configuration_text(netlist.relative_to(ROOT) if netlist.is_relative_to(ROOT) else netlist,
                                                 configuration["bench"], LIMITS.relative_to(ROOT)))
@@ -244,17 +250,17 @@ def main(argv=None):
     print(text_table(ROW_HEADER, lines))
     net_lines = [[net, f"{nets.get(net, 0.0):.2f}"] for net in NETS]
     print(text_table(["net", "capacitance (fF)"], net_lines))
-    print(f"input cell: {total:.2f} fF of extracted capacitance in all")
+    print(f"input cell: {total:.2f} fF of extracted capacitance in all; bias: {bias_total:.2f} fF")
 
     made = commit()
-    intro = (f"Both input cells of the amplifier were replaced by the netlist that signoff extracts from the cell's "
-             f"layout ({extracted_path.relative_to(ROOT) if extracted_path.is_relative_to(ROOT) else extracted_path}), "
-             f"and every bench of the sign-off configuration ({', '.join(benches)}) was run by signoff sim at its "
+    intro = (f"Both input cells and the bias of the amplifier were replaced by the netlists that signoff extracts "
+             f"from their layouts, and every bench of the sign-off configuration ({', '.join(benches)}) was run by signoff sim at its "
              f"{len(corners)} corners, once on the schematic and once with the extracted cells. The rest of the "
              f"amplifier stays at schematic level. Every row without samples is judged at every corner. Made by "
              f"``{command}`` at {made}, {wall:.0f} s wall time.\n")
     own = (f"The cell's own testbench (an AC current into X, no source capacitance, {len(CURRENTS)} DC inputs) was "
-           f"run at the {len(names)} corners of ``make study`` on the schematic and on the extracted cell. rin is read "
+           f"run at the {len(names)} corners of ``make study`` on the schematic and on the extracted cell, both with the "
+           f"schematic's bias. rin is read "
            f"at zero input and judged against {RIN_MAX_KOHM:g} kohm, and the least real part of Zin from 10 Hz to 10 "
            f"MHz over the three inputs against {RE_MIN_OHM:g} ohm.\n")
     parts = [own, rst_table("The cell's testbench", CELL_HEADER, own_lines),
@@ -264,7 +270,8 @@ def main(argv=None):
              rst_table("Worst corner of each row", ROW_HEADER, lines),
              rst_table("Extracted capacitance on the cell's nets", ["net", "capacitance (fF)"], net_lines,
                        f"All capacitors of the extracted cell add up to {total:.2f} fF, a coupling capacitor "
-                       f"counted once; a coupling capacitor is counted on both of its nets in the table.")]
+                       f"counted once, and those of the extracted bias to {bias_total:.2f} fF. A coupling "
+                       f"capacitor is counted on both of its nets in the table.")]
     summary = (f"{binding} of the {len(misses)} rows that miss are binding.\n" if binding
                else "Every row that misses is a stretch row.\n")
     write_generated(args.rst, f"{command} (make study-extracted)", parts, misses, MISS_HEADER, summary,

@@ -10,7 +10,7 @@ from hiblip import check, tech
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "blocks" / "zc_cdta"))
 
-import input_cell_layout as layout  # noqa: E402
+import layout  # noqa: E402
 
 CELL = """.subckt input_cell VDD VSS X Y VBP VBN VCN
 XM3_0 Y3 Y M3_0_n1 VSS sky130_fd_pr__nfet_01v8 L=3.5 W=0.5 nf=1 ad='0.29 * W'
@@ -29,7 +29,7 @@ def write(tmp_path, text):
 
 
 def test_groups_read_units_and_series_parts(tmp_path):
-    groups = layout.read_groups(write(tmp_path, CELL))
+    groups = layout.read_groups(write(tmp_path, CELL), "input_cell")
     m3 = groups["m3"]
     assert (m3.device, m3.w, m3.l, m3.fingers, m3.parts, len(m3.units)) == ("nfet_01v8", 0.5, 3.5, 1, 2, 2)
     assert m3.units[0] == layout.Unit("y3", "y", "vss", "vss")
@@ -55,30 +55,49 @@ BROKEN = {
 def test_a_garbled_netlist_is_refused(tmp_path, case):
     text, message = BROKEN[case]
     with pytest.raises(layout.LayoutError, match=message):
-        layout.read_groups(write(tmp_path, text))
+        layout.read_groups(write(tmp_path, text), "input_cell")
 
 
 def test_a_missing_netlist_is_refused(tmp_path):
     with pytest.raises(layout.LayoutError, match="netlist missing"):
-        layout.read_groups(tmp_path / "none.spice")
+        layout.read_groups(tmp_path / "none.spice", "input_cell")
 
 
 
-def test_the_cell_is_built_clean_with_every_port_labelled_in_the_top_cell(tmp_path):
-    source = ROOT / "build/netlists/input_cell.spice"
+@pytest.mark.parametrize("cell", sorted(layout.PLANS))
+def test_each_cell_is_built_clean_with_every_port_labelled_in_the_top_cell(tmp_path, cell):
+    source = ROOT / f"build/netlists/{cell}.spice"
     assert source.is_file(), "run make schematics first"
-    block, placed = layout.assemble(layout.read_groups(source))
-    block.drawing.write(tmp_path / "input_cell.gds")
-    (tmp_path / "input_cell.rows.json").write_text(json.dumps(layout.description(block, placed)))
+    block, placed = layout.assemble(layout.read_groups(source, cell), cell)
+    block.drawing.write(tmp_path / f"{cell}.gds")
+    (tmp_path / f"{cell}.rows.json").write_text(json.dumps(layout.description(block, placed, cell)))
 
-    assert check.inspect(tmp_path / "input_cell.gds") == ("input_cell", [])
+    assert check.inspect(tmp_path / f"{cell}.gds") == (cell, [])
 
     drawn = kdb.Layout()
-    drawn.read(str(tmp_path / "input_cell.gds"))
+    drawn.read(str(tmp_path / f"{cell}.gds"))
     top = drawn.top_cell()
     labels = {}
     for name in ("met1_label", "met2_label"):
         index = drawn.find_layer(*tech.LAYERS[name])
         if index is not None:
             labels.update({shape.text.string: name for shape in top.shapes(index).each() if shape.is_text()})
-    assert sorted(labels) == sorted(layout.PORTS)
+    assert sorted(labels) == sorted(layout.PLANS[cell].ports)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda steps: steps[:-1], "leaves out mie, msy"),
+    (lambda steps: steps + [("single", ["mx9"], {})], "names mx9, which the netlist lacks"),
+])
+def test_a_placement_table_that_does_not_match_the_netlist_is_refused(change, message):
+    groups = layout.read_groups(ROOT / "build/netlists/input_cell.spice", "input_cell")
+    with pytest.raises(layout.LayoutError, match=message):
+        layout.build(groups, change(layout.PLANS["input_cell"].steps))
+
+
+def test_a_group_drawn_at_another_gate_width_than_the_schematic_is_refused():
+    # ABAB splits each W = 8 um finger of MPR:MPC into four gates of 2 um, which LVS would merge
+    groups = layout.read_groups(ROOT / "build/netlists/input_bias.spice", "input_bias")
+    steps = [("mirror", ["mpr", "mpc"], {"pattern": "ABAB"})] + layout.PLANS["input_bias"].steps[1:]
+    with pytest.raises(layout.LayoutError, match="draws gates of W = 2, L = 4, where the schematic has W = 8, L = 4"):
+        layout.build(groups, steps)

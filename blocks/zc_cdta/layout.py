@@ -1,4 +1,4 @@
-"""Layout of the input cell from its schematic netlist: python blocks/zc_cdta/input_cell_layout.py NETLIST OUTDIR"""
+"""Layouts of the amplifier's cells from their schematic netlists: python blocks/zc_cdta/layout.py CELL NETLIST OUTDIR"""
 
 import json
 import re
@@ -12,8 +12,6 @@ import klayout.db as kdb
 from hiblip import netlist, tech
 from hiblip.assembly import PITCH, AssemblyError, Block
 
-CELL = "input_cell"
-PORTS = ("VDD", "VSS", "X", "Y", "VBP", "VBN", "VCN")
 UNIT = re.compile(r"^x(?P<base>[a-z0-9]+?)(?:_(?P<unit>\d+))?(?:_s(?P<part>\d+))?$")
 
 
@@ -40,7 +38,7 @@ class Group(NamedTuple):
 
 # reading the schematic
 
-def read_groups(path, cell=CELL):
+def read_groups(path, cell):
     """Every device row of the cell's netlist, such as xm3_0 to xm3_10 with their parts xm3_0_s1,
     as one group of units, each unit read as drain, gate, source and body of its series chain."""
     path = Path(path)
@@ -98,15 +96,7 @@ def one(group, field):
 
 # groups
 
-def pair_of(groups, first, second):
-    """Two groups drawn as one matched group, which must agree in device and size."""
-    one, other = groups[first], groups[second]
-    if (one.device, one.w, one.l, one.fingers, one.parts) != (other.device, other.w, other.l, other.fingers, other.parts):
-        raise LayoutError(f"{first} and {second} differ in device or size, so they cannot share one group")
-    return one, other
-
-
-def build(groups):
+def build(groups, steps):
     """Each group of the cell with its generator, and the net of each port, in placement order
     from the top of the cell down."""
     from hiblip.copies import copies
@@ -114,6 +104,13 @@ def build(groups):
     from hiblip.mirror import mirror
 
     built = []
+    used = [name for _, names, _ in steps for name in names]
+    if sorted(used) != sorted(groups):
+        missing = sorted(set(groups) - set(used))
+        unknown = sorted(set(used) - set(groups))
+        raise LayoutError("the placement table " + "; ".join(
+            part for part in (f"leaves out {', '.join(missing)}" * bool(missing),
+                              f"names {', '.join(unknown)}, which the netlist lacks" * bool(unknown)) if part))
 
     def single(name, body="B"):
         group = groups[name]
@@ -123,7 +120,7 @@ def build(groups):
         unit = group.units[0]
         for field in ("drain", "gate", "source", "body"):
             one(group, field)
-        cell = device(group.device, group.w, group.l, fingers, body=body)
+        cell = device(group.device, group.w, group.l, fingers, body=body, series=group.parts)
         nets = {"D": unit.drain, "G": unit.gate, "S": unit.source}
         if body == "B":
             nets["B"] = unit.body
@@ -131,21 +128,32 @@ def build(groups):
             raise LayoutError(f"{name}: its body is tied to its source in the layout but not in the schematic")
         built.append((name, cell, nets))
 
-    def matched(first, second, pattern):
-        one_group, other_group = pair_of(groups, first, second)
-        for field in ("gate", "source", "body"):
-            if one(one_group, field) != one(other_group, field):
-                raise LayoutError(f"{first} and {second} differ in {field}, so they are no mirror")
-        if one(one_group, "source") != one(one_group, "body"):
-            raise LayoutError(f"{first}: a mirror's source is its ring, so it must be the body too")
-        cell = mirror(one_group.device, [len(one_group.units), len(other_group.units)], one_group.w, one_group.l,
-                      fingers=one_group.fingers, pattern=pattern, series=one_group.parts)
-        nets = {"D0": one(one_group, "drain"), "D1": one(other_group, "drain"),
-                "G": one(one_group, "gate"), "S": one(one_group, "source")}
-        built.append((f"{first}_{second}", cell, nets))
+    def matched(names, pattern):
+        members = [groups[name] for name in names]
+        first = members[0]
+        for name, other in zip(names[1:], members[1:]):
+            if (first.device, first.w, first.l, first.fingers, first.parts) != \
+                    (other.device, other.w, other.l, other.fingers, other.parts):
+                raise LayoutError(f"{names[0]} and {name} differ in device or size, so they cannot share one group")
+            for field in ("gate", "source", "body"):
+                if one(first, field) != one(other, field):
+                    raise LayoutError(f"{names[0]} and {name} differ in {field}, so they are no mirror")
+        if one(first, "source") != one(first, "body"):
+            raise LayoutError(f"{names[0]}: a mirror's source is its ring, so it must be the body too")
+        cell = mirror(first.device, [len(member.units) for member in members], first.w, first.l,
+                      fingers=first.fingers, pattern=pattern, series=first.parts)
+        nets = {f"D{index}": one(member, "drain") for index, member in enumerate(members)}
+        nets.update({"G": one(first, "gate"), "S": one(first, "source")})
+        if "B" in cell.ports:
+            # a ringed PMOS mirror keeps its well as a port of its own
+            nets["B"] = one(first, "body")
+        built.append(("_".join(names), cell, nets))
 
-    def cascodes(first, second):
-        one_group, other_group = pair_of(groups, first, second)
+    def cascodes(names):
+        first, second = names
+        one_group, other_group = groups[first], groups[second]
+        if (one_group.device, one_group.w, one_group.l) != (other_group.device, other_group.w, other_group.l):
+            raise LayoutError(f"{first} and {second} differ in device or size, so they cannot share one group")
         if one(one_group, "gate") != one(other_group, "gate") or one(one_group, "body") != one(other_group, "body"):
             raise LayoutError(f"{first} and {second} differ in gate or body, so they cannot share a row")
         cell = copies(one_group.device, one_group.w, one_group.l,
@@ -153,21 +161,58 @@ def build(groups):
         nets = {"D0": one(one_group, "drain"), "S0": one(one_group, "source"),
                 "D1": one(other_group, "drain"), "S1": one(other_group, "source"),
                 "G": one(one_group, "gate"), "B": one(one_group, "body")}
-        built.append((f"{first}_{second}", cell, nets))
+        built.append(("_".join(names), cell, nets))
 
-    # placement, top to bottom
-    single("mi1")
-    single("m2")
-    single("m1", body="S")
-    single("msyc")
-    cascodes("m3c", "m4c")
-    matched("m3", "m4", PATTERNS["m3_m4"])
-    matched("msy", "mie", PATTERNS["msy_mie"])
+    def same_gates(key, cell, members):
+        """Every gate drawn at the schematic's W per finger and L per part, because the models
+        differ with W and L even where LVS merges the parallel gates back into one device."""
+        drawn = {(values["w"], values["l"]) for line in cell.spice.splitlines() if line.startswith("X")
+                 for values in [netlist.parameters(line)]}
+        wanted = {(member.w, member.l) for member in members}
+        if len(wanted) != 1 or {(round(w, 6), round(l, 6)) for w, l in drawn} != wanted:
+            sizes = ", ".join(f"W = {w:g}, L = {l:g}" for w, l in sorted(drawn))
+            raise LayoutError(f"{key}: {cell.name} draws gates of {sizes}, where the schematic has "
+                              + ", ".join(f"W = {w:g}, L = {l:g}" for w, l in sorted(wanted)))
+
+    for kind, names, options in steps:
+        if kind == "single":
+            single(names[0], **options)
+        elif kind == "mirror":
+            matched(names, **options)
+        elif kind == "copies":
+            cascodes(names)
+        else:
+            raise LayoutError(f"unknown placement step {kind}")
+        key, cell, _ = built[-1]
+        same_gates(key, cell, [groups[name] for name in names])
     return built
 
 
-# common-centroid patterns of the two mirrors, one string a row
-PATTERNS = {"m3_m4": "ABBA", "msy_mie": "AAB/BAA/ABB/BAA"}
+class Plan(NamedTuple):
+    ports: tuple
+    steps: list  # (generator, group names, options), from the top of the cell down
+
+
+# placement tables; a mirror's pattern has one string a row
+PLANS = {
+    "input_cell": Plan(("VDD", "VSS", "X", "Y", "VBP", "VBN", "VCN"), [
+        ("single", ["mi1"], {}),
+        ("single", ["m2"], {}),
+        ("single", ["m1"], {"body": "S"}),
+        ("single", ["msyc"], {}),
+        ("copies", ["m3c", "m4c"], {}),
+        ("mirror", ["m3", "m4"], {"pattern": "ABBA"}),
+        ("mirror", ["msy", "mie"], {"pattern": "AAB/BAA/ABB/BAA"}),
+    ]),
+    "input_bias": Plan(("VDD", "VSS", "IREF", "VBP", "VCN", "VCP"), [
+        ("mirror", ["mpr", "mpc"], {"pattern": "A/B"}),
+        ("single", ["mpt"], {}),
+        ("single", ["mpb"], {}),
+        ("single", ["mct"], {}),
+        ("single", ["mcb"], {}),
+        ("mirror", ["mnr", "mnp", "mnc"], {"pattern": "ABAB"}),
+    ]),
+}
 
 # gaps between groups, wide enough for n-wells of different nets (nwell.2a)
 GAP = 2000
@@ -184,9 +229,10 @@ def outer_ring(group):
     return min(rings, key=lambda box: box.left)
 
 
-def assemble(groups):
-    block = Block(CELL)
-    built = build(groups)
+def assemble(groups, cell):
+    plan = PLANS[cell]
+    block = Block(cell)
+    built = build(groups, plan.steps)
 
     # stack the groups, left edges aligned
     y = 0
@@ -228,15 +274,15 @@ def assemble(groups):
         top = max(ys)
         if len(ys) > 1:
             block.vertical(net, tracks[net], min(ys), top)
-        if net.upper() in PORTS:
+        if net.upper() in plan.ports:
             block.label(net, "met2", tracks[net], top, net.upper())
-    missing = [port for port in PORTS if port.lower() not in reach]
+    missing = [port for port in plan.ports if port.lower() not in reach]
     if missing:
         raise LayoutError(f"no group uses the port {', '.join(missing)}")
     return block, placed
 
 
-def description(block, placed):
+def description(block, placed, cell):
     """The row description of the whole cell for the layout check: every group's rows, bottom
     group first as the check sorts rows, and every group's rings."""
     rows, rings = [], []
@@ -249,26 +295,26 @@ def description(block, placed):
                     box = group.trans * kdb.Box(*ring[key])
                     moved[key] = [box.left, box.bottom, box.right, box.top]
             rings.append(moved)
-    return {"cell": CELL, "generator": "input_cell_layout", "rows": rows, "rings": rings}
+    return {"cell": cell, "generator": "zc_cdta_layout", "rows": rows, "rings": rings}
 
 
 def main(argv):
-    if len(argv) != 2:
-        raise SystemExit("usage: python blocks/zc_cdta/input_cell_layout.py NETLIST OUTDIR")
-    source, outdir = argv
+    if len(argv) != 3 or argv[0] not in PLANS:
+        raise SystemExit(f"usage: python blocks/zc_cdta/layout.py CELL NETLIST OUTDIR, CELL one of {', '.join(PLANS)}")
+    cell, source, outdir = argv
     try:
-        block, placed = assemble(read_groups(source))
+        block, placed = assemble(read_groups(source, cell), cell)
     except (LayoutError, AssemblyError) as error:
         raise SystemExit(f"{source}: {error}") from None
     outdir = Path(outdir)
     outdir.mkdir(parents=True, exist_ok=True)
-    block.drawing.write(outdir / f"{CELL}.gds")
-    (outdir / f"{CELL}.rows.json").write_text(json.dumps(description(block, placed), indent=1) + "\n")
+    block.drawing.write(outdir / f"{cell}.gds")
+    (outdir / f"{cell}.rows.json").write_text(json.dumps(description(block, placed, cell), indent=1) + "\n")
     for group, _ in placed:
         width, height = group.box.width() / 1000, group.box.height() / 1000
         print(f"{group.key}: {width:g} x {height:g} um, {width * height:.1f} um2")
     box = block.drawing.cell.bbox()
-    print(f"{CELL}: {box.width() / 1000:g} x {box.height() / 1000:g} um written to {outdir}")
+    print(f"{cell}: {box.width() / 1000:g} x {box.height() / 1000:g} um written to {outdir}")
 
 
 if __name__ == "__main__":
