@@ -1016,9 +1016,10 @@ no DRC error in the kit's KLayout deck or in Magic's rules, and LVS matched
 is far over the 2500 um2 area stretch row of the amplifier, which holds two
 input cells. Sharing rings and placing the groups in two dimensions is left
 to the amplifier's layout (release 3, step 3). The bias measures 120.27 x
-39.54 um, 4755.5 um2, with 38 devices and 6 ports matching in LVS and no DRC
+56.11 um, 6747.7 um2, with 38 devices and 6 ports matching in LVS and no DRC
 error (``signoff run signoff/zc_cdta.toml --only drc,lvs,pex`` on commit
-31529f9 with the bias's placement table added). The input cell, section
+a75f8c4). Its PMOS mirror is drawn as A/B, one whole 8 um gate a row,
+because a one-row pattern would split each finger into 2 um gates. The input cell, section
 Layout, lists the box of every group and the amplifier's figures with the
 extracted cells.
 
