@@ -40,7 +40,7 @@ $(BUILD)/netlists/%.spice: blocks/zc_cdta/%.sch blocks/zc_cdta/%.sym $(wildcard 
 
 # layouts of the amplifier's cells, built from their schematic netlists with the generators
 LAYOUT := $(BUILD)/layout
-LAYOUT_CELLS := input_cell input_bias
+LAYOUT_CELLS := input_cell input_bias transconductor
 layout: $(LAYOUT_CELLS:%=$(LAYOUT)/%.gds)
 
 $(LAYOUT)/%.gds: blocks/zc_cdta/layout.py $(BUILD)/netlists/%.spice $(wildcard hiblip/*.py)
@@ -69,7 +69,7 @@ study-amp: schematics
 # the amplifier with its input cells and bias as laid out and extracted, beside the schematic, outside CI
 .PHONY: study-extracted
 study-extracted: schematics layout
-	signoff extract signoff/zc_cdta.toml input_cell input_bias
+	signoff extract signoff/zc_cdta.toml input_cell input_bias transconductor
 	$(PYTHON) -m study.extracted $(if $(JOBS),--jobs $(JOBS))
 
 # studies of the amplifier through signoff sim, outside CI: mismatch samples at tt, the full

@@ -531,7 +531,7 @@ CDTA, and filter applications" (Section 3).
      - Draw each cascode device in series with its mirror unit in one
        diffusion strip, so that Y3 and Y4 become uncontacted diffusion.
      - Partly written. The extracted study lists the capacitance of Y3, Y4,
-       W, X and Y and the bandwidth with the extracted cells (2.215 MHz on
+       W, X and Y and the bandwidth with the extracted cells (2.214 MHz on
        P at ss_hot_low). A bill of each node's cost against the allowance
        is not written.
    * - DR37 ``one_column_area``

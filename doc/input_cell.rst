@@ -592,9 +592,9 @@ With the extracted cell
 
 ``make study-extracted`` runs the cell's own testbench on the extracted
 netlist at the corners of ``make study``, beside the schematic, with the
-schematic's bias. It then puts the extracted netlists of the cell and of the
-bias (laid out by the same script) in place of both input cells and the bias
-of the amplifier and runs every sign-off bench at the 12 corners, on the schematic and on the extracted
+schematic's bias. It then puts the extracted netlists of the cell, the bias
+and the transconductor (laid out by the same script) in their places in the
+amplifier and runs every sign-off bench at the 12 corners, on the schematic and on the extracted
 cells, because the bandwidth needs the 1 pF source and the copies on Y that
 only the amplifier has. The rest of the amplifier stays at schematic level,
 and no mismatch samples are run. The cell's testbench reads its figures from
@@ -605,9 +605,9 @@ the AC run alone, because its operating-point probes name schematic devices.
 In the cell's testbench the extracted cell reads 0.18 to 0.19 kohm more rin
 and about 190 ohm more least real part at every corner, inside both limits.
 In the amplifier every binding row still holds. The bandwidth is the row that moves: at
-ss_hot_low it falls from 2.733 to 2.215 MHz on P and from 2.949 to 2.357
+ss_hot_low it falls from 2.733 to 2.214 MHz on P and from 2.949 to 2.357
 MHz on N, under the 2.6 MHz kept before extraction for the wiring, with the
-fold, the outputs and the transconductor still to be laid out. The extra capacitance
+fold and the outputs still to be laid out. The extra capacitance
 on W (73 fF on the 250 fF of the schematic) also damps the loop, so the
 peaking falls by about 0.8 dB and the least real part of Zin rises by 8 %.
 

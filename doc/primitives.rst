@@ -1019,7 +1019,20 @@ to the amplifier's layout (release 3, step 3). The bias measures 120.27 x
 56.11 um, 6747.7 um2, with 38 devices and 6 ports matching in LVS and no DRC
 error (``signoff run signoff/zc_cdta.toml --only drc,lvs,pex`` on commit
 a75f8c4). Its PMOS mirror is drawn as A/B, one whole 8 um gate a row,
-because a one-row pattern would split each finger into 2 um gates. The input cell, section
+because a one-row pattern would split each finger into 2 um gates.
+
+The transconductor is built from fourteen groups: MR (13 series parts), the
+four PMOS cascodes MD5C, MD6C, MK5C and MK6C in wells of their own tied to
+their sources, the PMOS mirrors MD5:MK5:MXP and MD6:MK6:MXN (A/C/B/C/A, one
+whole gate a row), the pair M5:M6 (ABBA), the NMOS mirror MIB:MT
+(AAB/BBB/BAA), the cascode copies MN5C:MSNC and MN6C:MSPC, the NMOS mirrors
+MN5:MSN and MN6:MSP (4 series parts) and MRS. The pair's source strap runs
+one met2 spacing from the GB strap, so ``extend`` carries a crowded met1
+strap out past its end on met1 and steps up beyond it. The transconductor
+measures 77.19 x 242.93 um, 18751.8 um2, with 78 devices and 8 ports
+matching in LVS and no DRC error. The three cells together take 34163 um2
+against the amplifier's 2500 um2 stretch row, which holds two input cells as
+well. The input cell, section
 Layout, lists the box of every group and the amplifier's figures with the
 extracted cells.
 

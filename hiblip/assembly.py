@@ -142,15 +142,22 @@ class Block:
 
     # wires
 
+    def clash(self, net, layer, box):
+        """What a box of a net would come too near, or None."""
+        near = kdb.Region(box).sized(NEAR - 1)
+        if not (near & self.foreign[layer]).is_empty():
+            return "a group's metal"
+        for other, region in self.nets[layer].items():
+            if other != net and not (near & region).is_empty():
+                return f"net {other}"
+        return None
+
     def add(self, net, layer, box):
         """Draw one box of a net after checking its spacing to everything of other nets."""
         shape = kdb.Region(box)
-        near = shape.sized(NEAR - 1)
-        if not (near & self.foreign[layer]).is_empty():
-            raise AssemblyError(f"{net}: {layer} at {self.um(box)} comes too near a group's metal")
-        for other, region in self.nets[layer].items():
-            if other != net and not (near & region).is_empty():
-                raise AssemblyError(f"{net}: {layer} at {self.um(box)} comes too near net {other}")
+        found = self.clash(net, layer, box)
+        if found:
+            raise AssemblyError(f"{net}: {layer} at {self.um(box)} comes too near {found}")
         self.nets[layer].setdefault(net, kdb.Region())
         self.nets[layer][net] += shape
         self.drawing.box(layer, box.left, box.bottom, box.right, box.top)
@@ -191,8 +198,15 @@ class Block:
         if (side == "left" and x >= end) or (side == "right" and x <= end):
             raise AssemblyError(f"{net}: x {x / 1000:g} um is not {side} of the strap")
         if port.layer == "met1":
-            # a met1 strap cannot leave through the ring's met1, so it steps up to met2 at its end
+            # A met1 strap cannot leave through the ring's met1, so it steps up to met2 at its
+            # end. Where the met2 pad there would crowd a neighbouring strap, the strap is first
+            # carried out past its end on met1 and steps up beyond it.
             inner = end + PAD // 2 if side == "left" else end - PAD // 2
+            pad = kdb.Box(inner - PAD // 2, y - PAD_HEIGHT // 2, inner + PAD // 2, y + PAD_HEIGHT // 2)
+            wire = kdb.Box(min(inner, x), y - WIRE // 2, max(inner, x), y + WIRE // 2)
+            if self.clash(net, "met2", pad) or self.clash(net, "met2", wire):
+                inner = end - NEAR - PAD // 2 if side == "left" else end + NEAR + PAD // 2
+                self.add(net, "met1", kdb.Box(min(inner, end), y - WIRE // 2, max(inner, end), y + WIRE // 2))
             self.drawing.box("via", inner - VIA // 2, y - VIA // 2, inner + VIA // 2, y + VIA // 2)
             for layer in LABELS:
                 self.add(net, layer, kdb.Box(inner - PAD // 2, y - PAD_HEIGHT // 2, inner + PAD // 2, y + PAD_HEIGHT // 2))

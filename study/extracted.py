@@ -17,9 +17,9 @@ from study.runs import (CONFIGURATION, ROOT, RunError, bench_names, judge_worst,
 from study.zc_cdta import commit
 
 CELL = "input_cell"
-BIAS = "input_bias"
+# the other laid-out cells, put in the amplifier beside the input cells
+OTHERS = ("input_bias", "transconductor")
 EXTRACTED = ROOT / "build/extracted" / f"{CELL}.spice"
-EXTRACTED_BIAS = ROOT / "build/extracted" / f"{BIAS}.spice"
 AMPLIFIER = ROOT / "build/netlists/zc_cdta.spice"
 RUNS = ROOT / "build/extracted_study"
 RST = ROOT / "doc/study/input_cell_extracted.rst"
@@ -175,7 +175,7 @@ def cell_lines(results, corners):
 CELL_HEADER = ["corner", "rin (kohm) schematic", "rin (kohm) extracted", "least Re Zin (ohm) schematic",
                "least Re Zin (ohm) extracted"]
 
-ROW_HEADER = ["row", "kind", "limit", "schematic (corner)", "input cells and bias extracted (corner)", "change"]
+ROW_HEADER = ["row", "kind", "limit", "schematic (corner)", "laid-out cells extracted (corner)", "change"]
 MISS_HEADER = ["row", "kind", "worst (corner)", "limit", "corners missed"]
 
 
@@ -188,7 +188,6 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m study.extracted")
     parser.add_argument("--config", default=CONFIGURATION)
     parser.add_argument("--extracted", default=str(EXTRACTED))
-    parser.add_argument("--bias", default=str(EXTRACTED_BIAS))
     parser.add_argument("--jobs", type=int)
     parser.add_argument("--runs", default=str(RUNS))
     parser.add_argument("--rst", default=str(RST))
@@ -207,8 +206,9 @@ def main(argv=None):
         if not corners:
             raise RunError("the configuration has no corners")
         chosen = [row for row in rows(configuration) if not row.samples and row.bench in benches and not row.swept]
-        extracted_path, bias_path = Path(args.extracted), Path(args.bias)
-        for path, name in ((extracted_path, CELL), (bias_path, BIAS)):
+        extracted_path = Path(args.extracted)
+        others = {name: extracted_path.parent / f"{name}.spice" for name in OTHERS}
+        for path, name in ((extracted_path, CELL), *((path, name) for name, path in others.items())):
             if not path.is_file():
                 raise RunError(f"{path} missing (run signoff extract {args.config} {name})")
         if not AMPLIFIER.is_file():
@@ -217,9 +217,13 @@ def main(argv=None):
         nets, total = capacitance(extracted_text)
         runs.mkdir(parents=True, exist_ok=True)
         netlist = runs / "zc_cdta_extracted_cells.spice"
-        bias_text = bias_path.read_text()
-        _, bias_total = capacitance(bias_text, BIAS)
-        netlist.write_text(substitute(substitute(AMPLIFIER.read_text(), extracted_text), bias_text, BIAS))
+        text = substitute(AMPLIFIER.read_text(), extracted_text)
+        totals = {}
+        for name, path in others.items():
+            other = path.read_text()
+            totals[name] = capacitance(other, name)[1]
+            text = substitute(text, other, name)
+        netlist.write_text(text)
         generated = runs / "zc_cdta_extracted_cells.toml"
         generated.write_text(configuration_text(netlist.relative_to(ROOT) if netlist.is_relative_to(ROOT) else netlist,
                                                 configuration["bench"], LIMITS.relative_to(ROOT)))
@@ -250,11 +254,12 @@ def main(argv=None):
     print(text_table(ROW_HEADER, lines))
     net_lines = [[net, f"{nets.get(net, 0.0):.2f}"] for net in NETS]
     print(text_table(["net", "capacitance (fF)"], net_lines))
-    print(f"input cell: {total:.2f} fF of extracted capacitance in all; bias: {bias_total:.2f} fF")
+    print(f"input cell: {total:.2f} fF of extracted capacitance in all; "
+          + ", ".join(f"{name}: {value:.2f} fF" for name, value in totals.items()))
 
     made = commit()
-    intro = (f"Both input cells and the bias of the amplifier were replaced by the netlists that signoff extracts "
-             f"from their layouts, and every bench of the sign-off configuration ({', '.join(benches)}) was run by signoff sim at its "
+    intro = (f"Both input cells of the amplifier and its {' and '.join(OTHERS)} were replaced by the netlists "
+             f"that signoff extracts from their layouts, and every bench of the sign-off configuration ({', '.join(benches)}) was run by signoff sim at its "
              f"{len(corners)} corners, once on the schematic and once with the extracted cells. The rest of the "
              f"amplifier stays at schematic level. Every row without samples is judged at every corner. Made by "
              f"``{command}`` at {made}, {wall:.0f} s wall time.\n")
@@ -270,7 +275,8 @@ def main(argv=None):
              rst_table("Worst corner of each row", ROW_HEADER, lines),
              rst_table("Extracted capacitance on the cell's nets", ["net", "capacitance (fF)"], net_lines,
                        f"All capacitors of the extracted cell add up to {total:.2f} fF, a coupling capacitor "
-                       f"counted once, and those of the extracted bias to {bias_total:.2f} fF. A coupling "
+                       f"counted once, and those of " + ", ".join(f"{name} to {value:.2f} fF" for name, value in totals.items())
+                       + ". A coupling "
                        f"capacitor is counted on both of its nets in the table.")]
     summary = (f"{binding} of the {len(misses)} rows that miss are binding.\n" if binding
                else "Every row that misses is a stretch row.\n")

@@ -1,7 +1,9 @@
+import klayout.db as kdb
 import pytest
 
-from hiblip import mirror
-from hiblip.assembly import NEAR, AssemblyError, Block, find_ports
+from hiblip import mirror, tech
+from hiblip.assembly import NEAR, PAD, AssemblyError, Block, find_ports, strap_end
+from hiblip.pair import diff_pair
 from hiblip.netlist import parameters
 
 NMOS = dict(device="nfet_01v8", ratio=[1, 1], w=2, l=0.5, fingers=2)
@@ -82,3 +84,29 @@ def test_instance_parameters():
     assert values["l"] == 3.5 and values["w"] == 0.5 and values["nf"] == 1
     assert isinstance(values["ad"], str)
     assert parameters("XM1 d g s b model") == {}
+
+
+def test_a_met1_strap_crowded_at_its_end_steps_up_beyond_it():
+    # the pair's source strap runs one met2 spacing from GB's strap, which is claimed first
+    block = Block("pair_block")
+    group = block.place("p", diff_pair("nfet_01v8", 4, 1, fingers=4, pattern="ABBA"), 0, 0)
+    x = group.box.left - 700
+    block.extend("vcm", block.port("p", "GB"), "left", x)
+    end = strap_end(block.port("p", "S"), "left")[0]
+    _, y = block.extend("t", block.port("p", "S"), "left", x)
+
+    layout, cell = block.drawing.layout, block.drawing.cell
+    vias = [box for box in kdb.Region(cell.begin_shapes_rec(layout.find_layer(*tech.LAYERS["via"]))).each()
+            if box.bbox().center().y == y]
+    centres = sorted(box.bbox().center().x for box in vias)
+    assert centres == [x, end - NEAR - PAD // 2]
+
+
+def test_a_met1_strap_with_room_steps_up_inside_its_end(block):
+    x = block.groups["a"].box.left - 700
+    end = strap_end(block.port("a", "S"), "left")[0]
+    _, y = block.extend("S", block.port("a", "S"), "left", x)
+    layout, cell = block.drawing.layout, block.drawing.cell
+    vias = [box for box in kdb.Region(cell.begin_shapes_rec(layout.find_layer(*tech.LAYERS["via"]))).each()
+            if box.bbox().center().y == y]
+    assert sorted(box.bbox().center().x for box in vias) == [x, end + PAD // 2]

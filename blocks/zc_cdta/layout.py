@@ -102,6 +102,7 @@ def build(groups, steps):
     from hiblip.copies import copies
     from hiblip.device import device
     from hiblip.mirror import mirror
+    from hiblip.pair import diff_pair
 
     built = []
     used = [name for _, names, _ in steps for name in names]
@@ -149,6 +150,21 @@ def build(groups, steps):
             nets["B"] = one(first, "body")
         built.append(("_".join(names), cell, nets))
 
+    def pair(names, pattern):
+        first, second = (groups[name] for name in names)
+        if (first.device, first.w, first.l, first.fingers, first.parts, len(first.units)) != \
+                (second.device, second.w, second.l, second.fingers, second.parts, len(second.units)):
+            raise LayoutError(f"{names[0]} and {names[1]} differ in device or size, so they are no pair")
+        if first.parts != 1:
+            raise LayoutError(f"{names[0]}: a pair has no series parts")
+        for field in ("source", "body"):
+            if one(first, field) != one(second, field):
+                raise LayoutError(f"{names[0]} and {names[1]} differ in {field}, so they are no pair")
+        cell = diff_pair(first.device, first.w, first.l, fingers=first.fingers * len(first.units), pattern=pattern)
+        nets = {"DA": one(first, "drain"), "DB": one(second, "drain"), "GA": one(first, "gate"),
+                "GB": one(second, "gate"), "S": one(first, "source"), "B": one(first, "body")}
+        built.append(("_".join(names), cell, nets))
+
     def cascodes(names):
         first, second = names
         one_group, other_group = groups[first], groups[second]
@@ -181,6 +197,8 @@ def build(groups, steps):
             matched(names, **options)
         elif kind == "copies":
             cascodes(names)
+        elif kind == "pair":
+            pair(names, **options)
         else:
             raise LayoutError(f"unknown placement step {kind}")
         key, cell, _ = built[-1]
@@ -211,6 +229,22 @@ PLANS = {
         ("single", ["mct"], {}),
         ("single", ["mcb"], {}),
         ("mirror", ["mnr", "mnp", "mnc"], {"pattern": "ABAB"}),
+    ]),
+    "transconductor": Plan(("VDD", "VSS", "Z", "VCM", "IB", "VCN", "XP", "XN"), [
+        ("single", ["mr"], {}),
+        ("single", ["md5c"], {"body": "S"}),
+        ("single", ["md6c"], {"body": "S"}),
+        ("single", ["mk5c"], {"body": "S"}),
+        ("single", ["mk6c"], {"body": "S"}),
+        ("mirror", ["md5", "mk5", "mxp"], {"pattern": "A/C/B/C/A"}),
+        ("mirror", ["md6", "mk6", "mxn"], {"pattern": "A/C/B/C/A"}),
+        ("pair", ["m5", "m6"], {"pattern": "ABBA"}),
+        ("mirror", ["mib", "mt"], {"pattern": "AAB/BBB/BAA"}),
+        ("copies", ["mn5c", "msnc"], {}),
+        ("copies", ["mn6c", "mspc"], {}),
+        ("mirror", ["mn5", "msn"], {"pattern": "ABAB"}),
+        ("mirror", ["mn6", "msp"], {"pattern": "ABAB"}),
+        ("single", ["mrs"], {}),
     ]),
 }
 
