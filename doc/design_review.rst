@@ -526,7 +526,7 @@ CDTA, and filter applications" (Section 3).
      - medium
      - Y4 runs from M4 through the met2 track column to M4C. The plan's
        probe costs Y4 about 4.5 kHz per fF. The extracted cell gives Y4
-       17.37 fF (``make study-extracted JOBS=4`` on commit a75f8c4), about
+       17.37 fF (``make study-extracted JOBS=6`` on commit f4844e1), about
        80 kHz of bandwidth by that rate.
      - Draw each cascode device in series with its mirror unit in one
        diffusion strip, so that Y3 and Y4 become uncontacted diffusion.

@@ -1030,7 +1030,8 @@ MN5:MSN and MN6:MSP (4 series parts) and MRS. The pair's source strap runs
 one met2 spacing from the GB strap, so ``extend`` carries a crowded met1
 strap out past its end on met1 and steps up beyond it. The transconductor
 measures 77.19 x 242.93 um, 18751.8 um2, with 78 devices and 8 ports
-matching in LVS and no DRC error. The three cells together take 34163 um2
+matching in LVS and no DRC error (``signoff run signoff/zc_cdta.toml --only
+drc,lvs,pex`` on commit f4844e1). The three cells together take 34163 um2
 against the amplifier's 2500 um2 stretch row, which holds two input cells as
 well. The input cell, section
 Layout, lists the box of every group and the amplifier's figures with the

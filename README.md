@@ -42,7 +42,8 @@ Every later `make` uses .venv/bin/python, so two clones never share an install.
 
 `make` builds the sweep's cells into build/gds/ and build/spice/, netlists the
 schematics into build/netlists/ and runs `make layout`, which builds the layouts
-of the input cell and the bias from their schematic netlists into build/layout/
+of the input cell, the bias and the transconductor from their schematic
+netlists into build/layout/
 (a GDS and a row description for each). `make test` builds all three first.
 
 Run the tests and the sign-off (the CI target):
@@ -54,7 +55,7 @@ Run the tests and the sign-off (the CI target):
 | step | what it runs | its last line |
 |---|---|---|
 | pytest | the generator, check, bench, study and schematic tests, including the input cell's testbench at tt, ss_cold_low and ff_hot_high and the amplifier's benches on stand-in networks | `N passed` (with `N xfailed` for the cases listed as misses in signoff/pending) |
-| layout check | `hiblip.check` on every built cell, the sweep and its kept cases, and on the layouts of the input cell and the bias | one line a cell, `clean` or its findings |
+| layout check | `hiblip.check` on every built cell, the sweep and its kept cases, and on the layouts of the input cell, the bias and the transconductor | one line a cell, `clean` or its findings |
 | sign-off | `signoff run signoff/primitives.toml` and `signoff run signoff/zc_cdta.toml`, side by side, each printed whole after both end | for each, `SIGNOFF PASS`, `SIGNOFF OPEN` or `SIGNOFF FAIL`, then its wall time |
 
 Only a run whose last line from `signoff` reads SIGNOFF PASS is signed off.
@@ -72,7 +73,7 @@ Other targets, which CI does not run:
 | `make corners` | runs every amplifier bench over the 45 corners the specification allows and writes doc/study/zc_cdta_grid.rst |
 | `make crossings` | runs them at the crossing corners (slow cold and fast hot against both rc corners) and writes doc/study/zc_cdta_crossings.rst |
 | `make mc RUNS=n SEED=s` | runs n mismatch samples of seed s of the benches with sample rows and prints each figure's mean, sigma and worst sample (`RST=path` writes the table) |
-| `make study-extracted` | extracts the layouts of the input cell and the bias with `signoff extract` and runs the cell's testbench on the extracted cell, then puts the extracted netlists in place of both input cells and the bias of the amplifier and runs every bench at its 12 corners, each beside the schematic, writing doc/study/input_cell_extracted.rst (`JOBS=n` as for `make study`) |
+| `make study-extracted` | extracts the layouts of the input cell, the bias and the transconductor with `signoff extract` and runs the input cell's testbench on the extracted cell, then puts the extracted netlists in their places in the amplifier and runs every bench at its 12 corners, each beside the schematic, writing doc/study/input_cell_extracted.rst (`JOBS=n` as for `make study`) |
 | `make test-gm` | the transconductor's gm against its pair at tt, the own test of the swapped-output fault |
 | `make study` | runs the input-cell study, with the small-signal model of the cell beside every .ac run of the cell and of the P and N cells in the amplifier, and writes its tables and figures into doc/study/ (`JOBS=n` sets the workers, by default the cores this process may use, at most 4) |
 | `make bench` | writes the primitives' and the input cell's decks in benches/ from the sweep and the cell; the amplifier's decks (zin, gain, zout, gm, supply) are written by hand |
@@ -105,7 +106,7 @@ the specification names is served here, so none is replaced.
 | hiblip/ | the generators, each writing its cell's SPICE subcircuit, the guard-ring wrapper around a generated cell (ringed.py), the block assembly that places cells and wires their ports (assembly.py), a small SPICE netlist reader for the layout script and the studies (netlist.py), and the layout check; it imports nothing from the flow |
 | hiblip_flow/ | the flow around them: the sweep builder, the bench writer, the ngspice runner, the random sweep, the speed benchmark and the picture renderer |
 | cells/sweep.toml | the fixed list of sizes that CI builds and signs off |
-| blocks/zc_cdta/ | xschem schematics and symbols of the ZC-CDTA, its input cell, the cell's plain common-gate version, the bias and the transconductor, draw.py, which writes them, and layout.py, which lays out the input cell and the bias from their netlists by a placement table for each |
+| blocks/zc_cdta/ | xschem schematics and symbols of the ZC-CDTA, its input cell, the cell's plain common-gate version, the bias and the transconductor, draw.py, which writes them, and layout.py, which lays out the input cell, the bias and the transconductor from their netlists by a placement table for each |
 | study/ | Eqs. 6 and 7 as code, the small-signal nodal model of the input cell, the input-cell study, the amplifier study, the corner, crossing and mismatch runs and the run with the extracted input cell |
 | benches/ | ngspice decks of the primitives, the input cell and the amplifier |
 | signoff/ | the sign-off configurations, copies of the locked limits and the pending list |
