@@ -105,9 +105,13 @@ COUNT ?= 5
 sweep:
 	$(PYTHON) -m hiblip_flow.sweep --seed $(SEED) --count $(COUNT) --out $(BUILD)/sweep_$(SEED)
 
-# only the cells of the sweep and its cases, not what an earlier build left
-layout-check: cells layout
-	$(PYTHON) -m hiblip.check $$(sed 's|.*|$(BUILD)/gds/&.gds|' $(BUILD)/cells.txt) $(LAYOUT_CELLS:%=$(LAYOUT)/%.gds)
+# Only the cells of the sweep and its cases, not what an earlier build left. The sweep is
+# checked before the cell layouts are built, so that a generator fault which also stops a
+# cell layout from building is still reported by the check.
+layout-check: cells
+	$(PYTHON) -m hiblip.check $$(sed 's|.*|$(BUILD)/gds/&.gds|' $(BUILD)/cells.txt)
+	$(MAKE) --no-print-directory layout
+	$(PYTHON) -m hiblip.check $(LAYOUT_CELLS:%=$(LAYOUT)/%.gds)
 
 # Both configurations run side by side, each in its own folder under build/signoff/.
 # signoff prints its verdict last; the wall time follows it.
