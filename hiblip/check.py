@@ -148,23 +148,6 @@ class Nets:
         net = self.extractor.probe_net(self.regions[layer], inside_point(polygon))
         return None if net is None else net.cluster_id
 
-    def labels(self, layout, top):
-        """The label texts on li1, met1, met2 and met3 by the net they sit on."""
-        found = {}
-        for layer in ("li", "met1", "met2", "met3"):
-            index = layout.find_layer(*tech.LAYERS[f"{layer}_label"])
-            if index is None:
-                continue
-            shapes = top.begin_shapes_rec(index)
-            while not shapes.at_end():
-                if shapes.shape().is_text():
-                    text = shapes.shape().text.transformed(shapes.trans())
-                    net = self.extractor.probe_net(self.regions[layer], kdb.Point(text.x, text.y))
-                    if net is not None:
-                        found.setdefault(net.cluster_id, set()).add(text.string)
-                shapes.next()
-        return found
-
 
 class Row:
     def __init__(self, island, gates, poly):
@@ -211,7 +194,11 @@ class Cell:
         islands.sort(key=lambda island: (island.bbox().bottom, island.bbox().left))
         self.rows = [Row(island, self.gates, layers["poly"]) for island in islands]
         self.nets = Nets(top, self.dbu, layers)
-        self.net_labels = self.nets.labels(layout, top)
+        self.net_labels = {}
+        for text, metal, point in self.labels:
+            net = self.nets.extractor.probe_net(self.nets.regions[metal], point)
+            if net is not None:
+                self.net_labels.setdefault(net.cluster_id, set()).add(text)
 
     def report(self, message):
         self.findings.append(f"{self.name}: {message}")
@@ -563,7 +550,7 @@ def main(argv):
 # ("tied"), and a row may give each device's source label beside its drain label ("sources"),
 # for devices that keep their own sources and drains.
 
-LABEL_LAYERS = {"li_label": "li", "met1_label": "met1", "met2_label": "met2"}
+LABEL_LAYERS = {"li_label": "li", "met1_label": "met1", "met2_label": "met2", "met3_label": "met3"}
 TAPS = {"ptap": "p-tap", "nwell": "n-tap"}
 
 
@@ -607,10 +594,9 @@ def read_labels(layout, top):
 def label_nets(cell):
     """The nets under each label text."""
     nets = {}
-    for text, metal, point in cell.labels:
-        net = cell.nets.extractor.probe_net(cell.nets.regions[metal], point)
-        if net is not None:
-            nets.setdefault(text, set()).add(net.cluster_id)
+    for net, texts in cell.net_labels.items():
+        for text in texts:
+            nets.setdefault(text, set()).add(net)
     return nets
 
 
