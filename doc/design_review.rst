@@ -207,8 +207,10 @@ CDTA, and filter applications" (Section 3).
        1 uA.
      - The fold node is sized for its pole at I3 - 0.35 uA, 250.8 fF against
        the 288.2 fF that 5 MHz allows at ss_hot_low (amplifier study, commit
-       e288f9a). Rows bw_p and bw_n hold on the schematic (least 3.301 MHz)
-       and wait for the extracted layout of release 3, and the stretch rows
+       e288f9a). Rows bw_p and bw_n read least 3.301 MHz on the schematic,
+       counted against the 1 pF source's current; row bw_p misses as
+       Iz / Ip (The ZC-CDTA, section Sign-off). Both wait for the extracted
+       layout of release 3, and the stretch rows
        gain_p_mc and gain_n_mc run (DR5).
    * - DR13 ``z_dc_offset``
      - high

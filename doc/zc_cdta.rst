@@ -66,6 +66,9 @@ no DC input (the offset table of the study) and damp the loop themselves. The da
 Both paths peak at most 2.798 dB and reach 2.733 MHz (P) and 2.949 MHz (N)
 at the worst corner, ss_hot_low, above the 2.6 MHz that the plan keeps
 before extraction (``signoff run signoff/zc_cdta.toml`` on commit babdb57).
+These are Iz over the current of the 1 pF source. Without the source
+capacitance Iz / Ip on P falls under 2 MHz at ss_hot_low with -0.35 uA into
+P, so a source lighter than 1 pF sees less bandwidth.
 
 The Y sink returns 0.875 of the 1.875 uA of I1, so I3 is 0.53 of I1, just
 above the least ratio of one half. With I1 fixed, each extra 0.1 uA of I3
@@ -224,11 +227,9 @@ e3a4b72), so every group agrees with its hand figure within 10 %, inside
 the scatter of a 40-sample sigma. The hand figure of a stacked group takes
 the composite gm of its series chain, 14.3 /V for M3 against 19.95 /V for
 the top part alone, which would read 22 % high. With every device varying
-the same seeds give 25.53 nA, less than the groups' own root sum of
-31.62 nA, because over only 40 seeds the draws of independent groups happen
-to correlate (M3 of P against the fold at -0.44). The 200 samples give
-26.25 nA. The design therefore sits at 26 nA in simulation and 32 nA by
-hand, against the 25 nA aim.
+the same seeds give 25.53 nA, and the 200 samples 26.25 nA. The full Monte
+Carlo reads below the root sum of its groups for a cause not found, so the
+hand sum of 31.58 nA is the figure to plan the biquad with.
 
 .. include:: study/zc_cdta_offset.rst
 
@@ -541,9 +542,10 @@ The copy nodes no longer meet the study's own rule of a 5 MHz pole at
 -0.35 uA, because the DC-accuracy sizing put four times the area on them.
 At ss_hot_low and -0.35 uA, F carries 729.5 fF against the 278.5 fF that
 the rule allows, YN 769.7 fF and YP 550.0 fF against 342.6 fF. The rule
-was a means to the bandwidth rows, which hold with the least bandwidth at
-2.733 MHz, so its misses are listed in signoff/pending
-(``miss:zc_study:copy_node_pole``) and left standing.
+was a means to the bandwidth rows. Counted against the 1 pF source's current
+the least bandwidth is 2.733 MHz, but row bw_p misses as Iz / Ip (section
+Sign-off). The rule's misses are listed in signoff/pending
+(``miss:zc_study:copy_node_pole``).
 
 .. include:: study/zc_cdta_poles.rst
 
@@ -727,7 +729,8 @@ current is read.
      - as zin, with 1 pF from the driven input to ground
      - ``gain_p`` (signed real part of Iz / Ip at 1 kHz), ``gain_n``
        (-Iz / In), ``copy_zc``, ``bw_p_mhz``, ``bw_n_mhz`` (least first
-       -3 dB crossing relative to 1 kHz), ``peak_p_db``, ``peak_n_db``
+       -3 dB crossing, relative to 1 kHz, of Iz over the current of the
+       1 pF source (not Iz / Ip)), ``peak_p_db``, ``peak_n_db``
    * - benches/zout.sp
      - P and N open, 1 V AC on Z, then XP, then XN
      - ``rout_z_mohm`` and ``rout_x_mohm`` (1 kHz, printed once for XP and
@@ -766,7 +769,7 @@ Sign-off
 --------
 
 ``signoff run signoff/zc_cdta.toml`` on commit babdb57 ended in SIGNOFF OPEN
-after 129 s on eight cores. Every binding row is met on the schematic at all
+after 129 s on eight cores. Every binding row but bw_p is met on the schematic at all
 12 corners and, for the Monte Carlo rows, in all 40 samples. The binding rows
 stay open in signoff/pending because they are judged on the extracted
 layout, which comes later in release 3. ``make test`` runs this configuration
@@ -807,9 +810,15 @@ beside the primitives', and CI fails when either fails.
      - at least 2 Mohm
      - 647.7 Mohm (ss_cold_low)
      - met on the schematic, waits for the layout
-   * - bw_p, bw_n
+   * - bw_p
      - at least 2 MHz (2.6 MHz before extraction)
-     - 2.733 and 2.949 MHz (ss_hot_low)
+     - 2.733 MHz (ss_hot_low)
+     - missed as Iz / Ip (no source capacitance) at ss_hot_low with
+       -0.35 uA into P; 2.733 MHz is counted against the 1 pF source's
+       current
+   * - bw_n
+     - at least 2 MHz (2.6 MHz before extraction)
+     - 2.949 MHz (ss_hot_low)
      - met on the schematic, waits for the layout
 
 The stretch rows of the same run:
@@ -907,8 +916,8 @@ Corners, crossings and mismatch outside CI
 grid that the specification allows (tt, ss, ff, sf and fs at -40, 27 and
 85 C and at 1.62, 1.8 and 1.98 V) and judges every figure against its row.
 On commit 3b77f44 (``make corners JOBS=3``, 291 s, with only documents
-changed beside it) no binding row missed at any of the 45 points. The least
-bandwidth off the 12 corners is 2.723 MHz on P at fs, 85 C, 1.62 V, still
+changed beside it) no binding row missed, with the bandwidth counted against
+the 1 pF source's current. The least bandwidth off the 12 corners is 2.723 MHz on P at fs, 85 C, 1.62 V, still
 above the 2.6 MHz target, rin reaches 8.702 kohm at ff, 27 C, 1.62 V, and the
 least real part of Zin is 2203 ohm at ss, 85 C, 1.98 V. Peaking holds at every
 point (at most 2.848 dB at ss, 85 C, 1.98 V) and so do the X offsets (at most

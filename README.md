@@ -19,7 +19,8 @@ shows how to call each generator and gives the sign-off figures.
 
 Release 2 draws the ZC-CDTA in xschem under blocks/zc_cdta/: both
 positive-feedback input cells, the Z and ZC outputs, the bias and the
-transconductor. Every binding row of the amplifier's specification is met on
+transconductor. Every binding row of the amplifier's specification but the P
+bandwidth (missed as Iz / Ip at ss_hot_low with -0.35 uA into P) is met on
 the schematic over its 12 corners and 40 mismatch samples, and waits for the
 layout of release 3. The first step of release 3 resized it for DC accuracy
 (a Z offset near 25 nA sigma and X zero-input currents under 1 nA), with
