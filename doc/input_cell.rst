@@ -607,8 +607,8 @@ and about 190 ohm more least real part at every corner, inside both limits.
 In the amplifier every binding row holds as it did on the schematic, with the
 bandwidth counted against the 1 pF source's current; row bw_p misses as
 Iz / Ip on both (The ZC-CDTA, section Sign-off). The bandwidth is the row
-that moves: at ss_hot_low it falls from 2.733 to 2.214 MHz on P and from 2.949 to 2.357
-MHz on N, under the 2.6 MHz kept before extraction for the wiring, with the
+that moves: at ss_hot_low it falls from 2.733 to 2.214 MHz on P and from
+2.949 to 2.357 MHz on N, under the 2.6 MHz kept before extraction for the wiring, with the
 fold and the outputs still to be laid out. The extra capacitance
 on W (73 fF on the 250 fF of the schematic) also damps the loop, so the
 peaking falls by about 0.8 dB and the least real part of Zin rises by 8 %.

@@ -165,8 +165,8 @@ The groups alone add up to 31.62 nA. Over these 40 seeds the draws of M3 of P an
 at -0.44, and summing the groups' deviations seed by seed gives 25.92 nA, but 200 samples of seed 2 read
 26.25 nA as well (``make mc RUNS=200 SEED=2`` on commit d624e93), which a chance of 40 seeds does not
 explain. The full Monte Carlo reads below the root sum of its groups for a cause not found, so the hand
-sum of 31.58 nA is the figure to plan the biquad with. Taking gm of the drain-side part alone instead of the chain's
-read the stacked groups 16 to 58 % high. The 240 runs of the budget take about 500 s with 4 workers.
+sum of 31.58 nA is the figure to plan the biquad with. Taking gm of the drain-side part alone instead of
+the chain's read the stacked groups 16 to 58 % high. The 240 runs of the budget take about 500 s with 4 workers.
 With sigma_Z = 25.53 nA and XP and XN at 0.659 nA each, the biquad's DC point is 3 sigma = 24.92 mV
 from VCM, just past the 20 mV linear range.
 
