@@ -769,11 +769,11 @@ Sign-off
 --------
 
 ``signoff run signoff/zc_cdta.toml`` on commit babdb57 ended in SIGNOFF OPEN
-after 129 s on eight cores. Every binding row but bw_p is met on the
-schematic at all 12 corners and, for the Monte Carlo rows, in all 40 samples. The binding rows
-stay open in signoff/pending because they are judged on the extracted
-layout, which comes later in release 3. ``make test`` runs this configuration
-beside the primitives', and CI fails when either fails.
+after 129 s on eight cores. Every binding row but bw_p is met on the schematic
+at all 12 corners and, for the Monte Carlo rows, in all 40 samples. The
+binding rows stay open in signoff/pending because they are judged on the
+extracted layout, which comes later in release 3. ``make test`` runs this
+configuration beside the primitives', and CI fails when either fails.
 
 .. list-table::
    :header-rows: 1
@@ -913,17 +913,17 @@ Corners, crossings and mismatch outside CI
 ------------------------------------------
 
 ``make corners`` runs all five benches through ``signoff sim`` over the full
-grid that the specification allows (tt, ss, ff, sf and fs at -40, 27 and
-85 C and at 1.62, 1.8 and 1.98 V) and judges every figure against its row.
-On commit 3b77f44 (``make corners JOBS=3``, 291 s, with only documents
-changed beside it) no binding row missed, with the bandwidth counted against
-the 1 pF source's current. The least bandwidth off the 12 corners is
-2.723 MHz on P at fs, 85 C, 1.62 V, still above the 2.6 MHz target, rin reaches 8.702 kohm at ff, 27 C, 1.62 V, and the
-least real part of Zin is 2203 ohm at ss, 85 C, 1.98 V. Peaking holds at every
-point (at most 2.848 dB at ss, 85 C, 1.98 V) and so do the X offsets (at most
-0.7375 nA). The phase of Zin misses at 39 of the 45 points on P (worst
-71.04 degrees at ss, 85 C, 1.98 V) and rin over the input range at every
-point (worst 13.87 kohm at ff, 27 C, 1.62 V).
+grid that the specification allows (tt, ss, ff, sf and fs at -40, 27 and 85 C
+and at 1.62, 1.8 and 1.98 V) and judges every figure against its row. On
+commit 3b77f44 (``make corners JOBS=3``, 291 s, with only documents changed
+beside it) no binding row missed, with the bandwidth counted against the 1 pF
+source's current. The least bandwidth off the 12 corners is 2.723 MHz on P at
+fs, 85 C, 1.62 V, still above the 2.6 MHz target, rin reaches 8.702 kohm at
+ff, 27 C, 1.62 V, and the least real part of Zin is 2203 ohm at ss, 85 C,
+1.98 V. Peaking holds at every point (at most 2.848 dB at ss, 85 C, 1.98 V) and so
+do the X offsets (at most 0.7375 nA). The phase of Zin misses at 39 of the 45
+points on P (worst 71.04 degrees at ss, 85 C, 1.98 V) and rin over the input
+range at every point (worst 13.87 kohm at ff, 27 C, 1.62 V).
 
 ``make crossings`` runs the same benches at the crossing corners, slow and
 cold and fast and hot at low supply, each with the passives low and high, and
