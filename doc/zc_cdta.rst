@@ -67,8 +67,8 @@ Both paths peak at most 2.798 dB and reach 2.733 MHz (P) and 2.949 MHz (N)
 at the worst corner, ss_hot_low, above the 2.6 MHz that the plan keeps
 before extraction (``signoff run signoff/zc_cdta.toml`` on commit babdb57).
 These are Iz over the current of the 1 pF source. Without the source
-capacitance Iz / Ip on P falls under 2 MHz at ss_hot_low with -0.35 uA into
-P, so a source lighter than 1 pF sees less bandwidth.
+capacitance Iz / Ip on P falls under 2 MHz with -0.35 uA into P at tt and at
+every 85 C corner, so a source lighter than 1 pF sees less bandwidth.
 
 The Y sink returns 0.875 of the 1.875 uA of I1, so I3 is 0.53 of I1, just
 above the least ratio of one half. With I1 fixed, each extra 0.1 uA of I3
@@ -813,9 +813,9 @@ configuration beside the primitives', and CI fails when either fails.
    * - bw_p
      - at least 2 MHz (2.6 MHz before extraction)
      - 2.733 MHz (ss_hot_low)
-     - missed as Iz / Ip (no source capacitance) at ss_hot_low with
-       -0.35 uA into P; 2.733 MHz is counted against the 1 pF source's
-       current
+     - missed as Iz / Ip (no source capacitance) with -0.35 uA into P
+       at tt and at every 85 C corner, worst ss_hot_low; 2.733 MHz is
+       counted against the 1 pF source's current
    * - bw_n
      - at least 2 MHz (2.6 MHz before extraction)
      - 2.949 MHz (ss_hot_low)
@@ -928,9 +928,10 @@ range at every point (worst 13.87 kohm at ff, 27 C, 1.62 V).
 ``make crossings`` runs the same benches at the crossing corners, slow and
 cold and fast and hot at low supply, each with the passives low and high, and
 the two rc corners opposite to those of the configuration. On commit 3b77f44
-(``make crossings JOBS=3``, 40 s) no binding row missed, and every figure
-repeats that of the transistor corner, because the amplifier holds no
-resistor or MIM capacitor yet. No corner was added to the configuration.
+(``make crossings JOBS=3``, 40 s) no binding row missed, with the bandwidth
+counted against the 1 pF source's current, and every figure repeats that of
+the transistor corner, because the amplifier holds no resistor or MIM
+capacitor yet. No corner was added to the configuration.
 
 ``make mc RUNS=n SEED=s`` runs the benches of the sample rows at tt with n
 samples and prints each figure's mean, sigma and worst sample. With 200
@@ -941,8 +942,10 @@ on P and 3380 ohm on N. The gain stayed in its band in every sample (sigma
 over 10 kohm in one sample on P (10.13 kohm), and the Z offset was 26.25 nA
 sigma. The bandwidth, which no sample row holds, fell to 2.491 MHz on P and
 2.818 MHz on N in the worst samples at tt. The P path's worst sample is
-under the 2.6 MHz target, though well above the 2 MHz of the row, and the
-extracted layout must be judged with that in mind.
+under the 2.6 MHz target. Both worst samples are counted against the 1 pF
+source's current, while as Iz / Ip the P path misses the row at tt with
+-0.35 uA into P even without mismatch (section Sign-off), and the extracted
+layout must be judged with that in mind.
 
 The generated tables are in doc/study, under the titles "ZC-CDTA over the full
 corner grid", "ZC-CDTA at the crossing corners" and "ZC-CDTA mismatch

@@ -20,12 +20,12 @@ shows how to call each generator and gives the sign-off figures.
 Release 2 draws the ZC-CDTA in xschem under blocks/zc_cdta/: both
 positive-feedback input cells, the Z and ZC outputs, the bias and the
 transconductor. Every binding row of the amplifier's specification but the P
-bandwidth (missed as Iz / Ip at ss_hot_low with -0.35 uA into P) is met on
-the schematic over its 12 corners and 40 mismatch samples, and waits for the
-layout of release 3. The first step of release 3 resized it for DC accuracy
-(a Z offset near 25 nA sigma and X zero-input currents under 1 nA), with
-every device longer than 4 um drawn as series parts, as the layout will draw
-it. doc/zc_cdta.rst describes the amplifier and says which
+bandwidth (missed as Iz / Ip with -0.35 uA into P at tt and at every 85 C
+corner) is met on the schematic over its 12 corners and 40 mismatch samples,
+and waits for the layout of release 3. The first step of release 3 resized
+it for DC accuracy (a Z offset near 25 nA sigma and X zero-input currents
+under 1 nA), with every device longer than 4 um drawn as series parts, as the
+layout will draw it. doc/zc_cdta.rst describes the amplifier and says which
 rows are met, waiting or missed, and doc/input_cell.rst describes its input
 cell with the cell's own study.
 
